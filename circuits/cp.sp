@@ -1,0 +1,141 @@
+* cp: current-steering charge pump of newtxpll with its 3-bit DAC, replica buffer and open-loop
+* hold. Supply vdd only (1.2 V): no vcc port, no device needs it.
+*
+* Icp = 135 uA * (12 + code)/16, code = 4*cp2 + 2*cp1 + cp0 (0.75x .. 1.19x):
+*   icp_ref (20 uA from bias) -> diode xmnref -> DAC: base mirror 1:1 (20 uA = 12/16) plus
+*   bits of 1/12, 2/12, 4/12 of it, each behind a switch; the sum (26.7 uA at code 4) feeds the
+*   pmos diode xmpd. xmpup copies it x 81/16 = 5.0625 (135 uA at code 4) as the UP source;
+*   xmpm2 copies it 1:1 into the nmos diode xmnd2, and xmndn copies that x 5.0625 as the DN source.
+* Steering: each source always conducts, either into vctrl (up = 1 / dn = 1) or into vrep, the
+*   output of a unity-gain buffer that holds vrep at vctrl, so the sources' drains (pu, nd) stay
+*   put when they switch (no charge sharing). UP raises vctrl.
+* Replica buffer: an nmos-input and a pmos-input single-stage OTA with outputs tied (rail to rail
+*   input, so it follows vctrl over 0.3 V .. vdd - 0.3 V); tails of 40 uA each from ib_cp.
+* loop_open = 1: xmnoff shorts the reference diode (every source turns off) and xmntp ties
+*   vctrl to the tap of a 2 x 2.5 kohm rppd ladder (vdd/2: 0.60 V at typical), whose foot
+*   switch xmnlf keeps it unpowered while the loop is closed.
+* Junction areas: 0.34 um diffusion at an end, 0.38 um shared between fingers; w is total width.
+* Wire loads: cparasitic at ~0.1 fF/um of narrow Metal2, the assumed length beside each.
+* Counts: 33 MOS (all sg13_lv), 2 rppd, 1 cap_cmim.
+
+.subckt cp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss
+
+* ---- reference and DAC (L = 1 um, 1 um fingers: ratios by finger count) ----
+* reference: wide-swing cascode diode; 20 uA at VGS ~0.32 V keeps the icp_ref pin well under
+* 0.75 V, and its cascode holds xmnref's VDS equal to the DAC devices' (DIBL matched)
+xmnrefc icp_ref vcn nrs vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmnref nrs icp_ref vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+* base: 1:1 with the reference, 12/16 of the nominal pump current
+xmnb12 dsum icp_ref vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+* bits: 1/12, 2/12, 4/12 of the reference (one sixteenth of Icp per LSB)
+xmnb0 d0 icp_ref vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnb1 d1 icp_ref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmnb2 d2 icp_ref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* bit switches (static code inputs): minimum length, < 10 mV drop
+xmsw0 dsum cp0 d0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsw1 dsum cp1 d1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsw2 dsum cp2 d2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* common cascode of the DAC (same gate as the reference's cascode)
+xmndc pref vcn dsum vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* pmos reference for the DAC sum (20 .. 31.7 uA): wide-swing cascode mirror, 2 um fingers;
+* xmpd runs near weak inversion (VSD(sat) ~0.1 V), its cascode holds its VSD equal to the sources'
+xmpd pcs pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+xmpdc pref vcp pcs vdd sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+
+* ---- UP and DN sources (cascoded: the lv devices' DIBL would otherwise give ~8% per 0.3 V) ----
+* UP source: 81 fingers against xmpd's 16 = x 5.0625 (135 uA at code 4); ~1 uA/um keeps
+* VSD(sat) ~0.1 V, so source and cascode stay saturated up to vctrl = vdd - 0.3 V
+xmpup pus pref vdd vdd sg13_lv_pmos w=162u l=1u ng=81 ad=31.08p as=31.08p pd=195.1u ps=195.1u
+xmpupc pu vcp pus vdd sg13_lv_pmos w=162u l=0.5u ng=81 ad=31.08p as=31.08p pd=195.1u ps=195.1u
+* 1:1 copy of the DAC sum into the nmos side (cascoded like xmpd)
+xmpm2 m2s pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+xmpm2c nb vcp m2s vdd sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+* nmos reference (wide-swing cascode mirror, 1 um fingers) and DN source 81/16 = x 5.0625,
+* saturated down to vctrl = 0.3 V
+xmnd2 ncs nb vss vss sg13_lv_nmos w=16u l=1u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
+xmnd2c nb vcn ncs vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
+xmndn nds nb vss vss sg13_lv_nmos w=80u l=1u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u
+xmndnc nd vcn nds vss sg13_lv_nmos w=81u l=0.5u ng=81 ad=15.54p as=15.54p pd=113.1u ps=113.1u
+* cascode gate biases, both hung from icp_ref (no state without current but the off one):
+* 20 uA into a pmos diode gives vcp ~vdd - 0.65 V (sources keep ~0.12 V); a copy of it into a
+* narrow nmos diode gives vcn ~0.55 V (sources keep ~0.15 V)
+xmnvcp vcp icp_ref vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+xmpvcp vcp vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xmpvcn vcn vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xmnvcn vcn vcn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- steering switches (minimum length; they also act as cascodes of the sources) ----
+xmpsw vctrl upb pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmpswi vrep up pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmnsw vctrl dn nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xmnswi vrep dnb nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+
+* ---- replica buffer: vrep follows vctrl ----
+* ib_cp (20 uA) diode, pin ~0.45 V
+xmnbd ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* nmos-input half: 40 uA tail, pair of 20 uA, pmos mirror load; output at the xmni2 side
+xmnt tn ib_cp vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmni1 la vctrl tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmni2 vrep vrep tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpl1 la la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpl2 vrep la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* pmos-input half: 20 uA into a pmos diode, 40 uA pmos tail, pair of 20 uA, nmos mirror load
+xmnpb pb ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmppb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpt tp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmpi1 lb vctrl tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpi2 vrep vrep tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmnl1 lb lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnl2 vrep lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1 pF on vrep absorbs the switching transients faster than the buffer can
+xcrep vrep vss cap_cmim w=25.8u l=25.8u
+
+* ---- loop_open: pump off, vctrl held at the ladder tap ----
+* shorts the reference diode: all mirrors off
+xmnoff icp_ref loop_open vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ladder 2 x 2.5 kohm rppd (tap 1.25 kohm: vctrl's C1 settles through it in ~0.25 us)
+xrlt vdd tap vss rppd w=1u l=9.4u
+xrlb tap lfoot vss rppd w=1u l=9.4u
+* ladder foot switch: ~50 ohm, a 1% shift of the tap
+xmnlf lfoot loop_open vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* tap to vctrl: VGS ~0.6 V, a few hundred ohms
+xmntp vctrl loop_open tap vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* ---- estimated wire loads ----
+xw1 up vss cparasitic c=5f         $ 50 um from the PFD
+xw2 upb vss cparasitic c=5f        $ 50 um from the PFD
+xw3 dn vss cparasitic c=5f         $ 50 um from the PFD
+xw4 dnb vss cparasitic c=5f        $ 50 um from the PFD
+xw5 icp_ref vss cparasitic c=5f    $ 50 um gate line of the DAC mirrors
+xw6 ib_cp vss cparasitic c=5f      $ 50 um
+xw7 cp0 vss cparasitic c=5f        $ 50 um control input
+xw8 cp1 vss cparasitic c=5f        $ 50 um control input
+xw9 cp2 vss cparasitic c=5f        $ 50 um control input
+xw10 loop_open vss cparasitic c=5f $ 50 um control input
+xw11 vctrl vss cparasitic c=10f    $ 100 um in the pump
+xw12 pref vss cparasitic c=5f        $ 50 um pmos gate line
+xw13 d0 vss cparasitic c=1f        $ 10 um
+xw14 d1 vss cparasitic c=1f        $ 10 um
+xw15 d2 vss cparasitic c=1f        $ 10 um
+xw16 pu vss cparasitic c=3f        $ 30 um
+xw17 nb vss cparasitic c=3f        $ 30 um
+xw35 nrs vss cparasitic c=1f       $ 10 um
+xw36 dsum vss cparasitic c=3f      $ 30 um
+xw28 pcs vss cparasitic c=2f       $ 20 um
+xw29 pus vss cparasitic c=5f       $ 50 um across the wide source
+xw30 m2s vss cparasitic c=2f       $ 20 um
+xw31 ncs vss cparasitic c=2f       $ 20 um
+xw32 nds vss cparasitic c=5f       $ 50 um across the wide source
+xw33 vcp vss cparasitic c=5f       $ 50 um cascode gate line
+xw34 vcn vss cparasitic c=5f       $ 50 um cascode gate line
+xw18 nd vss cparasitic c=3f        $ 30 um
+xw19 vrep vss cparasitic c=5f      $ 50 um
+xw20 tn vss cparasitic c=1f        $ 10 um
+xw21 la vss cparasitic c=1f        $ 10 um
+xw22 pb vss cparasitic c=2f        $ 20 um
+xw23 tp vss cparasitic c=1f        $ 10 um
+xw24 lb vss cparasitic c=1f        $ 10 um
+xw25 tap vss cparasitic c=2f       $ 20 um
+xw26 lfoot vss cparasitic c=1f        $ 10 um
+xw27 vdd vss cparasitic c=10f      $ 100 um supply rail
+.ends cp
