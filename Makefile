@@ -1,11 +1,13 @@
 # newtxpll: set-up, the main job and the tests.
 #   make setup   the Python environment (.venv) and the Debian packages the project uses
-#   make lock    the main job: the locked loop at typical (both ratios) and the VCO's tuning
-#                curves, writing docs/lock_transient.png and docs/tuning.png
+#   make lock    the main job: the whole loop on transistors at typical, both ratios side by
+#                side (hours), and the VCO's tuning curves, writing docs/lock_transient.png and
+#                docs/tuning.png
 #   make test    the tests: pytest, then `signoff run` on each configuration in signoff/
 # Block benches while designing (one corner: CORNER=typ|slow|fast):
 #   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
 APT := ngspice python3 python3-venv
@@ -36,7 +38,7 @@ signoff-dir:
 lock: setup
 	mkdir -p build/lock build/vco
 	scripts/devrun typ build/vco/typ "vco coil" $(PY) benches/vco.py
-	scripts/devrun typ build/lock/typ "$(CELLS_loop)" $(PY) benches/loop.py
+	scripts/devrun typ build/lock/typ "$(CELLS_loop)" $(PY) benches/loop.py --whole | tee build/lock/typ.out
 	$(PY) scripts/plots.py build/vco/typ/tuning.csv build/lock/typ docs
 
 bench: setup

@@ -15,13 +15,15 @@ Prints, each once:
   count_31, count_32   input cycles per fb period (mean of the last periods; every period must
                        agree within 0.05 cycle or the count is printed as measured, not rounded)
   f5_margin_ps         186 ps minus the longest loop delay in /31, from cell 2's output rising
-                       (out_p - out_n = 0) to cell 2's modin rising (modin_p - modin_n = 0)
+                       (out_p - out_n = 0) to the cell 2 modin rise that it causes
+                       (modin_p - modin_n = 0), followed edge by edge through clk4 and cell 3
   cell3_fmax_ghz       highest clock at which both cell-3 copies divide correctly
   retime_margin_pct    least setup or hold time of d (cell 3's modout, vdd/2) against the
                        retimer's sampling edge, over both ratios, in % of the shortest clk4 period
   c2c_duty_pct         the worse of clk4's duty cycles in /32 (vdd/2 crossings), %
   power_mw             the chain's power from vcc and vdd in /32 (bias pins excluded), mW
-Extra lines on stderr: the setup slack of cell 2's modin, the loop delay, the delay from a tank
+Extra lines on stderr: the slack of cell 2's modin rise to cell 2's next output rise (its
+sampling edge; negative: sampled a period late), the loop delay, the delay from a tank
 edge to the fb edge, fb's duty, the bias pins' voltages.
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
@@ -92,13 +94,13 @@ ib4 0 ib4 50u
 xdiv tank_p tank_n sel fb clk4 ib1 ib2 ib3 ib4 vdd vcc 0 divchain
 * cml2cmos's AC-coupled inputs start at their inverters' switching point, as after a slow
 * power-up (from a 50 ps vdd ramp they would take about 5 ns to settle through 50 kohm)
-.ic v(xdiv.xc2c.ap)={{vdd/2}} v(xdiv.xc2c.an)={{vdd/2}}
+.ic v(xdiv.xc2c.a)={{vdd/2}}
 xld fb vdl 0 div_fbload
 .control
 set wr_singlescale
 set wr_vecnames
 tran {tstep:.4e} {t_stop:.4e} 0 {tstep:.4e}
-wrdata {out} v(tank_p,tank_n) v(fb) v(clk4) v(xdiv.o2p,xdiv.o2n) v(xdiv.r2p,xdiv.r2n) v(xdiv.m3) v(xdiv.xrt.ck) i(vcc) i(vdd) v(ib1) v(ib3) v(ib4) v(vdd)
+wrdata {out} v(tank_p,tank_n) v(fb) v(clk4) v(xdiv.o2p,xdiv.o2n) v(xdiv.r2p,xdiv.r2n) v(xdiv.m3) v(clk4) i(vcc) i(vdd) v(ib1) v(ib3) v(ib4) v(vdd) v(xdiv.o1p,xdiv.o1n)
 .endc
 .end
 """
@@ -207,20 +209,36 @@ def retime_margin(t, d, ck, vdd, t_min):
     return worst
 
 
-def loop_delay(t, q2, mod2):
-    """Longest delay from cell 2's output rising to the modin rise that it causes (/31)."""
+def loop_delay(t, q2, clk4, m3, mod2, vdd):
+    """Longest F5 loop delay in /31, followed edge by edge: for each rise of cell 3's modout,
+    the clk4 rise before it (cell 3's clock-to-output is under a clock period), the rise of
+    cell 2's output before that (cml2cmos's delay is under a period), and the first rise of
+    cell 2's modin after it. Returns the delay and the least slack of that modin rise against
+    the next rise of cell 2's output (the edge at which cell 2 samples it)."""
     q_r = crossings(t, q2, 0.0, True)
-    m_r = crossings(t, mod2, 0.0, True)
-    m_r = m_r[m_r > T_SETTLE]
-    if len(m_r) < 3:
-        fail("cell 2's modin shows too few rising edges in /31")
-    worst = 0.0
-    for tm in m_r:
-        prior = q_r[q_r < tm]
-        if len(prior) == 0:
-            fail("a modin edge with no cell-2 output edge before it")
-        worst = max(worst, tm - prior[-1])
-    return worst, q_r, m_r
+    c_r = crossings(t, clk4, vdd / 2, True)
+    m3_r = crossings(t, m3, vdd / 2, True)
+    md_r = crossings(t, mod2, 0.0, True)
+    m3_r = m3_r[m3_r > T_SETTLE]
+    if len(m3_r) < 3:
+        fail("cell 3's modout shows too few rising edges in /31")
+    worst, slack = 0.0, np.inf
+    for tm in m3_r:
+        ck = c_r[c_r < tm]
+        md = md_r[md_r > tm]
+        if len(ck) == 0 or len(md) == 0:
+            continue
+        q_before = q_r[q_r < ck[-1]]
+        if len(q_before) == 0:
+            continue
+        delay = md[0] - q_before[-1]
+        worst = max(worst, delay)
+        q_next = q_r[q_r > q_before[-1]]
+        if len(q_next):
+            slack = min(slack, q_next[0] - md[0])
+    if worst == 0.0 or not np.isfinite(slack):
+        fail("could not follow the modulus loop edge by edge")
+    return worst, slack
 
 
 def cell3_ok(path, f_clk):
@@ -252,6 +270,25 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(run_deck, decks.values()))
 
+    # cell 3's toggle limit: bisection on the clock
+    def trial(f_clk, tag):
+        deck = rundir / f"div_cell3_{tag}.sp"
+        out = rundir / f"div_cell3_{tag}.txt"
+        deck.write_text(cell3_deck(header, netlist, f_clk, out))
+        run_deck(deck)
+        return cell3_ok(out, f_clk)
+
+    lo, hi = 3.0e9, 8.0e9
+    if not trial(lo, "lo"):
+        fail(f"cell 3 does not divide correctly even at {lo/1e9:.1f} GHz")
+    for k in range(7):
+        mid = 0.5 * (lo + hi)
+        if trial(mid, f"b{k}"):
+            lo = mid
+        else:
+            hi = mid
+    print(f"cell3_fmax_ghz = {lo/1e9:.3f}", flush=True)
+
     res = {}
     for ratio, f_in in runs.items():
         a = load(rundir / f"div_chain{ratio}.txt")
@@ -263,11 +300,8 @@ def main():
     # F5: loop delay in /31
     r31 = res[31]
     t, a = r31["t"], r31["a"]
-    delay, q_r, m_r = loop_delay(t, a[:, 4], a[:, 5])
+    delay, slack = loop_delay(t, a[:, 4], a[:, 3], a[:, 6], a[:, 5], r31["vdd"])
     f5_margin = F5_BUDGET - delay
-    # cell 2 samples modin at the rising edge of its clock at which its output rises: the
-    # output edge after the modin edge, less cell 2's clock-to-output delay (about a latch)
-    slack = min(q_r[q_r > tm][0] - tm for tm in m_r if np.any(q_r > tm))
 
     # retimer margin over both ratios, against the shortest clk4 period (4 input cycles)
     margins = []
@@ -289,33 +323,26 @@ def main():
 
     # informative: fb duty, tank-to-fb delay, bias pins
     fb_duty = duty_of(t, a[:, 2], vdd / 2)
-    tank_r = crossings(t, a[:, 1], 0.0, True)
+    # tank edge -> fb edge, followed back edge by edge: fb <- clk4 (retimer) <- cell 2's output
+    # (cml2cmos) <- cell 1's output (cell 2) <- the tank (cell 1); each step is under a period
+    def before(edges, tx):
+        e = edges[edges < tx]
+        if len(e) == 0:
+            fail("an fb edge with no cause before it")
+        return e[-1]
     fb_r = crossings(t, a[:, 2], vdd / 2, True)
     fb_r = fb_r[fb_r > T_SETTLE]
-    tank_to_fb = fb_r[0] - tank_r[tank_r < fb_r[0]][-1]
-
-    # cell 3's toggle limit: bisection on the clock
-    def trial(f_clk, tag):
-        deck = rundir / f"div_cell3_{tag}.sp"
-        out = rundir / f"div_cell3_{tag}.txt"
-        deck.write_text(cell3_deck(header, netlist, f_clk, out))
-        run_deck(deck)
-        return cell3_ok(out, f_clk)
-
-    lo, hi = 3.0e9, 8.0e9
-    if not trial(lo, "lo"):
-        fail(f"cell 3 does not divide correctly even at {lo/1e9:.1f} GHz")
-    for k in range(7):
-        mid = 0.5 * (lo + hi)
-        if trial(mid, f"b{k}"):
-            lo = mid
-        else:
-            hi = mid
+    if len(fb_r) == 0:
+        fail("no fb edge after start-up")
+    t_ck = before(crossings(t, a[:, 3], vdd / 2, True), fb_r[0])
+    t_o2 = before(crossings(t, a[:, 4], 0.0, True), t_ck)
+    t_o1 = before(crossings(t, a[:, 14], 0.0, True), t_o2)
+    t_tank = before(crossings(t, a[:, 1], 0.0, True), t_o1)
+    tank_to_fb = fb_r[0] - t_tank
 
     print(f"count_31 = {res[31]['count']:.3f}")
     print(f"count_32 = {res[32]['count']:.3f}")
     print(f"f5_margin_ps = {f5_margin*1e12:.1f}")
-    print(f"cell3_fmax_ghz = {lo/1e9:.3f}")
     print(f"retime_margin_pct = {retime_pct:.1f}")
     print(f"c2c_duty_pct = {100*duty:.1f}")
     print(f"power_mw = {power:.2f}")

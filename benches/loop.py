@@ -1,23 +1,32 @@
 #!/usr/bin/env python3
-"""The `loop` bench: the whole newtxpll on transistors, /31 and /32 as two ngspice processes side
-by side, at the corner that $SIGNOFF_HEADER sets.
+"""The `loop` bench: newtxpll's closed loop, /31 and /32 as ngspice processes side by side, at the
+corner that $SIGNOFF_HEADER sets.
 
-Each ratio starts from a preset band, pump DAC code and vctrl with a phase error of at least 150 ps
-and runs until it has settled. Steps:
-  1. probe: the VCO with its real loads (divider chain, output buffer and the serializer's input)
-     at this corner, every band at mid-window, then three vctrl points in the chosen band; the
-     preset band is the one whose interpolated lock vctrl lies nearest the window's centre, and
-     the preset vctrl is that interpolated value (a quadratic through the three points).
-  2. phase set: short runs of the whole loop (a few reference cycles) that place the reference's
-     first edge 170 to 400 ps after a feedback edge (the feedback leads at the start).
-  3. the locked run: the whole loop to T_STOP; the figures come from the reference and feedback
-     edges at the PFD's inputs and from both supplies.
-Prints (schematic, noiseless transient; the phase error is deterministic, not random jitter):
-  start_err_ps, phase_err_ps, power_mw   once per ratio (the rows judge each)
-  and per ratio: band, cp code, preset vctrl, final vctrl, simulated time, wall seconds, time
-  steps and ms per step.
-`--stand-ins a,b` (development only) swaps the named leaves for the behavioural stand-ins of
-benches/standins.sp; the signed-off loop uses none.
+The whole loop on transistors costs about 30 ms a time step (docs/failures.md), some three hours
+for 0.5 us at 16 GHz, which is over the 30 minutes a corner that the specification allows a run.
+So, as the specification provides, two runs serve in its place at every corner, and each figure
+names its run:
+  settle  the settling run: the reference buffer, PFD, pump, filter and bias on transistors; the
+          oscillator and the dividers behavioural (benches/standins.sp: vco_fit, divchain_fit),
+          fitted at this corner by the probe below. It starts from the preset band, DAC code and
+          vctrl with the feedback leading by 155-210 ps and runs 0.52 us.
+          Prints start_err_ps, phase_err_ps (largest |fb - ref| over the last 20 reference
+          cycles), the mean error over them, and its time and ms per step.
+  ten     ten reference cycles with every block on transistors, started in lock (the preset vctrl,
+          a phase error under 100 ps): prints count (VCO cycles a feedback period: 31 or 32),
+          correction_ok (1 when the filter's integrating node moves the way that reduces the
+          error), power_mw (both supplies, in lock, the output buffer loaded by the serializer's
+          input) and its time and ms per step.
+`--whole` runs instead the whole loop on transistors to 0.52 us from the same start (the main job,
+`make lock`; hours): it prints start_err_ps, phase_err_ps and power_mw from that one run.
+
+The probe: the VCO with the bench-side load stand-in, every band at mid-window, picks the band
+nearest each target; then the VCO with its real loads (divider chain, output buffer, serializer
+input) at three vctrl points in that band gives the quadratic f(vctrl) that sets the preset vctrl
+and fits vco_fit. All figures are from the schematic; runs are noiseless, so the phase errors are
+deterministic, never random jitter.
+`--stand-ins a,b` (development only) swaps leaves for benches/standins.sp's stand-ins in the
+whole-loop deck.
 """
 import argparse
 import os
@@ -34,14 +43,23 @@ from pllmeas import wave  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
-T_STOP = 0.6e-6          # simulated time a ratio (F7: <= 0.6 us)
-T_STEP = 1.25e-12        # 50 steps a cycle at 16 GHz
+T_STOP = 0.52e-6         # simulated settling time a ratio (F7: <= 0.6 us)
+T_STEP = 1.25e-12        # 50 steps a cycle at 16 GHz (transistor VCO)
+T_STEP_FIT = 10e-12      # the settling run's largest step: no 16 GHz waveform in it
 LAST_N = 20              # phase error judged over the last 20 reference cycles
-START_ERR = (170e-12, 400e-12)
+TEN = 10                 # the transistor run's reference cycles in lock
+START_ERR = (155e-12, 210e-12)   # the settling start's accepted error (feedback leading)
+START_AIM = 170e-12
+LOCK_ERR = 100e-12       # the ten-cycle run starts with |error| below this
+LOCK_AIM = -40e-12
+PROBE_T, PROBE_FROM = 3e-9, 1.5e-9   # VCO probe: run length, and the start of its count
 LF_C1_NODE = "nz"        # the loop filter's node between its resistor and C1 (circuits/lf.sp)
 # Ratio: sel32, the pump DAC's default code (follows sel32 only, docs/ports.md), target frequency.
 RATIOS = {31: dict(sel32=0, code=5, f=31 * FREF), 32: dict(sel32=1, code=4, f=32 * FREF)}
 STANDIN_OK = {"bias", "refbuf", "pfd", "cp", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
+# The settling run's behavioural blocks: the oscillator and the dividers (with the tank's loads).
+SETTLE_STANDINS = {"vco": "vco_fit", "coil": "coil_b", "divchain": "divchain_fit",
+                   "div4": "div4_b", "outbuf": "outbuf_b"}
 
 
 class BenchError(RuntimeError):
@@ -55,16 +73,26 @@ def getenv(name):
     return v
 
 
-def run_ngspice(deck, log, wait=True):
-    cmd = ["ngspice", "-b", deck]
+def start_ngspice(deck):
+    log = deck[:-3] + ".log"
     f = open(log, "w")
-    p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=os.path.dirname(deck))
-    if not wait:
-        return p, f
+    p = subprocess.Popen(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
+                         cwd=os.path.dirname(deck))
+    return p, f, log, time.time()
+
+
+def finish(job):
+    p, f, log, t0 = job
     rc = p.wait()
     f.close()
     check_log(log, rc)
-    return None
+    return time.time() - t0
+
+
+def run_all(decks):
+    """Runs decks side by side; fails on the first failed run. Returns the wall seconds of each."""
+    jobs = [start_ngspice(d) for d in decks]
+    return [finish(j) for j in jobs]
 
 
 def check_log(log, rc):
@@ -75,29 +103,46 @@ def check_log(log, rc):
         raise BenchError(f"ngspice failed ({os.path.basename(log)}): {line.strip()}")
 
 
+def rusage(log):
+    text = open(log).read()
+    pts = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    tt = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
+    if not pts or not tt:
+        raise BenchError(f"{os.path.basename(log)}: no rusage lines")
+    return int(pts.group(1)), float(tt.group(1))
+
+
 class Deck:
     """Writes decks around the project's netlists for one corner."""
 
-    def __init__(self, rundir, standins):
+    def __init__(self, rundir):
         self.dir = rundir
         self.header = getenv("SIGNOFF_HEADER")
         self.netlist = getenv("SIGNOFF_NETLIST")
         self.vdd = float(getenv("SIGNOFF_VDD"))
         self.vcc = float(getenv("SIGNOFF_VCC"))
-        self.standins = standins
-        pll = open(os.path.join(ROOT, "circuits", "pll.sp")).read()
-        for name in standins:
-            # each instance line ends with its cell's name
-            pll = re.sub(rf"(?m)^(x\S+ .*) {name}$", rf"\1 {name}_b", pll)
-        self.pll = os.path.join(rundir, "pll_used.sp")
-        with open(self.pll, "w") as f:
-            f.write(pll)
+        self.pll_text = open(os.path.join(ROOT, "circuits", "pll.sp")).read()
 
-    def includes(self):
+    def pll_with(self, tag, swaps):
+        """A copy of circuits/pll.sp with the named leaves swapped for stand-ins."""
+        text = self.pll_text
+        for cell, standin in swaps.items():
+            # each instance line ends with its cell's name
+            text, k = re.subn(rf"(?m)^(x\S+ .*) {cell}$", rf"\1 {standin}", text)
+            if k == 0:
+                raise BenchError(f"circuits/pll.sp has no instance of {cell}")
+        path = os.path.join(self.dir, f"pll_{tag}.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def includes(self, pll=None, standins=False):
         lines = [f".include {self.header}", f".include {self.netlist}",
-                 f".include {ROOT}/circuits/divchain.sp", f".include {self.pll}",
+                 f".include {ROOT}/circuits/divchain.sp",
                  f".include {ROOT}/benches/serdes_load.sp"]
-        if self.standins:
+        if pll:
+            lines.append(f".include {pll}")
+        if standins:
             lines.append(f".include {ROOT}/benches/standins.sp")
         return lines
 
@@ -116,28 +161,38 @@ class Deck:
         return [f"vdd vdd 0 {self.vdd}", f"vcc vcc 0 {self.vcc}",
                 f"vccl vccl 0 {self.vcc}  $ the serializer's own supply, not counted"]
 
+    def write(self, name, lines):
+        path = os.path.join(self.dir, f"{name}.sp")
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        return path
 
-def probe_deck(dk, name, band_points, ratio_sel32):
-    """The VCO with its real loads; vctrl from a source through the filter's 4.6 kohm.
-    band_points: list of (band, vctrl). Writes one wrdata file per point."""
+
+# ------------------------------------------------------------------------------------------
+# probe: preset band and vctrl, and the fit of the behavioural oscillator
+
+def probe_deck(dk, name, band_points, sel32, real_loads):
+    """The VCO at each (band, vctrl); vctrl from a source through the filter's 4.6 kohm.
+    real_loads: the divider chain, output buffer and serializer input (else benches/vco_load.inc)."""
     lines = [f"* newtxpll loop bench: VCO probe {name}"] + dk.includes() + dk.supplies()
     lines += [
-        "xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 "
-        + ("bias_b" if "bias" in dk.standins else "bias"),
-        "xvco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 "
-        + ("vco_b" if "vco" in dk.standins else "vco"),
-        "xcoil tank_p tank_n vcc 0 " + ("coil_b" if "coil" in dk.standins else "coil"),
-        "xdiv tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 "
-        + ("divchain_b" if "divchain" in dk.standins else "divchain"),
-        "xob tank_p tank_n out_p out_n ib_ob vcc 0 " + ("outbuf_b" if "outbuf" in dk.standins else "outbuf"),
-        "xload out_p out_n vccl 0 serdes_load",
+        "xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 bias",
+        "xvco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 vco",
+        "xcoil tank_p tank_n vcc 0 coil",
         "rcp_ib ib_cp 0 20k  $ the pump's bias pin, loaded as the pump's diode would",
         "rcp_ref icp_ref 0 20k",
         f"vtune tune 0 {band_points[0][1]}",
         "rtune tune vctrl 4.6k",
     ]
-    b0 = band_points[0][0]
-    lines += dk.controls(b0, 4, ratio_sel32)
+    if real_loads:
+        lines += ["xdiv tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 divchain",
+                  "xob tank_p tank_n out_p out_n ib_ob vcc 0 outbuf",
+                  "xload out_p out_n vccl 0 serdes_load"]
+    else:
+        lines += [f".include {ROOT}/benches/vco_load.inc", "xvl tank_p tank_n vccl 0 vco_load",
+                  "rl1 ib_cml1 0 5k", "rl2 ib_cml2 0 5k", "rl3 ib_c2c 0 5k", "rl4 ib_m2c 0 5k",
+                  "rl5 ib_ob 0 5k"]
+    lines += dk.controls(band_points[0][0], 4, sel32)
     lines += [f".ic v(tank_p)={dk.vcc + 0.05} v(tank_n)={dk.vcc - 0.05}",
               ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n)"]
@@ -146,71 +201,83 @@ def probe_deck(dk, name, band_points, ratio_sel32):
         for bit in range(3):
             lines.append(f"alter v_band{bit} dc={dk.vdd if (band >> bit) & 1 else 0}")
         lines.append(f"alter vtune dc={v}")
-        lines.append(f"tran {T_STEP} 3n")
+        lines.append(f"tran {T_STEP} {PROBE_T}")
         fn = f"{name}_{k}.txt"
         lines.append(f"wrdata {fn} v(tank_p) v(tank_n)")
         lines.append("destroy all")
         files.append(os.path.join(dk.dir, fn))
     lines += [".endc", ".end"]
-    path = os.path.join(dk.dir, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return path, files
+    return dk.write(name, lines), files
 
 
 def probe_freq(path):
     t, v = wave.read_wrdata(path, ["v(tank_p)", "v(tank_n)"])
     d = v["v(tank_p)"] - v["v(tank_n)"]
-    return wave.frequency(t, d, 0.0, t_from=1.5e-9, hyst=0.02)
+    return wave.frequency(t, d, 0.0, t_from=PROBE_FROM, hyst=0.02)
 
 
-def choose_presets(dk, log):
+def lock_vctrl(coef, f_target, vmin, vmax):
+    """The vctrl in [vmin, vmax] where the quadratic f(v) = c2 v^2 + c1 v + c0 meets f_target,
+    the root nearest the window's centre; None when there is none."""
+    c2, c1, c0 = coef
+    roots = np.roots([c2, c1, c0 - f_target])
+    roots = [x.real for x in roots if abs(x.imag) < 1e-9 * max(1.0, abs(x.real))
+             and vmin <= x.real <= vmax]
+    if not roots:
+        return None
+    mid = 0.5 * (vmin + vmax)
+    return float(min(roots, key=lambda x: abs(x - mid)))
+
+
+def choose_presets(dk, ratios, log):
+    """The preset band and vctrl of each ratio at this corner, and the fit f(vctrl)."""
     vmin, vmax = 0.3, dk.vdd - 0.3
     vmid = 0.5 * (vmin + vmax)
-    path, files = probe_deck(dk, "probe_bands", [(b, vmid) for b in range(8)], 1)
-    run_ngspice(path, os.path.join(dk.dir, "probe_bands.log"))
-    fmid = [probe_freq(f) for f in files]
-    log.append("probe at vctrl %.3f V: " % vmid + ", ".join("b%d %.3f GHz" % (b, f / 1e9) for b, f in enumerate(fmid)))
-    # the bank's code order: find the band whose mid-window frequency is nearest each target
-    presets = {}
+    pa, fa = probe_deck(dk, "probe_bands_lo", [(b, vmid) for b in range(4)], 1, False)
+    pb, fb_ = probe_deck(dk, "probe_bands_hi", [(b, vmid) for b in range(4, 8)], 1, False)
+    run_all([pa, pb])
+    fmid = [probe_freq(f) for f in fa + fb_]
+    log.append("probe (bench-side loads) at vctrl %.3f V: " % vmid
+               + ", ".join("b%d %.3f GHz" % (b, f / 1e9) for b, f in enumerate(fmid)))
     pts = [vmin + 0.1, vmid, vmax - 0.1]
-    cands = {}
-    for n, r in RATIOS.items():
-        order = np.argsort([abs(f - r["f"]) for f in fmid])
-        cands[n] = [int(b) for b in order[:2]]
-    plist = []
-    for n in RATIOS:
-        for b in cands[n]:
-            for v in pts:
-                if (b, v) not in plist:
-                    plist.append((b, v))
-    path, files = probe_deck(dk, "probe_tune", plist, 1)
-    run_ngspice(path, os.path.join(dk.dir, "probe_tune.log"))
-    fpt = {bv: probe_freq(f) for bv, f in zip(plist, files)}
-    for n, r in RATIOS.items():
-        best = None
-        for b in cands[n]:
-            v = np.array(pts)
-            f = np.array([fpt[(b, x)] for x in pts])
-            c = np.polyfit(v, f, 2)
-            roots = np.roots([c[0], c[1], c[2] - r["f"]])
-            roots = [x.real for x in roots if abs(x.imag) < 1e-12 and vmin - 0.1 <= x.real <= vmax + 0.1]
-            if not roots:
-                continue
-            vl = min(roots, key=lambda x: abs(x - vmid))
-            if best is None or abs(vl - vmid) < abs(best[1] - vmid):
-                best = (b, vl)
-            log.append("ratio %d band %d: %s -> lock vctrl %.4f V" % (
-                n, b, ", ".join("%.2f V %.4f GHz" % (x, y / 1e9) for x, y in zip(v, f)), vl))
-        if best is None or not (vmin <= best[1] <= vmax):
-            raise BenchError(f"no band reaches {r['f'] / 1e9:.2f} GHz within the pump's window")
-        presets[n] = best
+    band = {n: int(np.argmin([abs(f - RATIOS[n]["f"]) for f in fmid])) for n in ratios}
+    decks, files = [], {}
+    for n in ratios:
+        path, fl = probe_deck(dk, f"probe_tune{n}", [(band[n], v) for v in pts],
+                              RATIOS[n]["sel32"], True)
+        decks.append(path)
+        files[n] = fl
+    run_all(decks)
+    presets = {}
+    for n in ratios:
+        f = np.array([probe_freq(x) for x in files[n]])
+        coef = np.polyfit(np.array(pts), f, 2)
+        log.append("/%d band %d, real loads: %s" % (n, band[n], ", ".join(
+            "%.2f V %.4f GHz" % (x, y / 1e9) for x, y in zip(pts, f))))
+        vl = lock_vctrl(coef, RATIOS[n]["f"], vmin, vmax)
+        if vl is None:
+            raise BenchError(f"/{n}: band {band[n]} does not reach "
+                             f"{RATIOS[n]['f'] / 1e9:.2f} GHz within the pump's window")
+        kv = 2 * coef[0] * vl + coef[1]
+        log.append(f"/{n}: preset band {band[n]}, lock vctrl {vl:.4f} V, "
+                   f"Kvco there {kv / 1e9:.3f} GHz/V")
+        presets[n] = dict(band=band[n], v=vl, coef=coef, kvco=kv)
     return presets
 
 
-def loop_deck(dk, name, n, band, vpre, td, t_stop, save_all=False):
+# ------------------------------------------------------------------------------------------
+# loop decks
+
+def loop_deck(dk, name, n, pre, td, t_stop, kind, standins=()):
+    """kind: 'settle' (fitted oscillator and dividers), 'whole' (every block on transistors)."""
     r = RATIOS[n]
-    lines = [f"* newtxpll loop bench: whole loop /{n} ({name})"] + dk.includes() + dk.supplies()
+    if kind == "settle":
+        swaps = dict(SETTLE_STANDINS)
+    else:
+        swaps = {s: s + "_b" for s in standins}
+    pll = dk.pll_with(name, swaps)
+    lines = [f"* newtxpll loop bench: /{n} {kind} run ({name})"]
+    lines += dk.includes(pll, standins=bool(swaps)) + dk.supplies()
     lines += [
         "xpll ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open en vdd vcc 0 pll",
         "xload out_p out_n vccl 0 serdes_load",
@@ -218,30 +285,33 @@ def loop_deck(dk, name, n, band, vpre, td, t_stop, save_all=False):
         f"vref ref_src 0 pulse(0 {dk.vdd} {td} 50p 50p {TREF / 2 - 50e-12} {TREF})",
         "rref ref_src ref_in 50",
     ]
-    lines += dk.controls(band, r["code"], r["sel32"])
-    if dk.standins:
-        # the stand-ins' parameters: the VCO at the target at the preset vctrl, 0.9 GHz/V
-        lines.append(f".param sb_ndiv={n} sb_f0={r['f']} sb_v0={vpre} sb_kv=0.9e9")
-    # presets: the filter at the lock vctrl (both capacitors), the tank kicked off balance
-    ic = f".ic v(xpll.vctrl)={vpre} v(xpll.xlf.{LF_C1_NODE})={vpre}"
-    if "vco" not in dk.standins:
-        ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
-    else:
+    lines += dk.controls(pre["band"], r["code"], r["sel32"])
+    c2, c1, c0 = pre["coef"]
+    lines.append(f".param fit_c0={c0} fit_c1={c1} fit_c2={c2} fit_n={n}")
+    lines.append(f".param sb_ndiv={n} sb_f0={r['f']} sb_v0={pre['v']} sb_kv={pre['kvco']}")
+    ic = f".ic v(xpll.vctrl)={pre['v']} v(xpll.xlf.{LF_C1_NODE})={pre['v']}"
+    if "vco" in swaps:
         ic += " v(xpll.xvco.ph)=0"   # the stand-in's phase integrator starts at zero
+    else:
+        ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
+    vecs = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.xlf.%s) i(vdd) i(vcc)" % LF_C1_NODE
+    if kind == "ten":
+        vecs += " v(xpll.tank_p) v(xpll.tank_n)"
+    step = T_STEP_FIT if kind == "settle" else T_STEP
     lines += [ic, ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(xpll.ref) v(xpll.fb) v(xpll.vctrl) i(vdd) i(vcc)",
-              f"tran {T_STEP} {t_stop}",
+              f"save {vecs}",
+              f"tran {step} {t_stop}",
               "rusage traniter tranpoints trantime",
-              f"wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.vctrl) i(vdd) i(vcc)",
+              f"wrdata {name}.txt {vecs}",
               ".endc", ".end"]
-    path = os.path.join(dk.dir, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return path, os.path.join(dk.dir, f"{name}.txt")
+    return dk.write(name, lines), os.path.join(dk.dir, f"{name}.txt")
 
 
-def read_loop(path, vdd):
-    names = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vdd)", "i(vcc)"]
+def read_loop(path, vdd, tank=False):
+    names = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", f"v(xpll.xlf.{LF_C1_NODE})",
+             "i(vdd)", "i(vcc)"]
+    if tank:
+        names += ["v(xpll.tank_p)", "v(xpll.tank_n)"]
     t, v = wave.read_wrdata(path, names)
     ref = wave.crossings(t, v["v(xpll.ref)"], vdd / 2, "rise", hyst=0.05 * vdd)
     fb = wave.crossings(t, v["v(xpll.fb)"], vdd / 2, "rise", hyst=0.05 * vdd, allow_none=True)
@@ -249,55 +319,134 @@ def read_loop(path, vdd):
 
 
 def pair_errors(ref, fb):
-    """Error of each reference edge against its nearest feedback edge (fb - ref, s). Reference edges
-    with no feedback edge within half a period are left out (start-up)."""
-    out_t, out_e = [], []
+    """Error of each reference edge against its nearest feedback edge (fb - ref, s), from the
+    first reference edge that has a feedback edge within half a period on; fails if a later one
+    has none."""
     if len(fb) == 0:
-        return np.array(out_t), np.array(out_e)
-    for tr in ref:
-        j = int(np.argmin(np.abs(fb - tr)))
-        if abs(fb[j] - tr) < TREF / 2:
-            out_t.append(tr)
-            out_e.append(fb[j] - tr)
-    return np.array(out_t), np.array(out_e)
+        raise BenchError("no feedback edge")
+    first = next((k for k, tr in enumerate(ref) if np.min(np.abs(fb - tr)) < TREF / 2), None)
+    if first is None or len(ref) - first < 2:
+        raise BenchError("fewer than two reference edges paired with feedback edges")
+    return wave.edge_pairs_error(ref[first:], fb)
 
 
-def rusage(log):
-    text = open(log).read()
-    pts = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    tt = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
-    if not pts or not tt:
-        raise BenchError(f"{os.path.basename(log)}: no rusage lines")
-    return int(pts.group(1)), float(tt.group(1))
+def first_error(data, vdd):
+    t, v, ref, fb = read_loop(data, vdd)
+    near = fb[np.abs(fb - ref[0]) < TREF / 2] if len(fb) else fb
+    if len(near) == 0:
+        raise BenchError(f"{os.path.basename(data)}: no feedback edge near the first reference edge")
+    return near[int(np.argmin(np.abs(near - ref[0])))] - ref[0]
 
 
-def set_phase(dk, n, band, vpre, log):
-    """Short runs placing the first reference edge so that its error lies in START_ERR."""
-    td = 3.0e-9
+def set_phase(dk, presets, ratios, kind, accept, aim, log, standins=()):
+    """Short runs of both ratios side by side, placing the reference's first edge so that the first
+    comparison's error (fb - ref) lies in `accept` (lo, hi)."""
+    td = {n: 3.0e-9 for n in ratios}
+    todo = list(ratios)
     for attempt in range(4):
-        path, data = loop_deck(dk, f"phase{n}_{attempt}", n, band, vpre, td, td + 1.5e-9)
-        run_ngspice(path, path[:-3] + ".log")
-        t, v, ref, fb = read_loop(data, dk.vdd)
-        fb_after = fb[fb > ref[0] - TREF / 2] if len(fb) else fb
-        if len(fb_after) == 0:
-            raise BenchError(f"/{n}: no feedback edge near the first reference edge")
-        j = int(np.argmin(np.abs(fb_after - ref[0])))
-        err = fb_after[j] - ref[0]
-        log.append(f"/{n} phase set {attempt}: td {td * 1e9:.3f} ns, first error {err * 1e12:.1f} ps")
-        if START_ERR[0] <= -err <= START_ERR[1]:
+        decks = {}
+        for n in todo:
+            decks[n] = loop_deck(dk, f"{kind}_phase{n}_{attempt}", n, presets[n], td[n],
+                                 td[n] + TREF + 1.5e-9, kind, standins)
+        run_all([d[0] for d in decks.values()])
+        still = []
+        for n, (path, data) in decks.items():
+            err = first_error(data, dk.vdd)
+            log.append(f"/{n} {kind} phase set {attempt}: td {td[n] * 1e9:.3f} ns, first error "
+                       f"{err * 1e12:.1f} ps")
+            if accept[0] <= err <= accept[1]:
+                continue
+            # Move the reference so that the first error becomes `aim`. Before the first
+            # reference edge the PFD has seen feedback edges only (dn is set), so a start with the
+            # feedback leading is the one that the PFD reads the same way as the pairing here.
+            td[n] = td[n] + err - aim
+            if td[n] < 2.0e-9:
+                td[n] += TREF
+            still.append(n)
+        todo = still
+        if not todo:
             return td
-        # Move the reference so that the feedback edge leads it by ~250 ps. Before the first
-        # reference edge the PFD has seen feedback edges only (dn is set), so a start with the
-        # feedback leading is the one that the PFD reads the same way as the pairing here.
-        td = td + err + 250e-12
-        if td < 2.0e-9:
-            td += TREF
-    raise BenchError(f"/{n}: could not place the start error within {START_ERR}")
+    raise BenchError(f"/{todo}: could not place the first error within {accept}")
+
+
+# ------------------------------------------------------------------------------------------
+# the runs and their figures
+
+def settle_figures(dk, n, data, log_path, wall, kind):
+    npts, ttran = rusage(log_path)
+    t, v, ref, fb = read_loop(data, dk.vdd)
+    te, err = pair_errors(ref, fb)
+    if len(err) < LAST_N + 1:
+        raise BenchError(f"/{n}: only {len(err)} paired edges")
+    worst, mean = wave.phase_error_stats(te, err, LAST_N)
+    np.savetxt(os.path.join(dk.dir, f"phase_err_{n}.csv"), np.column_stack([te, err]),
+               delimiter=",", header=f"t_ref_s,err_s (fb - ref), {kind} run")
+    out = dict(start=abs(err[0]), start_signed=err[0], worst=worst, mean=mean, npts=npts,
+               ttran=ttran, wall=wall, vfin=float(v["v(xpll.vctrl)"][-1]))
+    if kind == "whole":
+        t_from = te[-LAST_N]
+        out["pdd"] = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from)
+        out["pcc"] = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from)
+    return out
+
+
+def vco_count(t, tank_p, tank_n, fb_edges):
+    """VCO cycles (rising zero crossings of tank_p - tank_n) between successive feedback edges."""
+    d = tank_p - tank_n
+    cr = wave.crossings(t, d, 0.0, "rise", hyst=0.05)
+    return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])])
+
+
+def ten_figures(dk, n, data, log_path, wall):
+    npts, ttran = rusage(log_path)
+    t, v, ref, fb = read_loop(data, dk.vdd, tank=True)
+    te, err = pair_errors(ref, fb)
+    if len(err) < TEN:
+        raise BenchError(f"/{n}: ten-cycle run has {len(err)} paired edges")
+    te, err = te[:TEN], err[:TEN]
+    fbe = fb[(fb >= te[0] - TREF / 2) & (fb <= te[-1] + TREF / 2)]
+    counts = vco_count(t, v["v(xpll.tank_p)"], v["v(xpll.tank_n)"], fbe)
+    if counts.size == 0:
+        raise BenchError(f"/{n}: no whole feedback period in the ten-cycle run")
+    # the correction's sign: the filter's integrating node (C1) from the first to the last pair
+    c1 = v[f"v(xpll.xlf.{LF_C1_NODE})"]
+    dv = float(np.interp(te[-1], t, c1) - np.interp(te[0], t, c1))
+    mean_err = float(np.mean(err))
+    # fb lagging (err > 0) must raise vctrl (up current), fb leading must lower it
+    ok = int(np.sign(dv) == np.sign(mean_err) and mean_err != 0)
+    t_from = te[-5]
+    pdd = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from, t_to=te[-1])
+    pcc = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from, t_to=te[-1])
+    return dict(counts=counts, dv=dv, mean_err=mean_err, err0=err[0], err_last=err[-1], ok=ok,
+                pdd=pdd, pcc=pcc, npts=npts, ttran=ttran, wall=wall)
+
+
+def run_two_form(dk, presets, ratios, log):
+    """The settling run and the ten-cycle transistor run, both ratios side by side."""
+    td_s = set_phase(dk, presets, ratios, "settle", (-START_ERR[1], -START_ERR[0]), -START_AIM, log)
+    td_t = set_phase(dk, presets, ratios, "ten", (-LOCK_ERR, LOCK_ERR), LOCK_AIM, log)
+    jobs = {}
+    for n in ratios:
+        p, d = loop_deck(dk, f"settle{n}", n, presets[n], td_s[n], T_STOP, "settle")
+        jobs[("settle", n)] = (start_ngspice(p), d)
+        t_stop = td_t[n] + (TEN + 1.5) * TREF
+        p, d = loop_deck(dk, f"ten{n}", n, presets[n], td_t[n], t_stop, "ten")
+        jobs[("ten", n)] = (start_ngspice(p), d)
+    res = {}
+    for (kind, n), (job, data) in jobs.items():
+        wall = finish(job)
+        if kind == "settle":
+            res[(kind, n)] = settle_figures(dk, n, data, job[2], wall, "settle")
+        else:
+            res[(kind, n)] = ten_figures(dk, n, data, job[2], wall)
+    return res
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--stand-ins", default="", help="development only: leaves to replace")
+    ap.add_argument("--whole", action="store_true",
+                    help="the whole loop on transistors to 0.52 us (the main job; hours)")
+    ap.add_argument("--stand-ins", default="", help="development only, with --whole")
     ap.add_argument("--t-stop", type=float, default=T_STOP)
     ap.add_argument("--ratios", default="31,32")
     args = ap.parse_args()
@@ -305,64 +454,64 @@ def main():
     for s in standins:
         if s not in STANDIN_OK:
             raise BenchError(f"no stand-in for {s}")
-    rundir = getenv("SIGNOFF_DIR")
-    dk = Deck(rundir, standins)
+    dk = Deck(getenv("SIGNOFF_DIR"))
     log = []
     ratios = [int(x) for x in args.ratios.split(",")]
-    if standins and any(s in standins for s in ("vco",)):
-        presets = {n: (4 if n == 32 else 3, 0.5 * dk.vdd) for n in ratios}
-    else:
-        presets = choose_presets(dk, log)
-    # phase set and locked runs, both ratios side by side
-    tds = {}
-    for n in ratios:
-        band, vpre = presets[n]
-        tds[n] = set_phase(dk, n, band, vpre, log)
-    procs = {}
-    for n in ratios:
-        band, vpre = presets[n]
-        path, data = loop_deck(dk, f"lock{n}", n, band, vpre, tds[n], args.t_stop)
-        t0 = time.time()
-        p, f = run_ngspice(path, path[:-3] + ".log", wait=False)
-        procs[n] = (p, f, path, data, t0)
-    results = {}
-    for n, (p, f, path, data, t0) in procs.items():
-        rc = p.wait()
-        wall = time.time() - t0
-        f.close()
-        check_log(path[:-3] + ".log", rc)
-        npts, ttran = rusage(path[:-3] + ".log")
-        t, v, ref, fb = read_loop(data, dk.vdd)
-        te, err = pair_errors(ref, fb)
-        if len(err) < LAST_N + 1:
-            raise BenchError(f"/{n}: only {len(err)} paired edges")
-        start = abs(err[0])
-        worst, mean = wave.phase_error_stats(te, err, LAST_N)
-        t_from = te[-LAST_N]
-        p_dd = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from)
-        p_cc = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from)
-        results[n] = dict(start=start, worst=worst, mean=mean, pdd=p_dd, pcc=p_cc, npts=npts,
-                          ttran=ttran, wall=wall, vfin=float(v["v(xpll.vctrl)"][-1]),
-                          te=te, err=err)
-        np.savetxt(os.path.join(rundir, f"phase_err_{n}.csv"), np.column_stack([te, err]),
-                   delimiter=",", header="t_ref_s,err_s (fb - ref)")
+    presets = choose_presets(dk, ratios, log)
+    if args.whole:
+        td = set_phase(dk, presets, ratios, "whole", (-START_ERR[1], -START_ERR[0]), -START_AIM,
+                       log, standins)
+        decks = {n: loop_deck(dk, f"whole{n}", n, presets[n], td[n], args.t_stop, "whole",
+                              standins) for n in ratios}
+        jobs = {n: start_ngspice(p) for n, (p, d) in decks.items()}
+        res = {n: settle_figures(dk, n, decks[n][1], jobs[n][2], finish(jobs[n]), "whole")
+               for n in ratios}
+        for line in log:
+            print("# " + line)
+        for n in ratios:
+            r = res[n]
+            print(f"# /{n} whole run (every block on transistors): band {presets[n]['band']}, "
+                  f"cp code {RATIOS[n]['code']}, preset vctrl {presets[n]['v']:.4f} V, final "
+                  f"vctrl {r['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
+                  f"{r['mean'] * 1e12:.2f} ps")
+            print(f"start_err_ps = {r['start'] * 1e12:.2f}")
+            print(f"phase_err_ps = {r['worst'] * 1e12:.2f}")
+            print(f"power_mw = {(r['pdd'] + r['pcc']) * 1e3:.3f}")
+            print(f"whole_sim_us_{n} = {args.t_stop * 1e6:.3f}")
+            print(f"whole_wall_s_{n} = {r['wall']:.1f}")
+            print(f"whole_ms_per_step_{n} = {1e3 * r['ttran'] / r['npts']:.3f}")
+        return
+    res = run_two_form(dk, presets, ratios, log)
     for line in log:
         print("# " + line)
     for n in ratios:
-        r = results[n]
-        band, vpre = presets[n]
-        print(f"# /{n}: band {band}, cp code {RATIOS[n]['code']}, preset vctrl {vpre:.4f} V, "
-              f"final vctrl {r['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
-              f"{r['mean'] * 1e12:.2f} ps")
-        print(f"start_err_ps = {r['start'] * 1e12:.2f}")
-        print(f"phase_err_ps = {r['worst'] * 1e12:.2f}")
-        print(f"power_mw = {(r['pdd'] + r['pcc']) * 1e3:.3f}")
-        print(f"power_vdd_{n}_mw = {r['pdd'] * 1e3:.3f}")
-        print(f"power_vcc_{n}_mw = {r['pcc'] * 1e3:.3f}")
-        print(f"sim_us_{n} = {args.t_stop * 1e6:.3f}")
-        print(f"wall_s_{n} = {r['wall']:.1f}")
-        print(f"steps_{n} = {r['npts']}")
-        print(f"ms_per_step_{n} = {1e3 * r['ttran'] / r['npts']:.3f}")
+        s, t = res[("settle", n)], res[("ten", n)]
+        print(f"# /{n}: band {presets[n]['band']}, cp code {RATIOS[n]['code']}, preset vctrl "
+              f"{presets[n]['v']:.4f} V, Kvco {presets[n]['kvco'] / 1e9:.3f} GHz/V")
+        print(f"# /{n} settle run (fitted oscillator and dividers, the rest transistors): final "
+              f"vctrl {s['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
+              f"{s['mean'] * 1e12:.2f} ps")
+        print(f"# /{n} ten run (every block on transistors, from lock): counts "
+              f"{' '.join(str(c) for c in t['counts'])}; error {t['err0'] * 1e12:.1f} -> "
+              f"{t['err_last'] * 1e12:.1f} ps; C1 moved {t['dv'] * 1e3:.3f} mV")
+        print(f"start_err_ps = {s['start'] * 1e12:.2f}")
+        print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
+        print(f"power_mw = {(t['pdd'] + t['pcc']) * 1e3:.3f}")
+        print(f"settle_mean_err_{n}_ps = {s['mean'] * 1e12:.2f}")
+        print(f"settle_wall_s_{n} = {s['wall']:.1f}")
+        print(f"settle_ms_per_step_{n} = {1e3 * s['ttran'] / s['npts']:.3f}")
+        print(f"ten_count_{n} = {int(np.min(t['counts']))}")
+        print(f"ten_count_max_{n} = {int(np.max(t['counts']))}")
+        print(f"ten_correction_ok_{n} = {t['ok']}")
+        print(f"ten_power_vdd_{n}_mw = {t['pdd'] * 1e3:.3f}")
+        print(f"ten_power_vcc_{n}_mw = {t['pcc'] * 1e3:.3f}")
+        print(f"ten_wall_s_{n} = {t['wall']:.1f}")
+        print(f"ten_steps_{n} = {t['npts']}")
+        print(f"ten_ms_per_step_{n} = {1e3 * t['ttran'] / t['npts']:.3f}")
+    bad = [n for n in ratios if res[("ten", n)]["ok"] != 1
+           or set(res[("ten", n)]["counts"].tolist()) != {n}]
+    if bad:
+        raise BenchError(f"ten-cycle transistor run: wrong count or correction sign for /{bad}")
 
 
 if __name__ == "__main__":

@@ -13,12 +13,15 @@ Runs from the project root inside the sign-off environment ($SIGNOFF_DIR, $SIGNO
 $SIGNOFF_NETLIST with the outbuf cell); exits non-zero when a simulation fails or a figure
 can't be measured.
 """
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pllmeas import MeasureError, duty_cycle, farthest, frequency, least_peak, mean_power  # noqa: E402
+from pllmeas.bench import read_run, run_decks, run_main, signoff_env  # noqa: E402
 
 F_CLK = 16.1e9
 STEPS_PER_CYCLE = 50
@@ -26,18 +29,6 @@ T_STOP = 3.0e-9          # 48 cycles: the buffer settles within about 0.5 ns
 T_MEAS = 1.5e-9          # measure over the last 1.5 ns (about 24 cycles)
 AMPLITUDES = (0.4, 0.6)  # tank swing a side, V
 IB = 100e-6
-
-
-def fail(msg):
-    print(f"outbuf bench: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    val = os.environ.get(name)
-    if not val:
-        fail(f"{name} is not set (run through signoff or scripts/devrun)")
-    return val
 
 
 def deck_text(header, netlist, load, amp, out):
@@ -68,91 +59,40 @@ wrdata {out} v(out_p) v(out_n) i(vcco) v(ib) v(tank_p)
 """
 
 
-def crossings(t, x, rising=True):
-    """Interpolated times where x crosses zero upwards (or downwards)."""
-    s = np.sign(x)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - x[idx] * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx])
-
-
-def duty_of(t, d):
-    """Duty cycle (fraction) of a zero-mean periodic signal from its crossings."""
-    up = crossings(t, d, True)
-    dn = crossings(t, d, False)
-    if len(up) < 4 or len(dn) < 4:
-        raise ValueError("too few crossings")
-    highs = []
-    for u in up[:-1]:
-        nxt = dn[dn > u]
-        if len(nxt):
-            highs.append(nxt[0] - u)
-    period = np.mean(np.diff(up))
-    return float(np.mean(highs[:len(up) - 1]) / period), float(period)
-
-
-def least_peak(t, v, period):
-    """Least single-ended peak over whole cycles: min of (max - mean) and (mean - min)."""
-    mean = np.mean(v)
-    peaks = []
-    t0 = t[0]
-    while t0 + period <= t[-1] + 1e-15:
-        m = (t >= t0) & (t < t0 + period)
-        seg = v[m]
-        peaks += [seg.max() - mean, mean - seg.min()]
-        t0 += period
-    if not peaks:
-        raise ValueError("window shorter than a cycle")
-    return float(min(peaks))
-
-
 def measure(path, vcc):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise ValueError("no waveform")
-    t, vp, vn, ivcc, vib = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    win = t >= T_STOP - T_MEAS
-    # resample on a uniform grid so that averages are time averages
-    tu = np.linspace(T_STOP - T_MEAS, T_STOP, 6001)
-    vpu, vnu = np.interp(tu, t, vp), np.interp(tu, t, vn)
-    duty, period = duty_of(tu, vpu - vnu)
+    """(swing, duty, power, ib pin voltage) of one run, over the last T_MEAS."""
+    t, d = read_run(path, ["v(out_p)", "v(out_n)", "i(vcco)", "v(ib)"], T_STOP)
+    t0 = T_STOP - T_MEAS
+    win = t >= t0
+    tw, vp, vn = t[win], d["v(out_p)"][win], d["v(out_n)"][win]
+    duty = duty_cycle(tw, vp - vn, 0.0)
+    period = 1.0 / frequency(tw, vp - vn, 0.0)
     if abs(period * F_CLK - 1) > 0.01:
-        raise ValueError(f"output period {period:.4e} s is not the input's")
-    n = int(T_MEAS / period)
-    tw = np.linspace(T_STOP - n * period, T_STOP, 4001)
-    swing = min(least_peak(tw, np.interp(tw, t, vp), period),
-                least_peak(tw, np.interp(tw, t, vn), period))
-    power = -np.mean(np.interp(tw, t, ivcc)) * vcc + IB * np.mean(vib[win])
-    return swing, duty, power, float(np.mean(vib[win]))
+        raise MeasureError(f"output period {period:.4e} s is not the input's")
+    swing = min(least_peak(t, d["v(out_p)"], period, t_from=t0),
+                least_peak(t, d["v(out_n)"], period, t_from=t0))
+    # the vcc supply over the whole periods of the swing's window, plus the bias pin's IB
+    t_from = T_STOP - int(T_MEAS / period) * period
+    power = (mean_power(t, np.full(t.size, vcc), d["i(vcco)"], t_from=t_from)
+             + mean_power(t, d["v(ib)"], np.full(t.size, -IB), t_from=t_from))
+    return swing, duty, power, float(np.mean(d["v(ib)"][win]))
 
 
 def main():
-    rundir = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vcc = float(env("SIGNOFF_VCC"))
-    load = Path(__file__).resolve().parent / "serdes_load.sp"
+    so = signoff_env()
+    rundir, header, netlist, vcc = Path(so.dir), so.header, so.netlist, so.vcc
+    load = ROOT / "benches" / "serdes_load.sp"
+    tags = {amp: f"outbuf_a{int(amp * 1000)}" for amp in AMPLITUDES}
+    run_decks(rundir, [(tag, deck_text(header, netlist, load, amp, rundir / f"{tag}.dat"), [f"{tag}.dat"])
+                       for amp, tag in tags.items()])
     results = []
-    for amp in AMPLITUDES:
-        tag = f"outbuf_a{int(amp * 1000)}"
-        out = rundir / f"{tag}.dat"
-        deck = rundir / f"{tag}.sp"
-        if out.exists():
-            out.unlink()
-        deck.write_text(deck_text(header, netlist, load, amp, out))
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir,
-                             capture_output=True, text=True)
-        (rundir / f"{tag}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or not out.exists():
-            fail(f"ngspice failed on {deck.name} (see {tag}.log)")
-        try:
-            results.append(measure(out, vcc))
-        except (ValueError, IndexError) as exc:
-            fail(f"can't measure {deck.name}: {exc}")
+    for amp, tag in tags.items():
+        results.append(measure(rundir / f"{tag}.dat", vcc))
         s, d, p, vib = results[-1]
         print(f"amp {amp} V: swing {s*1e3:.1f} mV, duty {d*100:.3f} %, power {p*1e3:.2f} mW, "
               f"ib pin {vib:.3f} V", file=sys.stderr)
     swing = min(r[0] for r in results)
-    duty = max((r[1] for r in results), key=lambda d: abs(d - 0.5))
+    duty = farthest([r[1] for r in results], 0.5)
     power = max(r[2] for r in results)
     print(f"swing_mv = {swing * 1e3:.2f}")
     print(f"duty_pct = {duty * 100:.3f}")
@@ -161,4 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_main("outbuf bench", main)

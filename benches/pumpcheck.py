@@ -14,7 +14,11 @@ Prints (name = number):
   reset_ps                    their mean: the PFD's reset pulse
   zero_charge_fc              net charge into vctrl a reference cycle, ref and fb in phase
   lead_charge_fc              the same with ref leading fb by 100 ps (must be > 0: up raises vctrl)
-  lead_sign_ok                1 when lead_charge_fc > 0 and exceeds zero_charge_fc, else 0
+  lag_charge_fc               the same with ref lagging fb by 100 ps (must be < 0)
+  lead_sign_ok                1 when lead > 0 > lag and lead > zero > lag, else 0
+  static_offset_ps            the ref lead (signed: > 0 when ref must lead fb) at which the net
+                              charge a cycle is zero: linear interpolation between the bracketing
+                              pair of the runs above, refined by one more run at that estimate
 ref and fb come from pulse sources through 1 kohm with 30 ps edges at 500 MHz; the PFD drives
 the pump, whose vctrl is held by a voltage source at 0.6 V (the charge is its current's integral).
 Exits non-zero when a simulation fails or a figure can't be measured.
@@ -23,6 +27,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 500e6
@@ -86,6 +91,19 @@ def worst_abs(values):
     return max(abs(v) for v in values)
 
 
+def zero_crossing(points):
+    """Lead (s) at which the charge is zero, by linear interpolation between the closest pair
+    of runs whose charges have opposite signs (points: {lead_s: charge_c})."""
+    leads = sorted(points)
+    pairs = [(a, b) for a, b in zip(leads, leads[1:]) if points[a] * points[b] <= 0]
+    if not pairs:
+        raise BenchError("net charge does not change sign over the swept leads: "
+                         + ", ".join(f"{a*1e12:+.1f} ps: {points[a]*1e15:+.2f} fC" for a in leads))
+    a, b = min(pairs, key=lambda p: p[1] - p[0])
+    qa, qb = points[a], points[b]
+    return a if qa == qb else a - qa * (b - a) / (qb - qa)
+
+
 def head(header, netlist):
     return f"""* pumpcheck
 .include {header}
@@ -131,18 +149,18 @@ vct vctrl 0 {VMID}
 .options method=trap
 .control
 tran 1p {ncyc * per:.5g} 0 1p
-meas tran wup trig v(up) val={vdd/2:.4f} rise=5 targ v(up) val={vdd/2:.4f} fall=5
-meas tran wdn trig v(dn) val={vdd/2:.4f} rise=5 targ v(dn) val={vdd/2:.4f} fall=5
+meas tran wup trig v(up) val={vdd/2:.4f} td={t0:.5g} rise=1 targ v(up) val={vdd/2:.4f} td={t0:.5g} fall=1
+meas tran wdn trig v(dn) val={vdd/2:.4f} td={t0:.5g} rise=1 targ v(dn) val={vdd/2:.4f} td={t0:.5g} fall=1
 meas tran qnet integ i(vct) from={t0:.5g} to={t1:.5g}
 let qcyc = qnet/{(t1 - t0) * FREF:.0f}
 echo RESULT wup $&wup
 echo RESULT wdn $&wdn
 echo RESULT qcyc $&qcyc
 set filetype=ascii
-write {{raw}} v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) v(xpfd.rst) v(xpfd.rd) i(vct) v(xcp.vrep) v(xcp.pu) v(xcp.nd)
+write {{raw}} v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vct) v(xcp.vrep) v(xcp.pu) v(xcp.nd)
 .endc
 .end
-""".replace("{raw}", os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"pfd_{int(round(lead_s*1e12))}.raw"))
+""".replace("{raw}", os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"pfd_{lead_s*1e12:+.1f}.raw"))
 
 
 def main():
@@ -159,8 +177,16 @@ def main():
     # i(vct) is the current the pump drives into vctrl: > 0 for up, < 0 for down
     mis = {k: mismatch_pct(up[f"up_{k}"], -dn[f"dn_{k}"]) for k in vpoints}
 
-    zero = run_deck(rundir, "pfd_zero", tran_deck(header, netlist, 0.0, vdd), ["wup", "wdn", "qcyc"])
-    lead = run_deck(rundir, "pfd_lead", tran_deck(header, netlist, 100e-12, vdd), ["qcyc"])
+    # the three phase runs are independent: two ngspice processes at a time
+    runs = [("pfd_zero", 0.0, ["wup", "wdn", "qcyc"]), ("pfd_lead", 100e-12, ["qcyc"]),
+            ("pfd_lag", -100e-12, ["qcyc"])]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        zero, lead, lag = pool.map(
+            lambda r: run_deck(rundir, r[0], tran_deck(header, netlist, r[1], vdd), r[2]), runs)
+    points = {0.0: zero["qcyc"], 100e-12: lead["qcyc"], -100e-12: lag["qcyc"]}
+    est = zero_crossing(points)
+    points[est] = run_deck(rundir, "pfd_offset", tran_deck(header, netlist, est, vdd), ["qcyc"])["qcyc"]
+    offset = zero_crossing(points)
 
     figs = {
         "icp_up_ua": up["up_mid"] * 1e6,
@@ -174,8 +200,11 @@ def main():
         "reset_ps": 0.5 * (zero["wup"] + zero["wdn"]) * 1e12,
         "zero_charge_fc": zero["qcyc"] * 1e15,
         "lead_charge_fc": lead["qcyc"] * 1e15,
+        "lag_charge_fc": lag["qcyc"] * 1e15,
     }
-    figs["lead_sign_ok"] = 1 if (lead["qcyc"] > 0 and lead["qcyc"] > zero["qcyc"]) else 0
+    figs["lead_sign_ok"] = 1 if (lead["qcyc"] > 0 and lead["qcyc"] > zero["qcyc"] > lag["qcyc"]
+                                 and lag["qcyc"] < 0) else 0
+    figs["static_offset_ps"] = offset * 1e12
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
     return 0

@@ -93,3 +93,30 @@ c1 nz vss 40p
 c2 vctrl vss 2.7p
 r2 vctrl vss 1e12
 .ends lf_b
+
+* ---- Fitted stand-ins of the loop bench's settling run (two-run form) ----
+* vco_fit: the VCO as a phase integrator whose frequency is the quadratic fit
+*   f(vctrl) = fit_c0 + fit_c1*vctrl + fit_c2*vctrl^2
+* measured at this corner with the VCO's real loads (the loop bench's probe). It puts the phase
+* divided by the ratio on tank_p (vcc + 0.4 sin(phase/N)), so that divchain_fit needs no 16 GHz
+* waveform and the run steps at the reference's pace. tank_n carries the same, inverted.
+.subckt vco_fit vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss
+bph vss ph i=2*3.14159265358979*(fit_c0 + fit_c1*v(vctrl) + fit_c2*v(vctrl)*v(vctrl))/fit_n
+cph ph vss 1
+rph ph vss 1e15  $ a DC path; the deck presets v(ph)
+bp tank_p vss v=v(vcc)+0.4*sin(v(ph))
+bn tank_n vss v=v(vcc)-0.4*sin(v(ph))
+rib ib_vco vss 5k
+.ends vco_fit
+
+* divchain_fit: the divider chain and retimer as a comparator on the divided phase, with the
+* chain's CMOS output edge (about 30 ps) through 500 ohm (the retimer's output).
+.subckt divchain_fit tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc vss
+bfb fbi vss v=0.5*v(vdd)*(1+tanh(12*(v(tank_p)-v(tank_n))))
+rfb fbi fb 500
+rk clk4 vss 1meg
+r1 ib_cml1 vss 5k
+r2 ib_cml2 vss 5k
+r3 ib_c2c vss 5k
+r4 ib_m2c vss 5k
+.ends divchain_fit

@@ -1,24 +1,28 @@
 """vco bench: tuning curves of the LC VCO (transistors), all eight bands over the pump's window.
 
 For the corner in $SIGNOFF_HEADER: every band at NV vctrl points from 0.3 V to vdd - 0.3 V, the
-frequency from the zero crossings of v(tank_p) - v(tank_n) after start-up (trap, 1 ps steps,
->= 50 a cycle). vctrl is driven from a DC source through the loop filter's 4.6 kohm, ib_vco from
+frequency from the rising zero crossings of v(tank_p) - v(tank_n) after start-up (the
+least-squares fit of their times; trap, 1 ps steps, >= 50 a cycle). vctrl is driven from a DC source through the loop filter's 4.6 kohm, ib_vco from
 a 200 uA bench current source (the bias block's stand-in); the tank carries the coil and the
 transistor stand-in of the divider's and the output buffer's input followers
 (benches/vco_load.inc). Two ngspice processes, each one deck with every run in its .control.
 
 Prints (each once): fmin_ghz, fmax_ghz, overlap_pct, kvco_b<k>_ghz_v (k = 0..7), kvco_spread_pct,
 drift_mhz, power_mw. Writes $SIGNOFF_DIR/tuning.csv (band, vctrl, f_ghz).
-Exits non-zero when a simulation fails or a crossing is missing.
+Exits non-zero when a simulation fails, a record is cut short or a tank does not oscillate.
 """
 import os
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from pllmeas import (MeasureError, band_overlap_pct, crossings, frequency_fit,  # noqa: E402
+                     kvco, mean_power, spread_pct)
+from pllmeas.bench import read_run, run_decks, run_main, signoff_env  # noqa: E402
+
 NV = 9                 # vctrl points over the window
 TSTOP = 2.5e-9         # start-up (kicked) settles in < 1 ns; measure over the second half
 TMEAS = 1.25e-9
@@ -29,45 +33,17 @@ RLF = 4.6e3            # loop filter resistor that drives vctrl
 IB = 200e-6            # ib_vco from the bias block
 DRIFT_BAND = 4
 DRIFT_TEMPS = (-40.0, 125.0)
+VDIFF = "v(tank_p)-v(tank_n)"
 
 
-def fail(msg):
-    print(f"vco bench: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail(f"${name} is not set")
-    return v
-
-
-def freq_from_crossings(t, v):
-    """Frequency (Hz) from the rising zero crossings of v(t), linearly interpolated.
-
-    Returns (f, n_crossings, peak); f is None when fewer than MIN_CYCLES crossings are found.
-    """
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.size < 3 or t.size != v.size:
-        return None, 0, 0.0
-    i = np.where((v[:-1] < 0.0) & (v[1:] >= 0.0))[0]
-    if i.size < MIN_CYCLES:
-        return None, int(i.size), float(np.max(np.abs(v)))
-    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    # least-squares slope of crossing time against cycle index: the period
-    n = np.arange(tc.size)
-    period = np.polyfit(n, tc, 1)[0]
-    return 1.0 / period, int(i.size), float(np.max(np.abs(v)))
-
-
-def band_overlap_pct(lo_a, hi_a, lo_b, hi_b):
-    """Overlap of two frequency ranges as a percentage of the narrower one (negative: a gap)."""
-    narrow = min(hi_a - lo_a, hi_b - lo_b)
-    if narrow <= 0:
-        return float("nan")
-    return 100.0 * (min(hi_a, hi_b) - max(lo_a, lo_b)) / narrow
+def tank_frequency(t, v, name):
+    """Frequency (Hz) from the rising zero crossings of the tank's differential voltage;
+    MeasureError when the tank has not started (too few crossings or too small a swing)."""
+    n = crossings(t, v, 0.0, "rise", allow_none=True).size
+    amp = float(np.max(np.abs(v)))
+    if n < MIN_CYCLES or amp < MIN_AMP:
+        raise MeasureError(f"run {name}: {n} crossings, peak {amp:.3f} V: the tank did not oscillate")
+    return frequency_fit(t, v, 0.0)
 
 
 def deck_text(runs, header, netlist, vdd, rundir, tag):
@@ -121,24 +97,9 @@ def run_name(band, k, temp):
     return f"vco_b{band}_v{k}" + ("" if temp is None else f"_t{int(round(temp))}")
 
 
-def read_run(path):
-    if not os.path.exists(path):
-        return None
-    try:
-        a = np.loadtxt(path, skiprows=1)
-    except ValueError:
-        return None
-    if a.ndim != 2 or a.shape[0] < 10 or a.shape[1] < 4:
-        return None
-    return a
-
-
 def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    rundir = env("SIGNOFF_DIR")
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    so = signoff_env()
+    header, netlist, rundir, vdd, vcc, corner = so.header, so.netlist, so.dir, so.vdd, so.vcc, so.corner
     t0 = time.time()
     vlo, vhi = 0.3, vdd - 0.3
     vgrid = np.linspace(vlo, vhi, NV)
@@ -147,44 +108,19 @@ def main():
     runs_a = [(b, k, vgrid[k], None) for b in range(4) for k in range(NV)]
     runs_b = [(b, k, vgrid[k], None) for b in range(4, 8) for k in range(NV)]
     runs_b += [(DRIFT_BAND, kmid, vgrid[kmid], t) for t in DRIFT_TEMPS]
-
-    procs = []
-    for tag, runs in (("a", runs_a), ("b", runs_b)):
-        deck = os.path.join(rundir, f"vco_{tag}.sp")
-        with open(deck, "w") as fh:
-            fh.write(deck_text(runs, header, netlist, vdd, rundir, tag))
-        log = open(os.path.join(rundir, f"vco_{tag}.log"), "w")
-        procs.append((subprocess.Popen(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT,
-                                       cwd=rundir), log, deck))
-    bad = False
-    for p, log, deck in procs:
-        rc = p.wait()
-        log.close()
-        if rc != 0:
-            print(f"vco bench: ngspice exited {rc} on {deck}", file=sys.stderr)
-            bad = True
-    if bad:
-        fail("a simulation failed")
+    run_decks(rundir, [(f"vco_{tag}", deck_text(runs, header, netlist, vdd, rundir, tag),
+                        [run_name(*r[:2], r[3]) + ".txt" for r in runs])
+                       for tag, runs in (("a", runs_a), ("b", runs_b))])
 
     freq = {}
     power = None
     for (band, k, vc, temp) in runs_a + runs_b:
         name = run_name(band, k, temp)
-        a = read_run(os.path.join(rundir, name + ".txt"))
-        if a is None:
-            fail(f"run {name} wrote no waveform (simulation failed)")
-        f, n, amp = freq_from_crossings(a[:, 0], a[:, 1])
-        if f is None or amp < MIN_AMP:
-            fail(f"run {name}: {n} crossings, peak {amp:.3f} V: the tank did not oscillate")
-        freq[(band, k, temp)] = f
+        t, d = read_run(os.path.join(rundir, name + ".txt"), [VDIFF, "i(vcc)", "i(vdd)"], TSTOP)
+        freq[(band, k, temp)] = tank_frequency(t, d[VDIFF], name)
         if temp is None and band == DRIFT_BAND and k == kmid:
-            # average supply currents over the measured window (sources deliver negative current)
-            tt = a[:, 0]
-            span = tt[-1] - tt[0]
-            ivcc = -np.trapezoid(a[:, 2], tt) / span
-            ivdd = -np.trapezoid(a[:, 3], tt) / span
-            vcc = float(env("SIGNOFF_VCC"))
-            power = (ivcc * vcc + ivdd * vdd) * 1e3
+            power = (mean_power(t, np.full(t.size, vcc), d["i(vcc)"])
+                     + mean_power(t, np.full(t.size, vdd), d["i(vdd)"])) * 1e3
 
     fb = np.array([[freq[(b, k, None)] for k in range(NV)] for b in range(8)]) / 1e9
     with open(os.path.join(rundir, "tuning.csv"), "w") as fh:
@@ -193,22 +129,21 @@ def main():
             for k in range(NV):
                 fh.write(f"{b},{vgrid[k]:.4f},{fb[b, k]:.6f}\n")
 
-    fmin = fb[0].min()
-    fmax = fb[7].max()
-    overlaps = [band_overlap_pct(fb[b].min(), fb[b].max(), fb[b + 1].min(), fb[b + 1].max())
-                for b in range(7)]
-    if any(np.isnan(x) for x in overlaps):
-        fail("a band has no tuning range")
-    overlap = min(overlaps)
+    fmin = fb.min()
+    fmax = fb.max()
+    bands = [(fb[b].min(), fb[b].max()) for b in range(8)]
+    overlap, _ = band_overlap_pct(bands)
+    overlaps = [band_overlap_pct(bands[b:b + 2])[0] for b in range(7)]  # detail for stderr
     # Kvco in the landing zone: the chord across the middle point of the window
-    kv = (fb[:, kmid + 1] - fb[:, kmid - 1]) / (vgrid[kmid + 1] - vgrid[kmid - 1])
+    mid = [kmid - 1, kmid + 1]
+    kv = [kvco(vgrid[mid], fb[b, mid]) for b in range(8)]
     # spread of the local (chord) Kvco over the window's middle 60 %
     lo60, hi60 = vlo + 0.2 * (vhi - vlo), vhi - 0.2 * (vhi - vlo)
     inside = [k for k in range(NV) if lo60 - 1e-9 <= vgrid[k] <= hi60 + 1e-9]
     spreads = []
     for b in range(8):
         seg = np.diff(fb[b, inside]) / np.diff(vgrid[inside])
-        spreads.append(100.0 * (seg.max() - seg.min()) / seg.mean())
+        spreads.append(spread_pct(seg, seg.mean()))
     spread = max(spreads)
     ft = [freq[(DRIFT_BAND, kmid, t)] for t in DRIFT_TEMPS] + [freq[(DRIFT_BAND, kmid, None)]]
     drift = (max(ft) - min(ft)) / 1e6
@@ -221,6 +156,7 @@ def main():
     print(f"kvco_spread_pct = {spread:.2f}")
     print(f"drift_mhz = {drift:.2f}")
     print(f"power_mw = {power:.3f}")
+    sys.stdout.flush()
     # detail for the designer, on stderr (not figures)
     print(f"# corner {corner}: vctrl {vlo:.3f}..{vhi:.3f} V, {len(runs_a) + len(runs_b)} runs, "
           f"{time.time() - t0:.0f} s", file=sys.stderr)
@@ -234,4 +170,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_main("vco bench", main)

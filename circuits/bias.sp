@@ -11,12 +11,12 @@
 *  2. Everything else: a beta multiplier (hv nmos 1x / 4x, rppd rb), 20 uA a branch, mirrored
 *     by sg13_hv_pmos units of 20 uA from vcc into each ib_* pin (pins sit at up to 1.0 V).
 * Start-up: node su is pulled up to en through rhigh; while either core is off, su turns on two
-* weak hv nmos that pull the cores' pmos gates down; once both run, two lv nmos in series (gates
-* at the bandgap node a and the beta multiplier's gate node) pull su to vss.
+* weak hv nmos that pull the cores' pmos gates down; once both run, an npn copy of q1 and an lv
+* nmos on the beta multiplier's gate node, in series, pull su to vss.
 * vdd is not used in this cut (it stays in the port list of docs/ports.md).
 * Junction areas: 0.34 um diffusion at an end, 0.38 um shared between fingers; w is total width.
 * Wire loads: cparasitic at ~0.1 fF/um of narrow Metal2, the assumed length beside each.
-* Counts: 17 MOS (15 hv, 2 lv), 4 npn13G2, 4 rppd, 1 rhigh.
+* Counts: 18 MOS (17 hv, 1 lv), 5 npn13G2, 4 rppd, 1 rhigh.
 
 .subckt bias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc vss
 
@@ -61,11 +61,14 @@ xmcp ib_cp pgb vcc vcc sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.6
 xmen gc en vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 * pull-up of su from en: ~2.5 uA drawn from en while running
 xrsu en su vss rhigh w=0.5u l=120u
-* start-up injectors: weak (long) so a running core is barely disturbed during start-up
-xmsu1 pg su vss vss sg13_hv_nmos w=0.45u l=4u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-xmsu2 pgb su vss vss sg13_hv_nmos w=0.45u l=4u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-* run sensors in series: su goes low only when both cores carry current
-xmss1 su a ss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* start-up injectors: moderate (W/L = 1), enough to start the beta multiplier within ~1 us at
+* slow and -40 C; both are off (su ~0) once the cores run
+xmsu1 pg su vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsu2 pgb su vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* run sensors in series: su goes low only when both cores carry current. The bandgap core's
+* sensor is an npn copy of q1 (base at a): it conducts only once q1 does, so the core's
+* resistor-only false state (v(a) ~0.45 V, ~9 uA through r2a/r2b, npn off) keeps the start-up on
+xqs su a ss vss npn13G2 Nx=1
 xmss2 ss ng vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---- estimated wire loads ----

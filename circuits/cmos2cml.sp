@@ -15,7 +15,7 @@
 * 0.9 V at the cold corner, <= 1.0 V); tails run 50 uA an emitter with 2 kohm / Nx (m = Nx).
 * Current from vcc about 0.55 mA, from vdd a few uA static: about 1.4 mW.
 * Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger each).
-* Devices: 8 sg13_lv MOS, 9 npn13G2, 11 rppd, 1 cap_cmim.
+* Devices: 8 sg13_lv MOS, 9 npn13G2, 8 rppd, 1 cap_cmim.
 .subckt cmos2cml mod_in sel32 mod_p mod_n p_p p_n ib vdd vcc vss
 * ---- bias reference: Nx=1 diode at 50 uA, 2 kohm rppd (the unit of every degeneration here)
 xqb ib ib eb vss npn13G2 Nx=1
@@ -26,14 +26,15 @@ xqds vcas ib eds vss npn13G2 Nx=1
 xrds eds vss vss rppd w=0.5u l=3.6u
 * 5 x 5 um cap_cmim (about 37 fF) on vcas: holds it while the cascodes' base currents switch
 xcv vcas vss cap_cmim w=5u l=5u
-* ---- inverses of the inputs: mod 2/1 um (drives one 4 um switch), sel32 1/0.5 um (static)
-xm1 modb mod_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 modb mod_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- inverses of the inputs: mod 3/1.5 um (drives one 3 um switch; the other switch takes
+* mod_in directly, so the steering starts without the inverter's delay), sel32 1/0.5 um
+xm1 modb mod_in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2 modb mod_in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm3 selb sel32 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm4 selb sel32 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- mod path: switches 4 um (0.4 mA at about 0.55 V of Vgs, in the linear region)
-xm5 c1 mod_in sm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm6 c2 modb sm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- mod path: switches 3 um (0.4 mA at about 0.6 V of Vgs, in the linear region)
+xm5 c1 mod_in sm vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm6 c2 modb sm vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * tail 0.4 mA: Nx=8 at 50 uA an emitter, 8 x 2 kohm
 xqt1 sm ib et1 vss npn13G2 Nx=8
 xrt1 et1 vss vss rppd w=0.5u l=3.6u m=8

@@ -2,10 +2,14 @@
 * hold. Supply vdd only (1.2 V): no vcc port, no device needs it.
 *
 * Icp = 135 uA * (12 + code)/16, code = 4*cp2 + 2*cp1 + cp0 (0.75x .. 1.19x):
-*   icp_ref (20 uA from bias) -> diode xmnref -> DAC: base mirror 1:1 (20 uA = 12/16) plus
-*   bits of 1/12, 2/12, 4/12 of it, each behind a switch; the sum (26.7 uA at code 4) feeds the
-*   pmos diode xmpd. xmpup copies it x 81/16 = 5.0625 (135 uA at code 4) as the UP source;
-*   xmpm2 copies it 1:1 into the nmos diode xmnd2, and xmndn copies that x 5.0625 as the DN source.
+*   icp_ref (20 uA from bias) -> cascoded diode xmnref -> DAC: base mirror 1:1 (20 uA = 12/16)
+*   plus bits of 1/12, 2/12, 4/12 of it, each behind a switch, through one common cascode; the
+*   sum (26.7 uA at code 4) feeds the cascoded pmos diode xmpd. xmpup copies it x 81/16 (135 uA
+*   at code 4) as the UP source; xmpm2 copies it 1:1 into the cascoded nmos diode xmnd2, and
+*   xmndn copies that x 80/16 as the DN source (one finger fewer than 81: it cancels the nmos
+*   path's +1.2% systematic gain, measured at vctrl = 0.6 V, typical).
+*   Every source and reference has a cascode (gates vcp, vcn from two small bias diodes hung
+*   from icp_ref): the lv devices' DIBL alone gave ~8% of current change per 0.3 V of vctrl.
 * Steering: each source always conducts, either into vctrl (up = 1 / dn = 1) or into vrep, the
 *   output of a unity-gain buffer that holds vrep at vctrl, so the sources' drains (pu, nd) stay
 *   put when they switch (no charge sharing). UP raises vctrl.
@@ -16,7 +20,7 @@
 *   switch xmnlf keeps it unpowered while the loop is closed.
 * Junction areas: 0.34 um diffusion at an end, 0.38 um shared between fingers; w is total width.
 * Wire loads: cparasitic at ~0.1 fF/um of narrow Metal2, the assumed length beside each.
-* Counts: 33 MOS (all sg13_lv), 2 rppd, 1 cap_cmim.
+* Counts: 44 MOS (all sg13_lv), 2 rppd, 1 cap_cmim.
 
 .subckt cp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss
 
@@ -50,7 +54,7 @@ xmpupc pu vcp pus vdd sg13_lv_pmos w=162u l=0.5u ng=81 ad=31.08p as=31.08p pd=19
 * 1:1 copy of the DAC sum into the nmos side (cascoded like xmpd)
 xmpm2 m2s pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 xmpm2c nb vcp m2s vdd sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
-* nmos reference (wide-swing cascode mirror, 1 um fingers) and DN source 81/16 = x 5.0625,
+* nmos reference (wide-swing cascode mirror, 1 um fingers) and DN source x 80/16 (see above),
 * saturated down to vctrl = 0.3 V
 xmnd2 ncs nb vss vss sg13_lv_nmos w=16u l=1u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
 xmnd2c nb vcn ncs vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
@@ -64,14 +68,15 @@ xmpvcp vcp vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u 
 xmpvcn vcn vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xmnvcn vcn vcn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* ---- steering switches (minimum length; they also act as cascodes of the sources) ----
+* ---- steering switches: minimum length; wide (pmos 16 um, nmos 12 um) so they drop only a few
+* tens of mV at 160 uA and the cascodes stay saturated at vctrl = 0.3 V and vdd - 0.3 V ----
 xmpsw vctrl upb pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xmpswi vrep up pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xmnsw vctrl dn nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 xmnswi vrep dnb nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 
 * ---- replica buffer: vrep follows vctrl ----
-* ib_cp (20 uA) diode, pin ~0.45 V
+* ib_cp (20 uA) diode, pin ~0.41 V at typical
 xmnbd ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * nmos-input half: 40 uA tail, pair of 20 uA, pmos mirror load; output at the xmni2 side
 xmnt tn ib_cp vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u

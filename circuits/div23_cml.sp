@@ -23,7 +23,7 @@
 * tail current is a ratio of like devices. Latch tails 0.6 mA (Nx=6), follower tails 0.5 mA
 * (Nx=5), vref 0.1 mA (Nx=1). Swing: 0.6 mA x 500 ohm = 0.3 V a side.
 * Current from vcc about 3.5 mA (8.8 mW at 2.5 V) plus the 100 uA pin.
-* Devices: 37 npn13G2, 0 MOS, 24 rppd, 1 cap_cmim.
+* Devices: 37 npn13G2, 0 MOS, 20 rppd, 1 cap_cmim.
 .subckt div23_cml clk_p clk_n modin_p modin_n p_p p_n out_p out_n modout_p modout_n ib vcc vss
 * ---- bias reference: Nx=1 diode at 100 uA, 1 kohm (100 mV) degeneration
 xqb ib ib eb vss npn13G2 Nx=1

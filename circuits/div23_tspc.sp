@@ -23,7 +23,7 @@
 *        takes sel32 (cell 5 off for /31). The modout gate is a NAND2 for it (a static gate).
 *
 * Transistor-level structure (positive-edge TSPC, Yuan-Svensson): stage 1 is a static gate with a
-* clocked pmos in its pull-up (transparent while clk is low, can only fall while clk is high),
+* clocked pmos at the output end of its pull-up (transparent while clk is low, can only fall while clk is high),
 * stage 2 precharges while clk is low and evaluates while it is high, stage 3 is a clocked
 * inverter that holds while clk is low. Stage 3 gives the value stage 1 had at the rising edge:
 *   FF1: x1 = not(q and (mb or p_n))  ->  q   = Q+
@@ -31,14 +31,17 @@
 * Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger each).
 * Devices: 32 sg13_lv MOS.
 .subckt div23_tspc clk modin p_n out modout ext vdd vss
-* ---- FF1 stage 1: x1 = not(q and (mb or p_n)); clocked pmos on top of the pull-up
-* clocked pmos 3 um: the pull-up is two pmos in series on the swallow branch (q path is one)
-xm1 a1 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* toggle path pmos 3 um: x1 must rise within the clock's low half at 4.8 GHz, slow corner
-xm2 x1 q a1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* ---- FF1 stage 1: x1 = not(q and (mb or p_n)); the clocked pmos sits next to x1, so that
+* while clk is high the logic pull-up's internal node a1 cannot share its charge with x1
+* (with the clocked pmos on top, a1 charged to vdd lifts x1 to about 0.5 V when q falls, and
+* over the long clock phases of cells 4-5 stage 2 then discharges falsely)
+* toggle path pmos 3 um: x1 must rise within the clock's low half at 4 GHz, slow corner
+xm2 a1 q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * swallow branch pmos 2 um each (mb low and p_n low): once a cycle, a full period to settle
-xm3 b1 mb a1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 x1 p_n b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 b1 mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 a1 p_n b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clocked pmos 3 um, in series with either branch
+xm1 x1 clk a1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * pull-down: q nmos 1.5 um in series with (mb || p_n) 1.5 um: two in series, both wide
 xm5 x1 q n1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm6 n1 mb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -56,34 +59,38 @@ xm11 q y1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd
 xm12 q clk n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm13 n3 y1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * ---- FF2 stage 1: x2 = not(modin and qb)
-* clocked pmos 2 um, parallel pmos 1.5 um: x2 rises through two pmos in series
-xm14 a2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm15 x2 qb a2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm16 x2 modin a2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* parallel pmos 1.5 um, then the clocked pmos 2 um next to x2 (as in FF1)
+xm15 a2 qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm16 a2 modin vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm14 x2 clk a2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pull-down stack 1 um each: qb settles after q, so this gate is on the clk -> q -> qb path
 xm17 x2 qb n4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm18 n4 modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- FF2 stage 2 (sizes as FF1's: the same glitch argument for mb)
+* ---- FF2 stage 2: evaluate stack 3 um: y2 must fall fast, both for the modulus return (F5)
+* and to keep short the glitch that stage 3 puts on mb at each edge while y2 is still high
 xm19 y2 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm20 y2 x2 n5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm21 n5 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm20 y2 x2 n5 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm21 n5 clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ---- FF2 stage 3: mb = not M+
-* 2 um / 1.5 um: mb drives two gates in FF1 stage 1 and the modout NAND
-xm22 mb y2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm23 mb clk n6 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm24 n6 y2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* ---- qb = not q: 1.5/0.75 um, a light load on q (the toggle node); drives FF2 and the buffer
-xm25 qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm26 qb q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-* ---- out = not qb: 3/1.5 um, drives the next cell's eight clocked gates (about 15 fF)
-xm27 out qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm28 out qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* ---- modout = not(mb and ext): 2 um pmos each, 2 um nmos each (two in series); drives the
-* previous cell's modin (two gates), or cmos2cml and the retimer from cell 3
-xm29 modout mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm30 modout ext vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm31 modout mb n7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm32 n7 ext vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 3 um / 2.5 um: mb drives two gates in FF1 stage 1 and the modout NAND (9 um), in the
+* modulus return (F5)
+xm22 mb y2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm23 mb clk n6 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xm24 n6 y2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* ---- qb = not q: 2/1 um, a light load on q (the toggle node); drives FF2 and the buffer
+xm25 qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm26 qb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- out = not qb: 4/2 um, drives the next cell's eight clocked gates (about 20 fF with wire):
+* cell 4's modulus return to cell 3 has two clock periods from cell 3's clock edge
+xm27 out qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm28 out qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- modout = not(mb and ext): drives the previous cell's modin (two gates), or from cell 3
+* cmos2cml's switch and the retimer (about 20 fF with wire), inside the modulus return (F5).
+* pmos(mb) 3 um for a fast rise; pmos(ext) 1 um (static); nmos 3 um each (two in series)
+xm29 modout mb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm30 modout ext vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm31 modout mb n7 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm32 n7 ext vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ---- estimated wire loads, about 0.1 fF/um of narrow Metal2
 * internal nodes inside the cell: 5 um each
 xw1 a1 vss cparasitic c=0.5f

@@ -11,7 +11,9 @@
 * A helper follower supplies the tails' base currents.
 * Known compromise: at 0.6 V of tank swing the stage-1 pair sees up to 0.7 V of forward Vbc
 * at its peaks (soft saturation); the swing and duty figures include it.
-* Devices: 19 npn13G2, 2 sg13_hv_pmos (bias only), 18 rppd.
+* Devices: 20 npn13G2, 2 sg13_hv_pmos (bias only) and 19 rppd as drawn. The parallel identical
+* tail units (3 and 5) are written as one instance of m=N each (the simulator scales one device
+* evaluation), so the netlist has 14 npn13G2, 2 sg13_hv_pmos and 13 rppd instances.
 .subckt outbuf in_p in_n out_p out_n ib vcc vss
 * ---- bias reference: diode-connected, Nx=1 at 100 uA, 1 kohm degeneration (100 mV)
 xqr ib ib er vss npn13G2 Nx=1
@@ -49,11 +51,10 @@ xren ten vss vss rppd w=1.5u l=0.89u
 * ---- stage 1: pair Nx=1 each at 1.5 mA tail (1.5 mA peak an emitter, near the fT peak)
 xq1a o1n ep t1 vss npn13G2 Nx=1
 xq1b o1p en t1 vss npn13G2 Nx=1
-* stage-1 tail: Nx=10 + Nx=5 at 1.5 mA (100 uA an emitter), 100 and 200 ohm
-xt1a t1 bl r1ta vss npn13G2 Nx=10
-xr1ta r1ta vss vss rppd w=2.5u l=0.69u
-xt1b t1 bl r1tb vss npn13G2 Nx=5
-xr1tb r1tb vss vss rppd w=1.5u l=0.89u
+* stage-1 tail: three Nx=5 units at 1.5 mA (100 uA an emitter), 200 ohm each, written as one
+* instance of m=3 (one device evaluation; the simulator scales it by 3)
+xt1 t1 bl r1t vss npn13G2 Nx=5 m=3
+xr1t r1t vss vss rppd w=1.5u l=0.89u m=3
 * stage-1 loads 200 ohm: 0.3 V a side, 0.6 V differential, enough to switch stage 2 fully
 xr1a cm1 o1n vss rppd w=4u l=2.8u
 xr1b cm1 o1p vss rppd w=4u l=2.8u
@@ -63,19 +64,13 @@ xr1c vcc cm1 vss rppd w=4u l=5.3u
 * ---- stage 2: pair Nx=2 each (5 mA peak, 2.5 mA an emitter, the fT peak)
 xq2a out_n o1p t2 vss npn13G2 Nx=2
 xq2b out_p o1n t2 vss npn13G2 Nx=2
-* stage-2 tail: five Nx=10 (the model is valid to Nx=10) at 1 mA each (100 uA an emitter),
-* 100 ohm each; the 50 emitters put about 0.1 pF on t2, a common-mode node. Five, not six:
-* six gave 385 mV at slow but 23.8 mW at fast; five keep >= 10% margin on both rows
-xt2a t2 bl r2ta vss npn13G2 Nx=10
-xr2ta r2ta vss vss rppd w=2.5u l=0.69u
-xt2b t2 bl r2tb vss npn13G2 Nx=10
-xr2tb r2tb vss vss rppd w=2.5u l=0.69u
-xt2c t2 bl r2tc vss npn13G2 Nx=10
-xr2tc r2tc vss vss rppd w=2.5u l=0.69u
-xt2d t2 bl r2td vss npn13G2 Nx=10
-xr2td r2td vss vss rppd w=2.5u l=0.69u
-xt2e t2 bl r2te vss npn13G2 Nx=10
-xr2te r2te vss vss rppd w=2.5u l=0.69u
+* stage-2 tail: five Nx=10 units (the model is valid to Nx=10) at 1 mA each (100 uA an
+* emitter), 100 ohm each, written as one instance of m=5 with one m=5 resistor (the units are
+* identical and in parallel; one device evaluation each); the 50 emitters put about 0.1 pF on
+* t2, a common-mode node. Five, not six: six gave 385 mV at slow but 23.8 mW at fast; five
+* keep >= 10% margin on both rows
+xt2 t2 bl r2t vss npn13G2 Nx=10 m=5
+xr2t r2t vss vss rppd w=2.5u l=0.69u m=5
 * stage-2 loads 190 ohm, 8 um wide for 5 mA: with about 65 fF of load (40 fF wire, the
 * serializer pair, this pair's junctions) the pole is near 13 GHz, so the 16 GHz swing is
 * set mostly by I/(w*C); 190 ohm was the sweep's best before the output common mode (vcc -
@@ -104,13 +99,9 @@ xw12 cm1 vss cparasitic c=1f
 xw13 er vss cparasitic c=1f
 xw14 tep vss cparasitic c=1f
 xw15 ten vss cparasitic c=1f
-xw16 r1ta vss cparasitic c=1f
-xw17 r1tb vss cparasitic c=1f
-xw18 r2ta vss cparasitic c=1f
-xw19 r2tb vss cparasitic c=1f
-xw20 r2tc vss cparasitic c=1f
-xw21 r2td vss cparasitic c=1f
-xw22 r2te vss cparasitic c=1f
+* the merged tail units' degeneration nodes: 10 um for each unit they stand for
+xw16 r1t vss cparasitic c=3f
+xw18 r2t vss cparasitic c=5f
 * second reference, helper and pmos mirror nodes: 10 um each; base line bl 60 um
 xw24 pd vss cparasitic c=1f
 xw25 x vss cparasitic c=1f

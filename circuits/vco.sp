@@ -1,114 +1,131 @@
-* vco: cross-coupled npn13G2 LC oscillator, 3-bit switched cap_cmim bank, and the linearised
-* varactor: four staggered sub-varactors biased from a ladder that tracks the MOS threshold.
-* The coil (circuits/coil.sp) is outside: its ports meet tank_p/tank_n, its centre tap vcc.
-* Band code = band2*4 + band1*2 + band0: code 0 is the lowest band (every bank cap in),
-* code 7 the highest. A higher vctrl raises the frequency (Kvco > 0).
-* Every sg13_lv device stays within 1.32 V terminal to terminal: the tank (at vcc) reaches them
-* only through cap_cmim, and their DC levels come from vdd, the ladder and vctrl.
+* vco: cross-coupled npn13G2 LC oscillator with a 3-bit cap_cmim switched bank and a linearised
+* MOS varactor: four sub-varactors biased from a resistor ladder whose foot is a diode-connected
+* sg13_lv_nmos, so the ladder tracks the MOS threshold over process and temperature.
+* The coil (circuits/coil.sp, 1.0 nH differential, Q = 10) is outside: its ports meet
+* tank_p/tank_n and pll.sp ties its centre tap to vcc, so the tank rests at vcc.
+* Band code = band2*4 + band1*2 + band0; code 0 is the lowest band (every bank cap in), code 7
+* the highest. A higher vctrl raises the frequency (Kvco > 0).
+* Every sg13_lv device stays within 1.32 V terminal to terminal: the tank reaches them only
+* through cap_cmim, and their DC levels come from vdd, the ladder, the band inputs and vctrl
+* (schematic, fast corner: 1.28 V worst, varactor 4's gate to substrate).
+* Figures quoted below are from the schematic (transistors) at the typical corner.
 .subckt vco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss
-.param lt4=80u ls1=9.3u ls2=9.3u ls3=9.3u lt0=3.3u wd=4u wv1=2.96u wv2=3.7u wv3=4.44u wv4=5.18u wcv=4.7u wcb=2.655u wsw=3.2u wcc=7.3u nxp=2 wcf=4.75u
 
-*** tail mirror: ib_vco (200 uA from bias) -> 1.2 mA tail
-* reference: one emitter at 200 uA; 250 ohm rppd degeneration (50 mV) keeps the pin < 1.0 V cold
+*** tail mirror: ib_vco (200 uA sourced in by bias) -> 1.2 mA tail
+* reference: one emitter at 200 uA with 268 ohm rppd degeneration (54 mV): pin 0.86 V typ,
+* 0.91 V at the fast corner (limit 1.0 V)
 xqr ib_vco ib_vco er vss npn13G2 Nx=1
 xrr er vss vss rppd w=2u l=1.8u
-* base filter: 2 kohm x 2 pF (40 MHz) keeps the reference's noise off the tail
+* base filter, 2.0 kohm (rppd) x 2 pF (cap_cmim) = 40 MHz: keeps reference noise off the tail
 xrf ib_vco bt vss rppd w=0.5u l=3.6u
 xcf bt vss cap_cmim w=36u l=36u
-* tail: six emitters at six times the current (same density), 45 ohm = 268/6 ohm degeneration
+* tail: six emitters at six times the current (same density); 45 ohm = 268/6 ohm degeneration
 xqt et bt ets vss npn13G2 Nx=6
 xrt ets vss vss rppd w=12u l=2u
 
-*** cross-coupled pair: two emitters each (1 mA each at balance, 2 mA when switched)
-xq1 tank_p b1 et vss npn13G2 Nx={nxp}
-xq2 tank_n b2 et vss npn13G2 Nx={nxp}
-* base coupling 80 fF: passes ~3/4 of the opposite tank swing to the base
-xcc1 tank_n b1 cap_cmim w={wcc} l={wcc}
-xcc2 tank_p b2 cap_cmim w={wcc} l={wcc}
-* base bias 5.2 kohm from vb: far above the base's 16 GHz impedance
+*** cross-coupled pair: two emitters each, so 1.2 mA peak stays well inside 3 mA per emitter
+xq1 tank_p b1 et vss npn13G2 Nx=2
+xq2 tank_n b2 et vss npn13G2 Nx=2
+* base coupling 81 fF: passes ~0.8 of the opposite tank swing to each base
+xcc1 tank_n b1 cap_cmim w=7.3u l=7.3u
+xcc2 tank_p b2 cap_cmim w=7.3u l=7.3u
+* base bias 5.2 kohm from vb: 40x the base's impedance at 16 GHz
 xrb1 b1 vb vss rppd w=0.5u l=10u
 xrb2 b2 vb vss rppd w=0.5u l=10u
-* vb = 0.62 vcc (1.55 V): bases low enough that the pair never saturates at full swing,
-* high enough to leave the tail 0.6 V of headroom; 50 uA in the divider
+* vb = 0.62 vcc (1.55 V typ) from 19 k / 31 kohm (50 uA): collectors stay >= 0.33 V above the
+* bases at full swing (no saturation), and the tail keeps ~0.6 V across it
 xrv1 vcc vb vss rppd w=0.5u l=36.8u
 xrv2 vb vss vss rppd w=0.5u l=60u
+* 1 pF: an AC ground for the base bias
 xcv vb vss cap_cmim w=26u l=26u
 
-*** threshold-tracking ladder: vcc -> t4 -> t3 -> t2 -> t1 -> ft -> diode-connected sg13_lv_nmos
-* The foot is a diode with the varactors' channel length, so every tap moves with the MOS
-* threshold over process and temperature; the steps are ratios of like rppd resistors.
-xrl4 vcc t4 vss rppd w=0.5u l={lt4}
-xrl3 t4 t3 vss rppd w=0.5u l={ls3}
-xrl2 t3 t2 vss rppd w=0.5u l={ls2}
-xrl1 t2 t1 vss rppd w=0.5u l={ls1}
-xrl0 t1 ft vss rhigh w=0.5u l={lt0}
-xmd ft ft vss vss sg13_lv_nmos w={wd} l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1 pF on each tap: the ladder's resistor noise is filtered above ~20 MHz
+*** threshold-tracking ladder: vcc -> 43 k -> t4 -> 4.9 k -> t3 -> 4.9 k -> t2 -> 4.9 k -> t1
+*** -> 11 k (rhigh) -> ft -> diode-connected sg13_lv_nmos (30 uA)
+* Taps at typ: t1 0.81, t2 0.95, t3 1.09, t4 1.24 V (t4 1.28 V at the fast corner, below 1.32 V).
+* The diode has the varactors' channel length, so every tap moves with the MOS threshold; the
+* steps are ratios of like rppd resistors. The foot section is rhigh (TC -2300 ppm/K): its drop
+* (0.4 V) shrinks when hot, so the taps fall ~0.3 mV/K faster than the threshold. That cancels
+* the tank's own drift (the pair's excess phase lowers the frequency ~1% from -40 to 125 C):
+* drift at band 4, mid-window, -40..125 C is 15 MHz at typ (was 211 MHz with a plain ladder).
+xrl4 vcc t4 vss rppd w=0.5u l=84u
+xrl3 t4 t3 vss rppd w=0.5u l=9.3u
+xrl2 t3 t2 vss rppd w=0.5u l=9.3u
+xrl1 t2 t1 vss rppd w=0.5u l=9.3u
+xrl0 t1 ft vss rhigh w=0.5u l=4u
+* diode: 7 um x 0.2 um at 30 uA, near weak inversion (ft 0.41 V) so its Vgs follows the threshold
+xmd ft ft vss vss sg13_lv_nmos w=7u l=0.2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+* 1 pF on each tap: the ladder's resistor noise is filtered above ~30 MHz
 xct4 t4 vss cap_cmim w=26u l=26u
 xct3 t3 vss cap_cmim w=26u l=26u
 xct2 t2 vss cap_cmim w=26u l=26u
 xct1 t1 vss cap_cmim w=26u l=26u
 
-*** varactor: four sub-varactors, each a pair of sg13_lv_nmos (one a side) whose gates sit at a
-* ladder tap (a differential AC ground) and whose source/drain, AC-coupled to the tank through
-* 60 fF cap_cmim, is biased at vctrl through 20 kohm. C falls as vctrl rises above tap - VT.
-* W = 3 um, L = 0.2 um, 2 fingers: ~36 fF inverted, Q > 20 at 16 GHz.
-xmvp1 vp1 t1 vp1 vss sg13_lv_nmos w={wv1} l=0.2u ng=2
-xmvn1 vn1 t1 vn1 vss sg13_lv_nmos w={wv1} l=0.2u ng=2
-xmvp2 vp2 t2 vp2 vss sg13_lv_nmos w={wv2} l=0.2u ng=2
-xmvn2 vn2 t2 vn2 vss sg13_lv_nmos w={wv2} l=0.2u ng=2
-xmvp3 vp3 t3 vp3 vss sg13_lv_nmos w={wv3} l=0.2u ng=2
-xmvn3 vn3 t3 vn3 vss sg13_lv_nmos w={wv3} l=0.2u ng=2
-xmvp4 vp4 t4 vp4 vss sg13_lv_nmos w={wv4} l=0.2u ng=2
-xmvn4 vn4 t4 vn4 vss sg13_lv_nmos w={wv4} l=0.2u ng=2
-xcvp1 tank_p vp1 cap_cmim w='wcv*sqrt(wv1/4e-6)' l='wcv*sqrt(wv1/4e-6)'
-xcvn1 tank_n vn1 cap_cmim w='wcv*sqrt(wv1/4e-6)' l='wcv*sqrt(wv1/4e-6)'
-xcvp2 tank_p vp2 cap_cmim w='wcv*sqrt(wv2/4e-6)' l='wcv*sqrt(wv2/4e-6)'
-xcvn2 tank_n vn2 cap_cmim w='wcv*sqrt(wv2/4e-6)' l='wcv*sqrt(wv2/4e-6)'
-xcvp3 tank_p vp3 cap_cmim w='wcv*sqrt(wv3/4e-6)' l='wcv*sqrt(wv3/4e-6)'
-xcvn3 tank_n vn3 cap_cmim w='wcv*sqrt(wv3/4e-6)' l='wcv*sqrt(wv3/4e-6)'
-xcvp4 tank_p vp4 cap_cmim w='wcv*sqrt(wv4/4e-6)' l='wcv*sqrt(wv4/4e-6)'
-xcvn4 tank_n vn4 cap_cmim w='wcv*sqrt(wv4/4e-6)' l='wcv*sqrt(wv4/4e-6)'
-xrvp1 vp1 vctrl vss rppd w=0.5u l=38u
-xrvn1 vn1 vctrl vss rppd w=0.5u l=38u
-xrvp2 vp2 vctrl vss rppd w=0.5u l=38u
-xrvn2 vn2 vctrl vss rppd w=0.5u l=38u
-xrvp3 vp3 vctrl vss rppd w=0.5u l=38u
-xrvn3 vn3 vctrl vss rppd w=0.5u l=38u
-xrvp4 vp4 vctrl vss rppd w=0.5u l=38u
-xrvn4 vn4 vctrl vss rppd w=0.5u l=38u
+*** varactor: four sub-varactors. Each is a pair of sg13_lv_nmos (one a side) whose gates sit
+*** on a ladder tap (a differential AC ground). The source/drain of the four on one side share
+*** one node (vp, vn), AC-coupled to that tank side through cap_cmim and resting at vctrl
+*** through 4.75 kohm (19 kohm per sub-varactor). A sub-varactor's C falls as vctrl rises
+*** past (tap - VT); the taps 0.14 V apart put the four transitions across the pump's window,
+*** and their sum gives a nearly linear tuning curve (Kvco spread 15% over the window's middle
+*** 60% at typ). L = 0.2 um keeps the channel's Q > 20 at 16 GHz. The widths grow toward t4
+*** because the upper taps' transitions are shallower (more body effect at high vctrl).
+* sub-varactor 1 (t1): 2.96 um, 2 fingers
+xmvp1 vp t1 vp vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
+xmvn1 vn t1 vn vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
+* sub-varactor 2 (t2): 3.7 um
+xmvp2 vp t2 vp vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
+xmvn2 vn t2 vn vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
+* sub-varactor 3 (t3): 4.44 um
+xmvp3 vp t3 vp vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
+xmvn3 vn t3 vn vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
+* sub-varactor 4 (t4): 5.18 um
+xmvp4 vp t4 vp vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
+xmvn4 vn t4 vn vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
+* coupling cap a side 138 fF (25 + 31 + 38 + 44 fF, the four sub-varactors' shares, ~3x their
+* summed inverted C), so the node passes ~3/4 of the tank swing and keeps the
+* gate-to-source/drain within 1.32 V; drawn as one 9.533 um square (the four squares' area and edge capacitance)
+xcvp tank_p vp cap_cmim w=9.533u l=9.533u
+xcvn tank_n vn cap_cmim w=9.533u l=9.533u
+* 4.75 kohm from vctrl to each side's node (four 19 kohm in parallel, one instance of m=4): far
+* above the node's 16 GHz impedance
+xrvp vp vctrl vss rppd w=0.5u l=38u m=4
+xrvn vn vctrl vss rppd w=0.5u l=38u m=4
 
-*** fixed differential capacitor: sets the centre frequency with the 1 nH coil
-xcfix tank_p tank_n cap_cmim w={wcf} l={wcf}
+*** fixed differential capacitor, 35 fF: sets the range (14.5-17.2 GHz at typ) with the 1 nH coil
+xcfix tank_p tank_n cap_cmim w=4.75u l=4.75u
 
-*** switched bank: bit k puts 2^k x 30 fF cap_cmim on each side through one differential
-* sg13_lv_nmos switch; both plates rest at the ladder foot ft (~0.5 V) through 20 kohm, so
-* the off switch stays off over the whole swing and no node leaves 0..1.3 V.
-* Band bit 0 = cap in: an inverter per bit turns the switch on.
-xcbp0 tank_p ap0 cap_cmim w='wcb*1.0' l='wcb*1.0'
-xcbn0 tank_n an0 cap_cmim w='wcb*1.0' l='wcb*1.0'
-xcbp1 tank_p ap1 cap_cmim w='wcb*1.3548' l='wcb*1.3548'
-xcbn1 tank_n an1 cap_cmim w='wcb*1.3548' l='wcb*1.3548'
-xcbp2 tank_p ap2 cap_cmim w='wcb*1.8754' l='wcb*1.8754'
-xcbn2 tank_n an2 cap_cmim w='wcb*1.8754' l='wcb*1.8754'
-* switch widths scale with the cap: 10 um per 30 fF, L = 0.13 um
-xms0 ap0 g0 an0 vss sg13_lv_nmos w='wsw*1' l=0.13u ng=2
-xms1 ap1 g1 an1 vss sg13_lv_nmos w='wsw*2' l=0.13u ng=4
-xms2 ap2 g2 an2 vss sg13_lv_nmos w='wsw*4' l=0.13u ng=8
+*** switched bank: bit k puts a cap_cmim on each side, joined by one differential sg13_lv_nmos
+*** switch. Effective steps 7.8, 15.6 and 31 fF a side (one band = 0.25-0.33 GHz), so adjacent
+*** bands overlap by 44% at typ. Band bit 0 = cap in: an inverter per bit drives the switch.
+* bit caps: 11, 20 and 38 fF (the larger ones a little under 2x and 4x: their off-state
+* parasitic is relatively smaller)
+xcbp0 tank_p ap0 cap_cmim w=2.655u l=2.655u
+xcbn0 tank_n an0 cap_cmim w=2.655u l=2.655u
+xcbp1 tank_p ap1 cap_cmim w=3.597u l=3.597u
+xcbn1 tank_n an1 cap_cmim w=3.597u l=3.597u
+xcbp2 tank_p ap2 cap_cmim w=4.979u l=4.979u
+xcbn2 tank_n an2 cap_cmim w=4.979u l=4.979u
+* switches: 3.2 um per LSB at L = 0.13 um: on (plates at 0 V, gate at vdd) their resistance
+* keeps the bank's Q above the coil's; off, their drain capacitance leaves ~30% of the cap
+xms0 ap0 g0 an0 vss sg13_lv_nmos w=3.2u l=0.13u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u
+xms1 ap1 g1 an1 vss sg13_lv_nmos w=6.4u l=0.13u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u
+xms2 ap2 g2 an2 vss sg13_lv_nmos w=12.8u l=0.13u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u
+* plates rest at rk through 19 kohm (far above their 16 GHz impedance)
 xrbp0 ap0 rk0 vss rppd w=0.5u l=38u
 xrbn0 an0 rk0 vss rppd w=0.5u l=38u
 xrbp1 ap1 rk1 vss rppd w=0.5u l=38u
 xrbn1 an1 rk1 vss rppd w=0.5u l=38u
 xrbp2 ap2 rk2 vss rppd w=0.5u l=38u
 xrbn2 an2 rk2 vss rppd w=0.5u l=38u
-* rest level of the plates: band_k x 0.42 (0 V when the cap is in, ~0.5 V when it is out)
+* rest level rk = 0.42 x band_k (36 k / 26 kohm, 19 uA from the band input when high):
+* 0 V when the cap is in (switch fully on, Vgs = vdd); 0.5 V when it is out, so the off
+* switch stays off over the whole swing and its plates stay within 0..1.0 V
 xrd0a band0 rk0 vss rppd w=0.5u l=70u
 xrd0b rk0 vss vss rppd w=0.5u l=50u
 xrd1a band1 rk1 vss rppd w=0.5u l=70u
 xrd1b rk1 vss vss rppd w=0.5u l=50u
 xrd2a band2 rk2 vss rppd w=0.5u l=70u
 xrd2b rk2 vss vss rppd w=0.5u l=50u
-* inverters: minimum devices, they drive only a static gate
+* inverters: near-minimum devices, they drive only a static gate
 xmip0 g0 band0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmin0 g0 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmip1 g1 band1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -116,66 +133,55 @@ xmin1 g1 band1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xmip2 g2 band2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmin2 g2 band2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-*** estimated wire loads (~0.1 fF/um)
+*** estimated wire loads (~0.1 fF/um), assumed lengths in the comments
+* tank_p/tank_n: 100 um each, the bus to the coil, pair, bank and varactors
 xw1 tank_p vss cparasitic c=10f
-* 100 um: tank bus to the coil, pair, bank, varactors and the two loads
 xw2 tank_n vss cparasitic c=10f
-* 100 um, as tank_p
+* pair bases: 20 um each
 xw3 b1 vss cparasitic c=2f
-* 20 um
 xw4 b2 vss cparasitic c=2f
-* 20 um
+* pair emitters to the tail: 30 um
 xw5 et vss cparasitic c=3f
-* 30 um: pair emitters to the tail
+* tail and reference emitters: 10 um each
 xw6 ets vss cparasitic c=1f
-* 10 um
 xw7 er vss cparasitic c=1f
-* 10 um
+* reference to tail base: 30 um
 xw8 bt vss cparasitic c=3f
-* 30 um: reference to the tail base
+* the ib_vco pin: 50 um
 xw9 ib_vco vss cparasitic c=5f
-* 50 um: the pin
+* base bias: 30 um
 xw10 vb vss cparasitic c=3f
-* 30 um
+* ladder taps: 30 um each; the foot 20 um
 xw11 t4 vss cparasitic c=3f
-* 30 um, each ladder tap
 xw12 t3 vss cparasitic c=3f
 xw13 t2 vss cparasitic c=3f
 xw14 t1 vss cparasitic c=3f
-xw15 ft vss cparasitic c=5f
-* 50 um: ladder foot, also the bank's rest level
-xw16 vp1 vss cparasitic c=1f
-* 10 um, each varactor node
-xw17 vn1 vss cparasitic c=1f
-xw18 vp2 vss cparasitic c=1f
-xw19 vn2 vss cparasitic c=1f
-xw20 vp3 vss cparasitic c=1f
-xw21 vn3 vss cparasitic c=1f
-xw22 vp4 vss cparasitic c=1f
-xw23 vn4 vss cparasitic c=1f
+xw15 ft vss cparasitic c=2f
+* varactor source/drain nodes: 40 um a side, joining the four sub-varactors
+xw16 vp vss cparasitic c=4f
+xw17 vn vss cparasitic c=4f
+* vctrl: 80 um, the pin and its spread to the two bias resistors
 xw24 vctrl vss cparasitic c=8f
-* 80 um: the pin and its spread to the eight bias resistors
+* bank plates: 10 um each
 xw25 ap0 vss cparasitic c=1f
-* 10 um, each bank plate
 xw26 an0 vss cparasitic c=1f
 xw27 ap1 vss cparasitic c=1f
 xw28 an1 vss cparasitic c=1f
 xw29 ap2 vss cparasitic c=1f
 xw30 an2 vss cparasitic c=1f
+* switch gates: 20 um each
 xw31 g0 vss cparasitic c=2f
-* 20 um, each switch gate
 xw32 g1 vss cparasitic c=2f
 xw33 g2 vss cparasitic c=2f
+* band inputs: 50 um each
 xw34 band0 vss cparasitic c=5f
-* 50 um, each band input
 xw35 band1 vss cparasitic c=5f
 xw36 band2 vss cparasitic c=5f
-xw37 vdd vss cparasitic c=10f
-* 100 um of supply
-xw38 vcc vss cparasitic c=10f
-* 100 um of supply
-xw39 rk0 vss cparasitic c=2f
-* 20 um, each plate rest node
-xw40 rk1 vss cparasitic c=2f
-xw41 rk2 vss cparasitic c=2f
+* plate rest nodes: 20 um each
+xw37 rk0 vss cparasitic c=2f
+xw38 rk1 vss cparasitic c=2f
+xw39 rk2 vss cparasitic c=2f
+* supplies inside the block: 100 um each
+xw40 vdd vss cparasitic c=10f
+xw41 vcc vss cparasitic c=10f
 .ends vco

@@ -1,27 +1,16 @@
-"""Measurements on ngspice waveforms for newtxpll benches (numpy only)."""
+"""Measurements on ngspice waveforms and logs for newtxpll benches (numpy only).
 
-from .wave import (
-    MeasureError,
-    band_overlap_pct,
-    crossings,
-    duty_cycle,
-    edge_pairs_error,
-    frequency,
-    kvco,
-    mean_power,
-    phase_error_stats,
-    read_wrdata,
-)
+wave: reading wrdata records, crossings, frequency, phase error, band overlap, power, Kvco, duty.
+figures: peaks, edge times, spreads, the pump's currents, the div4 quadrature check.
+spice: values from an ngspice log, a header at another temperature, one device of a subcircuit.
+bench: a command bench's environment, its decks run side by side, its exit on failure.
+"""
 
-__all__ = [
-    "MeasureError",
-    "read_wrdata",
-    "crossings",
-    "frequency",
-    "edge_pairs_error",
-    "phase_error_stats",
-    "band_overlap_pct",
-    "mean_power",
-    "kvco",
-    "duty_cycle",
-]
+from . import wave
+from .figures import __all__ as _figures_all
+from .figures import *  # noqa: F401,F403
+from .spice import __all__ as _spice_all
+from .spice import *  # noqa: F401,F403
+from .wave import *  # noqa: F401,F403
+
+__all__ = list(wave.__all__) + list(_figures_all) + list(_spice_all)

@@ -40,7 +40,7 @@ def lock(rundir, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=90, sharex=True)
     for n in (31, 32):
         pe = os.path.join(rundir, f"phase_err_{n}.csv")
-        data = os.path.join(rundir, f"lock{n}.txt")
+        data = os.path.join(rundir, f"whole{n}.txt")
         e = np.loadtxt(pe, delimiter=",", ndmin=2)
         a1.plot(e[:, 0] * 1e6, e[:, 1] * 1e12, lw=0.8, label=f"/{n}")
         t, v = wave.read_wrdata(data, ["v(xpll.vctrl)"])

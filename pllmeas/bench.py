@@ -1,0 +1,143 @@
+"""Running a command bench: its environment, its ngspice decks, its records and its exit status.
+
+A bench that meets a failed simulation, a missing variable or an unmeasurable figure raises
+BenchError or MeasureError; run_main turns either into a one-line message on stderr and exit
+status 1.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+from .wave import MeasureError, read_wrdata
+
+__all__ = ["BenchError", "Signoff", "env", "signoff_env", "run_decks", "read_run", "run_main",
+           "FATAL_LINE"]
+
+
+class BenchError(RuntimeError):
+    """A bench cannot go on: a missing variable or a failed simulation."""
+
+
+def env(name):
+    """The value of the environment variable `name`; BenchError when it is unset or empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set (run through signoff or scripts/devrun)")
+    return value
+
+
+@dataclass(frozen=True)
+class Signoff:
+    """What the sign-off environment gives a command bench."""
+
+    dir: str        # $SIGNOFF_DIR, the run folder: every file the bench writes goes there
+    header: str     # $SIGNOFF_HEADER: the corner's models, .temp, .param vdd and vcc
+    netlist: str    # $SIGNOFF_NETLIST: the listed cells' subcircuits
+    corner: str     # $SIGNOFF_CORNER
+    temp: float     # $SIGNOFF_TEMP, degrees C
+    vdd: float      # $SIGNOFF_VDD, V
+    vcc: float      # $SIGNOFF_VCC, V
+
+
+def signoff_env():
+    """The sign-off environment as a Signoff; BenchError when a variable is unset, empty or (for
+    temp, vdd, vcc) not a number."""
+    def number(name):
+        text = env(name)
+        try:
+            return float(text)
+        except ValueError:
+            raise BenchError(f"${name} is not a number: {text!r}") from None
+
+    return Signoff(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
+                   env("SIGNOFF_CORNER"), number("SIGNOFF_TEMP"), number("SIGNOFF_VDD"),
+                   number("SIGNOFF_VCC"))
+
+
+# lines by which ngspice reports a failed run even when it exits 0 (batch runs from .control);
+# a failed measure (`Error: measure ...`) is not one: the value's absence is the caller's to judge
+FATAL_LINE = re.compile(
+    r"^\s*error\b(?!:\s*measure\b).*$"
+    r"|^.*\b(timestep too small|simulation interrupted|aborted|singular matrix)\b.*$",
+    re.I | re.M)
+
+
+def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
+    """Write the decks into rundir and run each, at most `at_once` at a time.
+
+    decks: (name, text, outputs) triples. The deck is written to rundir/name.sp and run there;
+    its stdout goes to name.log and its stderr to name.err (ngspice writes its error messages
+    there). outputs names the files (in rundir) that the deck must write: any left from an
+    earlier run is removed first.
+
+    Returns {name: stdout text}. Once every run has ended, raises BenchError naming each run
+    that exited non-zero, printed a fatal line (FATAL_LINE: an error, a time step too small, an
+    aborted run, a singular matrix) or left an output unwritten.
+    """
+    if at_once < 1:
+        raise BenchError(f"run_decks: at_once must be >= 1, got {at_once}")
+    jobs = []
+    for name, text, outputs in decks:
+        deck = os.path.join(rundir, name + ".sp")
+        with open(deck, "w") as fh:
+            fh.write(text)
+        outs = [os.path.join(rundir, o) for o in outputs]
+        for o in outs:
+            if os.path.exists(o):
+                os.remove(o)
+        jobs.append((name, deck, outs))
+    if len({j[0] for j in jobs}) != len(jobs):
+        raise BenchError("run_decks: two decks with one name")
+
+    logs, problems, running, waiting = {}, [], [], list(jobs)
+    while waiting or running:
+        while waiting and len(running) < at_once:
+            name, deck, outs = waiting.pop(0)
+            out = open(os.path.join(rundir, name + ".log"), "w")
+            err = open(os.path.join(rundir, name + ".err"), "w")
+            proc = subprocess.Popen([*simulator, deck], stdout=out, stderr=err, cwd=rundir)
+            running.append((name, outs, proc, out, err))
+        name, outs, proc, out, err = running.pop(0)
+        rc = proc.wait()
+        out.close()
+        err.close()
+        with open(out.name) as fh:
+            logs[name] = fh.read()
+        with open(err.name) as fh:
+            text_err = fh.read()
+        fatal = FATAL_LINE.search(logs[name] + "\n" + text_err)
+        if rc != 0:
+            problems.append(f"{name}: ngspice exited {rc} (see {name}.log, {name}.err)")
+        elif fatal:
+            problems.append(f"{name}: {fatal.group(0).strip()} (see {name}.log)")
+        else:
+            absent = [os.path.basename(o) for o in outs if not os.path.exists(o)]
+            if absent:
+                problems.append(f"{name}: wrote no {', '.join(absent)} (see {name}.log)")
+    if problems:
+        raise BenchError("simulation failed: " + "; ".join(problems))
+    return logs
+
+
+def read_run(path, names, t_stop):
+    """read_wrdata(path, names), refusing a record that ends before t_stop (a run cut short):
+    its last time must be within 1 ppm of t_stop."""
+    t, data = read_wrdata(path, names)
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: record ends at {t[-1]:.6g}, the run stops at {t_stop:.6g}")
+    return t, data
+
+
+def run_main(label, main):
+    """Run main(); on BenchError or MeasureError print `label: message` on stderr and exit 1."""
+    try:
+        main()
+    except (BenchError, MeasureError) as exc:
+        sys.stdout.flush()
+        print(f"{label}: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -24,3 +24,14 @@ a space (columns 16 characters wide). The values are chosen by hand so that ever
 ## wrdata_garbled.txt
 The same file with one character changed on line 6 (`9.0000000O-01`, a letter O for the digit 0):
 the reader must refuse it and name the line.
+
+## ngspice_meas.sp, ngspice_meas.log
+A deck and the stdout that ngspice 45 wrote for it (`ngspice -b ngspice_meas.sp`, stderr
+apart): a 0-1 V pulse into 1 kohm that rises from 1 to 2 ns, stays high to 7 ns and falls by
+8 ns. Its measures print `vmax = 1.000000e+00 at= ...` (with words after the number) and
+`tup = 1.500000e-09` (the 0.5 V pass, halfway up the rise); `tnever` (5 V is never reached)
+fails, so the log has no `tnever =` line, only `meas ... failed!` (its `Error: measure ...` line
+goes to stderr). The deck echoes the source's current at its 51st time point, inside the pulse,
+as `ia = -0.001` (1 V across 1 kohm, negative as ngspice counts a source's current into its +
+terminal). The log also lists the node `a` in the operating point
+without an `=`, which must not be read as a value.

@@ -1,0 +1,81 @@
+# Design failures: symptom, cause, fix
+
+Each entry is a failure met while designing, with the run that showed it. Figures are from the
+schematic (transistors) unless an entry says otherwise.
+
+## Loop bench and the swaps from behavioural blocks to transistors
+
+- **Behavioural loop: the phase error grew from 260 ps to ±1 ns before settling.** Cause: the
+  reference's first edge came 260 ps before a feedback edge, but the PFD had already seen an
+  earlier feedback edge (dn set, no reference yet), so it read the start as the feedback leading by
+  1.74 ns and drove the wrong way. Fix: the bench places the reference's first edge 155–210 ps
+  after a feedback edge (the feedback leads), which the PFD and the pairing read the same way.
+- **Behavioural loop: ngspice crashed (segmentation fault) on any `.ic`.** Cause: the bias
+  stand-in's ideal currents drove pins that other stand-ins left open (floating nodes). Fix: the
+  stand-in gives each pin a 100 kΩ path to ground.
+- **Behavioural loop: the phase integrator's node sat at 1e26 V at the operating point.** Cause:
+  an integrator has no DC solution; its 1e15 Ω leak turned the constant current into that voltage.
+  Fix: the deck presets the integrator's node to zero with `.ic`.
+- **Loop bench run time.** Symptom: 3.1 ms a time step with only refbuf, both div4 and outbuf on
+  transistors (the rest behavioural), 25 minutes for 0.6 µs. Cause: each PSP MOS costs about
+  11 µs and each npn13G2 (with self-heating) or rppd about 10 µs a Newton iteration, at 3.7
+  iterations a step; the two div4 (40 MOS) cost as much as all the rest of that deck. Tolerances
+  (reltol 2e-3, abstol 1e-10, vntol 1e-5) saved under 15%. Fix in progress: fewer devices in each
+  block, a start error near 170 ps and 0.52 µs simulated.
+
+## Blocks
+
+### vco (vco bench, typ unless named)
+- **Tank far too fast: 25–28 GHz with a 0.5 nH coil.** Cause: at 0.5 nH the tank needs about
+  400 fF a side, twice the bank, varactor and tail current of the plan. Fix: a 1.0 nH coil
+  (circuits/coil.sp gives the reason) and a 35 fF fixed capacitor.
+- **Band 0 barely oscillating (0.24 V against 1.4 V in band 7).** Cause: the bank's plates rested
+  at the 0.62 V ladder foot, leaving an on switch 0.58 V of gate drive. Fix: plates rest at 0 V
+  when the capacitor is in, 0.5 V when it is out.
+- **Drift of 211 MHz at fixed band and vctrl from −40 to 125 °C (limit 40 MHz, F9).** Cause: not
+  the varactor: heating one group of devices at a time gave −127 MHz from the pair (its collector
+  current's phase moves 5.4°), −43 MHz from the load followers, −15 MHz from the MOS. Fix: an
+  rhigh section (TC −2300 ppm/K) at the ladder's foot makes the taps fall slightly faster than the
+  threshold and cancels the tank's own drift: 15.3 / 20.4 / 3.7 MHz at typ / slow / fast.
+- **Kvco spread 23.9% at slow (band 7), goal ±10%: not fixed.** Cause: the same compensation moves
+  the varactors' transitions down at 125 °C, so the top of the window loses slope. Re-weighting the
+  sub-varactors moved the miss between slow and fast, or took the fast corner's largest terminal
+  voltage to 1.309–1.324 V; the voltage margin was kept. A fix needs more sub-varactors or a wider
+  tap spacing.
+
+### refbuf, div4, outbuf (refbuf and outbuf benches)
+- **outbuf transient aborted ("temperature limiting function received NaN").** Cause: an
+  npn13G2 with Nx = 22; the model holds to Nx = 10 (its substrate capacitance, 23 fF − 1.5 fF·Nx,
+  turns negative above Nx ≈ 15). Fix: tails split into devices of Nx ≤ 10.
+- **outbuf swing 221 mV at slow (≥ 300 mV).** Cause: the tails ran at 2.5× the reference's
+  current density and their base currents came out of the 100 µA bias, so they lost 15–23% at
+  slow. Fix: every tail at the reference's density, and a follower that supplies the base currents
+  from a second reference fed by a 1:4 sg13_hv_pmos mirror.
+- **outbuf swing limited by the second stage saturating.** Cause: its bases sat near vcc while
+  its collectors swung below them. Fix: a 0.54 V common-mode shift in the first stage's loads
+  (360 Ω) and 190 Ω output loads: 280 → 334 mV at slow.
+- **outbuf bias mirror saturated at slow.** Cause: the hv pmos diode at W/L = 4/1 needed 2.2 V of
+  gate drive. Fix: W/L = 40/1.
+- **refbuf edges too slow: 73 ps at typ with three small inverters, 61 ps at slow after upsizing.**
+  Fix: four tapered inverters: 39 ps at slow.
+- **refbuf: at start-up with a square input, the first inverter's input reaches 1.83 V** while the
+  coupling capacitor charges (in steady state 1.27 V at fast). Not fixed: listed in the README.
+
+### bias, cp, pfd, lf (bias and pumpcheck benches)
+- **Pump dn current grew 9% from vctrl 0.3 to 0.6 V.** Cause: DIBL in the lv nmos at L = 1 µm.
+  Fix: wide-swing cascodes on every source, reference and DAC branch.
+- **dn about 12% above up after the cascodes.** Cause: the two nmos mirror devices had different
+  finger widths (narrow-width effect). Fix: 1 µm and 2 µm unit fingers, ratios by finger count,
+  and a one-finger trim.
+- **The cascode bias came out at 0.06 V.** Cause: its bias diode was far too narrow. Fix: resized.
+- **PFD reset pulse 510 ps.** Cause: weak gates driving the switches' load, and too large an RC.
+  Fix: reset from nor of the flip-flops' internal nodes, a light first output inverter, wider
+  pull-ups.
+- **icp_ref settled at 8.6 µA in a transient start-up** though the operating point was right.
+  Cause: the bandgap core has a false state in its resistors alone, which the nmos start-up sensor
+  read as running. Fix: an npn copy of the core's transistor as the sensor.
+- **The beta multiplier took 2.8 µs to start at slow and −40 °C.** Cause: weak start-up injectors
+  (0.45/4 µm). Fix: 1/1 µm: about 1.0 µs from the start of the supply ramp.
+- **Net pump charge −10 fC a cycle with ref and fb in phase (−14.8 slow, −6.8 fast): a static
+  offset of about 42 ps at typ.** Cause: the steering switches' channel charge and coupling, and
+  complementary drives one inverter apart. (Fix: see below when landed.)
