@@ -61,34 +61,43 @@ xct2 t2 vss cap_cmim w=26u l=26u
 xct1 t1 vss cap_cmim w=26u l=26u
 
 *** varactor: four sub-varactors. Each is a pair of sg13_lv_nmos (one a side) whose gates sit
-*** on a ladder tap (a differential AC ground). The source/drain of the four on one side share
-*** one node (vp, vn), AC-coupled to that tank side through cap_cmim and resting at vctrl
-*** through 4.75 kohm (19 kohm per sub-varactor). A sub-varactor's C falls as vctrl rises
+*** on a ladder tap (a differential AC ground) and whose source/drain, AC-coupled to the tank
+*** through cap_cmim, rests at vctrl through 19 kohm. A sub-varactor's C falls as vctrl rises
 *** past (tap - VT); the taps 0.14 V apart put the four transitions across the pump's window,
 *** and their sum gives a nearly linear tuning curve (Kvco spread 15% over the window's middle
 *** 60% at typ). L = 0.2 um keeps the channel's Q > 20 at 16 GHz. The widths grow toward t4
 *** because the upper taps' transitions are shallower (more body effect at high vctrl).
 * sub-varactor 1 (t1): 2.96 um, 2 fingers
-xmvp1 vp t1 vp vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
-xmvn1 vn t1 vn vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
+xmvp1 vp1 t1 vp1 vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
+xmvn1 vn1 t1 vn1 vss sg13_lv_nmos w=2.96u l=0.2u ng=2 as=1.006p ad=0.5624p ps=7.28u pd=3.72u
 * sub-varactor 2 (t2): 3.7 um
-xmvp2 vp t2 vp vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
-xmvn2 vn t2 vn vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
+xmvp2 vp2 t2 vp2 vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
+xmvn2 vn2 t2 vn2 vss sg13_lv_nmos w=3.7u l=0.2u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
 * sub-varactor 3 (t3): 4.44 um
-xmvp3 vp t3 vp vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
-xmvn3 vn t3 vn vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
+xmvp3 vp3 t3 vp3 vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
+xmvn3 vn3 t3 vn3 vss sg13_lv_nmos w=4.44u l=0.2u ng=2 as=1.51p ad=0.8436p ps=10.24u pd=5.2u
 * sub-varactor 4 (t4): 5.18 um
-xmvp4 vp t4 vp vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
-xmvn4 vn t4 vn vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
-* coupling cap a side 138 fF (25 + 31 + 38 + 44 fF, the four sub-varactors' shares, ~3x their
-* summed inverted C), so the node passes ~3/4 of the tank swing and keeps the
-* gate-to-source/drain within 1.32 V; drawn as one 9.533 um square (the four squares' area and edge capacitance)
-xcvp tank_p vp cap_cmim w=9.533u l=9.533u
-xcvn tank_n vn cap_cmim w=9.533u l=9.533u
-* 4.75 kohm from vctrl to each side's node (four 19 kohm in parallel, one instance of m=4): far
-* above the node's 16 GHz impedance
-xrvp vp vctrl vss rppd w=0.5u l=38u m=4
-xrvn vn vctrl vss rppd w=0.5u l=38u m=4
+xmvp4 vp4 t4 vp4 vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
+xmvn4 vn4 t4 vn4 vss sg13_lv_nmos w=5.18u l=0.2u ng=2 as=1.761p ad=0.9842p ps=11.72u pd=5.94u
+* coupling caps scale with each sub-varactor (25, 31, 38, 44 fF, ~3x its inverted C), so
+* each passes ~3/4 of the tank swing and keeps the gate-to-source/drain within 1.32 V
+xcvp1 tank_p vp1 cap_cmim w=4.04u l=4.04u
+xcvn1 tank_n vn1 cap_cmim w=4.04u l=4.04u
+xcvp2 tank_p vp2 cap_cmim w=4.52u l=4.52u
+xcvn2 tank_n vn2 cap_cmim w=4.52u l=4.52u
+xcvp3 tank_p vp3 cap_cmim w=4.95u l=4.95u
+xcvn3 tank_n vn3 cap_cmim w=4.95u l=4.95u
+xcvp4 tank_p vp4 cap_cmim w=5.35u l=5.35u
+xcvn4 tank_n vn4 cap_cmim w=5.35u l=5.35u
+* 19 kohm from vctrl to each source/drain node: far above the node's 16 GHz impedance
+xrvp1 vp1 vctrl vss rppd w=0.5u l=38u
+xrvn1 vn1 vctrl vss rppd w=0.5u l=38u
+xrvp2 vp2 vctrl vss rppd w=0.5u l=38u
+xrvn2 vn2 vctrl vss rppd w=0.5u l=38u
+xrvp3 vp3 vctrl vss rppd w=0.5u l=38u
+xrvn3 vn3 vctrl vss rppd w=0.5u l=38u
+xrvp4 vp4 vctrl vss rppd w=0.5u l=38u
+xrvn4 vn4 vctrl vss rppd w=0.5u l=38u
 
 *** fixed differential capacitor, 35 fF: sets the range (14.5-17.2 GHz at typ) with the 1 nH coil
 xcfix tank_p tank_n cap_cmim w=4.75u l=4.75u
@@ -157,10 +166,16 @@ xw12 t3 vss cparasitic c=3f
 xw13 t2 vss cparasitic c=3f
 xw14 t1 vss cparasitic c=3f
 xw15 ft vss cparasitic c=2f
-* varactor source/drain nodes: 40 um a side, joining the four sub-varactors
-xw16 vp vss cparasitic c=4f
-xw17 vn vss cparasitic c=4f
-* vctrl: 80 um, the pin and its spread to the two bias resistors
+* varactor source/drain nodes: 10 um each
+xw16 vp1 vss cparasitic c=1f
+xw17 vn1 vss cparasitic c=1f
+xw18 vp2 vss cparasitic c=1f
+xw19 vn2 vss cparasitic c=1f
+xw20 vp3 vss cparasitic c=1f
+xw21 vn3 vss cparasitic c=1f
+xw22 vp4 vss cparasitic c=1f
+xw23 vn4 vss cparasitic c=1f
+* vctrl: 80 um, the pin and its spread to the eight bias resistors
 xw24 vctrl vss cparasitic c=8f
 * bank plates: 10 um each
 xw25 ap0 vss cparasitic c=1f
