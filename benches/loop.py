@@ -39,6 +39,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+import pllmeas  # noqa: E402
 from pllmeas import wave  # noqa: E402
 
 FREF = 500e6
@@ -216,19 +217,6 @@ def probe_freq(path):
     return wave.frequency(t, d, 0.0, t_from=PROBE_FROM, hyst=0.02)
 
 
-def lock_vctrl(coef, f_target, vmin, vmax):
-    """The vctrl in [vmin, vmax] where the quadratic f(v) = c2 v^2 + c1 v + c0 meets f_target,
-    the root nearest the window's centre; None when there is none."""
-    c2, c1, c0 = coef
-    roots = np.roots([c2, c1, c0 - f_target])
-    roots = [x.real for x in roots if abs(x.imag) < 1e-9 * max(1.0, abs(x.real))
-             and vmin <= x.real <= vmax]
-    if not roots:
-        return None
-    mid = 0.5 * (vmin + vmax)
-    return float(min(roots, key=lambda x: abs(x - mid)))
-
-
 def choose_presets(dk, ratios, log):
     """The preset band and vctrl of each ratio at this corner, and the fit f(vctrl)."""
     vmin, vmax = 0.3, dk.vdd - 0.3
@@ -254,10 +242,7 @@ def choose_presets(dk, ratios, log):
         coef = np.polyfit(np.array(pts), f, 2)
         log.append("/%d band %d, real loads: %s" % (n, band[n], ", ".join(
             "%.2f V %.4f GHz" % (x, y / 1e9) for x, y in zip(pts, f))))
-        vl = lock_vctrl(coef, RATIOS[n]["f"], vmin, vmax)
-        if vl is None:
-            raise BenchError(f"/{n}: band {band[n]} does not reach "
-                             f"{RATIOS[n]['f'] / 1e9:.2f} GHz within the pump's window")
+        vl = pllmeas.lock_vctrl(coef, RATIOS[n]["f"], vmin, vmax)
         kv = 2 * coef[0] * vl + coef[1]
         log.append(f"/{n}: preset band {band[n]}, lock vctrl {vl:.4f} V, "
                    f"Kvco there {kv / 1e9:.3f} GHz/V")
@@ -319,15 +304,9 @@ def read_loop(path, vdd, tank=False):
 
 
 def pair_errors(ref, fb):
-    """Error of each reference edge against its nearest feedback edge (fb - ref, s), from the
-    first reference edge that has a feedback edge within half a period on; fails if a later one
-    has none."""
     if len(fb) == 0:
         raise BenchError("no feedback edge")
-    first = next((k for k, tr in enumerate(ref) if np.min(np.abs(fb - tr)) < TREF / 2), None)
-    if first is None or len(ref) - first < 2:
-        raise BenchError("fewer than two reference edges paired with feedback edges")
-    return wave.edge_pairs_error(ref[first:], fb)
+    return pllmeas.errors_from_first_pair(ref, fb)
 
 
 def first_error(data, vdd):
@@ -390,13 +369,6 @@ def settle_figures(dk, n, data, log_path, wall, kind):
     return out
 
 
-def vco_count(t, tank_p, tank_n, fb_edges):
-    """VCO cycles (rising zero crossings of tank_p - tank_n) between successive feedback edges."""
-    d = tank_p - tank_n
-    cr = wave.crossings(t, d, 0.0, "rise", hyst=0.05)
-    return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])])
-
-
 def ten_figures(dk, n, data, log_path, wall):
     npts, ttran = rusage(log_path)
     t, v, ref, fb = read_loop(data, dk.vdd, tank=True)
@@ -405,7 +377,8 @@ def ten_figures(dk, n, data, log_path, wall):
         raise BenchError(f"/{n}: ten-cycle run has {len(err)} paired edges")
     te, err = te[:TEN], err[:TEN]
     fbe = fb[(fb >= te[0] - TREF / 2) & (fb <= te[-1] + TREF / 2)]
-    counts = vco_count(t, v["v(xpll.tank_p)"], v["v(xpll.tank_n)"], fbe)
+    counts = pllmeas.cycles_between(t, v["v(xpll.tank_p)"] - v["v(xpll.tank_n)"], fbe, 0.0,
+                                    hyst=0.05)
     if counts.size == 0:
         raise BenchError(f"/{n}: no whole feedback period in the ten-cycle run")
     # the correction's sign: the filter's integrating node (C1) from the first to the last pair
@@ -413,7 +386,7 @@ def ten_figures(dk, n, data, log_path, wall):
     dv = float(np.interp(te[-1], t, c1) - np.interp(te[0], t, c1))
     mean_err = float(np.mean(err))
     # fb lagging (err > 0) must raise vctrl (up current), fb leading must lower it
-    ok = int(np.sign(dv) == np.sign(mean_err) and mean_err != 0)
+    ok = int(pllmeas.correction_ok(mean_err, dv))
     t_from = te[-5]
     pdd = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from, t_to=te[-1])
     pcc = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from, t_to=te[-1])

@@ -6,7 +6,8 @@
 * Each is a tail current steered by a pair of sg13_lv nmos switches (gates at 0/vdd from the
 * input and its inverse) into npn13G2 common-base cascodes whose collectors drive rppd loads at
 * vcc. The cascodes (bases at vcas = vcc - Vbe, about 1.65 V at every corner) keep the switches'
-* drains near 0.8 V: no sg13_lv terminal pair sees more than about 1.15 V, and the switches'
+* drains near 0.8 V (an off switch's drain near 1.0 V, held by a bleed): no sg13_lv terminal
+* pair sees more than about 1.2 V at the fast corner, and the switches'
 * sources sit high enough (vdd - Vgs) for the npn tails. The loads' swing is a current from
 * the ib mirror times a like rppd: 0.4 V a side at every corner.
 * mod path: 0.4 mA into 1 kohm (20 ps time constant into about 20 fF of wire and cell 2's input).
@@ -15,7 +16,7 @@
 * 0.9 V at the cold corner, <= 1.0 V); tails run 50 uA an emitter with 2 kohm / Nx (m = Nx).
 * Current from vcc about 0.55 mA, from vdd a few uA static: about 1.4 mW.
 * Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger each).
-* Devices: 8 sg13_lv MOS, 9 npn13G2, 8 rppd, 1 cap_cmim.
+* Devices: 8 sg13_lv MOS, 9 npn13G2, 8 rppd, 4 rhigh, 1 cap_cmim.
 .subckt cmos2cml mod_in sel32 mod_p mod_n p_p p_n ib vdd vcc vss
 * ---- bias reference: Nx=1 diode at 50 uA, 2 kohm rppd (the unit of every degeneration here)
 xqb ib ib eb vss npn13G2 Nx=1
@@ -54,6 +55,14 @@ xqc4 p_p vcas c4 vss npn13G2 Nx=1
 * loads 4 kohm rppd: 0.4 V at 0.1 mA
 xrl3 vcc p_n vss rppd w=0.5u l=7.4u
 xrl4 vcc p_p vss rppd w=0.5u l=7.4u
+* ---- bleeds, 200 kohm rhigh (147 squares) from each cascode emitter to vss (about 5 uA):
+* an off cascode's emitter would otherwise float up to about vcas - 0.25 V (1.54 V at the fast
+* corner) and put more than 1.32 V across its switch's drain-gate and drain-bulk; with the
+* bleed it sits near vcas - Vbe (about 1.0 V). 5 uA in the loads moves the levels by 5-20 mV
+xrb1 c1 vss vss rhigh w=0.5u l=73.5u
+xrb2 c2 vss vss rhigh w=0.5u l=73.5u
+xrb3 c3 vss vss rhigh w=0.5u l=73.5u
+xrb4 c4 vss vss rhigh w=0.5u l=73.5u
 * ---- estimated wire loads, about 0.1 fF/um of narrow Metal2
 * mod outputs to cell 2 (cell 3 sits in the CMOS area): 60 um each
 xw1 mod_p vss cparasitic c=6f

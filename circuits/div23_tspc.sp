@@ -29,6 +29,10 @@
 *   FF1: x1 = not(q and (mb or p_n))  ->  q   = Q+
 *   FF2: x2 = not(modin and qb)       ->  mb  = not M+
 * Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger each).
+* Toggle limit of cell 3 (schematic, benches/divider.py: cells 3-5 from a 25 ps-edge pulse
+* through 50 ohm, both ratios): 4.99 GHz at typ, 6.87 GHz at fast, 3.63 GHz at slow. The slow
+* figure misses both the 4.8 GHz target and the 4.03 GHz of use (a fanout-of-4 delay here is
+* about 109 ps at slow: 4.8 GHz is under two of them a period).
 * Devices: 32 sg13_lv MOS.
 .subckt div23_tspc clk modin p_n out modout ext vdd vss
 * ---- FF1 stage 1: x1 = not(q and (mb or p_n)); the clocked pmos sits next to x1, so that

@@ -77,5 +77,41 @@ schematic (transistors) unless an entry says otherwise.
 - **The beta multiplier took 2.8 µs to start at slow and −40 °C.** Cause: weak start-up injectors
   (0.45/4 µm). Fix: 1/1 µm: about 1.0 µs from the start of the supply ramp.
 - **Net pump charge −10 fC a cycle with ref and fb in phase (−14.8 slow, −6.8 fast): a static
-  offset of about 42 ps at typ.** Cause: the steering switches' channel charge and coupling, and
-  complementary drives one inverter apart. (Fix: see below when landed.)
+  offset of about 28 ps at typ.** Cause: both PFD output chains were three stages, so the pmos
+  steering pair had its both-off gap when it closed and the nmos pair when it opened; in the nmos
+  pair's gap the dn source pulled its node down and vctrl refilled it, so dn started about 40 ps
+  early in effect (found by splitting vctrl per switch in a debug copy). Fix: the ref side is two
+  stages and the fb side three, so both pairs switch in the same order: +0.47 / −1.62 / +1.22 fC,
+  a static offset of −2.0 / +5.7 / −5.5 ps at typ / slow / fast (pumpcheck).
+- **PFD reset pulse 75 ps at fast or 150 ps at slow (window 80–150 ps).** Cause: gate delay alone
+  spreads 1.94:1 from fast to slow, wider than the window's 1.875:1. Fix: a faster three-gate loop
+  plus an rppd in the reset nor's pull-up, which adds about 20 ps that moves ±8% over the corners:
+  109 / 144 / 85 ps.
+- **Narrower steering switches (8/6 µm, 4/3 µm) raised the mismatch at vctrl = vdd − 0.3 V at slow
+  to −2.6% and −7.9%.** Cause: the cascodes lose headroom. Fix: kept 16/12 µm.
+- **Reset stage as nor(y, rst): runt up pulses (0.7 V peak) and −26 fC in phase.** Cause: the
+  series-pmos stage is too slow for the switches' gate load. Fix: dropped.
+
+### divider chain (divider bench)
+- **Chain operating point fails ("timestep too small").** Cause: a TSPC chain has no unique
+  operating point. Fix in the divider bench: vdd ramps over 50 ps with vcc on.
+- **The tank source forward-biased the input followers (self-heating NaN) while vcc ramped.** Fix:
+  vcc steady from the start.
+- **First cml2cmos (AC-coupled inverters, cross-coupled) latched, leaving clk4 stuck.** Cause: CMOS
+  gains too little at 4 GHz here (fanout-of-4 delay 79 ps at typ, 109 ps at slow). Fix: an npn
+  pair with 1.0 V swing before the coupling, then 4/2 and 12/6 µm inverters.
+- **TSPC charge sharing in stage 1 made cells 4–5 miscount at long clock phases.** Fix: the clocked
+  pmos next to the output node.
+- **The retimer sampled on clk4's falling edge, where its input changes (4.6% margin).** Fix: the
+  rising edge: 40% at typ.
+- **cmos2cml put 1.33 V across a thin-oxide device at fast** (off switches' drains floated to
+  1.54 V). Fix: 200 kΩ rhigh bleeds on the cascode emitters: 1.17 V at most.
+- **/31 counted 35 at typ (31 at fast).** Cause: the F5 return loop (cell 2 → cml2cmos → cell 3 →
+  cmos2cml → cell 2 modin) took 321 ps at typ (cml2cmos 110–130, cell 3 clock to modout 130–145,
+  cmos2cml 60–70 ps), more than a 4 GHz period, so cell 2 took the modulus a period late; the
+  AC-coupled cml2cmos also shrank clk4's high phase to about 90 ps in /31.
+- **At slow the chain did not divide: clk4 reached 0.88 V of 1.14 V and cell 3 toggled only up to
+  3.63 GHz with an ideal clock** (it runs at 4.03 GHz; the divider's named risk).
+- **In the whole PLL, bias and the divider chain had no operating point** ("temperature limiting
+  function received NaN", trouble at the bias core's npn): it converged with cmos2cml's bias pin
+  fed by a resistor instead of the bias block's hv pmos source.

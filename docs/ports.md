@@ -38,7 +38,7 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 | div23_cml | clk_p clk_n modin_p modin_n p_p p_n out_p out_n modout_p modout_n ib vcc vss |
 | cml2cmos | in_p in_n out ib vdd vcc vss |
 | cmos2cml | mod_in sel32 mod_p mod_n p_p p_n ib vdd vcc vss |
-| div23_tspc | clk modin p out modout vdd vss (cells 3, 4, 5; see the divider section) |
+| div23_tspc | clk modin p_n out modout ext vdd vss (cells 3, 4, 5: p_n is the program input, active low, so cells 3-4 take sel32 directly; ext = 0 takes the cell out of the chain, forcing its modout high) |
 | retime | d clk fb vdd vss |
 | div4 | clk q_i q_q vdd vss |
 | outbuf | in_p in_n out_p out_n ib vcc vss |
