@@ -40,7 +40,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import pllmeas  # noqa: E402
-from pllmeas import wave  # noqa: E402
+from pllmeas import bench, wave  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
@@ -63,15 +63,8 @@ SETTLE_STANDINS = {"vco": "vco_fit", "coil": "coil_b", "divchain": "divchain_fit
                    "div4": "div4_b", "outbuf": "outbuf_b"}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def getenv(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BenchError(f"${name} is not set")
-    return v
+BenchError = bench.BenchError
+getenv = bench.env
 
 
 def start_ngspice(deck):
@@ -98,7 +91,7 @@ def run_all(decks):
 
 def check_log(log, rc):
     text = open(log).read()
-    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text)
+    bad = bench.FATAL_LINE.search(text)
     if rc != 0 or bad:
         line = bad.group(0) if bad else f"exit code {rc}"
         raise BenchError(f"ngspice failed ({os.path.basename(log)}): {line.strip()}")
@@ -488,8 +481,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, wave.MeasureError, ValueError, OSError) as e:
-        print(f"loop bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main("loop bench", main)

@@ -67,8 +67,10 @@ xmsu1 pg su vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsu2 pgb su vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * run sensors in series: su goes low only when both cores carry current. The bandgap core's
 * sensor is an npn copy of q1 (base at a): it conducts only once q1 does, so the core's
-* resistor-only false state (v(a) ~0.45 V, ~9 uA through r2a/r2b, npn off) keeps the start-up on
-xqs su a ss vss npn13G2 Nx=1
+* resistor-only false state (v(a) ~0.45 V, ~9 uA through r2a/r2b, npn off) keeps the start-up on.
+* selft=0: the sensor sits saturated at a few uA, where its self-heating is nil and the model's
+* thermal node gave NaN and stopped a 0.5 us loop run at 431 ns (docs/failures.md)
+xqs su a ss vss npn13G2 Nx=1 selft=0
 xmss2 ss ng vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---- estimated wire loads ----

@@ -35,7 +35,7 @@ xrf4 ef4 vss vss rppd w=0.5u l=3.6u
 xq1 cn fp e vss npn13G2 Nx=1
 xq2 cp fn e vss npn13G2 Nx=1
 xqt e ib et vss npn13G2 Nx=10
-xrt et vss vss rppd w=0.5u l=3.6u m=10
+xrt et vss vss rppd w=5u l=3.6u
 * loads 2 kohm rppd: 1.0 V at 0.5 mA, 20-30 ps into about 10-15 fF; cn's load keeps the pair
 * balanced
 xrl1 vcc cp vss rppd w=0.5u l=3.6u

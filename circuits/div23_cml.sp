@@ -34,9 +34,9 @@ xqf1 vcc clk_p fp vss npn13G2 Nx=1
 xqf2 vcc clk_n fn vss npn13G2 Nx=1
 * follower tails: Nx=5, 5 x 1 kohm in parallel (0.5 mA)
 xqf3 fp ib fpe vss npn13G2 Nx=5
-xrf3 fpe vss vss rppd w=0.5u l=1.674u m=5
+xrf3 fpe vss vss rppd w=2.5u l=1.674u
 xqf4 fn ib fne vss npn13G2 Nx=5
-xrf4 fne vss vss rppd w=0.5u l=1.674u m=5
+xrf4 fne vss vss rppd w=2.5u l=1.674u
 * attenuator, 100 ohm in series a side and 400 ohm across: about 0.55x, so the tank's 0.5 V a
 * side reaches the clock pairs as about 0.28 V a side and their base-collector junctions stay
 * below about 0.45 V forward at the peaks; cell 2 still gets about 0.17 V a side
@@ -66,7 +66,7 @@ xq6 mqd ckn mqt vss npn13G2 Nx=1
 xq7 mqr ckp mqt vss npn13G2 Nx=1
 * tail 0.6 mA: Nx=6, 6 x 1 kohm
 xq8 mqt ib mqe vss npn13G2 Nx=6
-xr8 mqe vss vss rppd w=0.5u l=1.674u m=6
+xr8 mqe vss vss rppd w=3u l=1.674u
 * ---- slave Q (transparent while clk is high): Q = mqp
 xrl3 vcc out_p vss rppd w=1u l=1.654u
 xrl4 vcc out_n vss rppd w=1u l=1.654u
@@ -77,7 +77,7 @@ xq12 out_p out_n sqr vss npn13G2 Nx=1
 xq13 sqd ckp sqt vss npn13G2 Nx=1
 xq14 sqr ckn sqt vss npn13G2 Nx=1
 xq15 sqt ib sqe vss npn13G2 Nx=6
-xr15 sqe vss vss rppd w=0.5u l=1.674u m=6
+xr15 sqe vss vss rppd w=3u l=1.674u
 * ---- master M (transparent while clk is low): mmp = not(modin_n or qp or p_n)
 xrl5 vcc mmp vss rppd w=1u l=1.654u
 xrl6 vcc mmn vss rppd w=1u l=1.654u
@@ -90,7 +90,7 @@ xq21 mmp mmn mmr vss npn13G2 Nx=1
 xq22 mmd ckn mmt vss npn13G2 Nx=1
 xq23 mmr ckp mmt vss npn13G2 Nx=1
 xq24 mmt ib mme vss npn13G2 Nx=6
-xr24 mme vss vss rppd w=0.5u l=1.674u m=6
+xr24 mme vss vss rppd w=3u l=1.674u
 * ---- slave M (transparent while clk is high): M = mmp
 xrl7 vcc modout_p vss rppd w=1u l=1.654u
 xrl8 vcc modout_n vss rppd w=1u l=1.654u
@@ -101,7 +101,7 @@ xq28 modout_p modout_n smr vss npn13G2 Nx=1
 xq29 smd ckp smt vss npn13G2 Nx=1
 xq30 smr ckn smt vss npn13G2 Nx=1
 xq31 smt ib sme vss npn13G2 Nx=6
-xr31 sme vss vss rppd w=0.5u l=1.674u m=6
+xr31 sme vss vss rppd w=3u l=1.674u
 * ---- estimated wire loads, about 0.1 fF/um of narrow Metal2
 * latch collector nodes: 15 um each (loads, regen pair, the next latch's inputs)
 xw1 mqp vss cparasitic c=1.5f

@@ -15,8 +15,11 @@
 xc1 tank_p tank_n m2p m2n pp pn o1p o1n m1p m1n ib_cml1 vcc vss div23_cml
 * cell 2 (8 GHz): modin from cmos2cml
 xc2 o1p o1n r2p r2n pp pn o2p o2n m2p m2n ib_cml2 vcc vss div23_cml
-* CML -> CMOS: the 4 GHz clock
-xc2c o2p o2n clk4 ib_c2c vdd vcc vss cml2cmos
+* CML -> CMOS: the 4 GHz clock, from cell 2's output INVERTED (clk4 rises where cell 2's Q falls):
+* cell 2 samples modin where its Q rises, so the modulus return (cml2cmos, cell 3, cmos2cml)
+* has the window from one to three cell-2 input periods after clk4's cause (124-372 ps at
+* 8.05 GHz) instead of zero to two (F5)
+xc2c o2n o2p clk4 ib_c2c vdd vcc vss cml2cmos
 * cell 3 (4 GHz): p_n = sel32, in the chain (ext = vdd)
 xc3 clk4 m4 sel32 o3 m3 vdd vdd vss div23_tspc
 * cell 4 (2 GHz): p_n = sel32, in the chain

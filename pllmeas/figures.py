@@ -11,6 +11,7 @@ import numpy as np
 
 from .wave import (
     MeasureError,
+    _positive,
     _same_length,
     _scalar,
     _time_axis,
@@ -64,9 +65,7 @@ def least_peak(t, v, period, t_from=None):
     t = _time_axis(t)
     v = _vector(v, "v")
     _same_length(t, v, "t", "v")
-    period = _scalar(period, "period")
-    if period <= 0:
-        raise MeasureError(f"least_peak: period must be > 0, got {period:.6g}")
+    period = _positive(period, "period", "least_peak")
     start = t[0] if t_from is None else _scalar(t_from, "t_from")
     start = max(start, t[0])
     t_end = t[-1]
@@ -111,24 +110,29 @@ def edge_times(t, v, lo, hi, edge, hyst=0.0):
         raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
     a = crossings(t, v, first, edge, hyst=hyst, allow_none=True)
     b = crossings(t, v, last, edge, hyst=hyst, allow_none=True)
-    out = []
-    for k, ta in enumerate(a):
-        j = np.searchsorted(b, ta, side="right")
-        if j < b.size and (k + 1 == a.size or b[j] < a[k + 1]):
-            out.append(b[j] - ta)
-    if not out:
+    out = _spans(a, b)
+    if not out.size:
         raise MeasureError(
             f"edge_times: no complete {edge} edge from {first:.6g} to {last:.6g} "
             f"({a.size} start and {b.size} end crossings)")
+    return out
+
+
+def _spans(starts, ends):
+    """Durations from each start to the first end after it, for the starts whose end comes
+    before the next start (both arrays sorted); a start with no such end is left out."""
+    out = []
+    for k, ta in enumerate(starts):
+        j = np.searchsorted(ends, ta, side="right")
+        if j < ends.size and (k + 1 == starts.size or ends[j] < starts[k + 1]):
+            out.append(ends[j] - ta)
     return np.array(out)
 
 
 def spread_pct(values, nominal):
     """Spread of two or more values, (max - min) / nominal, in %. nominal must be > 0."""
     x = _vector(values, "values", 2)
-    nominal = _scalar(nominal, "nominal")
-    if nominal <= 0:
-        raise MeasureError(f"spread_pct: nominal must be > 0, got {nominal:.6g}")
+    nominal = _positive(nominal, "nominal", "spread_pct")
     return float(100.0 * (x.max() - x.min()) / nominal)
 
 
@@ -182,9 +186,7 @@ def div4_check(t, q_i, q_q, level, t_in):
     q_q = _vector(q_q, "q_q")
     _same_length(t, q_i, "t", "q_i")
     _same_length(t, q_q, "t", "q_q")
-    t_in = _scalar(t_in, "t_in")
-    if t_in <= 0:
-        raise MeasureError(f"div4_check: t_in must be > 0, got {t_in:.6g}")
+    t_in = _positive(t_in, "t_in", "div4_check")
     ui = crossings(t, q_i, level, "rise", allow_none=True)
     uq = crossings(t, q_q, level, "rise", allow_none=True)
     if ui.size < 3 or uq.size < 3:

@@ -78,6 +78,30 @@ def _scalar(x, what):
     return x
 
 
+def _positive(x, what, func):
+    """x as a float; MeasureError (naming func) unless it is a finite number > 0."""
+    x = _scalar(x, what)
+    if x <= 0:
+        raise MeasureError(f"{func}: {what} must be > 0, got {x:.6g}")
+    return x
+
+
+def _window(t, t_from, t_to, ys, what):
+    """The samples of each y in ys inside [t_from, t_to] (None: the record's end), with the
+    values at both ends interpolated: (tw, [yw, ...]). Raises MeasureError, naming `what`, on an
+    empty window or one outside the record."""
+    a = t[0] if t_from is None else _scalar(t_from, "t_from")
+    b = t[-1] if t_to is None else _scalar(t_to, "t_to")
+    if not b > a:
+        raise MeasureError(f"{what}: empty window [{a:.6g}, {b:.6g}]")
+    if a < t[0] or b > t[-1]:
+        raise MeasureError(
+            f"{what}: window [{a:.6g}, {b:.6g}] outside record [{t[0]:.6g}, {t[-1]:.6g}]")
+    inside = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[inside], [b]))
+    return tw, [np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)])) for y in ys]
+
+
 # ---------------------------------------------------------------------------------------------
 # reading ngspice output
 
@@ -362,20 +386,10 @@ def mean_power(t, v, i, t_from=None, t_to=None):
     i = _vector(i, "i")
     _same_length(t, v, "t", "v")
     _same_length(t, i, "t", "i")
-    a = t[0] if t_from is None else _scalar(t_from, "t_from")
-    b = t[-1] if t_to is None else _scalar(t_to, "t_to")
-    if not b > a:
-        raise MeasureError(f"mean_power: empty window [{a:.6g}, {b:.6g}]")
-    if a < t[0] or b > t[-1]:
-        raise MeasureError(
-            f"mean_power: window [{a:.6g}, {b:.6g}] outside record [{t[0]:.6g}, {t[-1]:.6g}]")
-    inside = (t > a) & (t < b)
-    tw = np.concatenate(([a], t[inside], [b]))
-    vw = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
-    iw = np.concatenate(([np.interp(a, t, i)], i[inside], [np.interp(b, t, i)]))
+    tw, (vw, iw) = _window(t, t_from, t_to, [v, i], "mean_power")
     p = -vw * iw
     energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(tw))
-    return float(energy / (b - a))
+    return float(energy / (tw[-1] - tw[0]))
 
 
 def kvco(vctrl, f):

@@ -39,10 +39,10 @@ def test_errors_from_first_pair_skips_start_up_and_keeps_sign():
     fb = ref[3:] + 150 * PS
     t, err = errors_from_first_pair(ref, fb)
     assert t[0] == pytest.approx(ref[3])
-    assert np.allclose(err, 150 * PS)
+    assert np.allclose(err, 150 * PS, rtol=1e-6, atol=0)
     # 150 ps early: -150 ps
     t, err = errors_from_first_pair(ref, ref[3:] - 150 * PS)
-    assert np.allclose(err, -150 * PS)
+    assert np.allclose(err, -150 * PS, rtol=1e-6, atol=0)
 
 
 def test_errors_from_first_pair_fails_without_pairs():

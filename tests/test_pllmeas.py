@@ -39,7 +39,7 @@ def nonuniform_axis(t_end, step_min=0.6 * PS, step_max=1.9 * PS, seed=1):
 def test_read_wrdata_small_case():
     t, d = read_wrdata(CASES / "wrdata_small.txt", ["v(ref)", "v(fb)", "v(vdd)", "i(vdd)"])
     assert t.size == 7
-    assert t[2] == t[3] == pytest.approx(20 * PS)  # breakpoint written twice, kept
+    assert t[2] == t[3] == pytest.approx(20 * PS, rel=1e-9, abs=0)  # breakpoint written twice, kept
     assert list(d) == ["v(ref)", "v(fb)", "v(vdd)", "i(vdd)"]
     assert d["i(vdd)"][2] == pytest.approx(-1e-3) and d["i(vdd)"][3] == pytest.approx(-3e-3)
     # end to end with the measurements (answers in tests/cases/README.md)
@@ -261,13 +261,13 @@ def test_phase_error_stats_both_orders():
     t = np.arange(6.0)
     # the early 5 ps values are outside the last 3 cycles and must not count
     worst, mean = phase_error_stats(t, np.array([5, 5, 5, -4.0, 1.0, 0.5]) * PS, 3)
-    assert worst == pytest.approx(4 * PS) and mean == pytest.approx(-2.5 / 3 * PS)
+    assert worst == pytest.approx(4 * PS, rel=1e-9, abs=0) and mean == pytest.approx(-2.5 / 3 * PS, rel=1e-9, abs=0)
     worst, mean = phase_error_stats(t, np.array([5, 5, 5, 0.5, 1.0, -4.0]) * PS, 3)
-    assert worst == pytest.approx(4 * PS) and mean == pytest.approx(-2.5 / 3 * PS)
+    assert worst == pytest.approx(4 * PS, rel=1e-9, abs=0) and mean == pytest.approx(-2.5 / 3 * PS, rel=1e-9, abs=0)
     worst, mean = phase_error_stats(t, np.array([-9, -9, 3.0, -1.0, 2.0, 0.5]) * PS, 4)
-    assert worst == pytest.approx(3 * PS) and mean == pytest.approx(4.5 / 4 * PS)
+    assert worst == pytest.approx(3 * PS, rel=1e-9, abs=0) and mean == pytest.approx(4.5 / 4 * PS, rel=1e-9, abs=0)
     worst, mean = phase_error_stats(t, np.array([-9, -9, 0.5, 2.0, -1.0, 3.0]) * PS, 4)
-    assert worst == pytest.approx(3 * PS) and mean == pytest.approx(4.5 / 4 * PS)
+    assert worst == pytest.approx(3 * PS, rel=1e-9, abs=0) and mean == pytest.approx(4.5 / 4 * PS, rel=1e-9, abs=0)
 
 
 def test_phase_error_stats_refuses():

@@ -115,3 +115,9 @@ schematic (transistors) unless an entry says otherwise.
 - **In the whole PLL, bias and the divider chain had no operating point** ("temperature limiting
   function received NaN", trouble at the bias core's npn): it converged with cmos2cml's bias pin
   fed by a resistor instead of the bias block's hv pmos source.
+
+### Whole-loop runs
+- **A 0.6 µs loop run (VCO, bias, filter, refbuf, div4, outbuf on transistors) stopped at 431 ns:
+  "temperature limiting function received NaN", time step too small at the bias block's start-up
+  sensor npn.** Cause: that sensor sits saturated at a few µA, and the npn13G2 model's
+  self-heating node diverged there. Fix: `selft=0` on that one device (its self-heating is nil).
