@@ -1,30 +1,39 @@
 """Divider bench (transistors, schematic): the whole divider chain at one corner.
 
-Runs, in $SIGNOFF_DIR, three plain ngspice decks on the leaves in $SIGNOFF_NETLIST (div23_cml,
-cml2cmos, cmos2cml, div23_tspc, retime) joined by circuits/divchain.sp:
+Runs, in $SIGNOFF_DIR, three plain ngspice decks on the leaves in $SIGNOFF_NETLIST (bias,
+div23_cml, cml2cmos, cmos2cml, div23_tspc, retime) joined by circuits/divchain.sp:
   1. /32: the tank driven at 16.0 GHz, sel32 = 1;
   2. /31: the tank driven at 15.5 GHz, sel32 = 0;
   3. cell 3's toggle limit: cells 3-5 alone, clocked from a pulse source (25 ps edges) through
      50 ohm, one copy set for /31 (cells 3-4 divide by 7) and one for /32 (by 8), in a short
      bisection on the clock frequency.
 The tank is a differential sine centred at vcc, 0.5 V a side, through 50 ohm a side (a stand-in
-for the VCO); the bias pins get ideal currents (stand-ins for the bias block: 100 uA into each
-CML cell, 50 uA into each level shifter); fb drives benches/div_fbload.inc (two small
-inverters, the PFD's and div4's clock inputs). Decks 1 and 2 run side by side.
+for the VCO). The bias block itself feeds the chain's four bias pins (en at 1.2 V through
+1 kohm; its other outputs loaded by resistors and npn13G2 diode stand-ins). vcc and the bias
+block are on at the operating point; vdd steps up in 10 ps at t = 0, so the CMOS side starts
+from an arbitrary state; the first 12 ns are excluded from every figure. fb drives
+benches/div_fbload.inc (two small inverters, the PFD's and div4's clock inputs). Decks 1 and 2
+run side by side.
 Prints, each once:
-  count_31, count_32   input cycles per fb period (mean of the last periods; every period must
-                       agree within 0.05 cycle or the count is printed as measured, not rounded)
-  f5_margin_ps         186 ps minus the longest loop delay in /31, from cell 2's output rising
-                       (out_p - out_n = 0) to the cell 2 modin rise that it causes
-                       (modin_p - modin_n = 0), followed edge by edge through clk4 and cell 3
+  count_31, count_32   input cycles per fb period (mean of the periods after start-up; every
+                       period must agree within 0.05 cycle or the count is printed as
+                       measured, not rounded)
+  f5_margin_ps         the modulus return's timing margin in /31 (F5): clk4 rises where cell
+                       2's output falls, and cell 2 samples modin at the clock edges where
+                       its output rises; each modin pulse (modin_p - modin_n > 0) must start
+                       after one sampling instant and before the next, and end after that
+                       one and before the one after it. The figure is the least of those
+                       four distances over the pulses (negative: a pulse caught by the wrong
+                       instant or by none). The loop delay itself goes to stderr.
   cell3_fmax_ghz       highest clock at which both cell-3 copies divide correctly
   retime_margin_pct    least setup or hold time of d (cell 3's modout, vdd/2) against the
                        retimer's sampling edge, over both ratios, in % of the shortest clk4 period
-  c2c_duty_pct         the worse of clk4's duty cycles in /32 (vdd/2 crossings), %
-  power_mw             the chain's power from vcc and vdd in /32 (bias pins excluded), mW
-Extra lines on stderr: the slack of cell 2's modin rise to cell 2's next output rise (its
-sampling edge; negative: sampled a period late), the loop delay, the delay from a tank
-edge to the fb edge, fb's duty, the bias pins' voltages.
+  c2c_duty_pct         clk4's duty cycle in /32, over whole periods (vdd/2 crossings), %
+  power_mw             the chain's power from vcc and vdd in /32 (bias block and pins
+                       excluded), mW
+Extra lines on stderr: the loop delay (cell 2's output fall to the modin rise that it causes,
+followed edge by edge through clk4 and cell 3), the delay from a tank edge to the fb edge, fb's
+duty, the bias pins' voltages.
 Exits non-zero when a simulation fails or a figure can't be measured.
 """
 import os
@@ -38,8 +47,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 STEPS_PER_CYCLE = 50
 AMP = 0.5                # tank swing a side, V
-F5_BUDGET = 186e-12      # 75% of a 4.03 GHz period (architecture, F5)
-T_SETTLE = 2.5e-9        # start-up excluded from the measurements
+T_SETTLE = 12e-9         # start-up (vdd step, cml2cmos's coupling settles), excluded
 N_FB = 5                 # fb periods simulated after T_SETTLE
 
 
@@ -74,33 +82,42 @@ def chain_deck(header, netlist, f_in, sel32, out):
 .include {netlist}
 .include {ROOT}/circuits/divchain.sp
 .include {ROOT}/benches/div_fbload.inc
-.options method=trap
-* vcc is on from the start (the CML cells' operating point); vdd ramps up in 50 ps so the
-* CMOS cells start from zero (a TSPC chain has no unique operating point)
+.include {ROOT}/benches/pump_loads.inc
+* rshunt: 100 Mohm from every node to ground (12 nA at vdd): a defined DC path for the TSPC
+* nodes that a held stage leaves floating (the kit's OSDI MOS models add no gmin)
+.options method=trap rshunt=1e8
+* vcc and the bias block are on at the operating point; vdd steps up in 10 ps at t = 0, so the
+* CMOS side (cml2cmos's inverters, the TSPC cells, cmos2cml's gates, the retimer) starts from an
+* arbitrary state and must sort itself out (a TSPC chain has no unique operating point). With
+* vdd on at the operating point too, ngspice 45 does not converge on bias + chain (gmin and
+* source stepping and the transient operating point fail; see the block notes)
 vcc vcc 0 {{vcc}}
-vdd vdd 0 pwl(0 0 50p {{vdd}})
-vdl vdl 0 pwl(0 0 50p {{vdd}})
-vsel sel 0 pwl(0 0 50p {sel})
+vdd vdd 0 pwl(0 0 10p {{vdd}})
+ven ven 0 {{vdd}}
+vsel sel 0 {sel}
+* the bias block itself feeds the chain, en at 1.2 V through 1 kohm (from its own source: the
+* bias block is on at the operating point); its other outputs are loaded as in the PLL: the
+* pump's two pins by 20 kohm, the vco and outbuf pins by npn13G2 diode stand-ins
+* (benches/pump_loads.inc); its own vcc source, so that i(vcc) is the chain's current alone
+vccb vccb 0 {{vcc}}
+ren ven en 1k
+xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vccb 0 bias
+ricp icp_ref 0 20k
+ricpb ib_cp 0 20k
+xlvco ib_vco 0 npn_load re=500 nx=2
+xlob ib_ob 0 npn_load re=1k nx=1
 * tank stand-in: differential sine centred at vcc through 50 ohm a side
-vtp sp 0 sin({{vcc}} {AMP} {f_in} 100p 0 0)
-vtn sn 0 sin({{vcc}} {AMP} {f_in} 100p 0 180)
+vtp sp 0 sin({{vcc}} {AMP} {f_in} 0 0 0)
+vtn sn 0 sin({{vcc}} {AMP} {f_in} 0 0 180)
 rsp sp tank_p 50
 rsn sn tank_n 50
-* bias stand-ins
-ib1 0 ib1 100u
-ib2 0 ib2 100u
-ib3 0 ib3 50u
-ib4 0 ib4 50u
-xdiv tank_p tank_n sel fb clk4 ib1 ib2 ib3 ib4 vdd vcc 0 divchain
-* cml2cmos's AC-coupled inputs start at their inverters' switching point, as after a slow
-* power-up (from a 50 ps vdd ramp they would take about 5 ns to settle through 50 kohm)
-.ic v(xdiv.xc2c.a)={{vdd/2}}
-xld fb vdl 0 div_fbload
+xdiv tank_p tank_n sel fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 divchain
+xld fb vdd 0 div_fbload
 .control
 set wr_singlescale
 set wr_vecnames
 tran {tstep:.4e} {t_stop:.4e} 0 {tstep:.4e}
-wrdata {out} v(tank_p,tank_n) v(fb) v(clk4) v(xdiv.o2p,xdiv.o2n) v(xdiv.r2p,xdiv.r2n) v(xdiv.m3) v(clk4) i(vcc) i(vdd) v(ib1) v(ib3) v(ib4) v(vdd) v(xdiv.o1p,xdiv.o1n)
+wrdata {out} v(tank_p,tank_n) v(fb) v(clk4) v(xdiv.o2p,xdiv.o2n) v(xdiv.r2p,xdiv.r2n) v(xdiv.m3) v(clk4) i(vcc) i(vdd) v(ib_cml1) v(ib_c2c) v(ib_m2c) v(vdd) v(xdiv.o1p,xdiv.o1n) v(ib_cml2)
 .endc
 .end
 """
@@ -209,36 +226,54 @@ def retime_margin(t, d, ck, vdd, t_min):
     return worst
 
 
-def loop_delay(t, q2, clk4, m3, mod2, vdd):
-    """Longest F5 loop delay in /31, followed edge by edge: for each rise of cell 3's modout,
-    the clk4 rise before it (cell 3's clock-to-output is under a clock period), the rise of
-    cell 2's output before that (cml2cmos's delay is under a period), and the first rise of
-    cell 2's modin after it. Returns the delay and the least slack of that modin rise against
-    the next rise of cell 2's output (the edge at which cell 2 samples it)."""
+def loop_window(t, q2, ck2, clk4, m3, mod2, vdd):
+    """F5 in /31, followed edge by edge. clk4 rises where cell 2's output (out_p - out_n) falls,
+    and cell 2 samples modin at the clock edges where its output rises. For each rise of cell
+    3's modout after start-up: its cause is the clk4 rise before it and the fall of cell 2's
+    output before that; the modin pulse it makes (modin_p - modin_n above 0) starts at the first
+    modin rise after it and ends at the next modin fall. Sampling instants: for each rise of
+    cell 2's output, the last rise of its clock (ck2 = cell 1's output) before it.
+    Returns (longest loop delay, shortest loop delay, margin): the margin is the least of, over
+    the pulses, the pulse's start to the sampling instant after it (setup), the sampling
+    instant before its start to its start (the previous instant must not see it), the sampling
+    instant that caught it to its end (hold) and its end to the next instant; negative when a
+    pulse is caught by the wrong instant or by none."""
     q_r = crossings(t, q2, 0.0, True)
+    q_f = crossings(t, q2, 0.0, False)
+    k_r = crossings(t, ck2, 0.0, True)
     c_r = crossings(t, clk4, vdd / 2, True)
     m3_r = crossings(t, m3, vdd / 2, True)
     md_r = crossings(t, mod2, 0.0, True)
+    md_f = crossings(t, mod2, 0.0, False)
+    samp = np.array([k_r[k_r < tq][-1] for tq in q_r if np.any(k_r < tq)])
     m3_r = m3_r[m3_r > T_SETTLE]
-    if len(m3_r) < 3:
-        fail("cell 3's modout shows too few rising edges in /31")
-    worst, slack = 0.0, np.inf
+    if len(m3_r) < 3 or len(samp) < 10:
+        fail("cell 3's modout or cell 2's output shows too few edges in /31")
+    delays, margin = [], np.inf
     for tm in m3_r:
         ck = c_r[c_r < tm]
-        md = md_r[md_r > tm]
-        if len(ck) == 0 or len(md) == 0:
+        ta = md_r[md_r > tm]
+        if len(ck) == 0 or len(ta) == 0:
             continue
-        q_before = q_r[q_r < ck[-1]]
-        if len(q_before) == 0:
+        ta = ta[0]
+        tf = md_f[md_f > ta]
+        q_before = q_f[q_f < ck[-1]]
+        s_b = samp[samp < ta]
+        s_a = samp[samp > ta]
+        if len(tf) == 0 or len(q_before) == 0 or len(s_b) == 0 or len(s_a) < 2:
             continue
-        delay = md[0] - q_before[-1]
-        worst = max(worst, delay)
-        q_next = q_r[q_r > q_before[-1]]
-        if len(q_next):
-            slack = min(slack, q_next[0] - md[0])
-    if worst == 0.0 or not np.isfinite(slack):
+        tf = tf[0]
+        delays.append(ta - q_before[-1])
+        caught = s_a[0]
+        s_end = samp[samp < tf]
+        if s_end[-1] != caught:
+            # ended before its sampling instant, or still high at the next one
+            margin = min(margin, -abs(tf - caught) if tf < caught else -(tf - s_end[-1]))
+            continue
+        margin = min(margin, caught - ta, ta - s_b[-1], tf - caught, s_a[1] - tf)
+    if not delays or not np.isfinite(margin):
         fail("could not follow the modulus loop edge by edge")
-    return worst, slack
+    return max(delays), min(delays), margin
 
 
 def cell3_ok(path, f_clk):
@@ -300,8 +335,8 @@ def main():
     # F5: loop delay in /31
     r31 = res[31]
     t, a = r31["t"], r31["a"]
-    delay, slack = loop_delay(t, a[:, 4], a[:, 3], a[:, 6], a[:, 5], r31["vdd"])
-    f5_margin = F5_BUDGET - delay
+    delay, delay_min, f5_margin = loop_window(t, a[:, 4], a[:, 14], a[:, 3], a[:, 6], a[:, 5],
+                                              r31["vdd"])
 
     # retimer margin over both ratios, against the shortest clk4 period (4 input cycles)
     margins = []
@@ -335,7 +370,7 @@ def main():
     if len(fb_r) == 0:
         fail("no fb edge after start-up")
     t_ck = before(crossings(t, a[:, 3], vdd / 2, True), fb_r[0])
-    t_o2 = before(crossings(t, a[:, 4], 0.0, True), t_ck)
+    t_o2 = before(crossings(t, a[:, 4], 0.0, False), t_ck)
     t_o1 = before(crossings(t, a[:, 14], 0.0, True), t_o2)
     t_tank = before(crossings(t, a[:, 1], 0.0, True), t_o1)
     tank_to_fb = fb_r[0] - t_tank
@@ -346,10 +381,11 @@ def main():
     print(f"retime_margin_pct = {retime_pct:.1f}")
     print(f"c2c_duty_pct = {100*duty:.1f}")
     print(f"power_mw = {power:.2f}")
-    print(f"info: loop delay {delay*1e12:.1f} ps; cell 2 modin slack to its output edge "
-          f"{slack*1e12:.1f} ps; tank-to-fb delay {tank_to_fb*1e12:.1f} ps; fb duty "
+    print(f"info: loop delay {delay_min*1e12:.1f}-{delay*1e12:.1f} ps (window about 124-372 ps); "
+          f"tank-to-fb delay {tank_to_fb*1e12:.1f} ps; fb duty "
           f"{100*fb_duty:.1f}%; vcc power {p_vcc*1e3:.2f} mW, vdd power {p_vdd*1e3:.2f} mW; "
-          f"ib pins {a[-1, 10]:.3f} / {a[-1, 11]:.3f} / {a[-1, 12]:.3f} V", file=sys.stderr)
+          f"ib pins cml1 {a[-1, 10]:.3f}, cml2 {a[-1, 15]:.3f}, c2c {a[-1, 11]:.3f}, "
+          f"m2c {a[-1, 12]:.3f} V", file=sys.stderr)
 
 
 if __name__ == "__main__":

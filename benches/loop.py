@@ -53,6 +53,12 @@ START_ERR = (155e-12, 210e-12)   # the settling start's accepted error (feedback
 START_AIM = 170e-12
 LOCK_ERR = 100e-12       # the ten-cycle run starts with |error| below this
 LOCK_AIM = -40e-12
+# The reference's first edge. Until it comes, the PFD holds dn from the feedback's first edge
+# (the supply's rise), so it comes soon after the dividers run. The transistor divider's AC-coupled
+# level shifter (cml2cmos, node a: 96 fF against 50 kohm, about 5 ns) is preset to its switching
+# point, vdd/2, as the divider bench does, so that the chain divides from the start.
+TD0 = {"settle": 3.0e-9, "ten": 3.0e-9, "whole": 3.0e-9}
+C2C_NODE = "xpll.xdiv.xc2c.a"
 PROBE_T, PROBE_FROM = 3e-9, 1.5e-9   # VCO probe: run length, and the start of its count
 LF_C1_NODE = "nz"        # the loop filter's node between its resistor and C1 (circuits/lf.sp)
 # Ratio: sel32, the pump DAC's default code (follows sel32 only, docs/ports.md), target frequency.
@@ -152,7 +158,11 @@ class Deck:
         return lines
 
     def supplies(self):
-        return [f"vdd vdd 0 {self.vdd}", f"vcc vcc 0 {self.vcc}",
+        """vcc steady; vdd rises from 0 over 50 ps after the operating point, which is taken with
+        the CMOS off: a chain of TSPC dividers has no unique operating point, and the solver
+        found none with vdd up. The control inputs (en among them) have their own sources, so the
+        bias block is running at the operating point."""
+        return [f"vdd vdd 0 pwl(0 0 50p {self.vdd})", f"vcc vcc 0 {self.vcc}",
                 f"vccl vccl 0 {self.vcc}  $ the serializer's own supply, not counted"]
 
     def write(self, name, lines):
@@ -272,6 +282,8 @@ def loop_deck(dk, name, n, pre, td, t_stop, kind, standins=()):
         ic += " v(xpll.xvco.ph)=0"   # the stand-in's phase integrator starts at zero
     else:
         ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
+    if "divchain" not in swaps:
+        ic += f" v({C2C_NODE})={dk.vdd / 2}"
     vecs = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.xlf.%s) i(vdd) i(vcc)" % LF_C1_NODE
     if kind == "ten":
         vecs += " v(xpll.tank_p) v(xpll.tank_n)"
@@ -303,42 +315,60 @@ def pair_errors(ref, fb):
 
 
 def first_error(data, vdd):
+    """The error (fb - ref) at the run's first reference edge against the nearest feedback edge,
+    folded into one reference period (-T/2, T/2]; fails when the feedback has fewer than two
+    edges after the start-up, i.e. the divider does not divide."""
     t, v, ref, fb = read_loop(data, vdd)
-    near = fb[np.abs(fb - ref[0]) < TREF / 2] if len(fb) else fb
-    if len(near) == 0:
-        raise BenchError(f"{os.path.basename(data)}: no feedback edge near the first reference edge")
-    return near[int(np.argmin(np.abs(near - ref[0])))] - ref[0]
+    live = fb[fb > ref[0] - TREF] if len(fb) else fb
+    if len(live) < 2:
+        raise BenchError(f"{os.path.basename(data)}: the feedback has {len(live)} edges "
+                         "around the first reference edge: the divider does not divide")
+    err = live[int(np.argmin(np.abs(live - ref[0])))] - ref[0]
+    return (err + TREF / 2) % TREF - TREF / 2
 
 
-def set_phase(dk, presets, ratios, kind, accept, aim, log, standins=()):
-    """Short runs of both ratios side by side, placing the reference's first edge so that the first
-    comparison's error (fb - ref) lies in `accept` (lo, hi)."""
-    td = {n: 3.0e-9 for n in ratios}
-    todo = list(ratios)
+def set_phase(dk, presets, items, log, standins=()):
+    """Short runs side by side, placing each run's first reference edge so that the first
+    comparison's error (fb - ref) lies in its accepted range. items: {(kind, n): (accept, aim)}.
+    Returns ({(kind, n): td}, {(kind, n): reason}) for the runs placed and those that could not be
+    (no feedback edge: the circuit does not divide)."""
+    td = {k: TD0[k[0]] for k in items}
+    failed = {}
+    todo = list(items)
     for attempt in range(4):
         decks = {}
-        for n in todo:
-            decks[n] = loop_deck(dk, f"{kind}_phase{n}_{attempt}", n, presets[n], td[n],
-                                 td[n] + TREF + 1.5e-9, kind, standins)
+        for (kind, n) in todo:
+            decks[(kind, n)] = loop_deck(dk, f"{kind}_phase{n}_{attempt}", n, presets[n],
+                                         td[(kind, n)], td[(kind, n)] + TREF + 1.5e-9, kind,
+                                         standins)
         run_all([d[0] for d in decks.values()])
         still = []
-        for n, (path, data) in decks.items():
-            err = first_error(data, dk.vdd)
-            log.append(f"/{n} {kind} phase set {attempt}: td {td[n] * 1e9:.3f} ns, first error "
+        for key, (path, data) in decks.items():
+            kind, n = key
+            accept, aim = items[key]
+            try:
+                err = first_error(data, dk.vdd)
+            except (BenchError, wave.MeasureError) as exc:
+                failed[key] = str(exc)
+                log.append(f"/{n} {kind} phase set {attempt}: {exc}")
+                continue
+            log.append(f"/{n} {kind} phase set {attempt}: td {td[key] * 1e9:.3f} ns, first error "
                        f"{err * 1e12:.1f} ps")
             if accept[0] <= err <= accept[1]:
                 continue
             # Move the reference so that the first error becomes `aim`. Before the first
             # reference edge the PFD has seen feedback edges only (dn is set), so a start with the
             # feedback leading is the one that the PFD reads the same way as the pairing here.
-            td[n] = td[n] + err - aim
-            if td[n] < 2.0e-9:
-                td[n] += TREF
-            still.append(n)
+            td[key] = td[key] + err - aim
+            if td[key] < TD0[kind] - 1e-9:
+                td[key] += TREF
+            still.append(key)
         todo = still
         if not todo:
-            return td
-    raise BenchError(f"/{todo}: could not place the first error within {accept}")
+            break
+    for key in todo:
+        failed[key] = f"could not place the first error within {items[key][0]}"
+    return {k: v for k, v in td.items() if k not in failed}, failed
 
 
 # ------------------------------------------------------------------------------------------
@@ -388,23 +418,34 @@ def ten_figures(dk, n, data, log_path, wall):
 
 
 def run_two_form(dk, presets, ratios, log):
-    """The settling run and the ten-cycle transistor run, both ratios side by side."""
-    td_s = set_phase(dk, presets, ratios, "settle", (-START_ERR[1], -START_ERR[0]), -START_AIM, log)
-    td_t = set_phase(dk, presets, ratios, "ten", (-LOCK_ERR, LOCK_ERR), LOCK_AIM, log)
+    """The settling run and the ten-cycle transistor run, both ratios side by side. A ten-cycle
+    run whose circuit does not divide or count right is reported, not raised: its ratio's
+    phase_err_ps is then left unprinted, so the row fails with the reason on record."""
+    items = {}
+    for n in ratios:
+        items[("settle", n)] = ((-START_ERR[1], -START_ERR[0]), -START_AIM)
+        items[("ten", n)] = ((-LOCK_ERR, LOCK_ERR), LOCK_AIM)
+    td, failed = set_phase(dk, presets, items, log)
+    if any(k[0] == "settle" for k in failed):
+        raise BenchError(f"settling run: {failed}")
     jobs = {}
     for n in ratios:
-        p, d = loop_deck(dk, f"settle{n}", n, presets[n], td_s[n], T_STOP, "settle")
+        p, d = loop_deck(dk, f"settle{n}", n, presets[n], td[("settle", n)], T_STOP, "settle")
         jobs[("settle", n)] = (start_ngspice(p), d)
-        t_stop = td_t[n] + (TEN + 1.5) * TREF
-        p, d = loop_deck(dk, f"ten{n}", n, presets[n], td_t[n], t_stop, "ten")
-        jobs[("ten", n)] = (start_ngspice(p), d)
-    res = {}
+        if ("ten", n) in td:
+            t0 = td[("ten", n)]
+            p, d = loop_deck(dk, f"ten{n}", n, presets[n], t0, t0 + (TEN + 1.5) * TREF, "ten")
+            jobs[("ten", n)] = (start_ngspice(p), d)
+    res = {k: dict(fail=v) for k, v in failed.items()}
     for (kind, n), (job, data) in jobs.items():
         wall = finish(job)
         if kind == "settle":
             res[(kind, n)] = settle_figures(dk, n, data, job[2], wall, "settle")
-        else:
+            continue
+        try:
             res[(kind, n)] = ten_figures(dk, n, data, job[2], wall)
+        except (BenchError, wave.MeasureError) as exc:
+            res[(kind, n)] = dict(fail=str(exc))
     return res
 
 
@@ -425,10 +466,12 @@ def main():
     ratios = [int(x) for x in args.ratios.split(",")]
     presets = choose_presets(dk, ratios, log)
     if args.whole:
-        td = set_phase(dk, presets, ratios, "whole", (-START_ERR[1], -START_ERR[0]), -START_AIM,
-                       log, standins)
-        decks = {n: loop_deck(dk, f"whole{n}", n, presets[n], td[n], args.t_stop, "whole",
-                              standins) for n in ratios}
+        items = {("whole", n): ((-START_ERR[1], -START_ERR[0]), -START_AIM) for n in ratios}
+        td, failed = set_phase(dk, presets, items, log, standins)
+        if failed:
+            raise BenchError(f"whole run: {failed}")
+        decks = {n: loop_deck(dk, f"whole{n}", n, presets[n], td[("whole", n)], args.t_stop,
+                              "whole", standins) for n in ratios}
         jobs = {n: start_ngspice(p) for n, (p, d) in decks.items()}
         res = {n: settle_figures(dk, n, decks[n][1], jobs[n][2], finish(jobs[n]), "whole")
                for n in ratios}
@@ -457,15 +500,18 @@ def main():
         print(f"# /{n} settle run (fitted oscillator and dividers, the rest transistors): final "
               f"vctrl {s['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
               f"{s['mean'] * 1e12:.2f} ps")
+        print(f"start_err_ps = {s['start'] * 1e12:.2f}")
+        print(f"settle_mean_err_{n}_ps = {s['mean'] * 1e12:.2f}")
+        print(f"settle_worst_err_{n}_ps = {s['worst'] * 1e12:.2f}")
+        print(f"settle_wall_s_{n} = {s['wall']:.1f}")
+        print(f"settle_ms_per_step_{n} = {1e3 * s['ttran'] / s['npts']:.3f}")
+        if "fail" in t:
+            print(f"# /{n} ten run (every block on transistors, from lock) FAILED: {t['fail']}; "
+                  "the settling run's phase error is not confirmed, so phase_err_ps is not printed")
+            continue
         print(f"# /{n} ten run (every block on transistors, from lock): counts "
               f"{' '.join(str(c) for c in t['counts'])}; error {t['err0'] * 1e12:.1f} -> "
               f"{t['err_last'] * 1e12:.1f} ps; C1 moved {t['dv'] * 1e3:.3f} mV")
-        print(f"start_err_ps = {s['start'] * 1e12:.2f}")
-        print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
-        print(f"power_mw = {(t['pdd'] + t['pcc']) * 1e3:.3f}")
-        print(f"settle_mean_err_{n}_ps = {s['mean'] * 1e12:.2f}")
-        print(f"settle_wall_s_{n} = {s['wall']:.1f}")
-        print(f"settle_ms_per_step_{n} = {1e3 * s['ttran'] / s['npts']:.3f}")
         print(f"ten_count_{n} = {int(np.min(t['counts']))}")
         print(f"ten_count_max_{n} = {int(np.max(t['counts']))}")
         print(f"ten_correction_ok_{n} = {t['ok']}")
@@ -474,10 +520,12 @@ def main():
         print(f"ten_wall_s_{n} = {t['wall']:.1f}")
         print(f"ten_steps_{n} = {t['npts']}")
         print(f"ten_ms_per_step_{n} = {1e3 * t['ttran'] / t['npts']:.3f}")
-    bad = [n for n in ratios if res[("ten", n)]["ok"] != 1
-           or set(res[("ten", n)]["counts"].tolist()) != {n}]
-    if bad:
-        raise BenchError(f"ten-cycle transistor run: wrong count or correction sign for /{bad}")
+        print(f"power_mw = {(t['pdd'] + t['pcc']) * 1e3:.3f}")
+        if t["ok"] == 1 and set(t["counts"].tolist()) == {n}:
+            print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
+        else:
+            print(f"# /{n}: the ten-cycle run shows a wrong count or correction sign: "
+                  "phase_err_ps is not printed")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,12 @@
 *   M+ = modin and not Q and p      end-of-cycle flip-flop; M is the modulus output (modout)
 * p gates M itself: with p = 0 the cell divides by 2 and sends no modulus pulse back. That is
 * enough here because p is 1 (/31) or 0 (/32) for both CML cells at once, and a cell with p = 0
-* needs no modulus pulse from the next cell. modin is sampled at the edge where Q rises, two
-* clock periods after the edge that started the next cell's modulus pulse: the return loop
-* through cml2cmos, cell 3 and cmos2cml has 248 ps at cell 2 (186 ps budgeted, F5).
+* needs no modulus pulse from the next cell. modin is sampled at the edges where Q rises.
+* Cell 1's modin comes from cell 2's modout, one CML latch after cell 1's output edge. Cell 3
+* (through cml2cmos) clocks on the edge where cell 2's Q FALLS (divchain takes out_n as the
+* clock), one input period before a sampling edge: the return loop through cml2cmos, cell 3
+* and cmos2cml must bring modin between one and three cell-2 input periods after that edge
+* (124-372 ps at 8.05 GHz), not within two (F5; about 250 ps at typ, schematic).
 * The gates sit in the masters' data stages as ECL OR/NOR inputs against a reference vref at
 * half the swing below vcc (no third stacked level: 2.375 V leaves room for two):
 *   master Q: inputs out_n, modout_p vs vref -> mqp = not Q or M   (the OR side)
@@ -21,7 +24,8 @@
 * emitter degeneration (pin about 0.9 V at the cold corner, <= 1.0 V). Every tail runs the same
 * 100 uA an emitter with its degeneration divided by its emitter count (rppd m = Nx), so each
 * tail current is a ratio of like devices. Latch tails 0.6 mA (Nx=6), follower tails 0.5 mA
-* (Nx=5), vref 0.1 mA (Nx=1). Swing: 0.6 mA x 500 ohm = 0.3 V a side.
+* (Nx=5), vref 0.1 mA (Nx=1). Swing: 0.6 mA x 500 ohm = 0.3 V a side. A tail's degeneration is
+* one rppd Nx times as wide as the unit (the resistance of Nx units in parallel, one device).
 * Current from vcc about 3.5 mA (8.8 mW at 2.5 V) plus the 100 uA pin.
 * Devices: 37 npn13G2, 0 MOS, 20 rppd, 1 cap_cmim.
 .subckt div23_cml clk_p clk_n modin_p modin_n p_p p_n out_p out_n modout_p modout_n ib vcc vss
@@ -32,7 +36,7 @@ xrb eb vss vss rppd w=0.5u l=1.674u
 * ---- input emitter followers: Nx=1 at 0.5 mA (low input capacitance on the tank)
 xqf1 vcc clk_p fp vss npn13G2 Nx=1
 xqf2 vcc clk_n fn vss npn13G2 Nx=1
-* follower tails: Nx=5, 5 x 1 kohm in parallel (0.5 mA)
+* follower tails: Nx=5, 1 kohm / 5 (one rppd five units wide: 0.5 mA)
 xqf3 fp ib fpe vss npn13G2 Nx=5
 xrf3 fpe vss vss rppd w=2.5u l=1.674u
 xqf4 fn ib fne vss npn13G2 Nx=5
@@ -64,7 +68,7 @@ xq5 mqp mqn mqr vss npn13G2 Nx=1
 * clock pair Nx=1: ckn high (clk low) -> track
 xq6 mqd ckn mqt vss npn13G2 Nx=1
 xq7 mqr ckp mqt vss npn13G2 Nx=1
-* tail 0.6 mA: Nx=6, 6 x 1 kohm
+* tail 0.6 mA: Nx=6, 1 kohm / 6 (one rppd six units wide)
 xq8 mqt ib mqe vss npn13G2 Nx=6
 xr8 mqe vss vss rppd w=3u l=1.674u
 * ---- slave Q (transparent while clk is high): Q = mqp

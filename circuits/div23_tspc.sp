@@ -30,9 +30,11 @@
 *   FF2: x2 = not(modin and qb)       ->  mb  = not M+
 * Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger each).
 * Toggle limit of cell 3 (schematic, benches/divider.py: cells 3-5 from a 25 ps-edge pulse
-* through 50 ohm, both ratios): 4.99 GHz at typ, 6.87 GHz at fast, 3.63 GHz at slow. The slow
-* figure misses both the 4.8 GHz target and the 4.03 GHz of use (a fanout-of-4 delay here is
-* about 109 ps at slow: 4.8 GHz is under two of them a period).
+* through 50 ohm, both ratios): 4.38 GHz at slow (3.63 GHz before the qb, q pull-up and x2
+* resizing), above the 4.03 GHz of use but short of the 4.8 GHz target (a fanout-of-4 delay
+* here is about 109 ps at slow: 4.8 GHz is under two of them a period). At 4.5 GHz and slow,
+* q's pull-down stack (clk, y1 in series) no longer pulls q below about 0.4 V within the
+* clock's high half; widening it loads y1 and the clock and lowered the limit to 4.0 GHz.
 * Devices: 32 sg13_lv MOS.
 .subckt div23_tspc clk modin p_n out modout ext vdd vss
 * ---- FF1 stage 1: x1 = not(q and (mb or p_n)); the clocked pmos sits next to x1, so that
@@ -57,19 +59,20 @@ xm8 y1 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u p
 xm9 y1 x1 n2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 n2 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- FF1 stage 3: q = not y1 while clk is high, held while clk is low
-* pull-up 2.5 um: q rises through one pmos into three gates and the qb inverter
-xm11 q y1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* pull-up 3.5 um: q rises through one pmos into three gates and the (larger) qb inverter
+xm11 q y1 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 * pull-down stack 1.5 um each: q falls through two nmos in series
 xm12 q clk n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm13 n3 y1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * ---- FF2 stage 1: x2 = not(modin and qb)
-* parallel pmos 1.5 um, then the clocked pmos 2 um next to x2 (as in FF1)
-xm15 a2 qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm16 a2 modin vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm14 x2 clk a2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pull-down stack 1 um each: qb settles after q, so this gate is on the clk -> q -> qb path
-xm17 x2 qb n4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm18 n4 modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* parallel pmos 2 um, then the clocked pmos 3 um next to x2 (as in FF1): x2 rises in the clock's
+* low half after qb falls there (the path clk -> q -> qb -> x2 set the slow-corner limit)
+xm15 a2 qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm16 a2 modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm14 x2 clk a2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* pull-down stack 2 um each: qb settles after q, so this gate is on the clk -> q -> qb path
+xm17 x2 qb n4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm18 n4 modin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- FF2 stage 2: evaluate stack 3 um: y2 must fall fast, both for the modulus return (F5)
 * and to keep short the glitch that stage 3 puts on mb at each edge while y2 is still high
 xm19 y2 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -81,13 +84,16 @@ xm21 n5 clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 xm22 mb y2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm23 mb clk n6 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xm24 n6 y2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* ---- qb = not q: 2/1 um, a light load on q (the toggle node); drives FF2 and the buffer
-xm25 qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm26 qb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- out = not qb: 4/2 um, drives the next cell's eight clocked gates (about 20 fF with wire):
-* cell 4's modulus return to cell 3 has two clock periods from cell 3's clock edge
-xm27 out qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm28 out qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- qb = not q: 3/2 um: qb gates FF2's stage 1 within the same clock half that q changes in
+* (at 1/1 um it fell 77 ps after q at slow and FF2 sampled a stale qb); drives FF2 and the
+* buffer
+xm25 qb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm26 qb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- out = not qb: 2/1 um, drives the next cell's eight clocked gates (about 20 fF with wire):
+* slow edges there cost little (the next cell runs at half the rate, and its modulus return
+* to this cell has two clock periods), while every um here loads qb
+xm27 out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm28 out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- modout = not(mb and ext): drives the previous cell's modin (two gates), or from cell 3
 * cmos2cml's switch and the retimer (about 20 fF with wire), inside the modulus return (F5).
 * pmos(mb) 3 um for a fast rise; pmos(ext) 1 um (static); nmos 3 um each (two in series)

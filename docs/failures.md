@@ -121,3 +121,8 @@ schematic (transistors) unless an entry says otherwise.
   "temperature limiting function received NaN", time step too small at the bias block's start-up
   sensor npn.** Cause: that sensor sits saturated at a few µA, and the npn13G2 model's
   self-heating node diverged there. Fix: `selft=0` on that one device (its self-heating is nil).
+- **The whole PLL had no operating point** ("temperature limiting function received NaN", gmin
+  and source stepping failed; en and sel32 came out NaN). Found by removing one divider cell at a
+  time: with TSPC cell 4 removed it converged. Cause: a chain of TSPC cells has no unique operating
+  point. Fix in the loop bench: the operating point is taken with vdd at 0 (vcc, en and the
+  control inputs on their own sources, so the bias block runs), and vdd rises over 50 ps.
