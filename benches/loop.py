@@ -12,10 +12,12 @@ names its run:
           vctrl with the feedback leading by 155-210 ps and runs 0.52 us.
           Prints start_err_ps, phase_err_ps (largest |fb - ref| over the last 20 reference
           cycles), the mean error over them, and its time and ms per step.
-  ten     ten reference cycles with every block on transistors, started in lock (the preset vctrl,
-          a phase error under 100 ps): prints count (VCO cycles a feedback period: 31 or 32),
-          correction_ok (1 when the filter's integrating node moves the way that reduces the
-          error), power_mw (both supplies, in lock, the output buffer loaded by the serializer's
+  ten     ten reference cycles with every block on transistors, started in lock: the preset band,
+          code and vctrl, loop_open released at 6.5 ns (the divider's level shifter settles in
+          about 5 ns), the first comparison within 100 ps: prints count (VCO cycles a feedback
+          period: 31 or 32),
+          correction_ok (1 when the pump's net charge into the filter has the sign that reduces
+          the mean error), power_mw (both supplies, in lock, the output buffer loaded by the serializer's
           input) and its time and ms per step.
 `--whole` runs instead the whole loop on transistors to 0.52 us from the same start (the main job,
 `make lock`; hours): it prints start_err_ps, phase_err_ps and power_mw from that one run.
@@ -53,12 +55,15 @@ START_ERR = (155e-12, 210e-12)   # the settling start's accepted error (feedback
 START_AIM = 170e-12
 LOCK_ERR = 100e-12       # the ten-cycle run starts with |error| below this
 LOCK_AIM = -40e-12
-# The reference's first edge. Until it comes, the PFD holds dn from the feedback's first edge
-# (the supply's rise), so it comes soon after the dividers run. The transistor divider's AC-coupled
-# level shifter (cml2cmos, node a: 96 fF against 50 kohm, about 5 ns) is preset to its switching
-# point, vdd/2, as the divider bench does, so that the chain divides from the start.
-TD0 = {"settle": 3.0e-9, "ten": 3.0e-9, "whole": 3.0e-9}
-C2C_NODE = "xpll.xdiv.xc2c.a"
+# The reference's first edge, and when the loop closes. The fitted settling run closes the loop
+# from the start. Runs with the transistor divider keep loop_open high (the pump off, vctrl on
+# its ladder tap) until T_CLOSE, as the start-up sequencer does after the band search: the
+# divider's AC-coupled level shifter (cml2cmos: 96 fF against 50 kohm) needs about 5 ns after vdd
+# comes up before the chain divides, and until then a PFD with edges on one input only would
+# hold up or dn and pull vctrl to a rail.
+TD0 = {"settle": 3.0e-9, "ten": 8.0e-9, "whole": 8.0e-9}
+T_CLOSE = 6.5e-9
+C1_F, C2_F = 40.4e-12, 2.70e-12   # the filter's capacitors (circuits/lf.sp), for the pump's charge
 PROBE_T, PROBE_FROM = 3e-9, 1.5e-9   # VCO probe: run length, and the start of its count
 LF_C1_NODE = "nz"        # the loop filter's node between its resistor and C1 (circuits/lf.sp)
 # Ratio: sel32, the pump DAC's default code (follows sel32 only, docs/ports.md), target frequency.
@@ -153,7 +158,11 @@ class Deck:
                 "cp0": code & 1, "cp1": (code >> 1) & 1, "cp2": (code >> 2) & 1,
                 "sel32": sel32, "loop_open": loop_open, "en": 1}
         for name, b in bits.items():
-            lines.append(f"v_{name} s_{name} 0 {self.vdd if b else 0}")
+            if b == "close":   # high until T_CLOSE, then low with a 50 ps edge
+                lines.append(f"v_{name} s_{name} 0 pwl(0 {self.vdd} {T_CLOSE} {self.vdd} "
+                             f"{T_CLOSE + 50e-12} 0)")
+            else:
+                lines.append(f"v_{name} s_{name} 0 {self.vdd if b else 0}")
             lines.append(f"r_{name} s_{name} {name} 1k")
         return lines
 
@@ -273,7 +282,8 @@ def loop_deck(dk, name, n, pre, td, t_stop, kind, standins=()):
         f"vref ref_src 0 pulse(0 {dk.vdd} {td} 50p 50p {TREF / 2 - 50e-12} {TREF})",
         "rref ref_src ref_in 50",
     ]
-    lines += dk.controls(pre["band"], r["code"], r["sel32"])
+    lines += dk.controls(pre["band"], r["code"], r["sel32"],
+                         loop_open="close" if kind in ("ten", "whole") else 0)
     c2, c1, c0 = pre["coef"]
     lines.append(f".param fit_c0={c0} fit_c1={c1} fit_c2={c2} fit_n={n}")
     lines.append(f".param sb_ndiv={n} sb_f0={r['f']} sb_v0={pre['v']} sb_kv={pre['kvco']}")
@@ -282,8 +292,6 @@ def loop_deck(dk, name, n, pre, td, t_stop, kind, standins=()):
         ic += " v(xpll.xvco.ph)=0"   # the stand-in's phase integrator starts at zero
     else:
         ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
-    if "divchain" not in swaps:
-        ic += f" v({C2C_NODE})={dk.vdd / 2}"
     vecs = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.xlf.%s) i(vdd) i(vcc)" % LF_C1_NODE
     if kind == "ten":
         vecs += " v(xpll.tank_p) v(xpll.tank_n)"
@@ -404,9 +412,12 @@ def ten_figures(dk, n, data, log_path, wall):
                                     hyst=0.05)
     if counts.size == 0:
         raise BenchError(f"/{n}: no whole feedback period in the ten-cycle run")
-    # the correction's sign: the filter's integrating node (C1) from the first to the last pair
+    # the correction's sign: the pump's net charge into the filter from the first to the last
+    # pair, C1 dV(C1) + C2 dV(vctrl) (the charge that R only moves between C1 and C2 cancels)
     c1 = v[f"v(xpll.xlf.{LF_C1_NODE})"]
-    dv = float(np.interp(te[-1], t, c1) - np.interp(te[0], t, c1))
+    vc = v["v(xpll.vctrl)"]
+    dv = float(C1_F * (np.interp(te[-1], t, c1) - np.interp(te[0], t, c1))
+               + C2_F * (np.interp(te[-1], t, vc) - np.interp(te[0], t, vc)))
     mean_err = float(np.mean(err))
     # fb lagging (err > 0) must raise vctrl (up current), fb leading must lower it
     ok = int(pllmeas.correction_ok(mean_err, dv))
@@ -511,7 +522,7 @@ def main():
             continue
         print(f"# /{n} ten run (every block on transistors, from lock): counts "
               f"{' '.join(str(c) for c in t['counts'])}; error {t['err0'] * 1e12:.1f} -> "
-              f"{t['err_last'] * 1e12:.1f} ps; C1 moved {t['dv'] * 1e3:.3f} mV")
+              f"{t['err_last'] * 1e12:.1f} ps; pump's net charge {t['dv'] * 1e15:.1f} fC")
         print(f"ten_count_{n} = {int(np.min(t['counts']))}")
         print(f"ten_count_max_{n} = {int(np.max(t['counts']))}")
         print(f"ten_correction_ok_{n} = {t['ok']}")
