@@ -48,9 +48,10 @@ Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passi
 | range_low: vco.fmin_ghz | ≤ 15.4 GHz | 14.55 | 13.98 | 15.17 | vco bench (signoff) |
 | range_high: vco.fmax_ghz | ≥ 16.1 GHz | 17.16 | 16.49 | 17.85 | vco bench (signoff) |
 | band_overlap: vco.overlap_pct | ≥ 20% | 43.7 | 31.6 | 52.0 | vco bench (signoff) |
-| lock_start: loop.start_err_ps (/31, /32) | ≥ 150 ps | LS_TYP | LS_SLOW | LS_FAST | loop bench, settling run |
-| lock_typ, lock_corners: loop.phase_err_ps (/31, /32) | ≤ 40 ps | PE_TYP | PE_SLOW | PE_FAST | loop bench, settling run, printed only when the ten-cycle transistor run confirms it |
-| power: loop.power_mw (/31, /32) | ≤ 100 mW | PW_TYP | — | — | loop bench, ten-cycle run on transistors |
+| lock_start: loop.start_err_ps (/31, /32) | ≥ 150 ps | 166.1, 165.3 | 167.1, 166.9 | 159.8, 159.5 | loop bench, settling run |
+| lock_typ, lock_corners: loop.phase_err_ps (/31, /32) | ≤ 40 ps | not printed: settling run 13.0, 5.8; the ten-cycle run's correction sign fails (pending) | not printed: settling run 1.3, 13.7; the divider does not divide at slow | not printed: settling run 13.8, 14.3; correction sign fails | loop bench, settling run, printed only when the ten-cycle transistor run confirms it |
+| power: loop.power_mw (/31, /32) | ≤ 100 mW | 47.1 (/31; /32's ten-cycle run was not started: its phase set saw one feedback edge) | — | 49.5, 49.6 | loop bench, ten-cycle run on transistors |
+| ten-cycle run: VCO cycles a feedback period (/31, /32) | 31, 32 | 31 (one period 32 at the start), — | divider does not divide | 31, 32 | loop bench, ten-cycle run on transistors |
 
 Rows not listed here are on `signoff/pending` with their reasons (pump bench, model, logic,
 flow not built yet).
@@ -77,13 +78,40 @@ flow not built yet).
 | refbuf | duty from a 0.3 Vpp sine (%) | 49.2 | 49.4 | 49.0 | 40–60 |
 | refbuf | power (mW) | 0.083 | 0.074 | 0.106 | ≤ 1 |
 | refbuf | div4 from refbuf: ÷4 with q_q a quarter period after q_i | 1 | 1 | 1 | 1 |
-DIVIDER_ROWS
+| divider | count_31 / count_32 (input cycles a fb period) | 31.002 / 32.004 | no fb edges (chain stuck) | 31.001 / 32.001 | 31 / 32 (F5) |
+| divider | cell 3 (TSPC) highest toggle frequency, ideal clock (GHz) | 6.125 | 4.367 | 7.961 | ≥ 4.8 at slow (missed) |
+| divider | F5 return loop: delay and margin in cell 2's window (ps) | 256 / 112.7 | — | 558 / −251.5 (this bench's old margin measure at fast; the count is right) | window 124–372 |
+| divider | retimer setup/hold margin (% of the clk4 period) | 36.6 | — | 26.1 | ≥ 25 |
+| divider | cml2cmos duty at 4 GHz (%) | 52.4 | — | 51.3 | 45–55 |
+| divider | power, chain (mW) | 21.5 | — | 23.0 | ≤ 24 + 2 + 2 + 7 |
+| loop | whole loop on transistors, ten-cycle run: ms a time step | 26.3 (17.7 alone) | — | 27.3 | — |
+| loop | settling run (fitted oscillator, dividers): ms a step, wall s | 3.4, 189 | — | 3.6, 199 | — |
 
-Block benches ran on 2026-12-21 with the files of this commit's circuits (the vco, bias,
-pumpcheck, outbuf and refbuf rows; the output buffer's after its tails became one instance with
-`m`). The outbuf duty is measured on out_p − out_n; measured single-ended about each output's own
+Block benches ran on 2026-12-21 with the files of this commit's circuits (the output buffer's
+after its tails became one instance with `m`); the loop rows are from one `signoff run` of this
+commit's benches and circuits on a clean clone (CI's command), where the ten-cycle runs of three
+corners shared the cores (17.7 ms a step when it ran alone). The outbuf duty is measured on out_p − out_n; measured single-ended about each output's own
 mean it is 45.1 / 48.4 / 43.9% (the waveform's shape, flat top and sharper bottom).
 
+
+## How the loop is judged
+
+The whole loop on transistors costs about 18 ms a time step at typical (ten-cycle run below), so
+the 0.52 µs that it needs to settle from a 150 ps start (about 420,000 steps at 50 a 16 GHz cycle)
+take about two hours a ratio: over the specification's 30 minutes a corner. The loop bench in
+signoff therefore uses the specification's two-run form at every corner, and each figure names
+its run:
+- the **settling run**: bias, refbuf, PFD, pump and filter on transistors, the oscillator and the
+  dividers behavioural (benches/standins.sp), fitted at the corner by a probe of the transistor
+  VCO with its real loads (divider chain, output buffer, serializer input); from the preset band,
+  DAC code and vctrl with the feedback leading by 155–210 ps, 0.52 µs: start_err_ps and the
+  largest |fb − ref| over the last 20 reference cycles;
+- the **ten-cycle run**: every block on transistors, from the preset band, code and vctrl, the loop
+  closed at 6.5 ns (loop_open released, as the start-up sequencer does) and the first comparison
+  within 100 ps; it must count 31 or 32 VCO cycles in every feedback period and give the pump's
+  net charge the sign that reduces the error, or phase_err_ps is not printed; power_mw comes from
+  it.
+`make lock` runs the whole loop on transistors to 0.52 µs instead (`benches/loop.py --whole`).
 
 ## Set-up, the main job and the tests
 
@@ -118,3 +146,5 @@ lists the parts not built yet. The project writes no check of its own for what s
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/failures.md | each design failure: symptom, cause, fix |
 | docs/review.md | the review table: each finding of the plan's reviews and what covers it |
+| docs/loop.md | how the loop was closed on stand-ins and swapped to transistors, run by run |
+| docs/logic.md | the control logic's description and rules (not built yet) |

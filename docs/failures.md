@@ -126,3 +126,22 @@ schematic (transistors) unless an entry says otherwise.
   time: with TSPC cell 4 removed it converged. Cause: a chain of TSPC cells has no unique operating
   point. Fix in the loop bench: the operating point is taken with vdd at 0 (vcc, en and the
   control inputs on their own sources, so the bias block runs), and vdd rises over 50 ps.
+- **lock_typ, attempt 1: the ten-cycle transistor run found no feedback edge** near the first
+  reference edge (first edge at 3 ns). Cause: the divider's AC-coupled level shifter (cml2cmos,
+  96 fF against 50 kΩ) needs about 5 ns after vdd comes up before the chain divides (first regular
+  feedback edge at 8.65 ns, /31, typ).
+- **lock_typ, attempt 2: first reference edge at 8 ns: counts right (31 every period, /31 typ),
+  but vctrl collapsed from 0.54 to 0.04 V before the first comparison and the pump's charge read
+  the wrong way.** Cause: the supply's rise gives the feedback one spurious edge at 0.18 ns, which
+  sets dn; with no reference edge until 8.7 ns, dn drains the filter for 8 ns. (Presetting the
+  level shifter's node to vdd/2 instead, as the divider bench does, left the chain not dividing
+  within 6.5 ns.)
+- **lock_typ, attempt 3: loop_open held until 6.5 ns (pump off, vctrl on the ladder), first edge
+  from 7.1 ns: counts 31 and 32 in every period at typ and fast, errors held within −37 to −65 ps,
+  but the pump's net charge over the ten cycles is +20 to +58 fC (up) with the feedback leading,
+  the wrong sign; at typ /32 the phase set's short run held only one feedback edge (the chain started at 9.3 ns), which the bench read as a divider that does not divide.** Cause
+  (not yet separated): the pump's and the ladder's recovery after loop_open is released puts more
+  charge into the filter over the ten cycles than the 40 ps dn pulses take out. Not fixed: the
+  settling run's 13.0 / 5.8 ps (typ), 1.3 / 13.7 ps (slow), 13.8 / 14.3 ps (fast) stay unprinted as
+  phase_err_ps, and lock_typ and lock_corners are pending. Next: two ten-cycle runs from +80 and
+  −80 ps, judged on the difference of their charges, with the loop closed well before the window.

@@ -21,3 +21,15 @@ output buffer on transistors the step cost grows to tens of ms (each rppd ~40 µ
 transistors is then hours for 0.5 µs, over the specification's 30 minutes a corner, so the loop
 bench in signoff uses the specification's two-run form at every corner, and `make lock` runs the
 whole loop on transistors.
+
+The two-run form in one `signoff run` on a clean clone (all three corners side by side):
+
+| corner | settling run: start error, largest error over the last 20 cycles (/31, /32) | ten-cycle run on transistors (/31, /32) |
+|---|---|---|
+| typ | 166.1, 165.3 ps; 13.0, 5.8 ps | /31: 31 VCO cycles in each period but one 32 at the start, error −38.6 → −64.6 ps, pump charge +58 fC (wrong sign), 47.1 mW; /32: not run (its phase set's short run held one feedback edge) |
+| slow | 167.1, 166.9 ps; 1.3, 13.7 ps | not run: the divider chain does not divide at slow |
+| fast | 159.8, 159.5 ps; 13.8, 14.3 ps | 31 and 32 in every period; errors −41.5 → −36.7 and −40.5 → −40.6 ps; pump charge +20, +28 fC (wrong sign); 49.5, 49.6 mW |
+
+So the settling runs lock at every corner, the transistor loop divides right at typ and fast, and
+the check that ties the two together (the ten-cycle run's correction sign) does not pass yet:
+lock_typ and lock_corners are pending (docs/failures.md, three attempts).
