@@ -145,3 +145,12 @@ schematic (transistors) unless an entry says otherwise.
   settling run's 13.0 / 5.8 ps (typ), 1.3 / 13.7 ps (slow), 13.8 / 14.3 ps (fast) stay unprinted as
   phase_err_ps, and lock_typ and lock_corners are pending. Next: two ten-cycle runs from +80 and
   −80 ps, judged on the difference of their charges, with the loop closed well before the window.
+- **lock_typ, attempt 4 (a variant of the loop bench run by hand at typ, not the committed one):
+  two ten-cycle runs a ratio, started with the feedback lagging and leading by 80 ps next to the
+  divider's first real edge, the correction judged on the difference of their pump charges.** The
+  difference has the right sign for both ratios (/31: +111.4 against +53.9 fC; /32: +116.5 against
+  +0.5 fC), so the charge that reads the wrong way in attempt 3 is common to both runs (the pump's
+  and the ladder's recovery after loop_open). /32 counted 32 in all 18 periods; /31 counted 32 in
+  the second period of each run (the chain's first swallow after start-up) and 31 in the others.
+  Ten-cycle runs: 18.4–20.6 ms a step, 537–539 s. Next: land this variant with the ten-cycle window
+  started once the chain has settled (loop_open released later), then take lock_typ off pending.
