@@ -1,18 +1,17 @@
-# newtxpll: set-up, the main job and the tests.
-#   make setup   the Python environment (.venv) and the Debian packages the project uses
-#   make lock    the main job: the whole loop on transistors at typical, both ratios side by
-#                side (hours), and the VCO's tuning curves, writing docs/lock_transient.png and
-#                docs/tuning.png
-#   make test    the tests: pytest, then `signoff run` on each configuration in signoff/
-# Block benches while designing (one corner: CORNER=typ|slow|fast):
-#   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ
+# newtxpll
+#   make setup        Debian packages and the Python environment (.venv)
+#   make lock         the main job: the loop bench at typical and the vco bench at every corner
+#                     through `signoff sim`, writing doc/lock_transient.png and doc/tuning.png
+#   make test         pytest, then `signoff run` on each configuration in signoff/
+#   make lock-whole   the whole loop on transistors to 0.3 us at typical (about 25 minutes)
+#   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
 APT := ngspice python3 python3-venv
 
-.PHONY: setup lock test pytest signoff bench plots clean
+.PHONY: setup lock lock-whole test pytest signoff bench clean
 setup: .venv/ok
 .venv/ok: requirements.txt
 	@if ! command -v ngspice >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
@@ -36,16 +35,23 @@ signoff-dir:
 	@mkdir -p build
 
 lock: setup
-	mkdir -p build/lock build/vco
-	scripts/devrun typ build/vco/typ "vco coil" $(PY) benches/vco.py
-	scripts/devrun typ build/lock/typ "$(CELLS_loop)" $(PY) benches/loop.py --whole | tee build/lock/typ.out
-	$(PY) scripts/plots.py build/vco/typ/tuning.csv build/lock/typ docs
+	signoff sim signoff/newtxpll.toml vco --corner typ,slow,fast --out build/tuning
+	@# the loop bench prints no model figure yet, so signoff sim ends non-zero on that row
+	signoff sim signoff/newtxpll.toml loop --corner typ --out build/lock | tee build/lock.log || true
+	$(PY) scripts/plots.py tuning doc/tuning.png build/tuning/spec/vco/typ \
+	  build/tuning/spec/vco/slow build/tuning/spec/vco/fast
+	$(PY) scripts/plots.py lock doc/lock_transient.png build/lock/spec/loop/typ
+	grep -q '^row lock_typ, met' build/lock.log
+
+lock-whole: setup
+	scripts/devrun typ build/lock-whole "$(CELLS_loop)" $(PY) benches/loop.py --whole \
+	  --t-stop 0.3e-6 | tee build/lock-whole.out
 
 bench: setup
 	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(CELLS_$(B))" $(PY) benches/$(B).py
 
 CELLS_vco := vco coil
-CELLS_divider := div23_cml cml2cmos cmos2cml div23_tspc retime
+CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc retime
 CELLS_bias := bias cp lf
 CELLS_pumpcheck := pfd cp lf bias
 CELLS_outbuf := outbuf

@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""The `loop` bench: newtxpll's closed loop, /31 and /32 as ngspice processes side by side, at the
-corner that $SIGNOFF_HEADER sets.
-
-The whole loop on transistors costs about 30 ms a time step (docs/failures.md), some three hours
-for 0.5 us at 16 GHz, which is over the 30 minutes a corner that the specification allows a run.
-So, as the specification provides, two runs serve in its place at every corner, and each figure
-names its run:
-  settle  the settling run: the reference buffer, PFD, pump, filter and bias on transistors; the
-          oscillator and the dividers behavioural (benches/standins.sp: vco_fit, divchain_fit),
-          fitted at this corner by the probe below. It starts from the preset band, DAC code and
-          vctrl with the feedback leading by 155-210 ps and runs 0.52 us.
-          Prints start_err_ps, phase_err_ps (largest |fb - ref| over the last 20 reference
-          cycles), the mean error over them, and its time and ms per step.
-  ten     ten reference cycles with every block on transistors, started in lock: the preset band,
-          code and vctrl, loop_open released at 6.5 ns (the divider's level shifter settles in
-          about 5 ns), the first comparison within 100 ps: prints count (VCO cycles a feedback
-          period: 31 or 32),
-          correction_ok (1 when the pump's net charge into the filter has the sign that reduces
-          the mean error), power_mw (both supplies, in lock, the output buffer loaded by the serializer's
-          input) and its time and ms per step.
-`--whole` runs instead the whole loop on transistors to 0.52 us from the same start (the main job,
-`make lock`; hours): it prints start_err_ps, phase_err_ps and power_mw from that one run.
-
-The probe: the VCO with the bench-side load stand-in, every band at mid-window, picks the band
-nearest each target; then the VCO with its real loads (divider chain, output buffer, serializer
-input) at three vctrl points in that band gives the quadratic f(vctrl) that sets the preset vctrl
-and fits vco_fit. All figures are from the schematic; runs are noiseless, so the phase errors are
-deterministic, never random jitter.
-`--stand-ins a,b` (development only) swaps leaves for benches/standins.sp's stand-ins in the
-whole-loop deck.
-"""
+"""The loop bench: newtxpll's closed loop at one corner, /31 and /32 side by side."""
 import argparse
 import os
 import re
@@ -46,30 +16,34 @@ from pllmeas import bench, wave  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
-T_STOP = 0.52e-6         # simulated settling time a ratio (F7: <= 0.6 us)
-T_STEP = 1.25e-12        # 50 steps a cycle at 16 GHz (transistor VCO)
-T_STEP_FIT = 10e-12      # the settling run's largest step: no 16 GHz waveform in it
-LAST_N = 20              # phase error judged over the last 20 reference cycles
-TEN = 10                 # the transistor run's reference cycles in lock
-START_ERR = (155e-12, 210e-12)   # the settling start's accepted error (feedback leading)
-START_AIM = 170e-12
-LOCK_ERR = 100e-12       # the ten-cycle run starts with |error| below this
-LOCK_AIM = -40e-12
-# The reference's first edge, and when the loop closes. The fitted settling run closes the loop
-# from the start. Runs with the transistor divider keep loop_open high (the pump off, vctrl on
-# its ladder tap) until T_CLOSE, as the start-up sequencer does after the band search: the
-# divider's AC-coupled level shifter (cml2cmos: 96 fF against 50 kohm) needs about 5 ns after vdd
-# comes up before the chain divides, and until then a PFD with edges on one input only would
-# hold up or dn and pull vctrl to a rail.
-TD0 = {"settle": 3.0e-9, "ten": 8.0e-9, "whole": 8.0e-9}
-T_CLOSE = 6.5e-9
-C1_F, C2_F = 40.4e-12, 2.70e-12   # the filter's capacitors (circuits/lf.sp), for the pump's charge
-PROBE_T, PROBE_FROM = 3e-9, 1.5e-9   # VCO probe: run length, and the start of its count
-LF_C1_NODE = "nz"        # the loop filter's node between its resistor and C1 (circuits/lf.sp)
-# Ratio: sel32, the pump DAC's default code (follows sel32 only, docs/ports.md), target frequency.
+T_STOP = 0.52e-6         # settling run length
+T_STEP = 1.25e-12        # 50 steps a 16 GHz cycle
+T_STEP_FIT = 10e-12      # fitted runs carry no 16 GHz waveform
+LAST_N = 20
+TEN = 10
+START_AIM = -170e-12     # settling start, feedback leading
+TEN_AIM = 80e-12         # ten-cycle runs from +80 and -80 ps
+TEN_TOL = 20e-12
+FIRST_TOL = 10e-12       # first comparison's net width against the start error
+FERR_MAX = 5e6           # preset frequency error allowed in a held run
+# held runs a ratio, at most; a transistor run costs minutes, so its preset is corrected once
+# from the held run and checked in the ten-cycle runs before their release
+PRESETS = {"fit": 3, "tran": 1}
+# vdd's rise at the start puts ~50 fC on vctrl through the PFD's and pump's power-up glitch, so
+# vctrl is preset below its target by the step a held run measured by T_GLITCH
+T_GLITCH = 0.3e-9
+GLITCH_TOL = 1e-3
+T_REF0 = 2e-9            # the reference source's first edge in a held run
+# The transistor divider's level shifter (cml2cmos, 96 fF against 50 kohm) needs about 5 ns after
+# vdd comes up before the chain divides, and its first swallow can miss, so hold is released only
+# after two periods that count right and not before T_REL_MIN.
+T_REL_MIN = {"fit": 8e-9, "tran": 12e-9}
+T_HELD = {"fit": 14e-9, "tran": 20e-9}
+C1_F, C2_F = 40.4e-12, 2.70e-12   # circuits/lf.sp at typical, for the pump's charge
+PROBE_T, PROBE_FROM = 3e-9, 1.5e-9
+LF_C1_NODE = "nz"
 RATIOS = {31: dict(sel32=0, code=5, f=31 * FREF), 32: dict(sel32=1, code=4, f=32 * FREF)}
-STANDIN_OK = {"bias", "refbuf", "pfd", "cp", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
-# The settling run's behavioural blocks: the oscillator and the dividers (with the tank's loads).
+STANDIN_OK = {"bias", "refbuf", "cp", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
 SETTLE_STANDINS = {"vco": "vco_fit", "coil": "coil_b", "divchain": "divchain_fit",
                    "div4": "div4_b", "outbuf": "outbuf_b"}
 
@@ -102,10 +76,9 @@ def run_all(decks):
 
 def check_log(log, rc):
     text = open(log).read()
-    bad = bench.FATAL_LINE.search(text)
+    bad = bench.fatal_line(text)
     if rc != 0 or bad:
-        line = bad.group(0) if bad else f"exit code {rc}"
-        raise BenchError(f"ngspice failed ({os.path.basename(log)}): {line.strip()}")
+        raise BenchError(f"ngspice failed ({os.path.basename(log)}): {bad or f'exit code {rc}'}")
 
 
 def rusage(log):
@@ -151,26 +124,28 @@ class Deck:
             lines.append(f".include {ROOT}/benches/standins.sp")
         return lines
 
-    def controls(self, band, code, sel32, loop_open=0):
-        """Static 1.2 V CMOS control inputs, each from a source through 1 kohm."""
+    def controls(self, band, code, sel32, t_release=None, pump=True):
+        """Static 1.2 V CMOS control inputs, each from a source through 1 kohm. loop_open stays
+        low; hold is high until t_release (never, when None), then falls in 50 ps. pump=False
+        leaves out the pump's and the PFD's inputs."""
         lines = []
         bits = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
-                "cp0": code & 1, "cp1": (code >> 1) & 1, "cp2": (code >> 2) & 1,
-                "sel32": sel32, "loop_open": loop_open, "en": 1}
+                "sel32": sel32, "en": 1}
+        if pump:
+            bits.update({"cp0": code & 1, "cp1": (code >> 1) & 1, "cp2": (code >> 2) & 1,
+                         "loop_open": 0, "hold": 1})
         for name, b in bits.items():
-            if b == "close":   # high until T_CLOSE, then low with a 50 ps edge
-                lines.append(f"v_{name} s_{name} 0 pwl(0 {self.vdd} {T_CLOSE} {self.vdd} "
-                             f"{T_CLOSE + 50e-12} 0)")
+            if name == "hold" and t_release is not None:
+                lines.append(f"v_{name} s_{name} 0 pwl(0 {self.vdd} {t_release} {self.vdd} "
+                             f"{t_release + 50e-12} 0)")
             else:
                 lines.append(f"v_{name} s_{name} 0 {self.vdd if b else 0}")
             lines.append(f"r_{name} s_{name} {name} 1k")
         return lines
 
     def supplies(self):
-        """vcc steady; vdd rises from 0 over 50 ps after the operating point, which is taken with
-        the CMOS off: a chain of TSPC dividers has no unique operating point, and the solver
-        found none with vdd up. The control inputs (en among them) have their own sources, so the
-        bias block is running at the operating point."""
+        """vdd rises over 50 ps after an operating point taken with it off, because a chain of
+        TSPC dividers has no unique operating point. en has its own source, so bias runs."""
         return [f"vdd vdd 0 pwl(0 0 50p {self.vdd})", f"vcc vcc 0 {self.vcc}",
                 f"vccl vccl 0 {self.vcc}  $ the serializer's own supply, not counted"]
 
@@ -205,7 +180,7 @@ def probe_deck(dk, name, band_points, sel32, real_loads):
         lines += [f".include {ROOT}/benches/vco_load.inc", "xvl tank_p tank_n vccl 0 vco_load",
                   "rl1 ib_cml1 0 5k", "rl2 ib_cml2 0 5k", "rl3 ib_c2c 0 5k", "rl4 ib_m2c 0 5k",
                   "rl5 ib_ob 0 5k"]
-    lines += dk.controls(band_points[0][0], 4, sel32)
+    lines += dk.controls(band_points[0][0], 4, sel32, pump=False)
     lines += [f".ic v(tank_p)={dk.vcc + 0.05} v(tank_n)={dk.vcc - 0.05}",
               ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(tank_p) v(tank_n)"]
@@ -265,205 +240,386 @@ def choose_presets(dk, ratios, log):
 # ------------------------------------------------------------------------------------------
 # loop decks
 
-def loop_deck(dk, name, n, pre, td, t_stop, kind, standins=()):
-    """kind: 'settle' (fitted oscillator and dividers), 'whole' (every block on transistors)."""
+def loop_deck(dk, name, n, pre, td, t_stop, kind, t_release=None, standins=()):
+    """kind 'fit': oscillator and dividers fitted; 'tran': every block on transistors (some
+    swapped for stand-ins while developing). The reference source's first edge is at td."""
     r = RATIOS[n]
-    if kind == "settle":
-        swaps = dict(SETTLE_STANDINS)
-    else:
-        swaps = {s: s + "_b" for s in standins}
+    swaps = dict(SETTLE_STANDINS) if kind == "fit" else {s: s + "_b" for s in standins}
     pll = dk.pll_with(name, swaps)
-    lines = [f"* newtxpll loop bench: /{n} {kind} run ({name})"]
+    lines = [f"* newtxpll loop bench: /{n} {name}"]
     lines += dk.includes(pll, standins=bool(swaps)) + dk.supplies()
     lines += [
-        "xpll ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open en vdd vcc 0 pll",
+        "xpll ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open hold en vdd vcc 0 pll",
         "xload out_p out_n vccl 0 serdes_load",
-        # the reference: a CMOS square from a 50 ohm source with 50 ps edges; first edge at td
+        # a CMOS square from a 50 ohm source with 50 ps edges
         f"vref ref_src 0 pulse(0 {dk.vdd} {td} 50p 50p {TREF / 2 - 50e-12} {TREF})",
         "rref ref_src ref_in 50",
     ]
-    lines += dk.controls(pre["band"], r["code"], r["sel32"],
-                         loop_open="close" if kind in ("ten", "whole") else 0)
+    lines += dk.controls(pre["band"], r["code"], r["sel32"], t_release)
     c2, c1, c0 = pre["coef"]
     lines.append(f".param fit_c0={c0} fit_c1={c1} fit_c2={c2} fit_n={n}")
     lines.append(f".param sb_ndiv={n} sb_f0={r['f']} sb_v0={pre['v']} sb_kv={pre['kvco']}")
-    ic = f".ic v(xpll.vctrl)={pre['v']} v(xpll.xlf.{LF_C1_NODE})={pre['v']}"
+    ic = (f".ic v(xpll.vctrl)={pre['v'] - pre.get('glitch', 0.0)} "
+          f"v(xpll.xlf.{LF_C1_NODE})={pre['v']}")
     if "vco" in swaps:
-        ic += " v(xpll.xvco.ph)=0"   # the stand-in's phase integrator starts at zero
+        ic += " v(xpll.xvco.ph)=0"   # the phase integrator starts at zero
     else:
         ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
-    vecs = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.xlf.%s) i(vdd) i(vcc)" % LF_C1_NODE
-    if kind == "ten":
+    vecs = (f"v(xpll.ref) v(xpll.fb) v(xpll.up) v(xpll.dn) v(xpll.xpfd.yr) v(xpll.xpfd.yf) "
+            f"v(xpll.vctrl) v(xpll.xlf.{LF_C1_NODE}) i(vdd) i(vcc)")
+    if "vco" not in swaps:
         vecs += " v(xpll.tank_p) v(xpll.tank_n)"
-    step = T_STEP_FIT if kind == "settle" else T_STEP
+    step = T_STEP_FIT if kind == "fit" else T_STEP
     lines += [ic, ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vecs}",
               f"tran {step} {t_stop}",
               "rusage traniter tranpoints trantime",
               f"wrdata {name}.txt {vecs}",
               ".endc", ".end"]
-    return dk.write(name, lines), os.path.join(dk.dir, f"{name}.txt")
+    return dk.write(name, lines), os.path.join(dk.dir, f"{name}.txt"), vecs.split()
 
 
-def read_loop(path, vdd, tank=False):
-    names = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", f"v(xpll.xlf.{LF_C1_NODE})",
-             "i(vdd)", "i(vcc)"]
-    if tank:
-        names += ["v(xpll.tank_p)", "v(xpll.tank_n)"]
-    t, v = wave.read_wrdata(path, names)
-    ref = wave.crossings(t, v["v(xpll.ref)"], vdd / 2, "rise", hyst=0.05 * vdd)
-    fb = wave.crossings(t, v["v(xpll.fb)"], vdd / 2, "rise", hyst=0.05 * vdd, allow_none=True)
-    return t, v, ref, fb
+class Record:
+    """One loop run's waveforms and edges."""
+
+    def __init__(self, path, vecs, vdd, log):
+        self.t, self.v = wave.read_wrdata(path, vecs)
+        self.vdd = vdd
+        self.npts, self.ttran = rusage(log)
+        self.ref = wave.crossings(self.t, self.v["v(xpll.ref)"], vdd / 2, "rise", hyst=0.05 * vdd)
+        self.fb = wave.crossings(self.t, self.v["v(xpll.fb)"], vdd / 2, "rise", hyst=0.05 * vdd,
+                                 allow_none=True)
+        self.tank = "v(xpll.tank_p)" in self.v
+
+    def counts(self, edges):
+        d = self.v["v(xpll.tank_p)"] - self.v["v(xpll.tank_n)"]
+        return pllmeas.cycles_between(self.t, d, edges, 0.0, hyst=0.05)
+
+    def errors(self, t_from):
+        """Paired errors fb - ref from the first reference edge after t_from."""
+        fb = self.fb[self.fb >= t_from - TREF / 2]
+        if fb.size == 0:
+            raise BenchError("no feedback edge after the release")
+        return pllmeas.errors_from_first_pair(self.ref[self.ref >= t_from], fb, t_end=self.t[-1])
+
+    def first(self, t_from):
+        """First comparison after t_from: its error, the low widths of the PFD's flip-flop
+        outputs (yr, yf) and the high widths of up and dn."""
+        te, err = self.errors(t_from)
+        lvl, span, hyst = self.vdd / 2, TREF / 2, 0.05 * self.vdd
+        wr, wf = pllmeas.first_comparison(self.t, self.vdd - self.v["v(xpll.xpfd.yr)"],
+                                          self.vdd - self.v["v(xpll.xpfd.yf)"], lvl, t_from, span,
+                                          hyst)
+        wu, wd = pllmeas.first_comparison(self.t, self.v["v(xpll.up)"], self.v["v(xpll.dn)"],
+                                          lvl, t_from, span, hyst)
+        return float(err[0]), wr, wf, wu, wd
+
+    def charge(self, t_a, t_b):
+        """The pump's net charge into the filter over [t_a, t_b], C1 dV(C1) + C2 dV(vctrl), at
+        the typical capacitances; what R only moves between C1 and C2 cancels."""
+        c1 = self.v[f"v(xpll.xlf.{LF_C1_NODE})"]
+        vc = self.v["v(xpll.vctrl)"]
+        return float(C1_F * (np.interp(t_b, self.t, c1) - np.interp(t_a, self.t, c1))
+                     + C2_F * (np.interp(t_b, self.t, vc) - np.interp(t_a, self.t, vc)))
+
+    def power(self, vdd, vcc, t_a, t_b):
+        pdd = wave.mean_power(self.t, np.full_like(self.t, vdd), self.v["i(vdd)"], t_a, t_b)
+        pcc = wave.mean_power(self.t, np.full_like(self.t, vcc), self.v["i(vcc)"], t_a, t_b)
+        return pdd, pcc
+
+    def ms_per_step(self):
+        return 1e3 * self.ttran / self.npts
 
 
-def pair_errors(ref, fb):
-    if len(fb) == 0:
-        raise BenchError("no feedback edge")
-    return pllmeas.errors_from_first_pair(ref, fb)
-
-
-def first_error(data, vdd):
-    """The error (fb - ref) at the run's first reference edge against the nearest feedback edge,
-    folded into one reference period (-T/2, T/2]; fails when the feedback has fewer than two
-    edges after the start-up, i.e. the divider does not divide."""
-    t, v, ref, fb = read_loop(data, vdd)
-    live = fb[fb > ref[0] - TREF] if len(fb) else fb
-    if len(live) < 2:
-        raise BenchError(f"{os.path.basename(data)}: the feedback has {len(live)} edges "
-                         "around the first reference edge: the divider does not divide")
-    err = live[int(np.argmin(np.abs(live - ref[0])))] - ref[0]
-    return (err + TREF / 2) % TREF - TREF / 2
-
-
-def set_phase(dk, presets, items, log, standins=()):
-    """Short runs side by side, placing each run's first reference edge so that the first
-    comparison's error (fb - ref) lies in its accepted range. items: {(kind, n): (accept, aim)}.
-    Returns ({(kind, n): td}, {(kind, n): reason}) for the runs placed and those that could not be
-    (no feedback edge: the circuit does not divide)."""
-    td = {k: TD0[k[0]] for k in items}
-    failed = {}
-    todo = list(items)
-    for attempt in range(4):
-        decks = {}
-        for (kind, n) in todo:
-            decks[(kind, n)] = loop_deck(dk, f"{kind}_phase{n}_{attempt}", n, presets[n],
-                                         td[(kind, n)], td[(kind, n)] + TREF + 1.5e-9, kind,
-                                         standins)
-        run_all([d[0] for d in decks.values()])
-        still = []
-        for key, (path, data) in decks.items():
-            kind, n = key
-            accept, aim = items[key]
-            try:
-                err = first_error(data, dk.vdd)
-            except (BenchError, wave.MeasureError) as exc:
-                failed[key] = str(exc)
-                log.append(f"/{n} {kind} phase set {attempt}: {exc}")
-                continue
-            log.append(f"/{n} {kind} phase set {attempt}: td {td[key] * 1e9:.3f} ns, first error "
-                       f"{err * 1e12:.1f} ps")
-            if accept[0] <= err <= accept[1]:
-                continue
-            # Move the reference so that the first error becomes `aim`. Before the first
-            # reference edge the PFD has seen feedback edges only (dn is set), so a start with the
-            # feedback leading is the one that the PFD reads the same way as the pairing here.
-            td[key] = td[key] + err - aim
-            if td[key] < TD0[kind] - 1e-9:
-                td[key] += TREF
-            still.append(key)
-        todo = still
-        if not todo:
-            break
-    for key in todo:
-        failed[key] = f"could not place the first error within {items[key][0]}"
-    return {k: v for k, v in td.items() if k not in failed}, failed
-
-
-# ------------------------------------------------------------------------------------------
-# the runs and their figures
-
-def settle_figures(dk, n, data, log_path, wall, kind):
-    npts, ttran = rusage(log_path)
-    t, v, ref, fb = read_loop(data, dk.vdd)
-    te, err = pair_errors(ref, fb)
-    if len(err) < LAST_N + 1:
-        raise BenchError(f"/{n}: only {len(err)} paired edges")
-    worst, mean = wave.phase_error_stats(te, err, LAST_N)
-    np.savetxt(os.path.join(dk.dir, f"phase_err_{n}.csv"), np.column_stack([te, err]),
-               delimiter=",", header=f"t_ref_s,err_s (fb - ref), {kind} run")
-    out = dict(start=abs(err[0]), start_signed=err[0], worst=worst, mean=mean, npts=npts,
-               ttran=ttran, wall=wall, vfin=float(v["v(xpll.vctrl)"][-1]))
-    if kind == "whole":
-        t_from = te[-LAST_N]
-        out["pdd"] = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from)
-        out["pcc"] = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from)
+def run_decks(jobs):
+    """jobs: {key: (deck, data, vecs)}, run side by side -> {key: (Record, wall s)}."""
+    started = {k: (start_ngspice(j[0]), j) for k, j in jobs.items()}
+    out = {}
+    for k, (job, (deck, data, vecs)) in started.items():
+        wall = finish(job)
+        out[k] = (Record(data, vecs, float(getenv("SIGNOFF_VDD")), job[2]), wall)
     return out
 
 
-def ten_figures(dk, n, data, log_path, wall):
-    npts, ttran = rusage(log_path)
-    t, v, ref, fb = read_loop(data, dk.vdd, tank=True)
-    te, err = pair_errors(ref, fb)
+# ------------------------------------------------------------------------------------------
+# held runs: hold never released; they place the release and the reference, and check the preset
+
+def held_figures(rec, n, kind, pre, log):
+    """From a held run: the feedback edge for the first comparison, the reference's delay through
+    refbuf, the power-up step on vctrl, and the preset's frequency error with the vctrl it was
+    measured at."""
+    tag = f"/{n} held {kind} run"
+    if rec.fb.size < 4:
+        raise BenchError(f"{tag}: {rec.fb.size} feedback edges: the divider does not divide")
+    t_min = T_REL_MIN[kind] + TREF / 2
+    if rec.tank:
+        counts = rec.counts(rec.fb)
+        log.append(f"{tag}: VCO cycles a feedback period from the chain's start: "
+                   + " ".join(str(c) for c in counts))
+        k = pllmeas.release_edge(rec.fb, counts, n, t_min)
+        d = rec.v["v(xpll.tank_p)"] - rec.v["v(xpll.tank_n)"]
+        f = wave.frequency(rec.t, d, 0.0, t_from=rec.fb[k - 2], hyst=0.05)
+    else:
+        k = int(np.argmax(rec.fb >= t_min))
+        if rec.fb[k] < t_min or k < 2:
+            raise BenchError(f"{tag}: no feedback edge after {t_min * 1e9:.1f} ns")
+        f = n / float(np.median(np.diff(rec.fb[k - 2:])))
+    if rec.fb[k] + TREF / 2 > rec.t[-1]:
+        raise BenchError(f"{tag}: the release's feedback edge at {rec.fb[k] * 1e9:.2f} ns is too "
+                         "near the record's end")
+    dref = pllmeas.reference_delay(T_REF0, TREF, rec.ref, T_REL_MIN[kind] - TREF)
+    vc = rec.v["v(xpll.vctrl)"]
+    glitch = float(np.interp(T_GLITCH, rec.t, vc) - vc[0])
+    win = rec.t >= rec.fb[k - 2]
+    v_meas = float(np.mean(vc[win]))
+    drift = float(vc[-1] - np.interp(rec.fb[k - 2], rec.t, vc))
+    ferr = f - RATIOS[n]["f"]
+    log.append(f"{tag}: target vctrl {pre['v']:.4f} V, step at start {glitch * 1e3:+.2f} mV, "
+               f"vctrl {v_meas:.4f} V and drift {drift * 1e3:+.3f} mV over the last periods, "
+               f"frequency error {ferr / 1e6:+.2f} MHz, reference delay {dref * 1e12:.1f} ps, "
+               f"release edge {rec.fb[k] * 1e9:.3f} ns")
+    return dict(fb=float(rec.fb[k]), dref=dref, ferr=ferr, drift=drift, glitch=glitch,
+                v_meas=v_meas, t_settled=float(rec.fb[k - 2]))
+
+
+def held_runs(dk, presets, ratios, kind, log, standins=()):
+    """Held runs of each ratio. While the frequency error is over FERR_MAX or the power-up step is
+    not yet taken out, vctrl is preset again from them, and run again up to PRESETS[kind] runs.
+    Returns ({n: held figures}, {n: preset}, {n: failure})."""
+    presets = {n: dict(presets[n]) for n in ratios}
+    held, fail, todo = {}, {}, list(ratios)
+    for attempt in range(PRESETS[kind]):
+        jobs = {n: loop_deck(dk, f"held_{kind}{n}_{attempt}", n, presets[n], T_REF0,
+                             T_HELD[kind], kind, None, standins) for n in todo}
+        recs = run_decks(jobs)
+        still = []
+        for n in todo:
+            try:
+                held[n] = h = held_figures(recs[n][0], n, kind, presets[n], log)
+            except (BenchError, wave.MeasureError) as exc:
+                fail[n] = str(exc)
+                continue
+            h["wall"] = recs[n][1]
+            h["settled_from"] = h.pop("t_settled")
+            off = abs(h["glitch"] - presets[n].get("glitch", 0.0)) > GLITCH_TOL
+            if abs(h["ferr"]) > FERR_MAX or off:
+                presets[n]["v"] = h["v_meas"] - h["ferr"] / presets[n]["kvco"]
+                presets[n]["glitch"] = h["glitch"]
+                log.append(f"/{n} held {kind} run: vctrl preset again to {presets[n]['v']:.4f} V")
+                still.append(n)
+        todo = still
+        if not todo:
+            break
+    return held, presets, fail
+
+
+def placed(held, err):
+    """(reference source's first edge, release time) for a first comparison of error
+    err = fb - ref on the held run's release edge; the release comes half a period before that
+    feedback edge, once the previous reference and feedback edges have both passed."""
+    want = held["fb"] - err - held["dref"]
+    td = T_REF0 + ((want - T_REF0 + TREF / 2) % TREF) - TREF / 2
+    return td, held["fb"] - TREF / 2
+
+
+def first_check(rec, t_rel, tag, log):
+    """The first comparison after the release: the net width of the PFD's flip-flop outputs must
+    equal its error within FIRST_TOL. up - dn, after the output buffers, is printed beside it:
+    the buffers shorten a narrow reset pulse more than a wide one, so it grows ~1.1x the error."""
+    err, wr, wf, wu, wd = rec.first(t_rel)
+    net = wr - wf
+    ok = abs(net - err) <= FIRST_TOL
+    log.append(f"{tag}: first comparison: error {err * 1e12:+.1f} ps, flip-flops {wr * 1e12:.1f} "
+               f"and {wf * 1e12:.1f} ps (net {net * 1e12:+.1f} ps), up {wu * 1e12:.1f} ps, "
+               f"dn {wd * 1e12:.1f} ps (net {(wu - wd) * 1e12:+.1f} ps)"
+               + ("" if ok else f": more than {FIRST_TOL * 1e12:.0f} ps from the error"))
+    return dict(err0=err, ff_ref=wr, ff_fb=wf, up=wu, dn=wd, first_ok=ok)
+
+
+# ------------------------------------------------------------------------------------------
+# the two-run form
+
+def settle_figures(rec, n, t_rel, tag, log, dk):
+    first = first_check(rec, t_rel, tag, log)
+    te, err = rec.errors(t_rel)
+    if len(err) < LAST_N + 1:
+        raise BenchError(f"{tag}: only {len(err)} paired edges")
+    worst, mean = wave.phase_error_stats(te, err, LAST_N)
+    np.savetxt(os.path.join(dk.dir, f"phase_err_{n}.csv"), np.column_stack([te, err]),
+               delimiter=",", header=f"t_ref_s,err_s (fb - ref), {tag}")
+    return dict(first, worst=worst, mean=mean, vfin=float(rec.v["v(xpll.vctrl)"][-1]))
+
+
+def ten_figures(rec, n, t_rel, t_settled, tag, log, csv):
+    d = rec.v["v(xpll.tank_p)"] - rec.v["v(xpll.tank_n)"]
+    ferr = wave.frequency(rec.t, d, 0.0, t_from=t_settled, t_to=t_rel, hyst=0.05) - RATIOS[n]["f"]
+    log.append(f"{tag}: frequency error before the release {ferr / 1e6:+.2f} MHz")
+    first = first_check(rec, t_rel, tag, log)
+    te, err = rec.errors(t_rel)
     if len(err) < TEN:
-        raise BenchError(f"/{n}: ten-cycle run has {len(err)} paired edges")
+        raise BenchError(f"{tag}: {len(err)} paired edges, {TEN} needed")
     te, err = te[:TEN], err[:TEN]
-    fbe = fb[(fb >= te[0] - TREF / 2) & (fb <= te[-1] + TREF / 2)]
-    counts = pllmeas.cycles_between(t, v["v(xpll.tank_p)"] - v["v(xpll.tank_n)"], fbe, 0.0,
-                                    hyst=0.05)
-    if counts.size == 0:
-        raise BenchError(f"/{n}: no whole feedback period in the ten-cycle run")
-    # the correction's sign: the pump's net charge into the filter from the first to the last
-    # pair, C1 dV(C1) + C2 dV(vctrl) (the charge that R only moves between C1 and C2 cancels)
-    c1 = v[f"v(xpll.xlf.{LF_C1_NODE})"]
-    vc = v["v(xpll.vctrl)"]
-    dv = float(C1_F * (np.interp(te[-1], t, c1) - np.interp(te[0], t, c1))
-               + C2_F * (np.interp(te[-1], t, vc) - np.interp(te[0], t, vc)))
-    mean_err = float(np.mean(err))
-    # fb lagging (err > 0) must raise vctrl (up current), fb leading must lower it
-    ok = int(pllmeas.correction_ok(mean_err, dv))
-    t_from = te[-5]
-    pdd = wave.mean_power(t, np.full_like(t, dk.vdd), v["i(vdd)"], t_from=t_from, t_to=te[-1])
-    pcc = wave.mean_power(t, np.full_like(t, dk.vcc), v["i(vcc)"], t_from=t_from, t_to=te[-1])
-    return dict(counts=counts, dv=dv, mean_err=mean_err, err0=err[0], err_last=err[-1], ok=ok,
-                pdd=pdd, pcc=pcc, npts=npts, ttran=ttran, wall=wall)
+    np.savetxt(csv, np.column_stack([te, err]), delimiter=",", header=f"t_ref_s,err_s (fb - ref), {tag}")
+    fbe = rec.fb[(rec.fb >= te[0] - TREF / 2) & (rec.fb <= te[-1] + TREF / 2)]
+    counts = rec.counts(fbe)
+    t_end = te[-1] + TREF / 2
+    if t_end > rec.t[-1]:
+        raise BenchError(f"{tag}: the record ends before the last comparison has settled")
+    q = rec.charge(t_rel, t_end)
+    log.append(f"{tag}: counts {' '.join(str(c) for c in counts)}; error {err[0] * 1e12:+.1f} -> "
+               f"{err[-1] * 1e12:+.1f} ps; pump's net charge {q * 1e15:+.2f} fC")
+    return dict(first, counts=counts, q=q, te=te, ferr=ferr)
 
 
 def run_two_form(dk, presets, ratios, log):
-    """The settling run and the ten-cycle transistor run, both ratios side by side. A ten-cycle
-    run whose circuit does not divide or count right is reported, not raised: its ratio's
-    phase_err_ps is then left unprinted, so the row fails with the reason on record."""
-    items = {}
+    """Held runs, then the settling run and the two ten-cycle runs of each ratio side by side.
+    A transistor run that can't be placed or measured is reported, not raised: its ratio's
+    phase_err_ps then stays unprinted."""
+    hfit, pfit, ffit = held_runs(dk, presets, ratios, "fit", log)
+    if ffit:
+        raise BenchError(f"held fitted runs: {ffit}")
+    start = {n: dict(presets[n], glitch=hfit[n]["glitch"]) for n in ratios}
+    htran, ptran, tran_fail = held_runs(dk, start, ratios, "tran", log)
+    jobs, rel = {}, {}
     for n in ratios:
-        items[("settle", n)] = ((-START_ERR[1], -START_ERR[0]), -START_AIM)
-        items[("ten", n)] = ((-LOCK_ERR, LOCK_ERR), LOCK_AIM)
-    td, failed = set_phase(dk, presets, items, log)
-    if any(k[0] == "settle" for k in failed):
-        raise BenchError(f"settling run: {failed}")
-    jobs = {}
-    for n in ratios:
-        p, d = loop_deck(dk, f"settle{n}", n, presets[n], td[("settle", n)], T_STOP, "settle")
-        jobs[("settle", n)] = (start_ngspice(p), d)
-        if ("ten", n) in td:
-            t0 = td[("ten", n)]
-            p, d = loop_deck(dk, f"ten{n}", n, presets[n], t0, t0 + (TEN + 1.5) * TREF, "ten")
-            jobs[("ten", n)] = (start_ngspice(p), d)
-    res = {k: dict(fail=v) for k, v in failed.items()}
-    for (kind, n), (job, data) in jobs.items():
-        wall = finish(job)
-        if kind == "settle":
-            res[(kind, n)] = settle_figures(dk, n, data, job[2], wall, "settle")
+        td, rel[("settle", n)] = placed(hfit[n], START_AIM)
+        jobs[("settle", n)] = loop_deck(dk, f"settle{n}", n, pfit[n], td, T_STOP, "fit",
+                                        rel[("settle", n)])
+        if n in tran_fail:
             continue
-        try:
-            res[(kind, n)] = ten_figures(dk, n, data, job[2], wall)
-        except (BenchError, wave.MeasureError) as exc:
-            res[(kind, n)] = dict(fail=str(exc))
+        for sign, name in ((1, "lag"), (-1, "lead")):
+            td, t_rel = placed(htran[n], sign * TEN_AIM)
+            rel[(name, n)] = t_rel
+            jobs[(name, n)] = loop_deck(dk, f"ten_{name}{n}", n, ptran[n], td,
+                                        t_rel + (TEN + 1) * TREF, "tran", t_rel)
+    recs = run_decks(jobs)
+    res = dict(held_fit=hfit, held_tran=htran, presets=ptran, fail=tran_fail, runs={})
+    for (kind, n), (rec, wall) in recs.items():
+        tag = f"/{n} {kind} run"
+        if kind == "settle":
+            out = settle_figures(rec, n, rel[(kind, n)], tag, log, dk)
+        else:
+            try:
+                out = ten_figures(rec, n, rel[(kind, n)], htran[n]["settled_from"], tag, log,
+                                  os.path.join(dk.dir, f"ten_{kind}_err_{n}.csv"))
+            except (BenchError, wave.MeasureError) as exc:
+                res["fail"][n] = f"{tag}: {exc}"
+                continue
+            if kind == "lag":
+                out["power"] = rec.power(dk.vdd, dk.vcc, out["te"][-5], out["te"][-1])
+        out.update(wall=wall, ms=rec.ms_per_step(), steps=rec.npts)
+        res["runs"][(kind, n)] = out
     return res
+
+
+def report_two_form(res, presets, ratios):
+    for n in ratios:
+        s = res["runs"][("settle", n)]
+        print(f"# /{n}: band {presets[n]['band']}, cp code {RATIOS[n]['code']}, Kvco "
+              f"{presets[n]['kvco'] / 1e9:.3f} GHz/V; settling run (fitted oscillator and "
+              f"dividers, the rest transistors): final vctrl {s['vfin']:.4f} V, mean error over "
+              f"the last {LAST_N} cycles {s['mean'] * 1e12:.2f} ps")
+        print_first(f"settle_first_{{}}_{n}_ps", s)
+        print(f"settle_preset_ferr_{n}_mhz = {res['held_fit'][n]['ferr'] / 1e6:.3f}")
+        print(f"settle_worst_err_{n}_ps = {s['worst'] * 1e12:.2f}")
+        print(f"settle_wall_s_{n} = {s['wall']:.1f}")
+        print(f"settle_ms_per_step_{n} = {s['ms']:.3f}")
+        if s["first_ok"]:
+            print(f"start_err_ps = {abs(s['err0']) * 1e12:.2f}")
+        else:
+            print(f"# /{n}: the settling run's first comparison is not its start error: "
+                  "start_err_ps and phase_err_ps are not printed")
+        confirmed = ten_report(res, n)
+        if confirmed and s["first_ok"]:
+            print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
+        else:
+            print(f"# /{n}: the transistor runs do not confirm the settling run: "
+                  "phase_err_ps is not printed")
+
+
+def print_first(name, r):
+    """The first comparison's figures, name holding {} for each figure's own word."""
+    for word, value in (("err", r["err0"]), ("ff_ref", r["ff_ref"]), ("ff_fb", r["ff_fb"]),
+                        ("ff_net", r["ff_ref"] - r["ff_fb"]), ("up", r["up"]), ("dn", r["dn"]),
+                        ("updn_net", r["up"] - r["dn"])):
+        print(f"{name.format(word)} = {value * 1e12:.1f}")
+
+
+def ten_report(res, n):
+    """Prints the held and ten-cycle transistor runs of ratio n; True when they confirm the
+    settling run: the preset within FERR_MAX before the release, counts of n in every period,
+    first comparisons equal to their errors, a lag and a lead of about TEN_AIM, and the
+    correcting difference."""
+    if n in res["fail"]:
+        print(f"# /{n} transistor runs FAILED: {res['fail'][n]}")
+        return False
+    h = res["held_tran"][n]
+    lag, lead = res["runs"][("lag", n)], res["runs"][("lead", n)]
+    print(f"held_preset_ferr_{n}_mhz = {h['ferr'] / 1e6:.3f}")
+    print(f"held_vctrl_drift_{n}_mv = {h['drift'] * 1e3:.3f}")
+    print(f"held_wall_s_{n} = {h['wall']:.1f}")
+    ok = True
+    for name, r in (("lag", lag), ("lead", lead)):
+        print(f"ten_{name}_preset_ferr_{n}_mhz = {r['ferr'] / 1e6:.3f}")
+        ok &= abs(r["ferr"]) <= FERR_MAX
+        print_first(f"ten_{name}_first_{{}}_{n}_ps", r)
+        print(f"ten_{name}_charge_{n}_fc = {r['q'] * 1e15:.2f}")
+        print(f"ten_{name}_count_min_{n} = {int(np.min(r['counts']))}")
+        print(f"ten_{name}_count_max_{n} = {int(np.max(r['counts']))}")
+        print(f"ten_{name}_wall_s_{n} = {r['wall']:.1f}")
+        print(f"ten_{name}_ms_per_step_{n} = {r['ms']:.3f}")
+        ok &= r["first_ok"] and set(r["counts"].tolist()) == {n}
+        ok &= abs(abs(r["err0"]) - TEN_AIM) <= TEN_TOL
+    try:
+        right = pllmeas.correction_from_pair(lag["err0"], lag["q"], lead["err0"], lead["q"])
+    except wave.MeasureError as exc:
+        print(f"# /{n}: correction undecided: {exc}")
+        right = False
+    print(f"ten_correction_ok_{n} = {int(right)}")
+    pdd, pcc = lag["power"]
+    print(f"ten_power_vdd_{n}_mw = {pdd * 1e3:.3f}")
+    print(f"ten_power_vcc_{n}_mw = {pcc * 1e3:.3f}")
+    print(f"power_mw = {(pdd + pcc) * 1e3:.3f}")
+    return bool(ok and right)
+
+
+# ------------------------------------------------------------------------------------------
+# the whole loop on transistors (make lock-whole)
+
+def run_whole(dk, presets, ratios, t_stop, standins, log):
+    held, pre, fail = held_runs(dk, presets, ratios, "tran", log, standins)
+    if fail:
+        raise BenchError(f"held runs: {fail}")
+    jobs, rel = {}, {}
+    for n in ratios:
+        td, rel[n] = placed(held[n], START_AIM)
+        jobs[n] = loop_deck(dk, f"whole{n}", n, pre[n], td, t_stop, "tran", rel[n], standins)
+    recs = run_decks(jobs)
+    for line in log:
+        print("# " + line)
+    for n in ratios:
+        rec, wall = recs[n]
+        tag = f"/{n} whole run"
+        s = settle_figures(rec, n, rel[n], tag, [], dk)
+        te, _ = rec.errors(rel[n])
+        pdd, pcc = rec.power(dk.vdd, dk.vcc, te[-LAST_N], te[-1])
+        print(f"# {tag} (every block on transistors): band {pre[n]['band']}, preset vctrl "
+              f"{pre[n]['v']:.4f} V, final vctrl {s['vfin']:.4f} V, mean error over the last "
+              f"{LAST_N} cycles {s['mean'] * 1e12:.2f} ps")
+        print_first(f"whole_first_{{}}_{n}_ps", s)
+        if s["first_ok"]:
+            print(f"start_err_ps = {abs(s['err0']) * 1e12:.2f}")
+            print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
+        print(f"power_mw = {(pdd + pcc) * 1e3:.3f}")
+        print(f"whole_sim_us_{n} = {t_stop * 1e6:.3f}")
+        print(f"whole_wall_s_{n} = {wall:.1f}")
+        print(f"whole_ms_per_step_{n} = {rec.ms_per_step():.3f}")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--whole", action="store_true",
-                    help="the whole loop on transistors to 0.52 us (the main job; hours)")
+                    help="the whole loop on transistors from the settling run's start (hours)")
     ap.add_argument("--stand-ins", default="", help="development only, with --whole")
     ap.add_argument("--t-stop", type=float, default=T_STOP)
     ap.add_argument("--ratios", default="31,32")
@@ -477,66 +633,12 @@ def main():
     ratios = [int(x) for x in args.ratios.split(",")]
     presets = choose_presets(dk, ratios, log)
     if args.whole:
-        items = {("whole", n): ((-START_ERR[1], -START_ERR[0]), -START_AIM) for n in ratios}
-        td, failed = set_phase(dk, presets, items, log, standins)
-        if failed:
-            raise BenchError(f"whole run: {failed}")
-        decks = {n: loop_deck(dk, f"whole{n}", n, presets[n], td[("whole", n)], args.t_stop,
-                              "whole", standins) for n in ratios}
-        jobs = {n: start_ngspice(p) for n, (p, d) in decks.items()}
-        res = {n: settle_figures(dk, n, decks[n][1], jobs[n][2], finish(jobs[n]), "whole")
-               for n in ratios}
-        for line in log:
-            print("# " + line)
-        for n in ratios:
-            r = res[n]
-            print(f"# /{n} whole run (every block on transistors): band {presets[n]['band']}, "
-                  f"cp code {RATIOS[n]['code']}, preset vctrl {presets[n]['v']:.4f} V, final "
-                  f"vctrl {r['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
-                  f"{r['mean'] * 1e12:.2f} ps")
-            print(f"start_err_ps = {r['start'] * 1e12:.2f}")
-            print(f"phase_err_ps = {r['worst'] * 1e12:.2f}")
-            print(f"power_mw = {(r['pdd'] + r['pcc']) * 1e3:.3f}")
-            print(f"whole_sim_us_{n} = {args.t_stop * 1e6:.3f}")
-            print(f"whole_wall_s_{n} = {r['wall']:.1f}")
-            print(f"whole_ms_per_step_{n} = {1e3 * r['ttran'] / r['npts']:.3f}")
+        run_whole(dk, presets, ratios, args.t_stop, standins, log)
         return
     res = run_two_form(dk, presets, ratios, log)
     for line in log:
         print("# " + line)
-    for n in ratios:
-        s, t = res[("settle", n)], res[("ten", n)]
-        print(f"# /{n}: band {presets[n]['band']}, cp code {RATIOS[n]['code']}, preset vctrl "
-              f"{presets[n]['v']:.4f} V, Kvco {presets[n]['kvco'] / 1e9:.3f} GHz/V")
-        print(f"# /{n} settle run (fitted oscillator and dividers, the rest transistors): final "
-              f"vctrl {s['vfin']:.4f} V, mean error over the last {LAST_N} cycles "
-              f"{s['mean'] * 1e12:.2f} ps")
-        print(f"start_err_ps = {s['start'] * 1e12:.2f}")
-        print(f"settle_mean_err_{n}_ps = {s['mean'] * 1e12:.2f}")
-        print(f"settle_worst_err_{n}_ps = {s['worst'] * 1e12:.2f}")
-        print(f"settle_wall_s_{n} = {s['wall']:.1f}")
-        print(f"settle_ms_per_step_{n} = {1e3 * s['ttran'] / s['npts']:.3f}")
-        if "fail" in t:
-            print(f"# /{n} ten run (every block on transistors, from lock) FAILED: {t['fail']}; "
-                  "the settling run's phase error is not confirmed, so phase_err_ps is not printed")
-            continue
-        print(f"# /{n} ten run (every block on transistors, from lock): counts "
-              f"{' '.join(str(c) for c in t['counts'])}; error {t['err0'] * 1e12:.1f} -> "
-              f"{t['err_last'] * 1e12:.1f} ps; pump's net charge {t['dv'] * 1e15:.1f} fC")
-        print(f"ten_count_{n} = {int(np.min(t['counts']))}")
-        print(f"ten_count_max_{n} = {int(np.max(t['counts']))}")
-        print(f"ten_correction_ok_{n} = {t['ok']}")
-        print(f"ten_power_vdd_{n}_mw = {t['pdd'] * 1e3:.3f}")
-        print(f"ten_power_vcc_{n}_mw = {t['pcc'] * 1e3:.3f}")
-        print(f"ten_wall_s_{n} = {t['wall']:.1f}")
-        print(f"ten_steps_{n} = {t['npts']}")
-        print(f"ten_ms_per_step_{n} = {1e3 * t['ttran'] / t['npts']:.3f}")
-        print(f"power_mw = {(t['pdd'] + t['pcc']) * 1e3:.3f}")
-        if t["ok"] == 1 and set(t["counts"].tolist()) == {n}:
-            print(f"phase_err_ps = {s['worst'] * 1e12:.2f}")
-        else:
-            print(f"# /{n}: the ten-cycle run shows a wrong count or correction sign: "
-                  "phase_err_ps is not printed")
+    report_two_form(res, presets, ratios)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * pump_bias: bench-only stand-in for the bias block's two pump outputs (ideal DC currents
-* sourced into the pump's pins: icp_ref and ib_cp, 20 uA each as in docs/ports.md). Used by
+* sourced into the pump's pins: icp_ref and ib_cp, 20 uA each as in doc/ports.md). Used by
 * the pumpcheck bench to judge the pump and PFD alone; the bias bench drives the pump from the
 * bias block itself.
 .subckt pump_bias icp_ref ib_cp vss

@@ -1,4 +1,4 @@
-* pump_loads: bench-only stand-ins for the HBT blocks' bias inputs, as docs/ports.md describes
+* pump_loads: bench-only stand-ins for the HBT blocks' bias inputs, as doc/ports.md describes
 * them: a diode-connected npn13G2 with emitter degeneration sinking the pin's current to vss.
 * re is chosen per pin so the pin sits near 0.95 V (the 1.0 V ceiling of an HBT block's pin),
 * which is the worst case for the bias block's output headroom.

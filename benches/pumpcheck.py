@@ -62,6 +62,7 @@ vc0 cp0 0 0
 vc1 cp1 0 0
 vc2 cp2 0 {{vdd}}
 vlo loop_open 0 0
+vhold hold 0 0
 """
 
 
@@ -88,7 +89,7 @@ vrs rs 0 pulse(0 {{vdd}} {0.5e-9 + max(0.0, -lead_s):.4g} {TEDGE:.3g} {TEDGE:.3g
 vfs fs 0 pulse(0 {{vdd}} {0.5e-9 + max(0.0, lead_s):.4g} {TEDGE:.3g} {TEDGE:.3g} {pw:.5g} {PER:.5g})
 rrs rs ref {RSRC:.0f}
 rfs fs fb {RSRC:.0f}
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb hold up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp
 vct vctrl 0 {VMID}
 .options method=trap

@@ -1,9 +1,7 @@
-* Behavioural stand-ins for the leaf blocks, with the leaves' ports (docs/ports.md). Bench-only:
-* used by `benches/loop.py --stand-ins ...` to close the loop on behavioural blocks and then swap
-* one block at a time for its transistors. Never included by circuits/ or by the signed-off loop.
-* XSPICE gates and bridges get explicit delays (their default is 1 ns).
-* Global parameters the deck sets: sb_ndiv (31 or 32), sb_f0 (the VCO's frequency at vctrl = sb_v0
-* in the preset band), sb_v0, sb_kv (Hz/V).
+* behavioural stand-ins of the leaf blocks, for benches only
+* XSPICE gates and bridges get explicit delays, because their default is 1 ns. The deck sets
+* sb_ndiv, sb_f0 (Hz at vctrl = sb_v0 in the preset band), sb_v0 and sb_kv (Hz/V), and for the
+* fitted oscillator fit_c0..fit_c2 and fit_n.
 
 .subckt bias_b en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc vss
 * ideal currents into the block pins: a stand-in only
@@ -32,16 +30,16 @@ r1 rb ref 1k
 c1 ref vss 20f
 .ends refbuf_b
 
-.subckt pfd_b ref fb up upb dn dnb vdd vss
-aadc [ref fb] [dref dfb] sb_adc
+.subckt pfd_b ref fb hold up upb dn dnb vdd vss
+aadc [ref fb hold] [dref dfb dhold] sb_adc
 .model sb_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 aup one dref zero rstd dup dupn sb_dff
 adn one dfb zero rstd ddn ddnn sb_dff
 .model sb_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0)
 aand [dup ddn] rst sb_and
 .model sb_and d_and(rise_delay=100p fall_delay=10p)
-abuf rst rstd sb_buf
-.model sb_buf d_buffer(rise_delay=1p fall_delay=1p)
+aor [rst dhold] rstd sb_or
+.model sb_or d_or(rise_delay=1p fall_delay=1p)
 aone one sb_pu
 .model sb_pu d_pullup
 azero zero sb_pd
@@ -94,12 +92,9 @@ c2 vctrl vss 2.7p
 r2 vctrl vss 1e12
 .ends lf_b
 
-* ---- Fitted stand-ins of the loop bench's settling run (two-run form) ----
-* vco_fit: the VCO as a phase integrator whose frequency is the quadratic fit
-*   f(vctrl) = fit_c0 + fit_c1*vctrl + fit_c2*vctrl^2
-* measured at this corner with the VCO's real loads (the loop bench's probe). It puts the phase
-* divided by the ratio on tank_p (vcc + 0.4 sin(phase/N)), so that divchain_fit needs no 16 GHz
-* waveform and the run steps at the reference's pace. tank_n carries the same, inverted.
+* fitted oscillator of the settling run
+* The tank carries the phase divided by the ratio, so that the run steps at the reference's pace
+* and divchain_fit needs no 16 GHz waveform.
 .subckt vco_fit vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss
 bph vss ph i=2*3.14159265358979*(fit_c0 + fit_c1*v(vctrl) + fit_c2*v(vctrl)*v(vctrl))/fit_n
 cph ph vss 1
@@ -109,11 +104,11 @@ bn tank_n vss v=v(vcc)-0.4*sin(v(ph))
 rib ib_vco vss 5k
 .ends vco_fit
 
-* divchain_fit: the divider chain and retimer as a comparator on the divided phase, with the
-* chain's CMOS output edge (about 30 ps) through 500 ohm (the retimer's output).
+* fitted divider: a comparator on the divided phase with the retimer's output, ~25 ps edges
+* through 300 ohm
 .subckt divchain_fit tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc vss
-bfb fbi vss v=0.5*v(vdd)*(1+tanh(12*(v(tank_p)-v(tank_n))))
-rfb fbi fb 500
+bfb fbi vss v=0.5*v(vdd)*(1+tanh(30*(v(tank_p)-v(tank_n))))
+rfb fbi fb 300
 rk clk4 vss 1meg
 r1 ib_cml1 vss 5k
 r2 ib_cml2 vss 5k

@@ -1,30 +1,8 @@
-* cp: current-steering charge pump of newtxpll with its 3-bit DAC, replica buffer and open-loop
-* hold. Supply vdd only (1.2 V): no vcc port, no device needs it.
-*
-* Icp = 135 uA * (12 + code)/16, code = 4*cp2 + 2*cp1 + cp0 (0.75x .. 1.19x):
-*   icp_ref (20 uA from bias) -> cascoded diode xmnref -> DAC: base mirror 1:1 (20 uA = 12/16)
-*   plus bits of 1/12, 2/12, 4/12 of it, each behind a switch, through one common cascode; the
-*   sum (26.7 uA at code 4) feeds the cascoded pmos diode xmpd. xmpup copies it x 81/16 (135 uA
-*   at code 4) as the UP source; xmpm2 copies it 1:1 into the cascoded nmos diode xmnd2, and
-*   xmndn copies that x 80/16 as the DN source (one finger fewer than 81: it cancels the nmos
-*   path's +1.2% systematic gain, measured at vctrl = 0.6 V, typical).
-*   Every source and reference has a cascode (gates vcp, vcn from two small bias diodes hung
-*   from icp_ref): the lv devices' DIBL alone gave ~8% of current change per 0.3 V of vctrl.
-* Steering: each source always conducts, either into vctrl (up = 1 / dn = 1) or into vrep, the
-*   output of a unity-gain buffer that holds vrep at vctrl, so the sources' drains (pu, nd) stay
-*   put when they switch (no charge sharing). UP raises vctrl.
-* Replica buffer: an nmos-input and a pmos-input single-stage OTA with outputs tied (rail to rail
-*   input, so it follows vctrl over 0.3 V .. vdd - 0.3 V); tails of 40 uA each from ib_cp.
-* loop_open = 1: xmnoff shorts the reference diode (every source turns off) and xmntp ties
-*   vctrl to the tap of a 2 x 2.5 kohm rppd ladder (vdd/2: 0.60 V at typical), whose foot
-*   switch xmnlf keeps it unpowered while the loop is closed.
-* Junction areas: 0.34 um diffusion at an end, 0.38 um shared between fingers; w is total width.
-* Wire loads: cparasitic at ~0.1 fF/um of narrow Metal2, the assumed length beside each.
-* Counts: 44 MOS (all sg13_lv), 2 rppd, 1 cap_cmim.
-
 .subckt cp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss
 
-* ---- reference and DAC (L = 1 um, 1 um fingers: ratios by finger count) ----
+* reference and DAC
+* Icp = 135 uA (12 + code)/16; L = 1 um and 1 um fingers, ratios by finger count (the nmos
+* narrow-width effect put dn 12% above up with unequal finger widths)
 * reference: wide-swing cascode diode; 20 uA at VGS ~0.32 V keeps the icp_ref pin well under
 * 0.75 V, and its cascode holds xmnref's VDS equal to the DAC devices' (DIBL matched)
 xmnrefc icp_ref vcn nrs vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -46,7 +24,7 @@ xmndc pref vcn dsum vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u
 xmpd pcs pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 xmpdc pref vcp pcs vdd sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 
-* ---- UP and DN sources (cascoded: the lv devices' DIBL would otherwise give ~8% per 0.3 V) ----
+* up and dn sources, cascoded: DIBL alone gave ~8% per 0.3 V of vctrl
 * UP source: 81 fingers against xmpd's 16 = x 5.0625 (135 uA at code 4); ~1 uA/um keeps
 * VSD(sat) ~0.1 V, so source and cascode stay saturated up to vctrl = vdd - 0.3 V
 xmpup pus pref vdd vdd sg13_lv_pmos w=162u l=1u ng=81 ad=31.08p as=31.08p pd=195.1u ps=195.1u
@@ -68,14 +46,16 @@ xmpvcp vcp vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u 
 xmpvcn vcn vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xmnvcn vcn vcn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* ---- steering switches: minimum length; wide (pmos 16 um, nmos 12 um) so they drop only a few
-* tens of mV at 160 uA and the cascodes stay saturated at vctrl = 0.3 V and vdd - 0.3 V ----
+* steering switches: each source runs into vctrl or into vrep, which the replica buffer holds at
+* vctrl, so the sources' drains stay put
+* wide (pmos 16 um, nmos 12 um): a few tens of mV at 160 uA keeps the cascodes saturated at
+* vctrl = 0.3 V and vdd - 0.3 V
 xmpsw vctrl upb pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xmpswi vrep up pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xmnsw vctrl dn nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 xmnswi vrep dnb nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 
-* ---- replica buffer: vrep follows vctrl ----
+* replica buffer: nmos-input and pmos-input OTAs with outputs tied, rail to rail over the window
 * ib_cp (20 uA) diode, pin ~0.41 V at typical
 xmnbd ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * nmos-input half: 40 uA tail, pair of 20 uA, pmos mirror load; output at the xmni2 side
@@ -95,18 +75,18 @@ xmnl2 vrep lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.6
 * 1 pF on vrep absorbs the switching transients faster than the buffer can
 xcrep vrep vss cap_cmim w=25.8u l=25.8u
 
-* ---- loop_open: pump off, vctrl held at the ladder tap ----
-* shorts the reference diode: all mirrors off
-xmnoff icp_ref loop_open vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* ladder 2 x 2.5 kohm rppd (tap 1.25 kohm: vctrl's C1 settles through it in ~0.25 us)
+* loop_open: vctrl on the ladder tap for the band search
+* The sources keep running into the replica branch (the PFD is held, so up = dn = 0), so closing
+* the loop restarts nothing.
+* ladder 2 x 2.5 kohm rppd, tap vdd/2; C1 settles through the 1.25 kohm tap in ~0.25 us
 xrlt vdd tap vss rppd w=1u l=9.4u
 xrlb tap lfoot vss rppd w=1u l=9.4u
-* ladder foot switch: ~50 ohm, a 1% shift of the tap
+* foot switch ~50 ohm, a 1% shift of the tap; the ladder draws nothing while the loop is closed
 xmnlf lfoot loop_open vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* tap to vctrl: VGS ~0.6 V, a few hundred ohms
+* tap switch, a few hundred ohms at VGS ~0.6 V
 xmntp vctrl loop_open tap vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* ---- estimated wire loads ----
+* wire loads
 xw1 up vss cparasitic c=5f         $ 50 um from the PFD
 xw2 upb vss cparasitic c=5f        $ 50 um from the PFD
 xw3 dn vss cparasitic c=5f         $ 50 um from the PFD

@@ -1,18 +1,11 @@
-* newtxpll: the whole PLL, joining the leaf blocks. Not a cell: it holds no device of its own
-* beyond the coil (a model outside every drawn block) and the nets' wire loads live in the leaves.
-* Decks include the leaves' netlist (signoff's $SIGNOFF_NETLIST), circuits/divchain.sp and this file.
-*
-* Ports: ref_in (the 500 MHz reference pin), out_p/out_n (to the serializer's clock input),
-* band2..0 and cp2..0 (codes), sel32 (1: /32 at 16.0 GHz; 0: /31 at 15.5 GHz), loop_open, en,
-* and the supplies. Internal nets worth probing: ref, fb, up, dn, vctrl, tank_p, tank_n, clk4.
-.subckt pll ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open en vdd vcc vss
+.subckt pll ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open hold en vdd vcc vss
 xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc vss bias
 xrefbuf ref_in ref vdd vss refbuf
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss cp
 xlf vctrl vss lf
 xvco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss vco
-* the coil's centre tap is the tank's supply
+* the coil is a model, kept outside every drawn block; its centre tap is the tank's supply
 xcoil tank_p tank_n vcc vss coil
 xdiv tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc vss divchain
 xdiv4r ref ref4_i ref4_q vdd vss div4

@@ -4,7 +4,8 @@ wave: reading wrdata records, crossings, frequency, phase error, band overlap, p
 figures: peaks, edge times, spreads, the pump's currents, the div4 quadrature check.
 spice: values from an ngspice log, a header at another temperature, one device of a subcircuit.
 bench: a command bench's environment, its decks run side by side, its exit on failure.
-lock: the loop bench's lock vctrl, paired errors, cycles a feedback period, correction sign.
+lock: the loop bench's lock vctrl, paired errors, cycles a feedback period, the first comparison,
+the release edge, the reference delay and the correction of a lag and lead pair.
 pump: the PFD's pulse widths, the pump's net charge a cycle, its zero by interpolation, its sign.
 """
 

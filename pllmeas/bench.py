@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from .wave import MeasureError, read_wrdata
 
 __all__ = ["BenchError", "Signoff", "env", "signoff_env", "run_decks", "read_run", "run_main",
-           "FATAL_LINE"]
+           "FATAL_LINE", "fatal_line"]
 
 
 class BenchError(RuntimeError):
@@ -66,6 +66,19 @@ FATAL_LINE = re.compile(
     r"|^.*\b(timestep too small|simulation interrupted|aborted|singular matrix)\b.*$",
     re.I | re.M)
 
+# a singular matrix met inside a gmin or source stepping that then completes is recovered
+RECOVERED = re.compile(
+    r"^\s*warning: singular matrix:[^\n]*\n(?:\s*\n)*\s*note: (?:dynamic gmin|source) stepping "
+    r"completed", re.I | re.M)
+
+
+def fatal_line(text):
+    """The first line of an ngspice log that reports a failed run (FATAL_LINE), leaving out a
+    singular-matrix warning that the gmin or source stepping it arose in recovered from; None
+    when there is none."""
+    m = FATAL_LINE.search(RECOVERED.sub("", text))
+    return m.group(0).strip() if m else None
+
 
 def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
     """Write the decks into rundir and run each, at most `at_once` at a time.
@@ -76,7 +89,7 @@ def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
     earlier run is removed first.
 
     Returns {name: stdout text}. Once every run has ended, raises BenchError naming each run
-    that exited non-zero, printed a fatal line (FATAL_LINE: an error, a time step too small, an
+    that exited non-zero, printed a fatal line (fatal_line: an error, a time step too small, an
     aborted run, a singular matrix) or left an output unwritten.
     """
     if at_once < 1:
@@ -110,11 +123,11 @@ def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
             logs[name] = fh.read()
         with open(err.name) as fh:
             text_err = fh.read()
-        fatal = FATAL_LINE.search(logs[name] + "\n" + text_err)
+        fatal = fatal_line(logs[name] + "\n" + text_err)
         if rc != 0:
             problems.append(f"{name}: ngspice exited {rc} (see {name}.log, {name}.err)")
         elif fatal:
-            problems.append(f"{name}: {fatal.group(0).strip()} (see {name}.log)")
+            problems.append(f"{name}: {fatal} (see {name}.log)")
         else:
             absent = [os.path.basename(o) for o in outs if not os.path.exists(o)]
             if absent:

@@ -1,6 +1,4 @@
-"""Measurements of the loop bench: the lock vctrl from a fitted tuning curve, the errors from the
-first paired reference edge on, cycles counted between feedback edges, and the sign of the pump's
-correction.
+"""Measurements of the loop bench.
 
 Like pllmeas.wave, every function checks its input and raises MeasureError with a message that
 names the problem; none returns zero or NaN in place of a failure.
@@ -10,9 +8,11 @@ from __future__ import annotations
 
 import numpy as np
 
+from .pump import pulse_widths
 from .wave import MeasureError, _scalar, _vector, crossings, edge_pairs_error
 
-__all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "correction_ok"]
+__all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "correction_from_pair",
+           "first_comparison", "release_edge", "reference_delay"]
 
 
 def lock_vctrl(coef, f_target, vmin, vmax):
@@ -35,17 +35,25 @@ def lock_vctrl(coef, f_target, vmin, vmax):
     return min(inside, key=lambda x: abs(x - mid))
 
 
-def errors_from_first_pair(ref_edges, fb_edges):
+def errors_from_first_pair(ref_edges, fb_edges, t_end=None):
     """edge_pairs_error from the first reference edge that has a feedback edge within half a
     reference period (start-up edges before it are left out); every later reference edge must have
-    one. Returns (t_ref, err), err = t_fb - t_ref."""
+    one, except those within half a period of the record's end t_end whose partner would lie past
+    it. Returns (t_ref, err), err = t_fb - t_ref."""
     ref = _vector(ref_edges, "ref_edges", 2)
     fb = _vector(fb_edges, "fb_edges", 1)
     half = 0.5 * float(np.median(np.diff(ref)))
     first = next((k for k, tr in enumerate(ref) if np.min(np.abs(fb - tr)) < half), None)
     if first is None or ref.size - first < 2:
         raise MeasureError("fewer than two reference edges paired with feedback edges")
-    return edge_pairs_error(ref[first:], fb)
+    ref = ref[first:]
+    if t_end is not None:
+        t_end = _scalar(t_end, "t_end")
+        while ref.size and ref[-1] > t_end - half and not np.any(np.abs(fb - ref[-1]) < half):
+            ref = ref[:-1]
+        if ref.size < 2:
+            raise MeasureError("fewer than two reference edges paired with feedback edges")
+    return edge_pairs_error(ref, fb)
 
 
 def cycles_between(t, v, edges, level=0.0, hyst=0.0):
@@ -62,12 +70,74 @@ def cycles_between(t, v, edges, level=0.0, hyst=0.0):
     return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(e[:-1], e[1:])])
 
 
-def correction_ok(mean_err, dv_integrator):
-    """True when the pump's integrating node moved the way that reduces the phase error: up
-    (dv > 0) when the feedback lags (mean err = fb - ref > 0), down when it leads. A zero error or
-    a node that did not move decides nothing and raises MeasureError."""
-    e = _scalar(mean_err, "mean_err")
-    d = _scalar(dv_integrator, "dv_integrator")
-    if e == 0 or d == 0:
-        raise MeasureError(f"correction sign undecided (mean error {e}, node moved {d})")
-    return bool(np.sign(e) == np.sign(d))
+def correction_from_pair(err_lag, q_lag, err_lead, q_lead):
+    """True when two runs from opposite errors correct the right way: the run whose feedback lags
+    (err = fb - ref > 0) puts more charge into the filter than the run whose feedback leads.
+    Judging the difference cancels whatever charge both runs share (a preset off its lock point).
+    Raises MeasureError unless err_lag > 0 > err_lead, or when the charges are equal."""
+    e1, e2 = _scalar(err_lag, "err_lag"), _scalar(err_lead, "err_lead")
+    q1, q2 = _scalar(q_lag, "q_lag"), _scalar(q_lead, "q_lead")
+    if not e1 > 0 > e2:
+        raise MeasureError(f"correction_from_pair: errors {e1:.4g} and {e2:.4g} are not a lag "
+                           "and a lead")
+    if q1 == q2:
+        raise MeasureError("correction_from_pair: equal charges decide nothing")
+    return bool(q1 > q2)
+
+
+def first_comparison(t, up, dn, level, t_from, span, hyst=0.0):
+    """Widths (up, dn) of the first comparison at or after t_from: the first whole pulse of each,
+    whose rising edges must lie within `span` of each other (one comparison, e.g. half a
+    reference period). Their difference up - dn is the comparison's phase error fb - ref.
+    Raises MeasureError when either pulse is missing or they belong to different comparisons."""
+    span = _scalar(span, "span")
+    if span <= 0:
+        raise MeasureError(f"first_comparison: span must be > 0, got {span}")
+    starts, widths = [], []
+    for name, v in (("up", up), ("dn", dn)):
+        try:
+            w = pulse_widths(t, v, level, t_from=t_from, hyst=hyst)[0]
+        except MeasureError as exc:
+            raise MeasureError(f"first_comparison: no {name} pulse ({exc})") from None
+        rises = crossings(t, v, level, "rise", hyst=hyst)
+        starts.append(rises[rises >= t_from][0])
+        widths.append(float(w))
+    if abs(starts[0] - starts[1]) > span:
+        raise MeasureError(f"first_comparison: up starts at {starts[0]:.6g} and dn at "
+                           f"{starts[1]:.6g}, more than {span:.3g} apart")
+    return widths[0], widths[1]
+
+
+def release_edge(fb_edges, counts, n, t_min, settled=2):
+    """Index k of the feedback edge that the first comparison after a release may use: the first
+    edge at or after t_min whose `settled` feedback periods just before it each count n cycles.
+    counts[j] is the count of the period from fb_edges[j] to fb_edges[j + 1]. Raises MeasureError
+    when no edge qualifies (the divider never counts n over `settled` periods in a row)."""
+    e = _vector(fb_edges, "fb_edges", 2)
+    c = np.asarray(counts)
+    if c.ndim != 1 or c.size != e.size - 1:
+        raise MeasureError(f"release_edge: {c.size} counts for {e.size} edges")
+    t_min = _scalar(t_min, "t_min")
+    if isinstance(settled, bool) or int(settled) != settled or settled < 1:
+        raise MeasureError(f"release_edge: settled must be a positive whole number, got {settled!r}")
+    for k in range(int(settled), e.size):
+        if e[k] >= t_min and np.all(c[k - int(settled):k] == n):
+            return k
+    raise MeasureError(f"release_edge: no feedback edge after {t_min:.6g} follows {settled} "
+                       f"periods of {n} cycles (counts {c.tolist()})")
+
+
+def reference_delay(source_first, period, ref_edges, t_from):
+    """Delay from the reference source's edges (source_first + k period) to the reference edges
+    at the PFD, as the median over the edges at or after t_from (start-up edges left out).
+    Raises MeasureError with no edge there or a delay over one period."""
+    t0, per = _scalar(source_first, "source_first"), _scalar(period, "period")
+    r = _vector(ref_edges, "ref_edges", 1)
+    r = r[r >= _scalar(t_from, "t_from")]
+    if r.size == 0:
+        raise MeasureError("reference_delay: no reference edge in the window")
+    k = np.floor((r - t0) / per)
+    d = float(np.median(r - (t0 + k * per)))
+    if not 0 <= d < per:
+        raise MeasureError(f"reference_delay: {d:.4g} is not within one period")
+    return d

@@ -268,12 +268,14 @@ def crossings(t, v, level, edge, hyst=0.0, allow_none=False):
     return t[k] + frac * (t[k + 1] - t[k])
 
 
-def frequency(t, v, level, t_from=None, hyst=0.0):
-    """Mean frequency from the rising crossings of `level` at or after t_from:
-    (count - 1) / (last - first). Raises MeasureError with fewer than 3 crossings."""
+def frequency(t, v, level, t_from=None, hyst=0.0, t_to=None):
+    """Mean frequency from the rising crossings of `level` within [t_from, t_to] (default: the
+    whole record): (count - 1) / (last - first). Raises MeasureError with fewer than 3 crossings."""
     r = crossings(t, v, level, "rise", hyst=hyst, allow_none=True)
     if t_from is not None:
         r = r[r >= _scalar(t_from, "t_from")]
+    if t_to is not None:
+        r = r[r <= _scalar(t_to, "t_to")]
     if r.size < 3:
         raise MeasureError(f"frequency: {r.size} rising crossings of {level:.6g}, at least 3 needed")
     span = r[-1] - r[0]

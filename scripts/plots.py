@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the main job (schematic runs at typical): the VCO's tuning curves and the lock
-transient of both ratios. Usage: plots.py TUNING_CSV LOOP_RUNDIR OUTDIR
-Writes OUTDIR/tuning.png and OUTDIR/lock_transient.png (small PNGs, committed with this script)."""
+"""Plots of the schematic runs: plots.py tuning OUT.png VCO_RUNDIR...  |  plots.py lock OUT.png LOOP_RUNDIR"""
 import os
 import sys
 
@@ -15,58 +13,70 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from pllmeas import wave  # noqa: E402
 
-
-def tuning(csv, out):
-    d = np.genfromtxt(csv, delimiter=",", names=True)
-    if d.size == 0:
-        raise SystemExit(f"{csv}: no rows")
-    fig, ax = plt.subplots(figsize=(5.5, 3.8), dpi=90)
-    for b in sorted(set(d["band"].astype(int))):
-        m = d["band"] == b
-        ax.plot(d["vctrl"][m], d["f_ghz"][m], marker=".", label=f"band {b}")
-    for f in (15.4, 16.1):
-        ax.axhline(f, color="grey", lw=0.6, ls="--")
-    ax.set_xlabel("vctrl (V)")
-    ax.set_ylabel("frequency (GHz)")
-    ax.set_title("VCO tuning at typical (schematic, vco bench)", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
+def tuning(out, rundirs):
+    fig, axes = plt.subplots(1, len(rundirs), figsize=(3.0 * len(rundirs) + 0.6, 3.4), dpi=90,
+                             sharey=True, squeeze=False)
+    for ax, rundir in zip(axes[0], rundirs):
+        d = np.genfromtxt(os.path.join(rundir, "tuning.csv"), delimiter=",", names=True)
+        if d.size == 0:
+            raise SystemExit(f"{rundir}/tuning.csv: no rows")
+        for b in sorted(set(d["band"].astype(int))):
+            m = d["band"] == b
+            ax.plot(d["vctrl"][m], d["f_ghz"][m], marker=".", ms=3, lw=0.8, label=f"{b}")
+        for f in (15.4, 16.1):
+            ax.axhline(f, color="grey", lw=0.6, ls="--")
+        ax.set_title(os.path.basename(os.path.normpath(rundir)), fontsize=9)
+        ax.set_xlabel("vctrl (V)")
+        ax.grid(alpha=0.3)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    axes[0][-1].legend(title="band", fontsize=6, title_fontsize=7, ncol=2)
+    fig.suptitle("VCO tuning, schematic (vco bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
 
 
-def lock(rundir, out):
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=90, sharex=True)
+def lock(out, rundir):
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5.8, 7.0), dpi=90)
     for n in (31, 32):
-        pe = os.path.join(rundir, f"phase_err_{n}.csv")
-        data = os.path.join(rundir, f"whole{n}.txt")
-        e = np.loadtxt(pe, delimiter=",", ndmin=2)
+        e = np.loadtxt(os.path.join(rundir, f"phase_err_{n}.csv"), delimiter=",", ndmin=2)
         a1.plot(e[:, 0] * 1e6, e[:, 1] * 1e12, lw=0.8, label=f"/{n}")
-        t, v = wave.read_wrdata(data, ["v(xpll.vctrl)"])
+        t, v = wave.read_wrdata(os.path.join(rundir, f"settle{n}.txt"), ["v(xpll.vctrl)"])
         k = max(1, t.size // 4000)
         a2.plot(t[::k] * 1e6, v["v(xpll.vctrl)"][::k], lw=0.6, label=f"/{n}")
+        for name, style in (("lag", "-"), ("lead", "--")):
+            e = np.loadtxt(os.path.join(rundir, f"ten_{name}_err_{n}.csv"), delimiter=",", ndmin=2)
+            a3.plot(np.arange(len(e)), e[:, 1] * 1e12, style, marker=".", lw=0.8,
+                    label=f"/{n} from {'+' if name == 'lag' else '-'}80 ps")
     for y in (-40, 40):
         a1.axhline(y, color="grey", lw=0.6, ls="--")
-    a1.set_ylabel("fb - ref at the PFD (ps)")
-    a1.set_title("Lock transient at typical (schematic, loop bench; noiseless)", fontsize=9)
+    a1.set_ylabel("fb - ref (ps)")
+    a1.set_xlabel("time (us)")
+    a1.set_title("settling run: oscillator and dividers fitted, the rest transistors", fontsize=8)
     a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
     a2.set_ylabel("vctrl (V)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
+    a3.set_ylabel("fb - ref (ps)")
+    a3.set_xlabel("reference cycle after the release")
+    a3.set_title("ten-cycle runs, every block on transistors", fontsize=8)
+    a3.legend(fontsize=6, ncol=2)
+    a3.grid(alpha=0.3)
+    fig.suptitle("Lock at typical, schematic, noiseless (loop bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
         raise SystemExit(__doc__)
-    csv, rundir, outdir = sys.argv[1:]
-    os.makedirs(outdir, exist_ok=True)
-    tuning(csv, os.path.join(outdir, "tuning.png"))
-    lock(rundir, os.path.join(outdir, "lock_transient.png"))
+    kind, out = sys.argv[1:3]
+    if kind == "tuning":
+        tuning(out, sys.argv[3:])
+    else:
+        lock(out, sys.argv[3])
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ import sys
 import pytest
 
 from pllmeas import MeasureError
-from pllmeas.bench import BenchError, Signoff, env, read_run, run_decks, run_main, signoff_env
+from pllmeas.bench import (BenchError, Signoff, env, fatal_line, read_run, run_decks, run_main,
+                           signoff_env)
 
 FAKE = '''
 import sys, time
@@ -160,3 +161,18 @@ def test_run_main_passes_other_errors_and_success():
     run_main("x", lambda: None)
     with pytest.raises(ZeroDivisionError):  # a bug in the bench is not hidden
         run_main("x", lambda: 1 / 0)
+
+
+def test_fatal_line_recovered_singular_matrix():
+    recovered = ("Note: Starting dynamic gmin stepping\n"
+                 "Warning: singular matrix:  check node q.x1.base\n\n"
+                 "Note: Dynamic gmin stepping completed\n")
+    assert fatal_line(recovered) is None
+    # the same warning with no completion after it, or in transient, is a failure
+    bare = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node q.x1.base\n"
+    assert "singular matrix" in fatal_line(bare)
+    assert "singular matrix" in fatal_line(recovered + "\n" + bare)
+    assert "singular matrix" in fatal_line(bare + recovered)
+    assert fatal_line("doAnalyses: TRAN:  Timestep too small\n").startswith("doAnalyses")
+    assert fatal_line("Error: measure  tdel  : out of interval\n") is None
+    assert fatal_line("Error: unknown subckt: x1 a b c\n").startswith("Error")

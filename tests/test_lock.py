@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from pllmeas import (MeasureError, correction_ok, cycles_between, errors_from_first_pair,
-                     lock_vctrl)
+from pllmeas import (MeasureError, correction_from_pair, cycles_between, errors_from_first_pair,
+                     first_comparison, lock_vctrl, reference_delay, release_edge)
 
 PS = 1e-12
 NS = 1e-9
@@ -56,6 +56,24 @@ def test_errors_from_first_pair_fails_without_pairs():
         errors_from_first_pair(ref, np.concatenate([ref[2:5], ref[6:]]) + 10 * PS)
 
 
+def test_errors_from_first_pair_record_end():
+    ref = np.arange(10) * 2 * NS + 1 * NS        # last reference edge at 19 ns
+    fb = ref[:-1] + 150 * PS                      # its feedback edge would come at 19.15 ns
+    # the record ends at 19.1 ns: the last reference edge is left out, the rest paired
+    t, err = errors_from_first_pair(ref, fb, t_end=19.1 * NS)
+    assert t.size == 9 and t[-1] == pytest.approx(17 * NS)
+    assert np.allclose(err, 150 * PS, rtol=1e-6, atol=0)
+    # without the record's end it is a missing feedback edge
+    with pytest.raises(MeasureError):
+        errors_from_first_pair(ref, fb)
+    # a feedback edge missing mid-record still fails, record end or not
+    with pytest.raises(MeasureError):
+        errors_from_first_pair(ref, np.delete(fb, 5), t_end=19.1 * NS)
+    # a record that ends long after the last reference edge excuses nothing
+    with pytest.raises(MeasureError):
+        errors_from_first_pair(ref, fb, t_end=30 * NS)
+
+
 def test_cycles_between_counts_31_and_32():
     f = 16e9
     t = np.arange(0, 9 * NS, 1.0 / f / 50)
@@ -80,12 +98,80 @@ def test_cycles_between_bad_input():
         cycles_between(t, np.zeros_like(t), [1 * NS, 2 * NS])   # no crossing at all
 
 
-def test_correction_ok_both_signs():
-    assert correction_ok(+20 * PS, +1e-3) is True       # fb lags, node rises: right
-    assert correction_ok(-20 * PS, -1e-3) is True       # fb leads, node falls: right
-    assert correction_ok(+20 * PS, -1e-3) is False      # swapped sign: wrong
-    assert correction_ok(-20 * PS, +1e-3) is False
+def test_correction_from_pair_both_orders():
+    # the lagging run puts in more charge than the leading one: right, whatever both share
+    assert correction_from_pair(+80 * PS, 120e-15, -80 * PS, 40e-15) is True
+    assert correction_from_pair(+80 * PS, -10e-15, -80 * PS, -90e-15) is True
+    # swapped charges: wrong
+    assert correction_from_pair(+80 * PS, 40e-15, -80 * PS, 120e-15) is False
     with pytest.raises(MeasureError):
-        correction_ok(0.0, 1e-3)
+        correction_from_pair(-80 * PS, 40e-15, +80 * PS, 120e-15)   # runs given the wrong way
     with pytest.raises(MeasureError):
-        correction_ok(20 * PS, 0.0)
+        correction_from_pair(+80 * PS, 40e-15, +10 * PS, 10e-15)    # no leading run
+    with pytest.raises(MeasureError):
+        correction_from_pair(+80 * PS, 40e-15, -80 * PS, 40e-15)    # undecided
+    with pytest.raises(MeasureError):
+        correction_from_pair(+80 * PS, float("nan"), -80 * PS, 40e-15)
+
+
+def pulses(t, starts, widths):
+    v = np.zeros_like(t)
+    for a, w in zip(starts, widths):
+        v[(t >= a) & (t < a + w)] = 1.2
+    return v
+
+
+def test_first_comparison_widths_and_sign():
+    t = np.arange(0, 10 * NS, 1 * PS)
+    # fb lags by 80 ps: up from 3.00 ns for 80 + 110 ps, dn from 3.08 ns for 110 ps
+    up = pulses(t, [3.0 * NS, 5.0 * NS], [190 * PS, 110 * PS])
+    dn = pulses(t, [3.08 * NS, 5.0 * NS], [110 * PS, 110 * PS])
+    wu, wd = first_comparison(t, up, dn, 0.6, 2 * NS, 1 * NS)
+    assert wu == pytest.approx(190 * PS, abs=2 * PS)
+    assert wd == pytest.approx(110 * PS, abs=2 * PS)
+    assert wu - wd == pytest.approx(80 * PS, abs=2 * PS)
+    # the same with up and dn swapped: fb leads, net -80 ps
+    wu, wd = first_comparison(t, dn, up, 0.6, 2 * NS, 1 * NS)
+    assert wu - wd == pytest.approx(-80 * PS, abs=2 * PS)
+    # from 4 ns on, the second comparison
+    wu, wd = first_comparison(t, up, dn, 0.6, 4 * NS, 1 * NS)
+    assert wu - wd == pytest.approx(0.0, abs=2 * PS)
+
+
+def test_first_comparison_fails():
+    t = np.arange(0, 10 * NS, 1 * PS)
+    up = pulses(t, [3.0 * NS], [190 * PS])
+    dn = pulses(t, [6.0 * NS], [110 * PS])
+    with pytest.raises(MeasureError):
+        first_comparison(t, up, dn, 0.6, 2 * NS, 1 * NS)         # two comparisons apart
+    with pytest.raises(MeasureError):
+        first_comparison(t, up, np.zeros_like(t), 0.6, 2 * NS, 1 * NS)   # no dn pulse
+    with pytest.raises(MeasureError):
+        first_comparison(t, up, dn, 0.6, 2 * NS, 0.0)
+
+
+def test_release_edge():
+    e = np.arange(8) * 2.0 * NS + 9 * NS
+    # the second period after the start counts 32 in /31
+    c = [31, 32, 31, 31, 31, 31, 31]
+    assert release_edge(e, c, 31, 0.0) == 4          # periods 2 and 3 count 31
+    assert release_edge(e, c, 31, 20 * NS) == 6      # edge 6 is at 21 ns
+    assert release_edge(e, c, 31, 0.0, settled=1) == 1
+    with pytest.raises(MeasureError):
+        release_edge(e, c, 32, 0.0)                  # never 32
+    with pytest.raises(MeasureError):
+        release_edge(e, c[:-1], 31, 0.0)             # counts do not match the edges
+    with pytest.raises(MeasureError):
+        release_edge(e, c, 31, 30 * NS)              # no edge after 30 ns
+
+
+def test_reference_delay():
+    per = 2 * NS
+    src = 2.0 * NS
+    ref = src + np.arange(10) * per + 95 * PS
+    ref[:2] += 40 * PS                              # start-up edges, left out by t_from
+    assert reference_delay(src, per, ref, 7 * NS) == pytest.approx(95 * PS, abs=1e-15)
+    with pytest.raises(MeasureError):
+        reference_delay(src, per, ref, 50 * NS)      # nothing after 50 ns
+    with pytest.raises(MeasureError):
+        reference_delay(src, per, [float("nan")], 0.0)

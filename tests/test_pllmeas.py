@@ -205,6 +205,10 @@ def test_frequency_t_from_skips_the_start():
     v = np.sin(2 * np.pi * phase + 0.3)
     assert frequency(t, v, 0.0, t_from=2.1 * NS) == pytest.approx(F16, rel=1e-3)
     assert frequency(t, v, 0.0) < 0.9 * F16
+    # and t_to keeps the head alone: 8 GHz
+    assert frequency(t, v, 0.0, t_to=1.9 * NS) == pytest.approx(F16 / 2, rel=1e-3)
+    with pytest.raises(MeasureError, match="at least 3"):
+        frequency(t, v, 0.0, t_from=2.1 * NS, t_to=2.15 * NS)
 
 
 def test_frequency_refuses_short_record():

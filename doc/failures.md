@@ -27,8 +27,8 @@ schematic (transistors) unless an entry says otherwise.
 
 ### vco (vco bench, typ unless named)
 - **Tank far too fast: 25–28 GHz with a 0.5 nH coil.** Cause: at 0.5 nH the tank needs about
-  400 fF a side, twice the bank, varactor and tail current of the plan. Fix: a 1.0 nH coil
-  (circuits/coil.sp gives the reason) and a 35 fF fixed capacitor.
+  400 fF a side, twice the bank, varactor and tail current of the plan. Fix: a 1.0 nH coil, which
+  reaches 14.5–17.2 GHz with a 1.2 mA tail, and a 35 fF fixed capacitor.
 - **Band 0 barely oscillating (0.24 V against 1.4 V in band 7).** Cause: the bank's plates rested
   at the 0.62 V ladder foot, leaving an on switch 0.58 V of gate drive. Fix: plates rest at 0 V
   when the capacitor is in, 0.5 V when it is out.
@@ -56,10 +56,13 @@ schematic (transistors) unless an entry says otherwise.
   (360 Ω) and 190 Ω output loads: 280 → 334 mV at slow.
 - **outbuf bias mirror saturated at slow.** Cause: the hv pmos diode at W/L = 4/1 needed 2.2 V of
   gate drive. Fix: W/L = 40/1.
+- **outbuf stage-2 tail of six Nx = 10 units: 385 mV at slow but 23.8 mW at fast (≤ 25 mW).**
+  Fix: five units, which keep at least 10% of margin on both the swing and the power.
 - **refbuf edges too slow: 73 ps at typ with three small inverters, 61 ps at slow after upsizing.**
   Fix: four tapered inverters: 39 ps at slow.
 - **refbuf: at start-up with a square input, the first inverter's input reaches 1.83 V** while the
-  coupling capacitor charges (in steady state 1.27 V at fast). Not fixed: listed in the README.
+  coupling capacitor charges (in steady state 1.27 V at fast). Not fixed yet (L8 in the review
+  table).
 
 ### bias, cp, pfd, lf (bias and pumpcheck benches)
 - **Pump dn current grew 9% from vctrl 0.3 to 0.6 V.** Cause: DIBL in the lv nmos at L = 1 µm.
@@ -100,18 +103,34 @@ schematic (transistors) unless an entry says otherwise.
 - **First cml2cmos (AC-coupled inverters, cross-coupled) latched, leaving clk4 stuck.** Cause: CMOS
   gains too little at 4 GHz here (fanout-of-4 delay 79 ps at typ, 109 ps at slow). Fix: an npn
   pair with 1.0 V swing before the coupling, then 4/2 and 12/6 µm inverters.
+- **A DC-coupled cml2cmos (two emitter followers into the inverters) left the first inverter's
+  output mostly high or mostly low at 4 GHz** for a 0.1 V shift of its input's centre (typ and
+  slow). Cause: the 0.6 V swing was centred by Vbe drops. Fix: dropped for the AC coupling into an
+  inverter held at its switching point.
+- **cml2cmos with its tail as an Nx = 1 unit at m = 10 printed the VBIC self-heating NaN warning
+  at its operating point** (this block alone). Cause not separated. Fix: one Nx = 10 device over
+  one rppd ten units wide.
+- **With cml2cmos's first inverter driving a 12/6 µm output inverter, clk4 reached only 1.0 V of
+  1.14 V at slow.** Fix: a 6/3 µm inverter between them and a 16/8 µm output inverter.
 - **TSPC charge sharing in stage 1 made cells 4–5 miscount at long clock phases.** Fix: the clocked
   pmos next to the output node.
 - **The retimer sampled on clk4's falling edge, where its input changes (4.6% margin).** Fix: the
   rising edge: 40% at typ.
 - **cmos2cml put 1.33 V across a thin-oxide device at fast** (off switches' drains floated to
-  1.54 V). Fix: 200 kΩ rhigh bleeds on the cascode emitters: 1.17 V at most.
+  1.54 V). Fix: each level is now a common-base npn13G2 whose emitter a CMOS gate pulls, so no
+  MOS terminal leaves 0..vdd.
 - **/31 counted 35 at typ (31 at fast).** Cause: the F5 return loop (cell 2 → cml2cmos → cell 3 →
   cmos2cml → cell 2 modin) took 321 ps at typ (cml2cmos 110–130, cell 3 clock to modout 130–145,
   cmos2cml 60–70 ps), more than a 4 GHz period, so cell 2 took the modulus a period late; the
   AC-coupled cml2cmos also shrank clk4's high phase to about 90 ps in /31.
 - **At slow the chain did not divide: clk4 reached 0.88 V of 1.14 V and cell 3 toggled only up to
   3.63 GHz with an ideal clock** (it runs at 4.03 GHz; the divider's named risk).
+- **Cell 3's toggle limit at slow: 3.63 GHz.** Cause: the path clk → q → qb → x2. At 1/1 µm qb
+  fell 77 ps after q, and the second flip-flop sampled a stale qb. Fix: qb's inverter at 3/2 µm,
+  q's pull-up at 3.5 µm and x2 resized: 4.37 GHz, still short of the 4.8 GHz target (a
+  fanout-of-4 delay is about 109 ps there). At 4.5 GHz q's pull-down stack no longer takes q below
+  about 0.4 V within the clock's high half, and widening that stack loaded y1 and the clock and
+  lowered the limit to 4.0 GHz. Not fixed.
 - **In the whole PLL, bias and the divider chain had no operating point** ("temperature limiting
   function received NaN", trouble at the bias core's npn): it converged with cmos2cml's bias pin
   fed by a resistor instead of the bias block's hv pmos source.
@@ -154,3 +173,25 @@ schematic (transistors) unless an entry says otherwise.
   the second period of each run (the chain's first swallow after start-up) and 31 in the others.
   Ten-cycle runs: 18.4–20.6 ms a step, 537–539 s. Next: land this variant with the ten-cycle window
   started once the chain has settled (loop_open released later), then take lock_typ off pending.
+- **lock_typ, attempt 5: the PFD held in reset (hold) and the pump running into its replica
+  while the loop is open, loop_open low through the run, hold released half a reference period
+  before the first comparison.** Held runs at typ count 31 and 32 from the chain's first period,
+  and the runs from +80 and −80 ps correct with the right sign each (/31: +141 and −127 fC; /32:
+  +112 and −149 fC). Three things showed up and were mended:
+  - *vctrl stepped +18 mV (/31) and +29 mV (/32) in the first 0.3 ns* and relaxed into C1 over
+    tens of ns, so the held run's frequency drifted. Cause: the PFD's and the pump's outputs
+    glitch while vdd rises from 0 at the start of the run (about 50 fC). Fix in the loop bench:
+    a held run measures the step, and vctrl is preset below its target by it.
+  - *The held transistor run sat 7.6–7.8 MHz off the probe's lock point.* Cause: the probe (VCO,
+    divider and output buffer alone, vctrl through 4.6 kΩ) and the whole loop differ slightly.
+    Fix: vctrl is preset again from the held run, and each ten-cycle run measures its frequency
+    error before the release (0.2–1.0 MHz).
+  - *The first comparison's net width missed the start error by 19–30 ps on up − dn and by
+    10–11 ps on the flip-flop outputs.* Causes: the output buffers shorten a narrow pulse (the
+    reset pulse, about 92 ps) more than a wide one, so up − dn grows about 1.1× the error (also
+    in the pumpcheck decks with ideal sources: +98 ps at +80 ps); and the feedback's edge (50 ps
+    20–80% from the retimer's 3/1.5 µm output, or from the fitted divider's comparator) against
+    the reference's 30 ps from refbuf made the PFD's fb side 10–12 ps slower (fb to yf 51–55 ps,
+    ref to yr 40–47 ps). Fix: the retimer's output is 8/4 µm like refbuf's, the fitted divider's
+    edge matches it, and the check is made on the flip-flops' outputs, with up − dn printed
+    beside it.

@@ -8,8 +8,9 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
   last, in the order `vdd vcc vss` (only those a block uses).
 - sg13_lv devices never see more than 1.32 V between any two terminals. On vcc use npn13G2,
   sg13_hv or AC coupling through cap_cmim.
-- Control inputs (`band0..2`, `cp0..2`, `sel32`, `loop_open`, `en`) are 1.2 V CMOS, static
-  during a run; `band0`, `cp0` are the least significant bits.
+- Control inputs (`band0..2`, `cp0..2`, `sel32`, `loop_open`, `hold`, `en`) are 1.2 V CMOS,
+  static during a run except `hold`, which a loop run releases once. `band0` and `cp0` are the
+  least significant bits.
 - Bias currents: every `ib_*` port and `icp_ref` is a DC current that `bias` sources INTO the
   block's pin; the block sinks it to vss through its own diode-connected reference device (an
   npn13G2 with emitter degeneration, or an sg13_lv_nmos). Pin voltage at most 1.0 V in an HBT
@@ -30,8 +31,8 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 |---|---|
 | bias | en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc vss |
 | refbuf | ref_in ref vdd vss |
-| pfd | ref fb up upb dn dnb vdd vss |
-| cp | up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss |
+| pfd | ref fb hold up upb dn dnb vdd vss (hold = 1 keeps both flip-flops in reset) |
+| cp | up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss (loop_open = 1 ties vctrl to the vdd/2 ladder tap; the sources keep running into the replica branch) |
 | lf | vctrl vss |
 | vco | vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss |
 | coil | tank_p tank_n ct vss (ct is the centre tap, tied to vcc in pll.sp) |
@@ -42,6 +43,7 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 | retime | d clk fb vdd vss |
 | div4 | clk q_i q_q vdd vss |
 | outbuf | in_p in_n out_p out_n ib vcc vss |
+| pll (no cell) | ref_in out_p out_n band0 band1 band2 cp0 cp1 cp2 sel32 loop_open hold en vdd vcc vss |
 
 ## Signals
 - `ref_in`: the external 500 MHz reference (≥ 0.3 Vpp sine or CMOS square), through a real

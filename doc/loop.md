@@ -1,0 +1,108 @@
+# Loop bench
+
+The loop bench (`benches/loop.py`, bench `loop` in signoff) judges the closed loop at one corner,
+/31 and /32 as ngspice processes side by side. The whole loop on transistors costs about 4.7 ms
+a time step at typical on the 8-core machine that ran the figures below, and it settles to within
+1 ps of its static error in about 0.44 µs (the settling run below), so a run to 0.52 µs is about
+416,000 steps or 33 minutes a ratio. That is over the specification's 30 minutes a corner, so
+the bench uses the specification's two-run form, and each figure names its run. `make
+lock-whole` runs the whole loop on transistors instead.
+
+## Start of every run
+
+Every run starts in the state that the start-up sequencer leaves after the band search. The band
+and the lock vctrl come from a probe of the VCO with its real loads, and the pump DAC's code from
+sel32 (5 for /31, 4 for /32). loop_open stays low, so the ladder tap leaves vctrl alone, and vctrl
+and the filter's C1 node are preset at the lock point with the PFD held in reset (hold high). The
+pump's sources run into the replica branch meanwhile. hold is released half a reference period
+before the first comparison's feedback edge, after the previous reference and feedback edges have
+both passed, so the first comparison is the stated error.
+
+Two corrections are taken from a held run, in which hold is never released:
+- vdd rises from 0 at the start of each run, and the PFD's and the pump's power-up glitch puts
+  about 50 fC on vctrl (+17 to +30 mV within 0.3 ns). vctrl is preset below its target by the
+  step that the held run measured.
+- The held run's frequency error must be under 5 MHz. When it is not, vctrl is preset again from
+  it (the fitted runs are run again, up to three times). Each ten-cycle run measures its own
+  frequency error before its release, which must be under 5 MHz.
+
+## Runs
+
+| run | blocks | length | what it gives |
+|---|---|---|---|
+| probe | VCO, divider chain, output buffer and serializer input; vctrl through 4.6 kΩ | 3 ns at each band, then 3 vctrl points | band, lock vctrl and Kvco, the fitted oscillator's f(vctrl) |
+| held, fitted | as the settling run, hold never released | 14 ns | power-up step, frequency error, release edge, refbuf's delay |
+| held, transistors | every block on transistors, hold never released | 20 ns | the same, and the VCO cycles in every feedback period from the chain's start |
+| settling | bias, refbuf, PFD, pump and filter on transistors; oscillator and dividers fitted (`benches/standins.sp`) | 0.52 µs from −170 ps (feedback leading) | start_err_ps, phase_err_ps |
+| ten-cycle, lag and lead | every block on transistors | 10 reference cycles from +80 ps and from −80 ps | counts, first comparison, pump charge, power_mw |
+
+The fitted divider's output edge matches the retimer's (about 25 ps through 300 Ω), because the
+PFD's timing depends on its input edges (doc/failures.md, attempt 5).
+
+## Figures and their judgement
+
+| figure | run | meaning |
+|---|---|---|
+| start_err_ps | settling | the first comparison's error, fb − ref at the PFD's inputs (vdd/2), magnitude |
+| phase_err_ps | settling | largest \|fb − ref\| over the last 20 reference cycles |
+| power_mw | ten-cycle, lag | both supplies over the last four cycles, the output buffer loaded by the serializer's input |
+| `*_first_err_*`, `*_first_ff_ref/fb/net_*` | every released run | the first comparison's error and the low widths of the PFD's flip-flop outputs (yr, yf) and their difference |
+| `*_first_up/dn/updn_net_*` | every released run | the same at the PFD's buffered outputs up and dn |
+| `held_preset_ferr_*`, `ten_*_preset_ferr_*` | held, ten-cycle | frequency error of the preset (MHz) |
+| `ten_*_charge_*` | ten-cycle | the pump's net charge into the filter over the ten comparisons, C1·ΔV(C1) + C2·ΔV(vctrl) at the typical capacitances |
+| `ten_correction_ok_*` | ten-cycle | 1 when the lagging run's charge exceeds the leading run's |
+
+start_err_ps is printed only when the first comparison's flip-flop net width equals its error
+within 10 ps. phase_err_ps is printed only when, besides, both ten-cycle runs count N VCO cycles
+in every feedback period, their first comparisons pass the same 10 ps test, their errors are a lag
+and a lead of 80 ± 20 ps, their presets are within 5 MHz, and their charges differ with the
+correcting sign. Judging the difference of the two charges cancels whatever both runs share.
+
+The net width is taken on the flip-flops' outputs because the output buffers shorten a narrow
+pulse more than a wide one: up − dn grows about 1.1 times the error (+19 ps at +170 ps with ideal
+edges), while the flip-flops' difference stays within 5 ps. Both are printed.
+
+## Results (schematic, noiseless)
+
+One run of the loop bench at each corner with the circuits of this commit (`make bench B=loop
+CORNER=...`). The phase errors are deterministic, never random jitter.
+
+| figure | typ /31 | typ /32 | slow /31 | slow /32 | fast /31 | fast /32 |
+|---|---|---|---|---|---|---|
+| band, DAC code | 3, 5 | 4, 4 | 5, 5 | 6, 4 | 0, 5 | 2, 4 |
+| Kvco at the lock point (GHz/V, probe) | 0.965 | 0.996 | 0.979 | 0.797 | 0.930 | 1.006 |
+| start_err_ps (settling) | 170.3 | 170.3 | 171.0 | 171.0 | 169.9 | 169.9 |
+| first comparison, flip-flop net − error (ps) | −1.4 | −1.4 | −5.7 | −5.7 | +2.0 | +2.0 |
+| phase_err_ps (settling) | 0.68 | 9.03 | 12.29 (not printed) | 28.71 (not printed) | 1.02 | 1.62 |
+| mean error over the last 20 cycles (ps) | +0.42 | +8.73 | +12.05 | +28.26 | −0.84 | −1.44 |
+| held run's frequency error (MHz) | −7.78 | +7.66 | no division | no division | +4.57 | +3.54 |
+| ten-cycle runs' frequency error (MHz) | +0.21 | −0.95 | — | — | −1.52 | −1.33 |
+| ten-cycle first errors, lag / lead (ps) | +73.4 / −86.4 | +85.1 / −74.7 | — | — | +85.9 / −76.9 | +82.8 / −77.0 |
+| pump charge, lag / lead (fC) | +125.2 / −140.2 | +94.0 / −165.8 | — | — | +146.5 / −146.3 | +139.3 / −135.3 |
+| VCO cycles a feedback period, ten-cycle runs | 31 | 32 | — | — | 31 | 32 |
+| power_mw (ten-cycle, lag) | 47.29 | 47.43 | — | — | 49.81 | 49.93 |
+
+At slow the transistor divider chain does not divide (L4 in doc/design_review.rst), so the held
+run finds two feedback edges and phase_err_ps stays unprinted there. At fast the /31 held run
+counts 32 once, in the chain's second period after start-up (L5), and the release waits for two
+periods that count 31. The bench at typical alone took 3 min 56 s (ten-cycle runs 4.7 ms a step,
+settling runs 0.9 ms a step).
+
+## Closing the loop, from behavioural blocks to transistors
+
+The loop was closed first on behavioural stand-ins (`benches/standins.sp`), then blocks were
+swapped for their transistors a few at a time with `benches/loop.py --whole --stand-ins ...` at
+typical. Each row is one run of both ratios side by side. Swaps that broke the loop have a note
+in doc/failures.md.
+
+| run | on transistors | stand-ins | start error | largest error, last 20 cycles (/31, /32) | ms a step |
+|---|---|---|---|---|---|
+| 1 | — | all | 260 ps, feedback lagging | 128, 175 ps: not settled; the PFD read the start as 1.74 ns the other way | 0.05 |
+| 2 | — | all | 250 ps, feedback leading | 13.9, 20.2 ps at 0.6 µs | 0.05 |
+| 3 | refbuf, div4 ×2, outbuf | bias, pfd, cp, lf, vco, divider | 251, 249 ps | 7.5, 12.5 ps at 0.6 µs | 3.07 |
+| 4 | bias, refbuf, lf, vco, coil, div4 ×2, outbuf | pfd, cp, divider | — | /32 ran to 0.6 µs; /31 stopped at 431 ns on the bias sensor's NaN | 6.2–12.5 |
+| 5 | bias, refbuf, pfd, cp, lf | the fitted oscillator and dividers | 168, 168 ps | 12.8, 5.7 ps at 0.52 µs | 3.5 |
+| 6 | every block | — | the two-run form above, with the PFD's hold | 0.68, 9.03 ps (settling run), confirmed by the ten-cycle runs | 4.7 |
+
+Runs 1 to 5 were made before the PFD had its hold input. The whole loop then measured 15–18 ms
+a step, against 4.7 ms now; the cause of the difference was not separated.
