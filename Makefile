@@ -3,7 +3,8 @@
 #   make lock         the main job: the loop bench at typical and the vco bench at every corner
 #                     through `signoff sim`, writing doc/lock_transient.png and doc/tuning.png
 #   make test         pytest, then `signoff run` on each configuration in signoff/
-#   make lock-whole   the whole loop on transistors to 0.3 us at typical (about 25 minutes)
+#   make lock-whole   the whole loop on transistors to 0.3 us at typical, doc/lock_whole.png
+#                     (about 20 minutes)
 #   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -46,6 +47,7 @@ lock: setup
 lock-whole: setup
 	scripts/devrun typ build/lock-whole "$(CELLS_loop)" $(PY) benches/loop.py --whole \
 	  --t-stop 0.3e-6 | tee build/lock-whole.out
+	$(PY) scripts/plots.py whole doc/lock_whole.png build/lock-whole
 
 bench: setup
 	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(CELLS_$(B))" $(PY) benches/$(B).py

@@ -405,6 +405,8 @@ def held_runs(dk, presets, ratios, kind, log, standins=()):
             if abs(h["ferr"]) > FERR_MAX or off:
                 presets[n]["v"] = h["v_meas"] - h["ferr"] / presets[n]["kvco"]
                 presets[n]["glitch"] = h["glitch"]
+                # the oscillator has run since t = 0, so the new frequency moves the release edge
+                h["fb"] *= 1 + h["ferr"] / RATIOS[n]["f"]
                 log.append(f"/{n} held {kind} run: vctrl preset again to {presets[n]['v']:.4f} V")
                 still.append(n)
         todo = still
@@ -475,11 +477,7 @@ def run_two_form(dk, presets, ratios, log):
     """Held runs, then the settling run and the two ten-cycle runs of each ratio side by side.
     A transistor run that can't be placed or measured is reported, not raised: its ratio's
     phase_err_ps then stays unprinted."""
-    hfit, pfit, ffit = held_runs(dk, presets, ratios, "fit", log)
-    if ffit:
-        raise BenchError(f"held fitted runs: {ffit}")
-    start = {n: dict(presets[n], glitch=hfit[n]["glitch"]) for n in ratios}
-    htran, ptran, tran_fail = held_runs(dk, start, ratios, "tran", log)
+    (hfit, pfit), (htran, ptran, tran_fail) = transistor_start(dk, presets, ratios, log)
     jobs, rel = {}, {}
     for n in ratios:
         td, rel[("settle", n)] = placed(hfit[n], START_AIM)
@@ -586,8 +584,19 @@ def ten_report(res, n):
 # ------------------------------------------------------------------------------------------
 # the whole loop on transistors (make lock-whole)
 
+def transistor_start(dk, presets, ratios, log, standins=()):
+    """Held fitted runs, then held transistor runs that start with the fitted runs' power-up
+    step. Returns the fitted runs' (held, presets) and the transistor runs' (held, presets,
+    failures)."""
+    hfit, pfit, ffit = held_runs(dk, presets, ratios, "fit", log)
+    if ffit:
+        raise BenchError(f"held fitted runs: {ffit}")
+    start = {n: dict(presets[n], glitch=hfit[n]["glitch"]) for n in ratios}
+    return (hfit, pfit), held_runs(dk, start, ratios, "tran", log, standins)
+
+
 def run_whole(dk, presets, ratios, t_stop, standins, log):
-    held, pre, fail = held_runs(dk, presets, ratios, "tran", log, standins)
+    _, (held, pre, fail) = transistor_start(dk, presets, ratios, log, standins)
     if fail:
         raise BenchError(f"held runs: {fail}")
     jobs, rel = {}, {}

@@ -105,7 +105,7 @@ a bench that ``signoff run`` runs at every corner.
      - loop_open stays low, vctrl and C1's node are preset at the lock point with the PFD held,
        and the pump's sources keep running into the replica
      - Loop bench (signoff, every corner): runs from +80 and −80 ps correct the right way, each on
-       its own as well (typ /31: +125 and −140 fC)
+       its own as well (typ /31: +136 and −131 fC)
    * - L3
      - ``make lock`` on a clean clone fails after about 10 min, because the /32 chain starts at
        9.3 ns, after the window of the run that sets the phase
@@ -214,7 +214,7 @@ a bench that ``signoff run`` runs at every corner.
      - medium
      - The feedback's 50 ps edge from the retimer's 3/1.5 µm output (and the fitted divider's)
        against refbuf's 30 ps. The retimer's output is now 8/4 µm and the fitted divider's edge
-       matches it: −1.4 to +3.6 ps at typ.
+       matches it: −1.4 to +3.4 ps at typ.
      - Loop bench (signoff, every corner): the first comparison in every run; divider bench by
        hand for the retimer's margin (36.7% typ, 26.1% fast)
    * - D3

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plots of the schematic runs: plots.py tuning OUT.png VCO_RUNDIR...  |  plots.py lock OUT.png LOOP_RUNDIR"""
+"""Plots of the schematic runs: plots.py tuning OUT.png VCO_RUNDIR...  |  lock OUT.png LOOP_RUNDIR  |
+whole OUT.png WHOLE_RUNDIR"""
 import os
 import sys
 
@@ -36,28 +37,34 @@ def tuning(out, rundirs):
     plt.close(fig)
 
 
-def lock(out, rundir):
-    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5.8, 7.0), dpi=90)
+def settling(a1, a2, rundir, run):
+    """Phase error and vctrl of a loop run of each ratio, with the error's 40 ps bounds."""
     for n in (31, 32):
         e = np.loadtxt(os.path.join(rundir, f"phase_err_{n}.csv"), delimiter=",", ndmin=2)
         a1.plot(e[:, 0] * 1e6, e[:, 1] * 1e12, lw=0.8, label=f"/{n}")
-        t, v = wave.read_wrdata(os.path.join(rundir, f"settle{n}.txt"), ["v(xpll.vctrl)"])
+        t, v = wave.read_wrdata(os.path.join(rundir, f"{run}{n}.txt"), ["v(xpll.vctrl)"])
         k = max(1, t.size // 4000)
         a2.plot(t[::k] * 1e6, v["v(xpll.vctrl)"][::k], lw=0.6, label=f"/{n}")
-        for name, style in (("lag", "-"), ("lead", "--")):
-            e = np.loadtxt(os.path.join(rundir, f"ten_{name}_err_{n}.csv"), delimiter=",", ndmin=2)
-            a3.plot(np.arange(len(e)), e[:, 1] * 1e12, style, marker=".", lw=0.8,
-                    label=f"/{n} from {'+' if name == 'lag' else '-'}80 ps")
     for y in (-40, 40):
         a1.axhline(y, color="grey", lw=0.6, ls="--")
     a1.set_ylabel("fb - ref (ps)")
-    a1.set_xlabel("time (us)")
-    a1.set_title("settling run: oscillator and dividers fitted, the rest transistors", fontsize=8)
     a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
     a2.set_ylabel("vctrl (V)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
+
+
+def lock(out, rundir):
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5.8, 7.0), dpi=90)
+    settling(a1, a2, rundir, "settle")
+    for n in (31, 32):
+        for name, style in (("lag", "-"), ("lead", "--")):
+            e = np.loadtxt(os.path.join(rundir, f"ten_{name}_err_{n}.csv"), delimiter=",", ndmin=2)
+            a3.plot(np.arange(len(e)), e[:, 1] * 1e12, style, marker=".", lw=0.8,
+                    label=f"/{n} from {'+' if name == 'lag' else '-'}80 ps")
+    a1.set_xlabel("time (us)")
+    a1.set_title("settling run: oscillator and dividers fitted, the rest transistors", fontsize=8)
     a3.set_ylabel("fb - ref (ps)")
     a3.set_xlabel("reference cycle after the release")
     a3.set_title("ten-cycle runs, every block on transistors", fontsize=8)
@@ -69,14 +76,26 @@ def lock(out, rundir):
     plt.close(fig)
 
 
+def whole(out, rundir):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.8, 4.8), dpi=90, sharex=True)
+    settling(a1, a2, rundir, "whole")
+    fig.suptitle("Lock at typical, every block on transistors, schematic, noiseless (make lock-whole)",
+                 fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main():
-    if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
+    if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock", "whole"):
         raise SystemExit(__doc__)
     kind, out = sys.argv[1:3]
     if kind == "tuning":
         tuning(out, sys.argv[3:])
-    else:
+    elif kind == "lock":
         lock(out, sys.argv[3])
+    else:
+        whole(out, sys.argv[3])
 
 
 if __name__ == "__main__":

@@ -97,12 +97,16 @@ On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff`
                     # through `signoff sim`; writes doc/lock_transient.png and doc/tuning.png
     make test       # pytest, then `signoff run` whole on each configuration in signoff/
 
-`make lock` took 4 min 20 s on 8 cores (2026-12-22) and wrote both plots. `.ci/run` installs what it uses, runs `make
+`make lock` took 4 min 27 s on 8 cores (2026-12-22) and wrote both plots. `.ci/run` installs what it uses, runs `make
 test` and prints `signoff/pending`. A block bench at one corner is `make bench B=vco|divider|bias|
 pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast`.
 
 `make lock-whole` runs the whole loop on transistors at typical, both ratios side by side, from
-the settling run's start to 0.3 µs (`benches/loop.py --whole`). WHOLE_RESULT
+the settling run's start to 0.3 µs (`benches/loop.py --whole`), and plots doc/lock_whole.png. On
+2026-12-22 it took 21 min 15 s (4.5–4.6 ms a step) and both ratios locked. /31 started from
+−168.7 ps and ended with 2.52 ps as the largest error over the last 20 reference cycles, and /32
+started from −170.8 ps and ended with 15.56 ps, still settling (its mean error 13.8 ps, where the
+settling run reaches 9 ps by 0.52 µs). The power was 47.27 and 47.41 mW.
 
 ## Sign-off
 
@@ -128,4 +132,4 @@ lists the parts not built yet. The project writes no check of its own for what s
 | doc/logic.md | the control logic's description and rules (not built yet) |
 | doc/failures.md | each design failure: symptom, cause, fix |
 | doc/design_review.rst | the review table: each finding, its severity, fix and the test or run that covers it |
-| doc/tuning.png, doc/lock_transient.png | VCO tuning at three corners and the lock at typical (schematic) |
+| doc/tuning.png, doc/lock_transient.png, doc/lock_whole.png | VCO tuning at three corners, the loop bench's runs at typical and the whole loop on transistors at typical (schematic) |

@@ -176,8 +176,8 @@ schematic (transistors) unless an entry says otherwise.
 - **lock_typ, attempt 5: the PFD held in reset (hold) and the pump running into its replica
   while the loop is open, loop_open low through the run, hold released half a reference period
   before the first comparison.** Held runs at typ count 31 and 32 from the chain's first period,
-  and the runs from +80 and −80 ps correct with the right sign each (/31: +141 and −127 fC; /32:
-  +112 and −149 fC). Three things showed up and were mended:
+  and the runs from +80 and −80 ps correct with the right sign each (/31: +136 and −131 fC; /32:
+  +86 and −174 fC). Three things showed up and were mended:
   - *vctrl stepped +18 mV (/31) and +29 mV (/32) in the first 0.3 ns* and relaxed into C1 over
     tens of ns, so the held run's frequency drifted. Cause: the PFD's and the pump's outputs
     glitch while vdd rises from 0 at the start of the run (about 50 fC). Fix in the loop bench:
@@ -185,7 +185,8 @@ schematic (transistors) unless an entry says otherwise.
   - *The held transistor run sat 7.6–7.8 MHz off the probe's lock point.* Cause: the probe (VCO,
     divider and output buffer alone, vctrl through 4.6 kΩ) and the whole loop differ slightly.
     Fix: vctrl is preset again from the held run, and each ten-cycle run measures its frequency
-    error before the release (0.2–1.0 MHz).
+    error before the release (0.2–1.0 MHz). The re-preset also moves the feedback edges, by the
+    new frequency over the time since the start, and the release is placed by the moved edge.
   - *The first comparison's net width missed the start error by 19–30 ps on up − dn and by
     10–11 ps on the flip-flop outputs.* Causes: the output buffers shorten a narrow pulse (the
     reset pulse, about 92 ps) more than a wide one, so up − dn grows about 1.1× the error (also

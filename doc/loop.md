@@ -76,17 +76,17 @@ CORNER=...`). The phase errors are deterministic, never random jitter.
 | phase_err_ps (settling) | 0.68 | 9.03 | 12.29 (not printed) | 28.71 (not printed) | 1.02 | 1.62 |
 | mean error over the last 20 cycles (ps) | +0.42 | +8.73 | +12.05 | +28.26 | −0.84 | −1.44 |
 | held run's frequency error (MHz) | −7.78 | +7.66 | no division | no division | +4.57 | +3.54 |
-| ten-cycle runs' frequency error (MHz) | +0.21 | −0.95 | — | — | −1.52 | −1.33 |
-| ten-cycle first errors, lag / lead (ps) | +73.4 / −86.4 | +85.1 / −74.7 | — | — | +85.9 / −76.9 | +82.8 / −77.0 |
-| pump charge, lag / lead (fC) | +125.2 / −140.2 | +94.0 / −165.8 | — | — | +146.5 / −146.3 | +139.3 / −135.3 |
+| ten-cycle runs' frequency error (MHz) | +0.17 | −0.99 | — | — | −1.57 | −1.31 |
+| ten-cycle first errors, lag / lead (ps) | +80.9 / −78.9 | +78.7 / −81.1 | — | — | +82.1 / −80.8 | +79.7 / −80.0 |
+| pump charge, lag / lead (fC) | +136.1 / −131.3 | +85.9 / −174.1 | — | — | +140.7 / −152.0 | +134.9 / −139.5 |
 | VCO cycles a feedback period, ten-cycle runs | 31 | 32 | — | — | 31 | 32 |
 | power_mw (ten-cycle, lag) | 47.29 | 47.43 | — | — | 49.81 | 49.93 |
 
 At slow the transistor divider chain does not divide (L4 in doc/design_review.rst), so the held
 run finds two feedback edges and phase_err_ps stays unprinted there. At fast the /31 held run
 counts 32 once, in the chain's second period after start-up (L5), and the release waits for two
-periods that count 31. The bench at typical alone took 3 min 56 s (ten-cycle runs 4.7 ms a step,
-settling runs 0.9 ms a step).
+periods that count 31. The bench at typical alone took 4 to 5 minutes (ten-cycle runs 4.7 ms a
+step, settling runs 0.9 ms a step).
 
 ## Closing the loop, from behavioural blocks to transistors
 
@@ -103,6 +103,7 @@ in doc/failures.md.
 | 4 | bias, refbuf, lf, vco, coil, div4 ×2, outbuf | pfd, cp, divider | — | /32 ran to 0.6 µs; /31 stopped at 431 ns on the bias sensor's NaN | 6.2–12.5 |
 | 5 | bias, refbuf, pfd, cp, lf | the fitted oscillator and dividers | 168, 168 ps | 12.8, 5.7 ps at 0.52 µs | 3.5 |
 | 6 | every block | — | the two-run form above, with the PFD's hold | 0.68, 9.03 ps (settling run), confirmed by the ten-cycle runs | 4.7 |
+| 7 | every block | — | 168.7, 170.8 ps (`make lock-whole`, 0.3 µs) | 2.52, 15.56 ps, /32 still settling | 4.5–4.6 |
 
 Runs 1 to 5 were made before the PFD had its hold input. The whole loop then measured 15–18 ms
 a step, against 4.7 ms now; the cause of the difference was not separated.
