@@ -18,7 +18,7 @@ xm10 qb clk n2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 xm11 n2 y vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output as strong as refbuf's, 8/4 um
-* fb's edge must match ref's: a 50 ps edge from 3/1.5 um made the PFD's fb side 10 ps slower
+* fb's edge must match ref's, or the PFD's fb side runs slower than its ref side
 xm12 fb qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm13 fb qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
