@@ -5,17 +5,19 @@
 #   make test         pytest, then `signoff run` on each configuration in signoff/
 #   make lock-whole   the whole loop on transistors to 0.3 us at typical, doc/lock_whole.png
 #                     (about 20 minutes)
+#   make logic        the control logic's bench (cocotb in Icarus around the model), about 20 s
+#   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (about 2 minutes)
 #   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
-APT := ngspice python3 python3-venv
+APT := ngspice iverilog yosys python3 python3-venv
 
-.PHONY: setup lock lock-whole test pytest signoff bench clean
+.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench clean
 setup: .venv/ok
 .venv/ok: requirements.txt
-	@if ! command -v ngspice >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
+	@if ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); fi
 	/usr/bin/python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
@@ -37,7 +39,7 @@ signoff-dir:
 
 lock: setup
 	signoff sim signoff/newtxpll.toml vco --corner typ,slow,fast --out build/tuning
-	@# the loop bench prints no model figure yet, so signoff sim ends non-zero on that row
+	@# signoff sim also asks lock_corners at typical and may end non-zero on another row
 	signoff sim signoff/newtxpll.toml loop --corner typ --out build/lock | tee build/lock.log || true
 	$(PY) scripts/plots.py tuning doc/tuning.png build/tuning/spec/vco/typ \
 	  build/tuning/spec/vco/slow build/tuning/spec/vco/fast
@@ -49,10 +51,24 @@ lock-whole: setup
 	  --t-stop 0.3e-6 | tee build/lock-whole.out
 	$(PY) scripts/plots.py whole doc/lock_whole.png build/lock-whole
 
+logic: setup
+	signoff sim signoff/newtxpll.toml logic --out build/logic/run
+
+# the divider does not divide at slow (L4), so its edge jitter there is the typical corner's
+# figure (fs rms, from `scripts/noise_plot.py measure` at typ), said so in the plot's record
+DIVIDER_FS := 81
+noise-plot: setup
+	signoff sim signoff/newtxpll.toml model --corner slow --out build/noise-model
+	scripts/devrun slow build/noise/slow "$(CELLS_loop)" $(PY) scripts/noise_plot.py measure \
+	  --params build/noise-model/spec/model/slow/params_32.json --divider-fs $(DIVIDER_FS) \
+	  --divider-basis "the typical corner's figure: the divider does not divide at slow"
+	$(PY) scripts/noise_plot.py plot build/noise/slow/noise_sources.json doc/phase_noise.png
+
 bench: setup
 	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(CELLS_$(B))" $(PY) benches/$(B).py
 
 CELLS_vco := vco coil
+CELLS_vconoise := vco coil
 CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc retime
 CELLS_bias := bias cp lf
 CELLS_pumpcheck := pfd cp lf bias

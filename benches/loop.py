@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The loop bench: newtxpll's closed loop at one corner, /31 and /32 side by side."""
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -12,11 +13,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import pllmeas  # noqa: E402
+from model.compare import step_compare  # noqa: E402
+from model.params import LoopParams  # noqa: E402
 from pllmeas import bench, wave  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
-T_STOP = 0.52e-6         # settling run length
+T_STOP = 0.5e-6          # settling run after the release
 T_STEP = 1.25e-12        # 50 steps a 16 GHz cycle
 T_STEP_FIT = 10e-12      # fitted runs carry no 16 GHz waveform
 LAST_N = 20
@@ -26,23 +29,25 @@ TEN_AIM = 80e-12         # ten-cycle runs from +80 and -80 ps
 TEN_TOL = 20e-12
 FIRST_TOL = 10e-12       # first comparison's net width against the start error
 FERR_MAX = 5e6           # preset frequency error allowed in a held run
-# held runs a ratio, at most; a transistor run costs minutes, so its preset is corrected once
-# from the held run and checked in the ten-cycle runs before their release
-PRESETS = {"fit": 3, "tran": 1}
+# held runs a ratio, at most. A transistor run is run again after its preset is corrected, because
+# the chain's first swallows follow the oscillator's start and can move every fb edge by a few
+# VCO cycles (typ /32: 4 cycles, 250 ps, after a 9 mV correction).
+PRESETS = {"fit": 3, "tran": 2}
 # vdd's rise at the start puts ~50 fC on vctrl through the PFD's and pump's power-up glitch, so
 # vctrl is preset below its target by the step a held run measured by T_GLITCH
 T_GLITCH = 0.3e-9
 GLITCH_TOL = 1e-3
 T_REF0 = 2e-9            # the reference source's first edge in a held run
-# The transistor divider's level shifter (cml2cmos, 96 fF against 50 kohm) needs about 5 ns after
-# vdd comes up before the chain divides, and its first swallow can miss, so hold is released only
-# after two periods that count right and not before T_REL_MIN.
-T_REL_MIN = {"fit": 8e-9, "tran": 12e-9}
-T_HELD = {"fit": 14e-9, "tran": 20e-9}
-C1_F, C2_F = 40.4e-12, 2.70e-12   # circuits/lf.sp at typical, for the pump's charge
+# The pump's mirrors charge from the bias block for tens of ns after vdd comes up (its current is
+# 3.4x at 10 ns, 1.12x at 20 ns and within 0.1% by 50 ns at typical), so hold is released only after
+# T_REL_MIN and after two feedback periods that count right. The transistor runs stop short of
+# the fitted runs' 60 ns because each of their ns costs about 4 s of CPU.
+T_REL_MIN = {"fit": 60e-9, "tran": 32e-9}
+T_HELD = {"fit": 66e-9, "tran": 40e-9}
+C1_F, C2_F = 90.9e-12, 5.52e-12   # circuits/lf.sp at typical, for the pump's charge
 PROBE_T, PROBE_FROM = 3e-9, 1.5e-9
 LF_C1_NODE = "nz"
-RATIOS = {31: dict(sel32=0, code=5, f=31 * FREF), 32: dict(sel32=1, code=4, f=32 * FREF)}
+RATIOS = {31: dict(sel32=0, code=2, f=31 * FREF), 32: dict(sel32=1, code=2, f=32 * FREF)}
 STANDIN_OK = {"bias", "refbuf", "cp", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
 SETTLE_STANDINS = {"vco": "vco_fit", "coil": "coil_b", "divchain": "divchain_fit",
                    "div4": "div4_b", "outbuf": "outbuf_b"}
@@ -156,11 +161,10 @@ class Deck:
         return path
 
 
-# ------------------------------------------------------------------------------------------
 # probe: preset band and vctrl, and the fit of the behavioural oscillator
 
 def probe_deck(dk, name, band_points, sel32, real_loads):
-    """The VCO at each (band, vctrl); vctrl from a source through the filter's 4.6 kohm.
+    """The VCO at each (band, vctrl); vctrl from a source through the filter's 2.25 kohm.
     real_loads: the divider chain, output buffer and serializer input (else benches/vco_load.inc)."""
     lines = [f"* newtxpll loop bench: VCO probe {name}"] + dk.includes() + dk.supplies()
     lines += [
@@ -170,7 +174,7 @@ def probe_deck(dk, name, band_points, sel32, real_loads):
         "rcp_ib ib_cp 0 20k  $ the pump's bias pin, loaded as the pump's diode would",
         "rcp_ref icp_ref 0 20k",
         f"vtune tune 0 {band_points[0][1]}",
-        "rtune tune vctrl 4.6k",
+        "rtune tune vctrl 2.25k",
     ]
     if real_loads:
         lines += ["xdiv tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 divchain",
@@ -237,7 +241,6 @@ def choose_presets(dk, ratios, log):
     return presets
 
 
-# ------------------------------------------------------------------------------------------
 # loop decks
 
 def loop_deck(dk, name, n, pre, td, t_stop, kind, t_release=None, standins=()):
@@ -265,7 +268,7 @@ def loop_deck(dk, name, n, pre, td, t_stop, kind, t_release=None, standins=()):
         ic += " v(xpll.xvco.ph)=0"   # the phase integrator starts at zero
     else:
         ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
-    vecs = (f"v(xpll.ref) v(xpll.fb) v(xpll.up) v(xpll.dn) v(xpll.xpfd.yr) v(xpll.xpfd.yf) "
+    vecs = (f"v(xpll.ref) v(xpll.fb) v(xpll.upb) v(xpll.dn) v(xpll.xpfd.yr) v(xpll.xpfd.yf) "
             f"v(xpll.vctrl) v(xpll.xlf.{LF_C1_NODE}) i(vdd) i(vcc)")
     if "vco" not in swaps:
         vecs += " v(xpll.tank_p) v(xpll.tank_n)"
@@ -304,14 +307,14 @@ class Record:
 
     def first(self, t_from):
         """First comparison after t_from: its error, the low widths of the PFD's flip-flop
-        outputs (yr, yf) and the high widths of up and dn."""
+        outputs (yr, yf) and the on-times of the pump's output switches (upb low, dn high)."""
         te, err = self.errors(t_from)
         lvl, span, hyst = self.vdd / 2, TREF / 2, 0.05 * self.vdd
         wr, wf = pllmeas.first_comparison(self.t, self.vdd - self.v["v(xpll.xpfd.yr)"],
                                           self.vdd - self.v["v(xpll.xpfd.yf)"], lvl, t_from, span,
                                           hyst)
-        wu, wd = pllmeas.first_comparison(self.t, self.v["v(xpll.up)"], self.v["v(xpll.dn)"],
-                                          lvl, t_from, span, hyst)
+        wu, wd = pllmeas.first_comparison(self.t, self.vdd - self.v["v(xpll.upb)"],
+                                          self.v["v(xpll.dn)"], lvl, t_from, span, hyst)
         return float(err[0]), wr, wf, wu, wd
 
     def charge(self, t_a, t_b):
@@ -341,7 +344,6 @@ def run_decks(jobs):
     return out
 
 
-# ------------------------------------------------------------------------------------------
 # held runs: hold never released; they place the release and the reference, and check the preset
 
 def held_figures(rec, n, kind, pre, log):
@@ -438,7 +440,6 @@ def first_check(rec, t_rel, tag, log):
     return dict(err0=err, ff_ref=wr, ff_fb=wf, up=wu, dn=wd, first_ok=ok)
 
 
-# ------------------------------------------------------------------------------------------
 # the two-run form
 
 def settle_figures(rec, n, t_rel, tag, log, dk):
@@ -481,8 +482,8 @@ def run_two_form(dk, presets, ratios, log):
     jobs, rel = {}, {}
     for n in ratios:
         td, rel[("settle", n)] = placed(hfit[n], START_AIM)
-        jobs[("settle", n)] = loop_deck(dk, f"settle{n}", n, pfit[n], td, T_STOP, "fit",
-                                        rel[("settle", n)])
+        jobs[("settle", n)] = loop_deck(dk, f"settle{n}", n, pfit[n], td,
+                                        rel[("settle", n)] + T_STOP, "fit", rel[("settle", n)])
         if n in tran_fail:
             continue
         for sign, name in ((1, "lag"), (-1, "lead")):
@@ -535,6 +536,70 @@ def report_two_form(res, presets, ratios):
                   "phase_err_ps is not printed")
 
 
+def model_blocks(dk, presets, ratios):
+    """The pump's DC currents, the ladder tap, the filter and each ratio's charge curve at its
+    lock vctrl and code, from the model bench's own decks at this corner."""
+    mb = model_bench()
+    so = bench.signoff_env()
+    lf_path = os.path.join(dk.dir, "model_lf_ac.txt")
+    decks = [("model_pump_dc", mb.pump_dc_deck(so, dk.vdd / 2), []),
+             ("model_tap", mb.tap_deck(so), []),
+             ("model_lf", mb.lf_deck(so, lf_path), [os.path.basename(lf_path)])]
+    paths = {n: {} for n in ratios}
+    for n in ratios:
+        for late_ps in mb.CURVE_PS:
+            name = f"model_pfd{n}_{late_ps}".replace("-", "m")
+            paths[n][late_ps * 1e-12] = os.path.join(dk.dir, name + ".txt")
+            decks.append((name, mb.pfd_deck(so, RATIOS[n]["code"], presets[n]["v"],
+                                            late_ps * 1e-12, paths[n][late_ps * 1e-12]),
+                          [name + ".txt"]))
+    logs = bench.run_decks(dk.dir, decks, at_once=4)
+    icp_up, icp_dn = mb.measure_pump_dc(logs["model_pump_dc"])
+    v_tap, r_tap = mb.measure_tap(logs["model_tap"])
+    r, c1, c2, _ = mb.measure_lf(lf_path)
+    grid = np.linspace(0.3, dk.vdd - 0.3, mb.NV)
+    params = {}
+    for n in ratios:
+        e, q, reset = mb.measure_curve(paths[n], dk.vdd)
+        # the settling run's oscillator is the fitted polynomial, so every band row holds it
+        f = np.polyval(presets[n]["coef"], grid)
+        params[n] = LoopParams(
+            corner=so.corner, source=f"schematic blocks at {so.corner}, loop bench's fitted VCO",
+            fref=FREF, vdd=dk.vdd, tune_v=[float(x) for x in grid],
+            tune_f=[[float(x) for x in f]] * 8, v_tap=v_tap, r_tap=r_tap,
+            icp=[float(x) for x in 0.5 * (icp_up + icp_dn)], r=r, c1=c1, c2=c2, t_reset=reset,
+            t_div=0.0, charge_e=e, charge_q=q, charge_code=RATIOS[n]["code"],
+            cp_default={31: RATIOS[31]["code"], 32: RATIOS[32]["code"]})
+    return params
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def report_step(res, presets, params, ratios, dk):
+    """The model against the settling run on the same phase step (model_agreement)."""
+    for n in ratios:
+        te, err = np.loadtxt(os.path.join(dk.dir, f"phase_err_{n}.csv"), delimiter=",",
+                             unpack=True)
+        cmp = step_compare(te, err, params[n], n, band=presets[n]["band"],
+                           cp_code=RATIOS[n]["code"])
+        np.savetxt(os.path.join(dk.dir, f"model_step_{n}.csv"),
+                   np.column_stack([te, err, cmp["model"]]), delimiter=",",
+                   header=f"t_ref_s,err_s settling run,err_s model (/{n})")
+        p = params[n]
+        print(f"# /{n} model against the settling run: pump gain "
+              f"{p.pump_gain(RATIOS[n]['code']) * 1e6:.1f} uA at the static error "
+              f"{p.static_error() * 1e12:+.2f} ps, R {p.r:.0f} ohm, C1 {p.c1 * 1e12:.2f} pF, "
+              f"C2 {p.c2 * 1e12:.3f} pF; largest gap at comparison {cmp['cycle']}")
+        print(f"step_err_{n}_pct = {cmp['pct']:.2f}")
+        print(f"step_err_pct = {cmp['pct']:.2f}")
+
+
 def print_first(name, r):
     """The first comparison's figures, name holding {} for each figure's own word."""
     for word, value in (("err", r["err0"]), ("ff_ref", r["ff_ref"]), ("ff_fb", r["ff_fb"]),
@@ -581,7 +646,6 @@ def ten_report(res, n):
     return bool(ok and right)
 
 
-# ------------------------------------------------------------------------------------------
 # the whole loop on transistors (make lock-whole)
 
 def transistor_start(dk, presets, ratios, log, standins=()):
@@ -645,9 +709,11 @@ def main():
         run_whole(dk, presets, ratios, args.t_stop, standins, log)
         return
     res = run_two_form(dk, presets, ratios, log)
+    params = model_blocks(dk, presets, ratios)
     for line in log:
         print("# " + line)
     report_two_form(res, presets, ratios)
+    report_step(res, presets, params, ratios, dk)
 
 
 if __name__ == "__main__":

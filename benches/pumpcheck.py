@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""pumpcheck: the charge pump and PFD at one corner (schematic, transistors).
-
-Runs plain ngspice decks in $SIGNOFF_DIR that include $SIGNOFF_HEADER (the corner's models,
-temperature, vdd, vcc) and $SIGNOFF_NETLIST (cells pfd and cp), with the pump's two bias
-currents from the bench stand-in benches/pump_bias.inc (20 uA each, ideal).
-
-Prints (name = number):
-  icp_up_ua, icp_dn_ua        pump current at code 4 in a steady up / down state, vctrl = 0.6 V
-  mismatch_lo_pct, mismatch_mid_pct, mismatch_hi_pct
-                              (Iup - Idn)/mean at vctrl = 0.3 V, 0.6 V and vdd - 0.3 V
-  mismatch_pct                the worst magnitude of the three
-  reset_up_ps, reset_dn_ps    width of the up and dn pulses (at vdd/2) with ref and fb in phase,
-                              the mean over cycles 4..7
-  reset_ps                    their mean: the PFD's reset pulse
-  zero_charge_fc              net charge into vctrl a reference cycle (over cycles 4..7), ref and
-                              fb in phase
-  lead_charge_fc              the same with ref leading fb by 100 ps (must be > 0: up raises vctrl)
-  lag_charge_fc               the same with ref lagging fb by 100 ps (must be < 0)
-  lead_sign_ok                1 when lead > 0 > lag and lead > zero > lag, else 0
-  static_offset_ps            the ref lead (signed: > 0 when ref must lead fb) at which the net
-                              charge a cycle is zero: linear interpolation between the bracketing
-                              pair of the runs above, refined by one more run at that estimate
-ref and fb come from pulse sources through 1 kohm with 30 ps edges at 500 MHz; the PFD drives
-the pump, whose vctrl is held by a voltage source at 0.6 V (the charge is its current's integral).
-Each phase run's waveforms go to $SIGNOFF_DIR/pfd_<run>.txt (wrdata) and are measured there by
-pllmeas; the static offset's last run is pfd_offset.
-Exits non-zero when a simulation fails or a figure can't be measured.
-"""
+"""pumpcheck: the charge pump and PFD at one corner (schematic, transistors)."""
 import os
 import sys
 
@@ -143,7 +116,8 @@ def main():
     offset = interpolated_zero(leads, charges)
 
     t, d = rec["pfd_zero"]
-    w_up = np.mean(pulse_widths(t, d["v(up)"], half, T0, T0 + CYCLES * PER))
+    # the output switches' on-times: upb low and dn high (up and dnb drive the idle branch)
+    w_up = np.mean(pulse_widths(t, 2 * half - d["v(upb)"], half, T0, T0 + CYCLES * PER))
     w_dn = np.mean(pulse_widths(t, d["v(dn)"], half, T0, T0 + CYCLES * PER))
     figs = {
         "icp_up_ua": up["up_mid"] * 1e6,

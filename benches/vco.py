@@ -1,16 +1,4 @@
-"""vco bench: tuning curves of the LC VCO (transistors), all eight bands over the pump's window.
-
-For the corner in $SIGNOFF_HEADER: every band at NV vctrl points from 0.3 V to vdd - 0.3 V, the
-frequency from the rising zero crossings of v(tank_p) - v(tank_n) after start-up (the
-least-squares fit of their times; trap, 1 ps steps, >= 50 a cycle). vctrl is driven from a DC source through the loop filter's 4.6 kohm, ib_vco from
-a 200 uA bench current source (the bias block's stand-in); the tank carries the coil and the
-transistor stand-in of the divider's and the output buffer's input followers
-(benches/vco_load.inc). Two ngspice processes, each one deck with every run in its .control.
-
-Prints (each once): fmin_ghz, fmax_ghz, overlap_pct, kvco_b<k>_ghz_v (k = 0..7), kvco_spread_pct,
-drift_mhz, power_mw. Writes $SIGNOFF_DIR/tuning.csv (band, vctrl, f_ghz).
-Exits non-zero when a simulation fails, a record is cut short or a tank does not oscillate.
-"""
+"""vco bench: tuning curves of the LC VCO (transistors), all eight bands over the pump's window."""
 import os
 import sys
 import time
@@ -29,7 +17,7 @@ TMEAS = 1.25e-9
 TSTEP = 1e-12          # 1 ps: 58 steps a cycle at 17.2 GHz
 MIN_CYCLES = 12        # fewer rising crossings in the window than this is a failure
 MIN_AMP = 0.05         # V differential peak: below this the tank has not started
-RLF = 4.6e3            # loop filter resistor that drives vctrl
+RLF = 2.25e3           # loop filter resistor that drives vctrl
 IB = 200e-6            # ib_vco from the bias block
 DRIFT_BAND = 4
 DRIFT_TEMPS = (-40.0, 125.0)

@@ -23,21 +23,24 @@ xrt et vss vss rppd w=5u l=3.6u
 xrl2 vcc cn vss rppd w=0.5u l=3.6u
 
 * ac coupling, 96 fF
-* the coupled node settles about 5 ns after vdd comes up, and the crossing moves with the
-* pattern's mean (in /31 clk4's shortest low phase is 92 ps at typ).
 xc1 cn a cap_cmim w=8u l=8u
 
-* inverter 1, held at its switching point
+* inverter 1
 xm1 b a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm2 b a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 50 kohm feedback
-xrf b a vss rhigh w=0.5u l=18u
+* a sits at the inverters' switching point, 0.245 vcc at every corner, from 150 and 49 kohm
+* the divider hangs on vcc, which is up at the operating point, so a needs no settling when vdd
+* rises. Its 3.8 ns with the coupling cap keeps the crossing still over the /31 pattern.
+xrb1 vcc a vss rhigh w=0.5u l=55u
+xrb2 a vss vss rhigh w=0.5u l=17.9u
 
-* inverter 2 and output, same ratio, for about 40 fF
-xm3 c b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xm4 c b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm5 out c vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xm6 out c vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* inverter 2
+xm3 c b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 c b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output inverter, drives cell 3 and the retimer
+xm5 out c vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm6 out c vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * wire loads
 * inputs from cell 2, 30 um each

@@ -24,9 +24,9 @@ xm10 n2 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * ff1 stage 3, q = not y1
 * pull-up 3.5 um, drives three gates and qb's inverter
 xm11 q y1 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-* pull-down stack, 1.5 um each
-xm12 q clk n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm13 n3 y1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* pull-down stack, 2.5 um each to take q low within a 104 ps clock high at slow
+xm12 q clk n3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xm13 n3 y1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ff2 stage 1, x2 = not(modin and qb)
 * parallel pmos 2 um, clocked pmos 3 um next to x2
@@ -53,9 +53,10 @@ xm24 n6 y2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u p
 xm25 qb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm26 qb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* out, 2/1 um to spare qb's load
-xm27 out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm28 out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* out, 4/2 um, the next cell's clock
+* at 2/1 um cell 4 missed its swallow from 4.6 GHz on at slow with cell 3 still right
+xm27 out qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm28 out qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * modout = not(mb and ext)
 * pmos 3 um on mb and 1 um on the static ext, nmos 3 um

@@ -7,11 +7,29 @@ xm3r xr rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68
 xm4r yr xr vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm5r yr ref n2r vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm6r n2r xr vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* up buffer, two stages: up drives the idle-branch pmos gate (~25 fF), upb the output-branch one
-xm7r up yr vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm8r up yr vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm9r upb up vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm10r upb up vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* up side: upb = nor(ur3, urd) closes the output switch first and opens it last, and up =
+* and(ur3, urd) opens the idle switch only inside that window. The source always has a path,
+* because a gap between the two would starve the up cascode near vdd - 0.3 V.
+xm7r ur1 yr vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm8r ur1 yr vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm9r ur2 ur1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm10r ur2 ur1 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm11r ur3 ur2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm12r ur3 ur2 vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* ~0.5 kohm into ~50 fF of gates: the overlap at each edge
+xrdr ur3 urd vss rppd w=0.5u l=1u
+* nor: series pmos twice the nand's pmos and nand nmos twice the nor's, so both sides' pulses
+* stretch alike with load
+xm13r sr1 urd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm14r upb ur3 sr1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm15r upb ur3 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm16r upb urd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm17r urn ur3 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm18r urn urd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm19r urn ur3 sr2 vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm20r sr2 urd vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm21r up urn vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm22r up urn vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * fb flip-flop, as the ref side
 xm1f n1f rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -20,16 +38,25 @@ xm3f xf rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68
 xm4f yf xf vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm5f yf fb n2f vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm6f n2f xf vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* dn buffer, three stages where up has two, so that on both steering pairs the idle-branch gate
-* moves a stage before the output gate and the pairs open and close in the same order
-* af as the ref side's first stage (equal loads on yr and yf); dnb's wide pmos trims the static
-* charge to < 0.5 fC at typical
-xm7f af yf vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm8f af yf vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm9f dnb af vdd vdd sg13_lv_pmos w=9u l=0.13u ad=3.06p as=3.06p pd=18.68u ps=18.68u
-xm10f dnb af vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm11f dn dnb vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm12f dn dnb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* dn side, the dual: dn = or(df3, dfd) on the output switch, dnb = nand(df3, dfd) on the idle one
+xm7f df1 yf vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm8f df1 yf vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm9f df2 df1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* narrow pull-down trims the dn pulse to the up pulse
+xm10f df2 df1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm11f df3 df2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm12f df3 df2 vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrdf df3 dfd vss rppd w=0.5u l=1u
+xm13f dnb df3 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm14f dnb dfd vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm15f dnb df3 sf1 vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm16f sf1 dfd vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm17f sf2 dfd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm18f dfo df3 sf2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xm19f dfo df3 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm20f dfo dfd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm21f dn dfo vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm22f dn dfo vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * reset: rst = nor(yr, yf), or hold
 * series pmos wide (8 um) so the rppd sets most of rst's rise
@@ -60,7 +87,20 @@ xw5 dn vss cparasitic c=5f      $ 50 um to the pump
 xw6 dnb vss cparasitic c=5f     $ 50 um to the pump
 xw7 xr vss cparasitic c=1f      $ 10 um
 xw8 yr vss cparasitic c=1f      $ 10 um
-xw21 af vss cparasitic c=1f     $ 10 um
+xw21 ur1 vss cparasitic c=1f    $ 10 um
+xw25 ur2 vss cparasitic c=1f    $ 10 um
+xw26 ur3 vss cparasitic c=2f    $ 20 um to both gates
+xw27 urd vss cparasitic c=1f    $ 10 um
+xw28 urn vss cparasitic c=1f    $ 10 um
+xw29 sr1 vss cparasitic c=0.5f  $ 5 um
+xw30 sr2 vss cparasitic c=0.5f  $ 5 um
+xw31 df1 vss cparasitic c=1f    $ 10 um
+xw32 df2 vss cparasitic c=1f    $ 10 um
+xw33 df3 vss cparasitic c=2f    $ 20 um to both gates
+xw34 dfd vss cparasitic c=1f    $ 10 um
+xw35 dfo vss cparasitic c=1f    $ 10 um
+xw36 sf1 vss cparasitic c=0.5f  $ 5 um
+xw37 sf2 vss cparasitic c=0.5f  $ 5 um
 xw9 n1r vss cparasitic c=0.5f   $ 5 um
 xw10 n2r vss cparasitic c=0.5f  $ 5 um
 xw11 xf vss cparasitic c=1f     $ 10 um

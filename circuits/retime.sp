@@ -27,7 +27,6 @@ xm13 fb qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xw1 d vss cparasitic c=2f
 xw2 clk vss cparasitic c=3.5f
 * internal nodes, 5 um each
-xw3 clk vss cparasitic c=1.5f
 xw4 a vss cparasitic c=0.5f
 xw5 x vss cparasitic c=0.5f
 xw6 y vss cparasitic c=0.5f

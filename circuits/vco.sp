@@ -36,11 +36,12 @@ xrl1 t2 t1 vss rppd w=0.5u l=9.3u
 xrl0 t1 ft vss rhigh w=0.5u l=4u
 * diode at the varactors' length, near weak inversion
 xmd ft ft vss vss sg13_lv_nmos w=7u l=0.2u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-* tap filters, 1 pF each
-xct4 t4 vss cap_cmim w=26u l=26u
-xct3 t3 vss cap_cmim w=26u l=26u
-xct2 t2 vss cap_cmim w=26u l=26u
-xct1 t1 vss cap_cmim w=26u l=26u
+* tap filters, 10 pF each. 1 pF let the ladder's noise reach the varactor gates as fm, two
+* thirds of the phase noise at 1 MHz
+xct4 t4 vss cap_cmim w=82u l=82u
+xct3 t3 vss cap_cmim w=82u l=82u
+xct2 t2 vss cap_cmim w=82u l=82u
+xct1 t1 vss cap_cmim w=82u l=82u
 
 * varactor, four sub-varactors on the taps
 * l=0.2u for a q above 20 at 16 GHz, wider toward t4 where the transition is shallower

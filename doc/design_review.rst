@@ -4,10 +4,12 @@ Design review
 The plan was read for faults once before any circuit existed (F1–F9), and a second reading of the
 plan added R1 and R2. The first loop on transistors was then reviewed from its netlists, benches
 and a clean-clone sign-off run (L1–L10), and the plan as changed for the PFD's hold and the pump's
-replica was read for faults at mode changes (M1–M5). No limit was eased. The F and R cases are
-worked from the plan's budgets, the L and M cases from schematic runs unless a row says otherwise.
-"By hand" means ``make bench B=... CORNER=...`` with its figures in the README, and "signoff" means
-a bench that ``signoff run`` runs at every corner.
+replica was read for faults at mode changes (M1–M5, D1–D3). The block and model benches added
+findings of their own: the PFD and pump (P), the noise estimate (N), the model (V), the reference
+buffer and div4 (B) and the divider (X). No limit was eased. The F and R cases are worked from the
+plan's budgets, the others from schematic runs unless a row says otherwise. "By hand" means
+``make bench B=... CORNER=...``, and "signoff" means a bench that ``signoff run`` runs at every
+corner. The benches and their figures are described in doc/benches.md.
 
 .. list-table::
    :header-rows: 1
@@ -22,72 +24,80 @@ a bench that ``signoff run`` runs at every corner.
      - Bandwidth at fast, /31: 5.07 MHz, and 6.7 MHz at +32% gain. The −3 dB point was taken as
        1.25·fc, but at 60° margin it is about 1.55·fc.
      - high
-     - Loop gain ×0.84 (Icp ≈ 135 µA, fc ≈ 2.8 MHz, −3 dB ≈ 4.25 MHz)
-     - Model bench (bw_mhz, pm_deg at every corner and ratio) and its textbook-loop test: not
-       built
+     - The model takes the −3 dB point from the sampled closed loop. Filter R 2.25 kΩ, C1 90.9 pF, C2
+       5.52 pF and code 2 for both ratios give 3.56–5.53 MHz.
+     - Model bench (signoff, every corner and ratio): bw_mhz and pm_deg. Its textbook-loop test in
+       tests/test_model.py.
    * - F2
-     - Bandwidth at slow and fast: the loop gain's sub-budgets multiply to 2.3–2.4:1 against a
-       2:1 window, and a beta multiplier's current moves 2.1× over temperature
+     - Bandwidth at slow and fast: the loop gain's sub-budgets multiply to 2.3–2.4:1 against a 2:1
+       window, and a beta multiplier's current moves 2.1× over temperature
      - high
-     - Spread ≤ 1.7:1 as a product, and the pump reference is (VBE + k·ΔVBE)/R in rppd of the
-       filter resistor's width
-     - Bias bench by hand: Icp·R at each corner and at −40 and 125 °C. bw_mhz needs the model,
-       not built
+     - Spread ≤ 1.7:1 as a product, and the pump reference is (VBE + k·ΔVBE)/R in rppd of the filter
+       resistor's width. The largest spread left is the PFD's gain (V3).
+     - Bias bench by hand: Icp·R at each corner and at −40 and 125 °C. Model bench: bw_mhz 3.56–5.53
+       MHz over corners and ratios.
    * - F3
-     - Bandwidth ×1.17 at fast and ×0.87 at slow, because a band-indexed pump table turns the
-       band's shift with the capacitor corner into an Icp error
+     - Bandwidth ×1.17 at fast and ×0.87 at slow, because a band-indexed pump table turns the band's
+       shift with the capacitor corner into an Icp error
      - medium
-     - The DAC's default follows sel32 only (5 for /31, 4 for /32), with a register override
-     - Loop bench presets the code from sel32. The logic bench's check of the code: not built
+     - The DAC's default follows sel32 only (code 2 for both ratios, chosen from the model bench),
+       with a register override
+     - Logic bench: cold_start_31 and cold_start_32 check cp_code against the model's default,
+       registers checks the override. The loop and pump benches use code 2.
    * - F4
      - Band overlap at slow, end bands: 25% at typical falls to 8–13%
      - high
      - Every adjacent pair ≥ 40% at typical, range 14.4–17.2 GHz, Kvco ≈ 0.9 GHz/V
      - vco bench (signoff, every corner): overlap_pct, row band_overlap
    * - F5
-     - /31 never swallows (N = 28), because cell 3's TSPC modout cannot drive cell 2's CML modin
-       and the return loop had no timing budget
+     - /31 never swallows (N = 28), because cell 3's TSPC modout cannot drive cell 2's CML modin and
+       the return loop had no timing budget
      - high
      - Leaf cmos2cml, and cell 3 clocked from cell 2's inverted output (window 124–372 ps)
-     - Divider bench by hand: 31 and 32 at typ and fast. At slow the chain does not divide (L4)
+     - Divider bench by hand: every period counts 31 and 32 at typ and fast, F5 margin 98.6 and 96.0
+       ps. At slow the chain does not divide (L4).
    * - F6
-     - A count 4 low in 4–8% of windows, so the band search picks the wrong neighbour. The
-       feedback counter and the div4 Gray pair were synchronised apart.
+     - A count 4 low in 4–8% of windows, so the band search picks the wrong neighbour. The feedback
+       counter and the div4 Gray pair were synchronised apart.
      - medium
-     - Two Gray values half a clk_fb4 period apart, synchronised with the pair, and the one away
-       from the pair's step is read
-     - Logic bench over swept phases and offsets: not built
+     - One Gray count and its copy on the opposite clk_fb4 edge, synchronised with the pair, and a
+       reader that takes the one away from the pair's step (rtl/fbcount.sv)
+     - Logic bench: the monitor case (64 runs over start phases, div4 states and offsets, MON exact)
+       and every search window of the model cases against the applied edges
    * - F7
      - The loop bench takes ≥ 50 min a corner against the 30 min limit (800 k steps a ratio)
      - high
      - Ratios side by side, and the two-run form because the whole loop costs 17.7 ms a step
      - Loop bench (signoff, every corner): two-run form, each run's time and ms per step printed
    * - F8
-     - static_phase_error: 15 ps systematic plus 25 ps at 3σ equals the limit, so a 20-sample
-       estimate fails at close to even odds
+     - static_phase_error: 15 ps systematic plus 25 ps at 3σ equals the limit, so a 20-sample estimate
+       fails at close to even odds
      - high
-     - ≤ 10 ps systematic and ≤ 20 ps at 3σ
-     - Pumpcheck bench by hand: static offset. The pump bench with 20 mismatch samples: not built
+     - ≤ 10 ps systematic and ≤ 20 ps at 3σ, met with the PFD's make-before-break drive (P1)
+     - Pump bench (signoff, 20 mismatch samples a corner): at most 5.8 ps systematic, 9.6–15.6 ps at
+       3σ a ratio. Those runs used codes 5 and 4 and have not been repeated at code 2.
    * - F9
-     - A link that calibrates cold loses lock as it warms: the varactor walks 60–120 MHz against
-       50–80 MHz of landing margin
+     - A link that calibrates cold loses lock as it warms: the varactor walks 60–120 MHz against 50–80
+       MHz of landing margin
      - high
-     - Threshold-tracking varactor bias (drift ≤ 40 MHz), and loss of lock re-runs the search
-     - vco bench (signoff, every corner): drift_mhz. The model's temperature ramp and the logic's
-       re-search case: not built
+     - Threshold-tracking varactor bias (drift ≤ 40 MHz), a search that keeps the band whose tap is
+       nearest the target, and loss of lock re-runs the search
+     - vco bench (signoff, every corner): drift_mhz. Logic bench: temperature_ramp (re-search and
+       relock) and the landing margin in the cold-start cases.
    * - R1
-     - The lock detector passes a clock 0.39% off, because each window starts afresh and its ±1
-       counts never add up. lock_us can end while the loop still acquires.
+     - The lock detector passes a clock 0.39% off, because each window starts afresh and its ±1 counts
+       never add up. lock_us can end while the loop still acquires.
      - medium
-     - A running feedback-minus-reference count across windows, never restarted, and lock_us
-       ends only once the model's phase has settled (doc/logic.md)
-     - Logic bench and model: not built
+     - A running feedback-minus-reference count across windows, never restarted once locked, and
+       lock_us ends only once the model's phase has settled
+     - Logic bench: residual_offset, and the fault logic_lockdet_window_restart. Model bench: lock_us
+       at every corner.
    * - R2
-     - Two Gray feedback counters on opposite clk_fb4 edges can start in either order (div4 has
-       no reset), giving reads 4 cycles off
+     - Two Gray feedback counters on opposite clk_fb4 edges can start in either order (div4 has no
+       reset), giving reads 4 cycles off
      - medium
      - The second count is a register that copies the first's Gray value on the opposite edge
-     - Logic bench from every div4 power-up state: not built
+     - Logic bench: the monitor case from every div4 power-up state and start phase, MON exact
    * - L1
      - Typ /32 settling run: a feedback edge at 2.0 ns sets dn 2.2 ns before the first reference
        edge (about 295 fC), vctrl falls 0.77 → 0.55 V and the phase overshoots 48%, while
@@ -114,39 +124,42 @@ a bench that ``signoff run`` runs at every corner.
        and the whole transistor run is a make target of its own
      - ``make lock``, with its time and result in the README
    * - L4
-     - At slow the divider chain does not divide: clk4 reaches 0.88 V of 1.14 V, and cell 3
-       toggles to 4.37 GHz alone against 4.03 GHz in use
+     - At slow the divider chain does not divide: clk4's duty drifts with the level shifter's start
+       offset, and cell 3 swallows twice under the real clock
      - high
-     - Open: cml2cmos and cell 3 are still to be mended
-     - Divider bench by hand: no feedback edges at slow, and cell 3 short of 4.8 GHz
+     - Open. Best slow figures: cell 3 to 3.594 GHz with the real clock and 4.000 GHz with the ideal
+       pulse, against 4.03 GHz in use. The attempts are summarised in doc/failures.md.
+     - Divider bench by hand at slow (exits non-zero: no period counts right)
    * - L5
-     - Typ /31 ten-cycle run counts one period of 32 after the start, because the chain misses
-       its first swallow after start-up
+     - Typ /31 ten-cycle run counts one period of 32 after the start, because the chain misses its
+       first swallow after start-up
      - medium
-     - The ten-cycle window begins once the chain counts right. The miss itself is open with the
-       divider repair.
-     - Loop bench (signoff, every corner): the held run prints every period's count from the
-       chain's start. With the PFD held, typ counts right from the first period and fast /31
-       still counts 32 once.
+     - The level shifter is biased from vcc and needs no settling. The divider counts right from its
+       first period at typ and fast.
+     - Divider bench by hand (every period printed). On the new chain the loop bench's typ ten-cycle
+       runs count 31 and 32 in every period (``signoff sim signoff/newtxpll.toml loop --corner
+       typ``). Fast has not been rerun.
    * - L6
      - The F5 return-loop margin printed −251.5 ps at fast beside a right count
      - medium
-     - Open: whether the measure or the design is wrong is settled with the divider repair
-     - Divider bench by hand: delay and margin at typ and fast
+     - A measurement fault: modin is now judged on r2n against cell 2's vref at cell 2's own clock
+       pair. Fast margin 96.0 ps, delay 222.4 ps.
+     - Divider bench at every corner, and tests/test_divider.py
    * - L7
-     - The closed-loop −3 dB at typ is 4.8–5.1 MHz by hand estimate, and the Kvco spread reaches
-       24% at slow (37% at two crossings) against ±10%. Kvco came out near 1.0 GHz/V, and the
-       drift compensation flattens the window's top when hot.
+     - The closed-loop −3 dB at typ is 4.8–5.1 MHz by hand estimate, and the Kvco spread reaches 24%
+       at slow (37% at two crossings) against ±10%
      - medium
-     - The model's bw_mhz and pm_deg at every corner and ratio set the DAC defaults and the
-       filter, with the margin printed
-     - Model bench, rows bandwidth and phase_margin: not built
+     - Filter and code chosen from the model bench: R 2.25 kΩ, C1 90.9 pF, C2 5.52 pF, code 2, giving
+       3.56–5.53 MHz and pm ≥ 62.2°. The Kvco spread itself is not fixed.
+     - Model bench (signoff, every corner): rows bandwidth and phase_margin. The fault lf_r_half (pm
+       44.7–48.0°).
    * - L8
      - refbuf's first gate reaches 1.83 V at start-up with a square input, because the coupling
        capacitor starts uncharged
      - medium
-     - Open: no sg13_lv device may exceed 1.32 V between two terminals in any run
-     - refbuf bench printing the largest terminal voltage at every corner: not built
+     - A 0.44 capacitive divider into the self-biased first inverter
+     - refbuf bench by hand, every corner: max_lv_stress_v 1.245 / 1.179 / 1.308 V at typ / slow /
+       fast, gate1_outside_v 0
    * - L9
      - The pending list held a built part and two design rules, no PNG was committed, the review
        table lacked severity, and netlists opened with long summaries
@@ -162,27 +175,26 @@ a bench that ``signoff run`` runs at every corner.
        record's end whose partner would fall past it, and only there
      - pllmeas test with such a record, and with a feedback edge missing mid-record, which fails
    * - M1
-     - Locked, then ref_in stops: dn stays set, vctrl falls about 0.62 V within 12 ns, and the
-       logic, clocked by the missing reference, freezes with lock = 1
+     - Locked, then ref_in stops: dn stays set, vctrl falls about 0.62 V within 12 ns, and the logic,
+       clocked by the missing reference, freezes with lock = 1
      - high
      - A reference watchdog on clk_fb4 clears lock and asserts hold and loop_open, and the search
-       restarts when the reference returns
-     - Logic bench and model, reference off for 1 µs then back: not built
+       restarts when the reference returns. refbuf rests at a rail with no input (B2).
+     - Logic bench: reference_off (hold and loop_open within 92 ns, relock 5.87 µs)
    * - M2
      - sel32 written 0 → 1 while locked moves the target 500 MHz past the band's reach, yet every
        window reads 255–256, so lock stays and no search runs
      - high
-     - A write to sel32, BAND or CP restarts the sequence, and loss of lock is judged on a running
-       sum of (count − 256)
-     - Logic bench, a 20 MHz offset after lock and a sel32 write while locked: not built
+     - A write to sel32, BAND or CP restarts the sequence, and loss of lock is judged on a running sum
+       of (count − 256)
+     - Logic bench: sel32_write and residual_offset, and the fault logic_lockdet_window_restart
    * - M3
-     - refbuf at fast: a square input stopped and resumed puts about 1.9 V across the first
-       inverter, and a 40% duty square peaks at 1.39 V, because the AC-coupled gate follows the
-       input's history
+     - refbuf at fast: a square input stopped and resumed puts about 1.9 V across the first inverter,
+       and a 40% duty square peaks at 1.39 V, because the AC-coupled gate follows the input's history
      - medium
-     - Open, with L8: the first gate must stay within the rails whatever came before
-     - refbuf bench with the input stopped high and low, then resumed, at both temperature ends:
-       not built
+     - As L8
+     - refbuf bench by hand, every corner: runs stop_high, stop_low, duty40 and duty60, first gate
+       within 0.012–1.151 V
    * - M4
      - At +150 ps the first up pulse is about 265 ps and the first dn about 115 ps, so a check of
        one pulse against the start error fails a correct PFD by its reset delay
@@ -224,3 +236,120 @@ a bench that ``signoff run`` runs at every corner.
      - pllmeas.bench.fatal_line leaves out a singular-matrix warning that its gmin or source
        stepping recovered from, and the probe no longer carries the PFD's and pump's inputs
      - pllmeas test of recovered and unrecovered warnings
+   * - P1
+     - Pump bench at slow /32: static error +13.6 ps, because the PFD opened the up idle switch a
+       stage before closing the output switch, and the up cascode left saturation in the gap
+     - medium
+     - Make-before-break drive at both edges from a signal and its delayed copy (circuits/pfd.sp):
+       +5.8 ps at slow /32 in the nominal run
+     - Pump bench (signoff, 20 samples a corner)
+   * - P2
+     - The pulse widths moved with vctrl (+44 ps/V at typ, +72 ps/V at slow), because the switches'
+       thresholds follow their sources' nodes
+     - medium
+     - With P1 each pulse end is the midpoint of two complementary edges, so the threshold drops out
+     - Pump bench at both ratios' lock points
+   * - P3
+     - The replica buffer's offset is −20 mV at slow and 0.73 V, −72 mV at 0.9 V
+     - low
+     - None: with an ideal follower in its place the charge's slope against vctrl changed by only
+       about 30%
+     - Pump bench
+   * - P4
+     - spe_ps takes the ratio farther from zero in each sample, which widens its σ
+     - low
+     - Kept, because it is conservative
+     - Pump bench
+   * - P5
+     - The static error moves −0.2 ps per ps of the feedback edge's slowness against the reference's,
+       because the flip-flops switch away from vdd/2
+     - low
+     - The retimer's output inverter is sized as refbuf's driver, and the loop's fitted divider
+       matches its edge
+     - Pump bench by hand at slow with 25 and 100 ps feedback edges
+   * - N1
+     - vco_fom (stretch) missed at every corner: 174.1–174.6 dB against 176 dB
+     - low
+     - Tap filters of 10 pF in circuits/vco.sp, because 1 pF let the ladder's noise reach the varactor
+       gates as FM. The vconoise bench has not been rerun on them.
+     - vconoise bench (signoff, every corner)
+   * - N2
+     - The frozen-point noise analysis at f0 cannot see noise on the slow tuning nodes
+     - medium
+     - The tuning-node FM path is added from .noise of those nodes and the measured sub-varactor
+       sensitivities
+     - vconoise bench: the FM share in its breakdown
+   * - N3
+     - jitter_ps at slow is not measured, because the divider's edge-jitter deck gives no feedback
+       edge there
+     - high
+     - Open with L4. The model bench prints no stand-in, so the jitter row fails as not measured at
+       slow.
+     - Model bench at slow
+   * - N4
+     - The reference buffer's edge jitter is 2.0 ps at slow, 292 of the 384 fs total (estimate, aim
+       0.1 ps)
+     - medium
+     - None yet: a larger reference swing or a faster first stage would cut it. The 1.5 ps limit is
+       met by the estimate.
+     - ``scripts/noise_plot.py measure`` at slow (doc/phase_noise.png)
+   * - N5
+     - The edge-jitter method reads 20% high against a transient with injected noise (refbuf, typ)
+     - low
+     - Kept, because it is conservative
+     - A transient with a trrandom current source, by hand
+   * - V1
+     - Old filter, codes 5 and 4: bw 8.3 / 7.8 MHz at typ and 9.9 / 8.6 MHz at slow, because the PFD
+       and pump give 1.6–2.6 times Icp of charge per second of error
+     - high
+     - The model measures the charge-against-error curve, and the filter and code were chosen from it
+       (L7)
+     - Model bench (signoff, every corner): rows bandwidth and phase_margin
+   * - V2
+     - The typ settling trace's first comparisons carry 3–5 times the pump's charge, so the model
+       missed it by 22.4% (/31) and 24.1% (/32) of the step
+     - high
+     - The loop bench releases hold 60 ns after vdd rises in its fitted runs and 32 ns in its
+       transistor runs, after the bias block has settled
+     - Loop bench (signoff, every corner): step_err_pct, which no complete run has printed yet
+   * - V3
+     - The PFD's timing gain near zero is about 1.3 with a +7.5 ps offset, and the small-signal gain
+       over DC Icp spreads from 1.8 (slow) to 2.6 (fast)
+     - medium
+     - None in the circuit. Code 2 centres the window with 0.56 MHz of margin below and 0.47 MHz
+       above.
+     - Model bench: the charge curve, icp_gain_N_ua and the margins
+   * - B1
+     - refbuf's later stages reach 1.326–1.333 V at fast, kicked past the rail through their
+       gate-drain capacitance
+     - medium
+     - Inverter 3 at 1.25/2.0 µm into a 5/10 µm driver
+     - refbuf bench by hand at fast: 1.308 V
+   * - B2
+     - With no input, refbuf sat at mid-rail (static_noinput 0)
+     - high
+     - A 60 kΩ latch from the second inverter's output to the first gate
+     - refbuf bench: static_noinput and static_stopped = 1 at every corner
+   * - B3
+     - div4's thin-oxide stress 1.405 / 1.317 / 1.486 V at typ / slow / fast, a stack node kicked to
+       −0.23 V when clk falls
+     - high
+     - Static master-slave Johnson ring with transmission gates, minimum widths and an rhigh input
+       filter: 1.243 / 1.182 / 1.300 V. This departs from a TSPC div4, because no TSPC version both
+       stayed within 1.32 V and divided (four attempts, doc/failures.md)
+     - refbuf bench by hand, every corner: div4_lv_stress_v and div4_runs_lv_stress_v (start states,
+       600 MHz, driven by the retimer)
+   * - B4
+     - The gate-drain kick that took refbuf and div4 past 1.32 V can affect every CMOS stage. The
+       retimer, probed in the refbuf bench's retimer-driven deck, reaches 1.499 V at fast (stack
+       device xm7, node n1 at −0.245 V). The PFD and cells 3 to 5 have not been probed.
+     - high
+     - Open. The best TSPC retimer (clock filter, half-width clocked devices, MOS capacitors) gave
+       1.311 V at fast but stopped the chain at typ; a static master-slave retimer gave 1.315 V at
+       fast with a 24.8% margin and is not verified at the other corners
+     - refbuf bench's retimer-driven deck, by hand; signoff/pending (retime_overstress)
+   * - X1
+     - The retimer's clock wire load was counted twice (3.5 fF and 1.5 fF)
+     - low
+     - The 1.5 fF removed
+     - Divider bench: retime_margin_pct 34.7% at typ, 25.3% at fast

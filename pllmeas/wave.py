@@ -1,10 +1,4 @@
-"""Waveform measurements for newtxpll benches.
-
-Every function checks its input and raises MeasureError (a ValueError) with a message that
-names the problem; none returns zero, NaN or an empty result in place of a failure.
-
-Units are whatever the record carries (seconds, volts, amperes, hertz); nothing is rescaled.
-"""
+"""Waveform measurements for newtxpll benches. Each raises MeasureError on bad input."""
 
 from __future__ import annotations
 
@@ -31,7 +25,6 @@ class MeasureError(ValueError):
     """A measurement could not be made from the given input."""
 
 
-# ---------------------------------------------------------------------------------------------
 # input checks
 
 
@@ -102,7 +95,6 @@ def _window(t, t_from, t_to, ys, what):
     return tw, [np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)])) for y in ys]
 
 
-# ---------------------------------------------------------------------------------------------
 # reading ngspice output
 
 
@@ -217,7 +209,6 @@ def read_wrdata(path, names):
     return t, {name: arr[:, c].copy() for name, c in cols.items()}
 
 
-# ---------------------------------------------------------------------------------------------
 # edges and frequency
 
 
@@ -336,7 +327,6 @@ def phase_error_stats(t_ref, err, last_n):
     return float(np.max(np.abs(w))), float(np.mean(w))
 
 
-# ---------------------------------------------------------------------------------------------
 # bands, power, gain, duty
 
 

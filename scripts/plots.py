@@ -59,6 +59,10 @@ def lock(out, rundir):
     fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5.8, 7.0), dpi=90)
     settling(a1, a2, rundir, "settle")
     for n in (31, 32):
+        m = np.loadtxt(os.path.join(rundir, f"model_step_{n}.csv"), delimiter=",", ndmin=2)
+        a1.plot(m[:, 0] * 1e6, m[:, 2] * 1e12, ":", lw=1.0, label=f"/{n} model")
+    a1.legend(fontsize=7)
+    for n in (31, 32):
         for name, style in (("lag", "-"), ("lead", "--")):
             e = np.loadtxt(os.path.join(rundir, f"ten_{name}_err_{n}.csv"), delimiter=",", ndmin=2)
             a3.plot(np.arange(len(e)), e[:, 1] * 1e12, style, marker=".", lw=0.8,

@@ -1,0 +1,1 @@
+"""The control logic's cocotb bench and its cold-start entry point."""

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""The model bench: block figures at the corner, the fitted z-domain loop, cold start and jitter."""
+import importlib.util
+import os
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import fit, zdomain  # noqa: E402
+from model.params import CODES, RATIOS, LoopParams, dac_scale  # noqa: E402
+from pllmeas import pulse_widths, read_wrdata  # noqa: E402
+from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.spice import log_values  # noqa: E402
+
+FREF = 500e6
+TREF = 1 / FREF
+NV = 9
+BW_MHZ = (3.0, 6.0)
+PM_MIN = 55.0
+LOCK_MAX_US = 12.0
+JITTER_MAX_PS = 1.5
+CURVE_PS = (-170, -60, -15, 0, 15, 60, 170)
+PUMP_CYCLES = 4
+R_BIAS = 1e9
+AC_F = (1e4, 1e9)
+TAP_PROBE = 10e-6
+DIV_FROM = 12e-9
+DIV_PERIODS = 3
+HBT_LOADS = [("ib_vco", 500, 2), ("ib_ob", 1000, 1), ("ib_cml1", 1000, 1), ("ib_cml2", 1000, 1),
+             ("ib_c2c", 2000, 1), ("ib_m2c", 2000, 1)]
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", os.path.join(ROOT, "benches",
+                                                                               name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# decks
+
+def bias_lines(so):
+    lines = [f".include {so.header}", f".include {so.netlist}",
+             f".include {ROOT}/benches/pump_loads.inc", "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
+             "ven s_en 0 {vdd}", "ren s_en en 1k",
+             "xb en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 bias"]
+    lines += [f"xl_{pin} {pin} 0 npn_load re={re_} nx={nx}" for pin, re_, nx in HBT_LOADS]
+    return lines
+
+
+def code_lines(code):
+    return [f"vc{bit} cp{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(3)]
+
+
+def pump_dc_deck(so, vctrl):
+    """Up and down currents of the pump at every code, vctrl held; the bias block feeds it."""
+    lines = ["* model bench: pump currents"] + bias_lines(so) + code_lines(0)
+    lines += ["vlo loop_open 0 0", "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0",
+              "vdnb dnb 0 {vdd}",
+              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+              f"vct vctrl 0 {vctrl:.4f}", ".control"]
+    for state, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
+        for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels):
+            lines.append(f"alter {name} dc = {so.vdd * level}")
+        for code in range(CODES):
+            for bit in range(3):
+                lines.append(f"alter vc{bit} dc = {so.vdd if (code >> bit) & 1 else 0}")
+            lines += ["op", f"let i_{state}{code} = i(vct)",
+                      f"echo \"{state}{code} = $&i_{state}{code}\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tap_deck(so):
+    """vctrl with the loop open: the pump's tap holds the filter, probed by a current."""
+    lines = ["* model bench: ladder tap"] + bias_lines(so) + code_lines(4)
+    lines += ["vlo loop_open 0 {vdd}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0",
+              "vdnb dnb 0 {vdd}",
+              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+              "xlf vctrl 0 lf", "iprobe 0 vctrl dc 0", ".control",
+              "op", "let v_open = v(vctrl)", "echo \"tap0 = $&v_open\"",
+              f"alter iprobe dc = {TAP_PROBE}", "op", "let v_probe = v(vctrl)",
+              "echo \"tap1 = $&v_probe\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def lf_deck(so, path):
+    """The filter alone: its impedance at vctrl, biased mid-window through R_BIAS."""
+    return "\n".join([
+        "* model bench: filter impedance", f".include {so.header}", f".include {so.netlist}",
+        "xlf vctrl 0 lf", "iin 0 vctrl dc 0 ac 1", f"rb vctrl vb {R_BIAS:g}", "vb vb 0 {vdd/2}",
+        ".control", f"ac dec 10 {AC_F[0]:g} {AC_F[1]:g}", "let zr = real(v(vctrl))",
+        "let zi = imag(v(vctrl))", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {path} zr zi", ".endc", ".end", ""])
+
+
+def pfd_deck(so, code, vctrl, late, path):
+    """The PFD driving the pump (bias block, vctrl held) with fb `late` after ref."""
+    pw = TREF / 2 - 30e-12
+    t_ref = 0.5e-9 + max(0.0, -late)
+    t_fb = 0.5e-9 + max(0.0, late)
+    lines = ["* model bench: pfd and pump"] + bias_lines(so) + code_lines(code)
+    lines += ["vlo loop_open 0 0", "vhold hold 0 0",
+              f"vrs rs 0 pulse(0 {{vdd}} {t_ref:.4g} 30p 30p {pw:.5g} {TREF:.5g})",
+              f"vfs fs 0 pulse(0 {{vdd}} {t_fb:.4g} 30p 30p {pw:.5g} {TREF:.5g})",
+              "rrs rs ref 1k", "rfs fs fb 1k",
+              "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+              f"vct vctrl 0 {vctrl:.4f}", ".options method=trap", ".control",
+              f"tran 1p {PUMP_CYCLES * TREF:.5g}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {path} i(vct) v(upb) v(dn)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def divider_deck(so, ratio, path):
+    """The divider chain driven by a tank stand-in at N fref, fed by the bias block."""
+    f_in = ratio * FREF
+    step = 1 / f_in / 50
+    t_stop = DIV_FROM + (DIV_PERIODS + 0.5) * TREF
+    sel = "{vdd}" if ratio == 32 else "0"
+    return f"""* model bench: divider delay /{ratio}
+.include {so.header}
+.include {so.netlist}
+.include {ROOT}/circuits/divchain.sp
+.include {ROOT}/benches/div_fbload.inc
+.include {ROOT}/benches/pump_loads.inc
+* rshunt gives floating TSPC nodes a dc path; vdd rises after the operating point because a
+* TSPC chain has no unique one
+.options method=trap rshunt=1e8
+vcc vcc 0 {{vcc}}
+vdd vdd 0 pwl(0 0 10p {{vdd}})
+vccb vccb 0 {{vcc}}
+ven ven 0 {{vdd}}
+ren ven en 1k
+xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vccb 0 bias
+ricp icp_ref 0 20k
+ricpb ib_cp 0 20k
+xlvco ib_vco 0 npn_load re=500 nx=2
+xlob ib_ob 0 npn_load re=1k nx=1
+vsel sel 0 {sel}
+vtp sp 0 sin({{vcc}} 0.5 {f_in} 0 0 0)
+vtn sn 0 sin({{vcc}} 0.5 {f_in} 0 0 180)
+rsp sp tank_p 50
+rsn sn tank_n 50
+xdiv tank_p tank_n sel fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 divchain
+xld fb vdd 0 div_fbload
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.6e} {t_stop:.6e} 0 {step:.6e}
+wrdata {path} v(tank_p,tank_n) v(xdiv.o1p,xdiv.o1n) v(xdiv.o2p,xdiv.o2n) v(clk4) v(fb)
+.endc
+.end
+"""
+
+
+# measurements
+
+def measure_pump_dc(log):
+    names = [f"{s}{c}" for s in ("up", "dn") for c in range(CODES)]
+    v = log_values(log, names)
+    up = np.array([v[f"up{c}"] for c in range(CODES)])
+    dn = -np.array([v[f"dn{c}"] for c in range(CODES)])
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise BenchError("the pump's up current must flow into vctrl and its dn current out")
+    return up, dn
+
+
+def measure_tap(log):
+    v = log_values(log, ["tap0", "tap1"])
+    r_tap = (v["tap1"] - v["tap0"]) / TAP_PROBE
+    if not 100 < r_tap < 1e5:
+        raise BenchError(f"ladder tap resistance {r_tap:.4g} ohm is not a tap")
+    return v["tap0"], r_tap
+
+
+def measure_lf(path):
+    f, d = read_wrdata(path, ["zr", "zi"])
+    return fit.filter_from_impedance(f, d["zr"] + 1j * d["zi"], R_BIAS)
+
+
+def measure_curve(paths, vdd):
+    """Net charge a comparison at each fb lateness, and the reset pulse of the in-phase run."""
+    e, q, reset = [], [], None
+    t0, t1 = TREF + 0.25e-9, (PUMP_CYCLES - 1) * TREF + 0.25e-9
+    for late in sorted(paths):
+        t, d = read_run(paths[late], ["i(vct)", "v(upb)", "v(dn)"], PUMP_CYCLES * TREF)
+        # i(vct) flows from vctrl into the holding source: the pump's current into vctrl
+        e.append(late)
+        q.append(fit.charge_cycles(t, d["i(vct)"], t0, TREF, PUMP_CYCLES - 2))
+        if late == 0.0:
+            # the output switches' on-times: upb low, dn high
+            reset = 0.5 * (np.mean(pulse_widths(t, vdd - d["v(upb)"], vdd / 2, t0, t1))
+                           + np.mean(pulse_widths(t, d["v(dn)"], vdd / 2, t0, t1)))
+    if np.any(np.diff(q) <= 0):
+        raise BenchError("the pump's charge does not rise with the feedback's lateness: "
+                         + ", ".join(f"{x * 1e12:.0f} ps {y * 1e15:.2f} fC" for x, y in zip(e, q)))
+    return e, q, reset
+
+
+def vco_table(freq):
+    table = np.array([[freq[(b, k)] for k in range(NV)] for b in range(8)])
+    tap = np.array([freq[(b, NV)] for b in range(8)])
+    return table, tap
+
+
+# external figures
+
+def cold_start(params, ratio, workdir):
+    """The logic's cold start around the model, or None while its entry is not there."""
+    try:
+        from benches.logic.coldstart import cold_start as entry
+    except ImportError:
+        return None
+    return entry(params, ratio, workdir)
+
+
+def fit_corner(so, codes=None):
+    """Measures the blocks at the corner and fits the model: a Fitted with params per ratio
+    (also written to params_<N>.json in the run folder). codes: pump code a ratio, else the
+    model's defaults."""
+    vco = bench_module("vco")
+    v_lo, v_hi = 0.3, so.vdd - 0.3
+    grid = np.linspace(v_lo, v_hi, NV)
+
+    # pump, tap and filter
+    lf_path = os.path.join(so.dir, "lf_ac.txt")
+    logs = run_decks(so.dir, [("model_pump_dc", pump_dc_deck(so, so.vdd / 2), []),
+                              ("model_tap", tap_deck(so), []),
+                              ("model_lf", lf_deck(so, lf_path), ["lf_ac.txt"])], at_once=1)
+    icp_up, icp_dn = measure_pump_dc(logs["model_pump_dc"])
+    v_tap, r_tap = measure_tap(logs["model_tap"])
+    r, c1, c2, lf_misfit = measure_lf(lf_path)
+
+    # vco: every band over the window and at the tap
+    runs = [(b, k, v, None) for b in range(8) for k, v in enumerate(list(grid) + [v_tap])]
+    names = [vco.run_name(b, k, None) for b, k, _, _ in runs]
+    run_decks(so.dir, [("model_vco", vco.deck_text(runs, so.header, so.netlist, so.vdd, so.dir,
+                                                   "model"), [n + ".txt" for n in names])],
+              at_once=1)
+    freq = {}
+    for (b, k, _, _), name in zip(runs, names):
+        t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], vco.TSTOP)
+        freq[(b, k)] = vco.tank_frequency(t, d[vco.VDIFF], name)
+    table, f_tap = vco_table(freq)
+
+    # landing band and vctrl of each ratio, before the pump's transient runs there
+    provisional = LoopParams(
+        corner=so.corner, source="", fref=FREF, vdd=so.vdd, tune_v=[float(x) for x in grid],
+        tune_f=table.tolist(), v_tap=v_tap, r_tap=r_tap, icp=list(0.5 * (icp_up + icp_dn)),
+        r=r, c1=c1, c2=c2, t_reset=100e-12, t_div=0.0)
+    use = dict(provisional.cp_default, **(codes or {}))
+    land = {}
+    for n in RATIOS:
+        band = fit.search_band(f_tap, n * FREF)
+        vl = provisional.tuning(band).solve(n * FREF)
+        if vl is None:
+            raise BenchError(f"/{n}: band {band} does not reach {n * FREF / 1e9:.2f} GHz "
+                             "inside the window")
+        land[n] = (band, vl)
+
+    # pfd and pump at each ratio's code and landing vctrl
+    decks, pfd_paths = [], {}
+    for n in RATIOS:
+        code = use[n]
+        pfd_paths[n] = {}
+        for late_ps in CURVE_PS:
+            name = f"model_pfd{n}_{late_ps}".replace("-", "m")
+            pfd_paths[n][late_ps * 1e-12] = os.path.join(so.dir, name + ".txt")
+            decks.append((name, pfd_deck(so, code, land[n][1], late_ps * 1e-12,
+                                         pfd_paths[n][late_ps * 1e-12]), [name + ".txt"]))
+    # the divider's delay differs by a few ps between the ratios, so /32 serves both
+    div_path = os.path.join(so.dir, "model_div32.txt")
+    decks.append(("model_div32", divider_deck(so, 32, div_path), ["model_div32.txt"]))
+    run_decks(so.dir, decks, at_once=1)
+    pump = {n: measure_curve(pfd_paths[n], so.vdd) for n in RATIOS}
+    t, d = read_wrdata(div_path, ["v(tank_p,tank_n)", "v(xdiv.o1p,xdiv.o1n)",
+                                  "v(xdiv.o2p,xdiv.o2n)", "v(clk4)", "v(fb)"])
+    t_div, _ = fit.divider_delay(t, d["v(tank_p,tank_n)"], d["v(xdiv.o1p,xdiv.o1n)"],
+                                 d["v(xdiv.o2p,xdiv.o2n)"], d["v(clk4)"], d["v(fb)"], so.vdd,
+                                 DIV_FROM)
+
+    # the fitted model: DC currents for every code, the charge curve at each ratio's code
+    icp_dc = 0.5 * (icp_up + icp_dn)
+    params = {}
+    for n in RATIOS:
+        e, q, reset = pump[n]
+        params[n] = LoopParams(
+            corner=so.corner, source=f"schematic, model bench at {so.corner}", fref=FREF,
+            vdd=so.vdd, tune_v=[float(x) for x in grid], tune_f=table.tolist(), v_tap=v_tap,
+            r_tap=r_tap, icp=[float(x) for x in icp_dc], r=r, c1=c1, c2=c2, t_reset=reset,
+            t_div=t_div, charge_e=e, charge_q=q, charge_code=use[n], cp_default=use)
+        params[n].to_json(os.path.join(so.dir, f"params_{n}.json"))
+    return Fitted(params=params, land=land, table=table, f_tap=f_tap, icp_up=icp_up,
+                  icp_dn=icp_dn, v_tap=v_tap, r_tap=r_tap, r=r, c1=c1, c2=c2,
+                  lf_misfit=lf_misfit, t_div=t_div, pump=pump)
+
+
+@dataclass
+class Fitted:
+    params: dict
+    land: dict
+    table: np.ndarray
+    f_tap: np.ndarray
+    icp_up: np.ndarray
+    icp_dn: np.ndarray
+    v_tap: float
+    r_tap: float
+    r: float
+    c1: float
+    c2: float
+    lf_misfit: float
+    t_div: float
+    pump: dict
+
+
+def main():
+    so = signoff_env()
+    t_start = time.process_time()
+    fitted = fit_corner(so)
+    params, land, table, f_tap = fitted.params, fitted.land, fitted.table, fitted.f_tap
+    icp_up, icp_dn = fitted.icp_up, fitted.icp_dn
+    r, c1, c2, lf_misfit = fitted.r, fitted.c1, fitted.c2, fitted.lf_misfit
+    v_tap, r_tap, t_div = fitted.v_tap, fitted.r_tap, fitted.t_div
+    icp_dc = 0.5 * (icp_up + icp_dn)
+
+    print(f"# {so.corner}: schematic block figures, model of the sampled loop")
+    print(f"r_ohm = {r:.1f}")
+    print(f"c1_pf = {c1 * 1e12:.3f}")
+    print(f"c2_pf = {c2 * 1e12:.4f}")
+    print(f"lf_misfit_pct = {lf_misfit * 100:.3f}")
+    print(f"v_tap_v = {v_tap:.4f}")
+    print(f"r_tap_ohm = {r_tap:.0f}")
+    print(f"t_div_ps = {t_div * 1e12:.1f}")
+    for b in range(8):
+        print(f"# band {b}: " + " ".join(f"{x / 1e9:.4f}" for x in table[b])
+              + f" GHz; at the tap {f_tap[b] / 1e9:.4f}")
+    print(f"fmin_ghz = {table.min() / 1e9:.4f}")
+    print(f"fmax_ghz = {table.max() / 1e9:.4f}")
+    for c in range(CODES):
+        print(f"# code {c}: up {icp_up[c] * 1e6:.2f} uA, dn {icp_dn[c] * 1e6:.2f} uA "
+              f"(DAC {dac_scale(c):.4f})")
+
+    failures = []
+    for n in RATIOS:
+        p = params[n]
+        band, vl = land[n]
+        code = p.cp_default[n]
+        ll = zdomain.linear_loop(p, n, band=band, vctrl=vl)
+        bw, pm = ll.bw_hz() / 1e6, ll.pm_deg()
+        print(f"# /{n}: band {band}, vctrl {vl:.4f} V, code {code}, Kvco {ll.kvco / 1e9:.4f} "
+              f"GHz/V, pump gain {ll.icp * 1e6:.2f} uA ({icp_dc[code] * 1e6:.2f} uA DC), "
+              f"fc {ll.fc_hz() / 1e6:.3f} MHz, zero {ll.f_zero / 1e6:.3f} MHz, pole "
+              f"{ll.f_pole / 1e6:.2f} MHz")
+        print(f"land_band_{n} = {band}")
+        print(f"land_vctrl_{n}_v = {vl:.4f}")
+        print(f"kvco_{n}_ghz_v = {ll.kvco / 1e9:.4f}")
+        print(f"icp_{n}_ua = {icp_dc[code] * 1e6:.2f}")
+        print(f"icp_gain_{n}_ua = {ll.icp * 1e6:.2f}")
+        print(f"static_err_{n}_ps = {p.static_error() * 1e12:.2f}")
+        print("# /%d charge a comparison: " % n + ", ".join(
+            f"{x * 1e12:.0f} ps {y * 1e15:.2f} fC" for x, y in zip(p.charge_e, p.charge_q)))
+        print(f"reset_{n}_ps = {p.t_reset * 1e12:.1f}")
+        print(f"bw_mhz = {bw:.3f}")
+        print(f"bw_margin_{n}_mhz = {fit.margin(bw, *BW_MHZ):.3f}")
+        print(f"pm_deg = {pm:.2f}")
+        print(f"pm_margin_{n}_deg = {fit.margin(pm, lo=PM_MIN):.2f}")
+
+    for n in RATIOS:
+        res = cold_start(params[n], n, os.path.join(so.dir, f"cold{n}"))
+        if res is None:
+            failures.append(f"lock_us /{n}: the logic's cold_start entry is not there")
+            continue
+        print(f"# /{n} cold start (model with the logic in Icarus): band {res['band']}, "
+              f"vctrl {res['vctrl_land']:.4f} V, cal_fail {res['cal_fail']}")
+        print(f"lock_us = {res['lock_us']:.3f}")
+        print(f"lock_margin_{n}_us = {fit.margin(res['lock_us'], hi=LOCK_MAX_US):.3f}")
+
+    from model import noise
+    try:
+        sources, record = noise.measure_sources(so, so.dir, vctrl=land[32][1],
+                                                cp_code=params[32].cp_default[32],
+                                                t_on=params[32].t_reset, r=params[32].r)
+    except noise.NoiseError as exc:
+        # jitter_ps is left unprinted, so its row fails as not measured; the loop's other
+        # figures do not depend on the noise runs
+        sources = None
+        print(f"# jitter_ps is not printed: the noise sources could not be measured: {exc}")
+    for n in RATIOS:
+        if sources is None:
+            break
+        band, vl = land[n]
+        res = noise.jitter(zdomain.linear_loop(params[n], n, band=band, vctrl=vl), sources)
+        print(f"# /{n} jitter by source (estimate): " + ", ".join(
+            f"{k} {v * 1e3:.0f} fs" for k, v in res["by_source"].items()))
+        print(f"jitter_ps = {res['total_ps']:.4f}")
+        print(f"jitter_margin_{n}_ps = {fit.margin(res['total_ps'], hi=JITTER_MAX_PS):.4f}")
+    if sources is not None:
+        noise.write_record(os.path.join(so.dir, "noise_sources.json"), record,
+                           loop=zdomain.linear_loop(params[32], 32, band=land[32][0],
+                                                    vctrl=land[32][1]))
+
+    print(f"cpu_s = {time.process_time() - t_start + children_cpu():.1f}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def children_cpu():
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+if __name__ == "__main__":
+    run_main("model bench", main)

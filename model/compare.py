@@ -1,0 +1,59 @@
+"""The model's phase-step response against a transistor trace of the same step."""
+import numpy as np
+
+from .timeloop import Loop
+
+MIN_STEP = 10e-12
+MIN_POINTS = 10
+GRID_TOL = 0.1
+
+
+def model_step(params, ratio, err0_s, cycles, band=None, vctrl=None, cp_code=None,
+               offset_s=0.0):
+    """Error (fb - ref, s) at `cycles` comparisons of the time model, started closed at its lock
+    point (or the band and vctrl given) with the first comparison at err0_s. offset_s is the
+    static error that the loop settles to."""
+    loop = Loop.locked(params, ratio, err0_s - offset_s, band=band, vctrl=vctrl, cp_code=cp_code)
+    out = np.empty(cycles)
+    for k in range(cycles):
+        loop.advance_to((k + 1.5) * params.tref)
+        if loop.last_fb is None or loop.last_fb < (k + 0.5) * params.tref:
+            raise ValueError(f"the model gave no feedback edge at comparison {k}")
+        out[k] = loop.phase_err_s
+    return out + offset_s
+
+
+def trace_cycles(trace_t, trace_err, tref):
+    """Comparison index of each trace point: the trace's times must fall on the reference grid."""
+    t = np.asarray(trace_t, dtype=float)
+    e = np.asarray(trace_err, dtype=float)
+    if t.ndim != 1 or t.shape != e.shape:
+        raise ValueError("trace: times and errors must be vectors of one length")
+    if t.size < MIN_POINTS:
+        raise ValueError(f"trace: {t.size} points, at least {MIN_POINTS} needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
+        raise ValueError("trace: non-finite values")
+    k = np.round((t - t[0]) / tref)
+    if np.any(np.abs((t - t[0]) / tref - k) > GRID_TOL):
+        raise ValueError("trace: times are not on the reference period's grid")
+    if np.any(np.diff(k) < 1):
+        raise ValueError("trace: times must rise by whole periods")
+    return k.astype(int), e
+
+
+def step_compare(trace_t, trace_err, params, ratio, band=None, vctrl=None, cp_code=None,
+                 offset_s=0.0):
+    """The largest gap between the trace and the model's response from the trace's first
+    error, as a share (%) of that step; with the model's errors and the worst comparison."""
+    k, e = trace_cycles(trace_t, trace_err, params.tref)
+    step = e[0] - offset_s
+    if abs(step) < MIN_STEP:
+        raise ValueError(f"trace: a step of {step * 1e12:.2f} ps is too small to compare")
+    model = model_step(params, ratio, e[0], int(k[-1]) + 1, band, vctrl, cp_code, offset_s)[k]
+    gap = np.abs(e - model)
+    worst = int(np.argmax(gap))
+    return dict(pct=float(gap[worst] / abs(step) * 100), cycle=int(k[worst]), model=model)
+
+
+def step_err_pct(trace_t, trace_err, params, ratio, **where):
+    return step_compare(trace_t, trace_err, params, ratio, **where)["pct"]

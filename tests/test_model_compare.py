@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from model.compare import model_step, step_compare, step_err_pct
+from model.params import LoopParams
+
+TREF = 2e-9
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return LoopParams.typical()
+
+
+@pytest.fixture(scope="module")
+def response(typical):
+    return model_step(typical, 31, -170e-12, 200)
+
+
+def grid(n, t0=10.17e-9):
+    return t0 + TREF * np.arange(n)
+
+
+def test_own_response_gives_zero(typical, response):
+    assert step_err_pct(grid(200), response, typical, 31) == pytest.approx(0, abs=1e-6)
+
+
+def test_twice_the_error_gives_about_a_hundred(typical, response):
+    trace = 2 * response
+    trace[0] = response[0]
+    assert step_err_pct(grid(200), trace, typical, 31) == pytest.approx(100, abs=3)
+
+
+def test_slower_trace_is_caught_where_it_lags(typical, response):
+    trace = np.concatenate([[response[0]], response[:-1]])
+    res = step_compare(grid(200), trace, typical, 31)
+    assert 1 < res["pct"] < 10
+    assert res["cycle"] > 0
+
+
+def test_other_ratio_differs(typical, response):
+    assert step_err_pct(grid(200), response, typical, 32) > 0.5
+
+
+def test_offset_shifts_the_settling_point(typical):
+    shifted = model_step(typical, 32, -170e-12, 500, offset_s=5e-12)
+    assert shifted[0] == pytest.approx(-170e-12, abs=1e-18)
+    assert shifted[-1] == pytest.approx(5e-12 + typical.static_error(), abs=1e-12)
+    assert step_err_pct(grid(500), shifted, typical, 32, offset_s=5e-12) < 1e-6
+
+
+def test_sparse_trace_on_the_grid(typical, response):
+    keep = np.arange(0, 200, 3)
+    assert step_err_pct(grid(200)[keep], response[keep], typical, 31) < 1e-6
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "length", "off_grid", "backwards", "no_step"])
+def test_garbled_trace_fails(typical, response, mangle):
+    t, e = grid(200), response.copy()
+    if mangle == "nan":
+        e[50] = np.nan
+    elif mangle == "short":
+        t, e = t[:5], e[:5]
+    elif mangle == "length":
+        e = e[:-1]
+    elif mangle == "off_grid":
+        t = t.copy()
+        t[40] += 0.4 * TREF
+    elif mangle == "backwards":
+        t = t[::-1]
+    elif mangle == "no_step":
+        e = e * 0.01
+    with pytest.raises(ValueError):
+        step_err_pct(t, e, typical, 31)

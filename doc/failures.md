@@ -60,9 +60,46 @@ schematic (transistors) unless an entry says otherwise.
   Fix: five units, which keep at least 10% of margin on both the swing and the power.
 - **refbuf edges too slow: 73 ps at typ with three small inverters, 61 ps at slow after upsizing.**
   Fix: four tapered inverters: 39 ps at slow.
-- **refbuf: at start-up with a square input, the first inverter's input reaches 1.83 V** while the
-  coupling capacitor charges (in steady state 1.27 V at fast). Not fixed yet (L8 in the review
-  table).
+- **refbuf: at start-up with a square input, the first inverter's input reached 1.83 V** while the
+  coupling capacitor charged (in steady state 1.27 V at fast), and 1.89 V at fast after a square
+  stopped low for 200 ns and resumed (−0.58 V after a stop high). Cause: with AC coupling and
+  self-bias the gate follows the input's history, and the whole input swing reached it. This entry
+  first read "not fixed yet". Fix: a capacitive divider (0.43 pF in series, 0.54 pF to vss) passes
+  0.44 of the swing to the self-biased first inverter, which keeps the gate within 0.019–1.151 V
+  at fast once the supply is up (refbuf bench, every run).
+- **refbuf: a replica bias for the first gate let it wander 70 mV and take over 70 ns to settle.**
+  Cause: the replica's output resistance (about 7 kΩ) was close to the bias resistor's. Fix:
+  inverter 1 self-biased through 20 kΩ.
+- **refbuf: a pull-down that set the no-input level skewed the 0.3 Vpp sine's duty to 42%.**
+  Cause: it held the gate 12 mV off the threshold against a 67 mV amplitude. Fix: a latch
+  resistor from the second inverter's output back to the gate, whose offset follows the output.
+- **refbuf: the latch resistor at 300 kΩ did not latch at slow** (gate, b and c all at 0.584 V,
+  static_stopped 0). Cause: the loop gain was below 1. Fix: 60 kΩ.
+- **refbuf: later stages reached 1.32–1.36 V at fast** (the old chain, then the driver once the
+  divider was in, and 1.357 V with two more fanout-1 stages). Cause: a stage's gate-drain
+  capacitance kicks its output past the rail while the holding device is still on. Fix: a weaker
+  inverter 3 (1.25/2.0 µm) into a 5/10 µm driver: 1.308 V at fast.
+- **refbuf: a 50 kΩ self-bias for more gain on the sine left the square's duty at 40% for 100 ns
+  after a start at slow** (resume_ok 0). Cause: its 50 ns time constant. Fix: 20 kΩ, with the
+  gain from L = 0.18 µm in inverters 1 and 2.
+- **div4: thin-oxide stress 1.405 / 1.317 / 1.486 V at typ / slow / fast** (refbuf bench,
+  div4_lv_stress_v, the TSPC twisted ring). Cause: when clk fell with y2 at vdd, the stack node
+  under it was kicked to −0.23 V. Fix: a Johnson ring of two static master-slave flip-flops with
+  transmission gates. With clk_d one inverter behind clk_n a storage node floated between its two
+  gates and reached 1.373 V at fast, so clk_d goes through an always-on pass pair instead. Longer
+  devices made it worse (up to 1.377 V). Minimum-width flip-flops gave 1.304 V, and 1.321 V
+  driven from the retimer, whose output dips before it rises. An rhigh input filter (about 9 kΩ)
+  removes the dip: 1.243 / 1.182 / 1.300 V.
+- **div4 in TSPC could not be brought within 1.32 V.** With a 10 kΩ rhigh input filter it still
+  reached 1.473 V at fast, with the stage-2 clocked nmos at minimum width 1.472 V, and with every
+  device at minimum width and MOS capacitors on the dynamic nodes 1.313 V but a period of 3.71 ns
+  in place of 8 ns. Cause: d rising while clk is high kicks the floating pmos stack node, and the
+  capacitors that stop it slow the minimum stages below 500 MHz. Fix: div4 is a static
+  master-slave Johnson ring (review row B3).
+- **The retimer reaches 1.499 V at fast** (refbuf bench's retimer-driven deck, stack device xm7,
+  node n1 at −0.245 V). Twenty TSPC variants were run: a clock filter, the clocked nmos moved or
+  narrowed and MOS capacitors on n1, x and qb gave 1.311 V at fast, but the chain then gave no fb
+  edge at typ. Not fixed (review row B4, signoff/pending).
 
 ### bias, cp, pfd, lf (bias and pumpcheck benches)
 - **Pump dn current grew 9% from vctrl 0.3 to 0.6 V.** Cause: DIBL in the lv nmos at L = 1 µm.
@@ -95,6 +132,33 @@ schematic (transistors) unless an entry says otherwise.
 - **Reset stage as nor(y, rst): runt up pulses (0.7 V peak) and −26 fC in phase.** Cause: the
   series-pmos stage is too slow for the switches' gate load. Fix: dropped.
 
+### PFD and pump (pump bench)
+- **Static error +13.6 ps at slow /32 with the PFD as it was** (pump bench, nominal run), and
+  +28 ps in the loop's settling run. Cause: the PFD opened the up side's idle switch one inverter
+  before it closed the output switch. In that gap (about 75 ps at slow) the up source charged its
+  drain node by about 90 mV, and near vdd − 0.3 V the pmos cascode left saturation and lost part
+  of the charge. The switches' thresholds also follow vctrl, so the pulse widths moved with vctrl
+  (+72 ps/V at slow). Fix: each side drives its output switch and its idle switch from one signal
+  and a copy delayed by about 0.5 kΩ into 50 fF (make before break at both edges), so each pulse
+  end is the midpoint of two complementary edges: +1.1 / +5.8 ps at slow, at most 5.8 ps nominal
+  at every corner.
+- **Reordering the old PFD's inverter chains so the output switch closes first** gave up to
+  +21 ps at typ and reversed the slope between corners. Break-before-make at both edges made
+  pulses narrower than the delays, so the pump never switched near lock. Neither kept.
+- **A first make-before-break drive with about 1 kΩ delays left the idle switches on near
+  lock.** Cause: the and/nand window (pulse width less the delay) was too short for their gates
+  to swing. Fix: about 0.5 kΩ delays and a 3 µm pull-down that trims the dn pulse to the up pulse.
+- **The pump bench stopped at one reference edge at slow** ("time step too small" at the bias
+  block's start-up sensor npn, after "temperature limiting function received NaN" at the
+  operating point), with trap or gear and with other tolerances. Fix: a maximum step of 1.5 ps
+  (2 ps failed).
+- **The VCO at rest as the vctrl load gave a singular matrix at its reference npn's internal
+  base.** Fix: the bench cuts the varactor network behind vctrl out of the vco cell and ties the
+  tank ends to vcc.
+- **The charge a cycle moved by 0.3–0.6 fC in the first cycle after a 40 ps offset step.** Cause:
+  a one-sided pulse moves the replica node by I·t / 1 pF, and the replica buffer takes about 10 ns
+  to pull it back. Fix: steps of ±15 ps, each held two cycles, the second measured.
+
 ### divider chain (divider bench)
 - **Chain operating point fails ("timestep too small").** Cause: a TSPC chain has no unique
   operating point. Fix in the divider bench: vdd ramps over 50 ps with vcc on.
@@ -111,7 +175,8 @@ schematic (transistors) unless an entry says otherwise.
   at its operating point** (this block alone). Cause not separated. Fix: one Nx = 10 device over
   one rppd ten units wide.
 - **With cml2cmos's first inverter driving a 12/6 µm output inverter, clk4 reached only 1.0 V of
-  1.14 V at slow.** Fix: a 6/3 µm inverter between them and a 16/8 µm output inverter.
+  1.14 V at slow.** Fix: a 6/3 µm inverter between them and a 16/8 µm output inverter (since
+  changed to 8/4 and 20/10 µm with the coupled node biased from vcc, below).
 - **TSPC charge sharing in stage 1 made cells 4–5 miscount at long clock phases.** Fix: the clocked
   pmos next to the output node.
 - **The retimer sampled on clk4's falling edge, where its input changes (4.6% margin).** Fix: the
@@ -130,7 +195,39 @@ schematic (transistors) unless an entry says otherwise.
   q's pull-up at 3.5 µm and x2 resized: 4.37 GHz, still short of the 4.8 GHz target (a
   fanout-of-4 delay is about 109 ps there). At 4.5 GHz q's pull-down stack no longer takes q below
   about 0.4 V within the clock's high half, and widening that stack loaded y1 and the clock and
-  lowered the limit to 4.0 GHz. Not fixed.
+  lowered the limit to 4.0 GHz. Not fixed. The pull-down stack is now 2.5 µm and the output
+  inverter 4/2 µm, and the divider bench measures the limit both with the ideal pulse and with
+  the real cml2cmos clock (below).
+- **The F5 margin printed −251.5 ps at fast beside a right count.** Cause: cmos2cml drives only
+  mod_n and modin_p rests at vcc, so modin_p − modin_n rests at 0 V and its zero crossings were
+  noise (about 14 in each idle clk4 period at fast). Fix: the bench judges r2n against cell 2's
+  own vref, sampled at cell 2's own clock pair: 96.0 ps at fast, 98.6 ps at typ.
+- **The level shifter needed about 5 ns after vdd rose before the chain divided.** Cause: the
+  coupled node was biased from inverter 1's own output, which is 0 V at the operating point. Fix:
+  the node is biased from vcc (150 and 49 kΩ, 0.245·vcc), which is up there.
+- **/31 counted 35 in every period at typ with a 0.6 ns level-shifter bias.** Cause: the /31
+  pattern's 300 ps long phase moved the coupled node and left a 34 ps clk4 low pulse that cell 3
+  missed. Fix: the bias from vcc through about 37 kΩ (3.8 ns with the coupling capacitor).
+- **Cell 4 missed its swallow from 4.6 GHz at slow (ideal clock).** Cause: cell 3's 2/1 µm output
+  inverter, which is cell 4's clock. Fix: 4/2 µm.
+- **The retimer's clock wire load was counted twice** (3.5 fF on clk and 1.5 fF more under its
+  internal nodes). Fix: the 1.5 fF removed.
+- **Slow: clk4's duty drifts from 80% to 64% over 10 ns and the chain does not divide**
+  (`make bench B=divider CORNER=slow`). Cause: the CMOS inverters run at their bandwidth limit at
+  slow (fanout-of-4 delay 89 ps against 64 ps at typ), so the coupled node's start offset of about
+  50 mV moves the duty by tens of percent. Driven from an ideal 1 V square, each inverter roughly
+  doubled a duty error at 4 GHz. More or larger inverters, a differential or DC-coupled level
+  shifter and a passive duty loop did not fix it (the passive loop held the duty at 47–49% on a
+  regular clock but broke /31 at typ). Not fixed (L4).
+- **Slow: cells 3 and 4 count 8 instead of 7 under the real clock at 4.0 GHz.** Cause: q rises more
+  than 110 ps after the clock edge, x2 reaches only 0.61 V by the next one, and m stays set a
+  second cycle. With 50 ps clock edges the ideal-pulse test fails at 4.0 GHz too. Variants of q's
+  pull-up, y1, qb, x2 and a local clock buffer each broke the modulus hand-over between cells 3
+  and 4. Not fixed (L4).
+- **A level shifter with its pair at 0.8 mA stopped the typ chain run at 3.09 ns** ("Timestep too
+  small" at the bias block's start-up sensor xqs), as did a toggle deck with a 1 mA tail. Not
+  fixed: a level shifter drawing more than the 0.5 mA tail from ib_c2c needs that sensor made
+  robust first, or a reference of its own.
 - **In the whole PLL, bias and the divider chain had no operating point** ("temperature limiting
   function received NaN", trouble at the bias core's npn): it converged with cmos2cml's bias pin
   fed by a resistor instead of the bias block's hv pmos source.
@@ -196,3 +293,77 @@ schematic (transistors) unless an entry says otherwise.
     ref to yr 40–47 ps). Fix: the retimer's output is 8/4 µm like refbuf's, the fitted divider's
     edge matches it, and the check is made on the flip-flops' outputs, with up − dn printed
     beside it.
+- **The model's step against the typ settling trace missed by 22–24% of the step (limit 20%).**
+  Cause: the first comparison (−170 ps) moved −118 fC where Icp·175 ps is 25 fC, and the next
+  cycles gave an effective 220, 155 and 145 µA, because hold was released about 10 ns after vdd
+  rose while the bias block was still starting (the pump's current is 3.4× at 10 ns and settles
+  by about 50 ns at typ). Fix: the loop bench releases hold no earlier than 60 ns after vdd rises
+  in its fitted runs and 32 ns in its transistor runs.
+
+## Model, noise and logic benches
+
+### model (model bench)
+- **The loop's bandwidth read 7.8–9.9 MHz against the 3–6 MHz window** (old filter, codes 5 and
+  4, typ and slow), where the hand estimate had given 4.8–5.1 MHz. Cause: the PFD and pump give
+  1.6–2.6 times the DC pump current as charge per second of error near lock (the PFD's timing
+  gain near zero is about 1.3, and the pump's edges add about 1.25×). Fix: the model uses the
+  measured charge-against-error curve, and the filter and code were chosen from it (L7).
+- **The filter and code were chosen twice.** Cause: the PFD's output drive changed under the first
+  choice, and code 4 then gave 3.93–5.99 MHz (fast /32 at 5.994). Fix: the same filter at code 2
+  for both ratios, checked at every corner.
+- **The divider delay deck found one feedback edge.** Cause: it counted from 3 ns, and the old
+  level shifter needed about 5 ns to settle. Fix: the trace starts at 12 ns.
+- **The model bench broke when the divider bench's deck function changed its signature.** Fix:
+  the model bench writes its own divider deck.
+- **Started at the loop bench's preset vctrl, the model began 9 MHz off its own lock point and
+  missed the trace by 31%.** Cause: the loop bench's probe has the real tank loads and the vco
+  bench's table does not. Fix: each is compared at its own lock point.
+- **The reset pulse read from v(up) failed once up became the idle switch's drive.** Fix: the reset
+  pulse is the output switches' on-time (upb low and dn high).
+- **A fast model run stopped in the divider deck** ("Timestep too small" at the bias block's
+  start-up npn xqs, 4 ns in) while the divider's cells were being changed. Rerun, it passed, and
+  it passes at 1.25 and 1 ps steps. Not changed.
+
+### noise (vconoise bench and the jitter estimate)
+- **The VCO's phase noise at 1 MHz was two thirds FM from its tuning ladder** (vconoise at typ:
+  −97.0 dBc/Hz of −95.2, fom_db 174.6 against the 176 dB stretch). Cause: the 1 pF tap filters
+  left the ladder's thermal and flicker noise (about 16 kΩ at t4) on the varactor gates. Fix: tap
+  filters of 10 pF (82 µm squares). The vconoise bench has not been rerun on that netlist.
+- **The kick response paired crossings one apart** (every offset read near π). Cause: the kicked
+  copy's first crossing in the record fell on the other side of the record's start. Fix: each
+  kicked crossing is paired with the nearest reference crossing of the same direction, and a pair
+  over a quarter period apart is refused.
+- **The device-noise parse read nothing for some devices.** Cause: ngspice names a device's
+  sources with spaces and prints the contributions in V/√Hz. Fix: only each device's total is
+  read and squared, and the devices must add up to the total within 2%.
+- **The first ISF read 1.52 rms, twice the expected size.** Cause: q_max took twice the
+  differential swing. Fix: q_max = C_node·A_diff, so an ideal tank's −sin gives 0.707.
+- **The divider's edge-jitter deck had no operating point at slow** ("temperature limiting function
+  received NaN"). Fix: the bias pins from 100 and 50 µA sources, and the retimer's own supply
+  rising 20 ps after the operating point.
+- **A retimer node that sagged before its edge read a 233 ps ramp**, which raised the stage's
+  figure. Fix: the ramp is at most twice a straight ramp at the crossing's slew.
+- **The plot's filter run wrote numbers into its header.** Cause: wrdata without wr_vecnames. Fix:
+  the deck sets wr_singlescale and wr_vecnames.
+- **Jitter at slow with the pump's DC current as the loop's gain put fc at 1.48 MHz** against
+  3.9–4.3 MHz from the model bench. Fix: the plot's run takes the model bench's fitted parameters.
+- **jitter_ps is not measured at slow.** Cause: in the divider's edge-jitter deck cml2cmos's second
+  inverter swings only −0.02 to 0.49 V at 4 GHz, so no feedback edge comes. Not fixed (L4): the
+  model bench leaves jitter_ps unprinted there.
+
+### control logic (logic bench)
+- **The sel32, reference-off and register cases read "locked" right after a restarting write.**
+  Cause: the bench polled the state sampled before the write took effect, and with the reference
+  stopped the clk_ref4 domain keeps its last state. Fix: each case waits for the state to leave
+  LOCKED before it waits for lock again.
+- **The search's settle was shorter than 0.1 µs** (72 ns between the band's change and the
+  window). Cause: the count lags the Gray pair's sample by three clk_ref4 cycles and the band
+  output by one. Fix: the settle timer runs 17 cycles, CLOSE 14.
+- **With the band override set, a reference loss or a loss of lock went back to the search**,
+  which would measure the override band in every compare and could set cal_fail. Fix: one reopen
+  path in seq, which goes to CLOSE on the written band when the override is set.
+- **A copy of the tree could not import `benches` under cocotb.** Cause: cocotb_tools.runner hands
+  its own sys.path to the simulator as PYTHONPATH, overriding extra_env. Fix: runner.py puts the
+  tree's root on sys.path itself.
+- **The lock detector's fault patch applied with fuzz 2** after a comment in its context was
+  reworded. Fix: the patch was regenerated and applies with `patch -F0`.

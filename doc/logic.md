@@ -1,11 +1,13 @@
 # Control logic
 
-The control logic is SystemVerilog in `rtl/` (not built yet), clocked by clk_ref4 (125 MHz, the
+The control logic is SystemVerilog in `rtl/`, clocked by clk_ref4 (125 MHz, the
 reference divided by 4). It contains the start-up sequencer `seq`, the binary band search
 `search`, the lock and loss-of-lock detector `lockdet`, the frequency monitor `freqmon`, the
-register block `regs` and the top `pll_ctrl`. The only asynchronous inputs are the feedback
+register block `regs` and the top `pll_ctrl`, with `fbcount` (the feedback's Gray count and its
+copy), `refwatch` (the reference watchdog) and `rstsync`. Its ports, registers and sequence are in
+the register manual (doc/registers.md). The only asynchronous inputs are the feedback
 counts (Gray coded, two flip-flops) and rst_n (asynchronous assert, synchronous release). The
-pump DAC's default code follows sel32 only (5 for /31, 4 for /32), with a register override.
+pump DAC's default code follows sel32 only (code 2 for both ratios today), with a register override.
 
 Closing the loop, the sequencer releases the PFD's hold and the ladder tap (loop_open) in the
 same reference period, after a reference edge and its feedback edge have both passed, so that

@@ -2,9 +2,8 @@
 
 The loop bench (`benches/loop.py`, bench `loop` in signoff) judges the closed loop at one corner,
 /31 and /32 as ngspice processes side by side. The whole loop on transistors costs about 4.7 ms
-a time step at typical on the 8-core machine that ran the figures below, and it settles to within
-1 ps of its static error in about 0.44 µs (the settling run below), so a run to 0.52 µs is about
-416,000 steps or 33 minutes a ratio. That is over the specification's 30 minutes a corner, so
+a time step at typical on the 8-core machine that ran the figures below, and a run of 0.5 µs after
+the release, long enough to settle, is about 400,000 steps or 31 minutes a ratio. That is over the specification's 30 minutes a corner, so
 the bench uses the specification's two-run form, and each figure names its run. `make
 lock-whole` runs the whole loop on transistors instead.
 
@@ -12,28 +11,36 @@ lock-whole` runs the whole loop on transistors instead.
 
 Every run starts in the state that the start-up sequencer leaves after the band search. The band
 and the lock vctrl come from a probe of the VCO with its real loads, and the pump DAC's code from
-sel32 (5 for /31, 4 for /32). loop_open stays low, so the ladder tap leaves vctrl alone, and vctrl
+sel32 (code 2 for both ratios). loop_open stays low, so the ladder tap leaves vctrl alone, and vctrl
 and the filter's C1 node are preset at the lock point with the PFD held in reset (hold high). The
 pump's sources run into the replica branch meanwhile. hold is released half a reference period
 before the first comparison's feedback edge, after the previous reference and feedback edges have
-both passed, so the first comparison is the stated error.
+both passed, so the first comparison is the stated error. The release also waits for the bias
+block: after vdd comes up the pump's mirrors charge for tens of nanoseconds (at typical its
+current is 3.4 times its final value at 10 ns and 1.12 times at 20 ns), so hold is released no
+earlier than 60 ns in the fitted runs and 32 ns in the transistor runs, whose every nanosecond
+costs about 4 s of CPU.
 
 Two corrections are taken from a held run, in which hold is never released:
 - vdd rises from 0 at the start of each run, and the PFD's and the pump's power-up glitch puts
   about 50 fC on vctrl (+17 to +30 mV within 0.3 ns). vctrl is preset below its target by the
   step that the held run measured.
 - The held run's frequency error must be under 5 MHz. When it is not, vctrl is preset again from
-  it (the fitted runs are run again, up to three times). Each ten-cycle run measures its own
-  frequency error before its release, which must be under 5 MHz.
+  it and the held run is run again (fitted runs up to three times, transistor runs twice). The
+  transistor run is repeated rather than shifted because the chain's first swallows follow the
+  oscillator's start, and a 9 mV correction moved every feedback edge by four VCO cycles (typical
+  /32). Each ten-cycle run measures its own frequency error before its release, which must be
+  under 5 MHz.
 
 ## Runs
 
 | run | blocks | length | what it gives |
 |---|---|---|---|
-| probe | VCO, divider chain, output buffer and serializer input; vctrl through 4.6 kΩ | 3 ns at each band, then 3 vctrl points | band, lock vctrl and Kvco, the fitted oscillator's f(vctrl) |
-| held, fitted | as the settling run, hold never released | 14 ns | power-up step, frequency error, release edge, refbuf's delay |
-| held, transistors | every block on transistors, hold never released | 20 ns | the same, and the VCO cycles in every feedback period from the chain's start |
-| settling | bias, refbuf, PFD, pump and filter on transistors; oscillator and dividers fitted (`benches/standins.sp`) | 0.52 µs from −170 ps (feedback leading) | start_err_ps, phase_err_ps |
+| probe | VCO, divider chain, output buffer and serializer input; vctrl through 2.25 kΩ | 3 ns at each band, then 3 vctrl points | band, lock vctrl and Kvco, the fitted oscillator's f(vctrl) |
+| held, fitted | as the settling run, hold never released | 66 ns | power-up step, frequency error, release edge, refbuf's delay |
+| held, transistors | every block on transistors, hold never released | 40 ns | the same, and the VCO cycles in every feedback period from the chain's start |
+| settling | bias, refbuf, PFD, pump and filter on transistors; oscillator and dividers fitted (`benches/standins.sp`) | 0.5 µs after the release, from −170 ps (feedback leading) | start_err_ps, phase_err_ps, the trace for step_err_pct |
+| model blocks | the model bench's pump, tap, filter and PFD decks | short | the model of the settling run (below) |
 | ten-cycle, lag and lead | every block on transistors | 10 reference cycles from +80 ps and from −80 ps | counts, first comparison, pump charge, power_mw |
 
 The fitted divider's output edge matches the retimer's (about 25 ps through 300 Ω), because the
@@ -47,10 +54,11 @@ PFD's timing depends on its input edges (doc/failures.md, attempt 5).
 | phase_err_ps | settling | largest \|fb − ref\| over the last 20 reference cycles |
 | power_mw | ten-cycle, lag | both supplies over the last four cycles, the output buffer loaded by the serializer's input |
 | `*_first_err_*`, `*_first_ff_ref/fb/net_*` | every released run | the first comparison's error and the low widths of the PFD's flip-flop outputs (yr, yf) and their difference |
-| `*_first_up/dn/updn_net_*` | every released run | the same at the PFD's buffered outputs up and dn |
+| `*_first_up/dn/updn_net_*` | every released run | the on-times of the pump's output switches (upb low, dn high) and their difference |
 | `held_preset_ferr_*`, `ten_*_preset_ferr_*` | held, ten-cycle | frequency error of the preset (MHz) |
 | `ten_*_charge_*` | ten-cycle | the pump's net charge into the filter over the ten comparisons, C1·ΔV(C1) + C2·ΔV(vctrl) at the typical capacitances |
 | `ten_correction_ok_*` | ten-cycle | 1 when the lagging run's charge exceeds the leading run's |
+| step_err_pct | settling | largest gap between the model's errors and the settling run's, in % of the step |
 
 start_err_ps is printed only when the first comparison's flip-flop net width equals its error
 within 10 ps. phase_err_ps is printed only when, besides, both ten-cycle runs count N VCO cycles
@@ -58,9 +66,21 @@ in every feedback period, their first comparisons pass the same 10 ps test, thei
 and a lead of 80 ± 20 ps, their presets are within 5 MHz, and their charges differ with the
 correcting sign. Judging the difference of the two charges cancels whatever both runs share.
 
-The net width is taken on the flip-flops' outputs because the output buffers shorten a narrow
-pulse more than a wide one: up − dn grows about 1.1 times the error (+19 ps at +170 ps with ideal
-edges), while the flip-flops' difference stays within 5 ps. Both are printed.
+The net width is taken on the flip-flops' outputs because the PFD's drive stretches the output
+switches' on-times (the make-before-break windows), so their difference grows faster than the
+error, while the flip-flops' difference stays within 5 ps of it. Both are printed.
+
+## Model comparison
+
+After the settling runs the bench builds the loop model at the corner from the model bench's
+decks: the pump's DC currents, the ladder tap, the filter's fit, and each ratio's
+charge-against-error curve at its lock vctrl and code. The oscillator is the settling run's
+fitted polynomial in every band and t_div is 0, because the settling run's dividers are fitted
+stand-ins. The time model then starts closed at its own lock point in the settling run's band,
+with its first comparison at the trace's first error, and step_err_pct is the largest gap over
+the trace's comparisons as a share of that error (doc/model.md). It prints step_err_N_pct for
+each ratio and step_err_pct for the row, and writes the trace and the model side by side to
+`model_step_N.csv`. No complete run has printed it yet, so it is not in the results below.
 
 ## Results (schematic, noiseless)
 

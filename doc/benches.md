@@ -1,0 +1,398 @@
+# Benches
+
+Every bench is a Python script in `benches/` that writes plain ngspice decks (or, for the logic,
+runs Icarus through cocotb), measures the records with `pllmeas` or `model`, and prints its
+figures on stdout as `name = number`, with comment lines that start with `#`. Per-run detail
+goes to stderr. A bench exits non-zero when a simulation fails or a record is cut short, and a
+figure it cannot measure is left unprinted, so its row reads "not measured" rather than passing.
+
+The sign-off benches (vco, loop, model, pump, vconoise, logic) are listed in
+`signoff/newtxpll.toml` and run through signoff, which writes the corner's models, temperature and
+supplies to `$SIGNOFF_HEADER` and the cells to `$SIGNOFF_NETLIST`:
+
+    signoff sim signoff/newtxpll.toml BENCH --corner typ|slow|fast --out build/BENCH/CORNER
+
+The block benches (divider, refbuf, bias, pumpcheck, outbuf) have no rows of their own and are
+run by hand in the same environment with the cells named in the Makefile:
+
+    make bench B=BENCH CORNER=typ|slow|fast
+
+which writes `build/BENCH/CORNER`. Every figure below is from the schematic (transistors, kit
+models, estimated wire loads) unless it is marked as a model figure. None is from an extracted
+layout, and none of the noiseless runs gives random jitter.
+
+## vco
+
+The VCO (cells vco and coil) runs at every band and at nine vctrl points from 0.3 V to
+vdd − 0.3 V. vctrl is driven from a DC source through 2.25 kΩ (the filter resistor), ib_vco comes from a 200 µA bench
+source standing in for the bias block, and the tank carries the coil and a transistor stand-in
+of the divider's and the output buffer's input followers (`benches/vco_load.inc`). Each run is
+2.5 ns with 1 ps steps, and the frequency is the least-squares fit of the rising zero crossings
+of the differential tank voltage over the second half. Band 4 at mid-window is run again at
+−40 and 125 °C for the drift. Two ngspice processes each hold half the runs in one deck.
+
+| figure | meaning |
+|---|---|
+| fmin_ghz, fmax_ghz | lowest and highest frequency over every band and vctrl |
+| overlap_pct | least overlap of adjacent bands, in % of the narrower band |
+| kvco_b0_ghz_v … kvco_b7_ghz_v | chord Kvco across the middle point of the window, per band |
+| kvco_spread_pct | largest spread of the local Kvco over the window's middle 60%, over the bands |
+| drift_mhz | frequency spread of band 4 at mid-window over −40 °C, the corner's temperature and 125 °C |
+| power_mw | VCO power from vcc and vdd at band 4, mid-window |
+
+The bench also writes `tuning.csv` (band, vctrl, f_ghz) in its run folder, which `make lock`
+plots as doc/tuning.png.
+
+## loop
+
+The loop bench is described in doc/loop.md: its start, its runs, its figures and their judgement.
+It also compares the model with its settling run (step_err_pct, doc/loop.md and doc/model.md).
+
+## model
+
+The model bench measures each block at the corner from the schematic, fits the sampled loop
+model to them (doc/model.md) and prints the loop's figures for both ratios. It runs one ngspice
+deck at a time on the corner's header and netlist.
+
+| deck | what it gives |
+|---|---|
+| model_pump_dc | bias block and pump, steady up and steady down at every code, vctrl held at vdd/2: the DC current of each code |
+| model_tap | bias block and pump with loop_open high, the filter on vctrl, 0 and 10 µA into vctrl: the ladder tap's voltage and resistance |
+| model_lf | the lf cell alone, an AC current into vctrl, 1 GΩ bias: R, C1 and C2 by a least-squares fit of Y = sC2 + sC1/(1 + sRC1) |
+| model_vco | the vco bench's deck, 8 bands at 9 vctrl points and each band at the tap voltage |
+| model_pfdN_e | PFD and pump at the ratio's code and landing vctrl, fed by the bias block, feedback late by e = −170, −60, −15, 0, 15, 60 and 170 ps: the net charge a cycle, and the reset pulse from the in-phase run |
+| model_div32 | the divider chain and bias block from a 16 GHz tank stand-in: the tank-to-feedback delay, traced edge by edge from 12 ns (used for both ratios) |
+
+The landing band is the band whose tap frequency lies nearest N·fref, as the band search ends, and
+the landing vctrl is the root of that band's tuning spline. bw_mhz and pm_deg come from the
+linear loop at that point with the pump's small-signal gain at the static error. lock_us comes
+from the logic's cold start in Icarus around the time model (logic bench), and jitter_ps from the
+noise sources measured by `model/noise.py` at the /32 landing point. When those sources cannot be
+measured, jitter_ps is left unprinted, so the jitter row fails as not measured. This is the case
+at slow, where the divider's edge-jitter deck gives no feedback edge (L4 in the review table).
+The fitted parameters are written to `params_31.json` and `params_32.json` in the run folder.
+
+| figure | meaning |
+|---|---|
+| bw_mhz, pm_deg | closed-loop −3 dB bandwidth and phase margin of the sampled loop, once a ratio |
+| lock_us | cold start from the register write to lock, model with the logic, once a ratio |
+| jitter_ps | integrated jitter at the output, 10 kHz to 100 MHz, an estimate from device noise, once a ratio |
+| land_band_N, land_vctrl_N_v, kvco_N_ghz_v | landing band, vctrl and Kvco of ratio N |
+| icp_N_ua, icp_gain_N_ua | DC pump current at the ratio's code, and the PFD and pump's charge a second of error at the static error |
+| static_err_N_ps, reset_N_ps | zero of the charge curve, and the output switches' on-time in phase |
+| bw_margin_N_mhz, pm_margin_N_deg, lock_margin_N_us, jitter_margin_N_ps | distance to the nearer limit (3 and 6 MHz, 55°, 12 µs, 1.5 ps) |
+| r_ohm, c1_pf, c2_pf, lf_misfit_pct | the filter as fitted, and the fit's misfit (at most 1%) |
+| v_tap_v, r_tap_ohm, t_div_ps, fmin_ghz, fmax_ghz, cpu_s | tap, divider delay, tuning range and the bench's CPU time |
+
+Results (model fitted to schematic block runs, code 2 for both ratios):
+
+| corner, ratio | bw_mhz | pm_deg | lock_us | jitter_ps (estimate) | band, vctrl (V) | pump gain (µA) | DC Icp (µA) |
+|---|---|---|---|---|---|---|---|
+| typ /31 | 3.821 | 62.18 | 6.324 | 0.289 | 3, 0.5298 | 222.75 | 120.56 |
+| typ /32 | 4.162 | 62.53 | 6.324 | 0.284 | 4, 0.7107 | 247.65 | 120.56 |
+| slow /31 | 3.814 | 62.75 | 6.324 | not measured | 5, 0.4855 | 191.80 | 107.56 |
+| slow /32 | 3.561 | 62.65 | 6.324 | not measured | 6, 0.6430 | 197.37 | 107.56 |
+| fast /31 | 5.358 | 62.63 | 6.324 | 0.237 | 0, 0.7120 | 347.59 | 134.95 |
+| fast /32 | 5.526 | 62.69 | 6.324 | 0.237 | 2, 0.6922 | 340.44 | 134.95 |
+
+Runs: `signoff sim signoff/newtxpll.toml model --corner C --out build/model/final_C`, and at typ
+again on the final netlists (`--out build/model/check_typ`) with the same figures to the table's
+last digit. t_div is 259.3 / 335.7 / 205.7 ps at typ / slow / fast. lock_us is the same
+everywhere because the sequencer's timers and lock windows set it, not the loop. The bench takes
+249–276 s of CPU a corner, about 70 s of it in the noise runs.
+
+## pump
+
+The pump bench finds the static phase error under mismatch and the reference spur. Each deck
+holds the bias block (its HBT blocks' pins on resistors near 0.95 V), the PFD, the pump at the
+ratio's code with loop_open low, the filter, and the VCO's vctrl load. That load is the VCO's own
+varactor network cut out of the vco cell (feeds, varactors, tap ladder, coupling capacitors, wire
+loads) with the tank ends tied to vcc, because an oscillating VCO would need 1.25 ps steps. A 0 V
+source between the pump and the filter reads the pump's current. vctrl and the filter's C1 node
+start at the corner's lock point (band and vctrl from the loop bench's VCO probes, typed into
+the bench). ref and fb are squares with 60 ps edges through 400 Ω, about refbuf's and the
+retimer's output inverters, and hold is released 0.5 ns before the first edge. The bench runs
+with a 1.5 ps maximum step (at 2 ps every slow run stopped at the bias block's start-up npn).
+
+After one warm-up cycle at zero offset, fb is offset by −15 ps and then +15 ps, each for two
+cycles with the second measured, and the static error is the zero of the line through the two
+(offset, net charge a cycle) points, measured at the PFD's pins. A run fails when the line's
+residue exceeds 5% of the charge span or its slope is under 50 µA, which would mean a dead zone
+or a pump that never switches. When the zero lies beyond ±15 ps a second deck searches ±15 ps
+around it. The decks of one sample differ only in source values and initial conditions, so they
+draw the same mismatch devices (tests/test_pumpbench_mismatch.py). Both ratios run side by side.
+
+The spur is measured in the nominal run at slow only. The second deck adds four cycles at the
+found offset, and V1 is the 500 MHz component of vctrl at the VCO pin over two whole cycles,
+fitted with an offset and a straight drift. Kvco is the chord of two 2.5 ns VCO runs at the lock
+band, ±50 mV about the lock point. The spur is 20·log10(Kvco·V1 / (2·fref)).
+
+| figure | meaning |
+|---|---|
+| spe_31_ps, spe_32_ps | static error, fb − ref at zero net charge (positive when fb lags) |
+| spe_ps | the one of the two farther from zero (the judged value of each sample) |
+| gain_31_ua, gain_32_ua | slope of the net charge against the offset |
+| ripple_N_uv, kvco_N_ghz_per_v, spur_N_dbc | V1, Kvco and the spur of ratio N (slow, nominal run) |
+| spur_dbc | the worse ratio's spur |
+
+Results (schematic, `signoff sim signoff/newtxpll.toml pump --corner C --samples 20 -j 1 --out
+build/pump/C`, seeds 1 to 20, codes 5 for /31 and 4 for /32):
+
+| corner | nominal spe /31, /32 (ps) | row value, mean ∓ 3σ (ps) | gain /31, /32 (µA, nominal) |
+|---|---|---|---|
+| typ | −5.55, −3.19 | −18.47 / +10.62 | 251, 259 |
+| slow | +1.10, +5.77 | −14.28 / +25.23 | 226, 220 |
+| fast | −4.01, −4.95 | −14.33 / +6.42 | 350, 332 |
+
+The spur at slow is −87.55 dBc (/32, V1 60.2 µV, Kvco 0.696 GHz/V) and −94.82 dBc (/31). These
+runs were made before the default code became 2 for both ratios, and the bench has not been rerun
+at code 2. A corner takes 265–309 s of CPU with `-j 1` (about 13 s a sample, two ngspice runs),
+about 2.5 minutes of wall time. Without `-j 1` signoff runs several samples at once.
+
+## vconoise
+
+The vconoise bench estimates the VCO's phase noise at its /32 lock point from its impulse
+sensitivity function and its device noise. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so every figure is an estimate.
+
+1. A probe runs every band at vctrl 0.45 V and vdd − 0.45 V, and the band whose interpolated
+   vctrl for 16.0 GHz lies nearest mid-window is the lock point, as the band search picks it.
+2. At the lock point Kvco is taken from a 20 mV step, and each sub-varactor pair's sensitivity
+   from 2 µA injected into both of its channel nodes.
+3. A 5 ns cycle run gives the node voltages over the last cycles, the HBTs' mean temperature
+   rise, the supply power and the tank swing.
+4. The kick run holds two copies of the VCO with coil and loads in one transient, so their time
+   steps match and numerical error cancels. 32 kicks of 2 fC go into tank_p of the second copy,
+   0.8 ns apart plus 0.618 of a period, so the phases spread over the cycle. The ISF is
+   Γ = Δφ·q_max/Δq with q_max = C_node·A_diff and C_node = 2/(ω0²·L_diff), fitted with five
+   harmonics.
+5. At 24 points along the cycle the circuit is frozen at the cycle's voltages: tank_p and tank_n
+   on sources, every other swinging node held at DC alone through 1 kH, and the HBTs with
+   self-heating off at their transient temperature rise. The self-heating is switched off because
+   a held Vbe with the instantaneous power's rise would move the collector current about twofold.
+   `.noise` at f0 gives each device's short-circuit noise currents at both tank nodes and their
+   sum, which are weighted by Γp(x) and Γn(x) = Γp(x + π) and averaged over the cycle:
+   L = mean(S)/(4·q_max²·Δω²).
+6. The frozen analysis cannot see noise on the slow tuning nodes, so that path is added: `.noise`
+   of Σ k_i·(0.5·v(vp_i) + 0.5·v(vn_i) − v(t_i)) over 10 kHz to 100 MHz, L_fm = S/(2f²).
+7. FOM = −L(1 MHz) + 20·log10(f0/1 MHz) − 10·log10(P/1 mW).
+
+| figure | meaning |
+|---|---|
+| fom_db | figure of merit at 1 MHz offset |
+| feff_db, ceiling_gap_db | effective noise factor from FOM = 176.8 + 20·log10(Q) − 10·log10(F_eff) with Q = 10, and the gap to the 196.8 dB ceiling (equal at Q = 10) |
+| l_1mhz_dbc_hz | phase noise at 1 MHz |
+| isf_rms, isf_dc | the ISF's rms and mean |
+| f0_ghz, power_mw | the lock point's frequency and the VCO's supply power |
+
+Results (schematic, estimates, `signoff sim signoff/newtxpll.toml vconoise --corner C --out
+build/vconoise/C`, with the 1 pF tap filters):
+
+| corner | band, vctrl | fom_db | l_1mhz_dbc_hz | feff_db | isf_rms |
+|---|---|---|---|---|---|
+| typ | 4, 0.714 V | 174.58 | −95.17 | 22.22 | 0.762 |
+| slow | 6, 0.649 V | 174.62 | −94.72 | 22.18 | 0.760 |
+| fast | 2, 0.687 V | 174.09 | −95.04 | 22.71 | 0.759 |
+
+At typ 66% of the noise at 1 MHz was FM from the tuning ladder, which led to the 10 pF tap
+filters now in circuits/vco.sp. The bench has not been rerun on them. It takes about 50 s of CPU
+a corner.
+
+## logic
+
+The logic bench runs the control logic (`rtl/`, top pll_ctrl) in Icarus through cocotb. Python
+drives clk_ref4 and the feedback div4's Gray pair around the time model (`model.timeloop.Loop`
+with `LoopParams.typical()`) in 8 ns steps, so the logic's controls close a loop. Every model
+case also compares each search window's count with the feedback edges applied. A feedback edge
+that falls on the same femtosecond as a clk_ref4 edge moves 1 fs either way at random (seeded),
+as a synchroniser would resolve it. The logic has no analog corner and runs once.
+
+| case | what it does | checks |
+|---|---|---|
+| reset | reset before any clock, with clk_ref4, after release with clk_fb4 stopped, all 8 addresses read, 100 cycles after en, reset asserted again while running | no X or Z on band, cp_code, sel32, loop_open, hold, en and rdata, and the reset levels |
+| cold_start_31, cold_start_32 | from reset, one CTRL write, div4 states 1 and 3 | lock within 12 µs (flag, and phase within 40 ps), the model's band, the default code, landing ≥ 0.05 V inside the window, STATUS, RELOCKS, BAND and CP read back, window counts exact |
+| cal_fail | /32 with the VCO 1.5 GHz low, /31 1.5 GHz high | FAIL, cal_fail, parked on band 7 and band 0 with the loop held open |
+| temperature_ramp | /32 locked, drift −40 MHz/µs to −300 MHz | lock held until vctrl reaches its upper end, lost after, re-search to a higher band, relock, lol sticky, RELOCKS = 1 |
+| residual_offset | /32 locked, drift ramped to leave exactly 20 MHz once vctrl rests at its end | every window reads 256 ± 1, lock lost only after the residual is reached, relock, RELOCKS = 1 |
+| sel32_write | /31 locked, sel32 written 1, then a BAND write | hold and loop_open high within 2 cycles and before sel32 changes, relock at /32, the BAND write restarts too, RELOCKS stays 0 |
+| reference_off | /32 locked, reference off for 1 µs, then back | hold and loop_open within 120 ns and held, search on return, relock within 12 µs, lol set and cleared by writing 1 |
+| registers | reset values, writes to read-only registers and bits, strobes, band and pump overrides, en low | as listed |
+| monitor_locked | /32 locked, mon_start, 65.5 µs | mon_done, no flag, MON = 32768 ± 1, loop undisturbed |
+| monitor | 64 pll_ctrl instances with Verilog feedback clocks at ±0.2% and ±0.05%, 4 start phases, 4 div4 power-up states | MON is the floor or ceiling of 32768·(1 + offset), mon_done, flag exactly when \|MON − 32768\| > 40 |
+| synthesis | Yosys with read_slang, synth, check -assert | no error, no latch |
+
+| figure | meaning |
+|---|---|
+| failures, cases | failed checks over all cases, and the cases run |
+| unknown_outputs | outputs X or Z after reset |
+| mon_flag_020_pct, mon_flag_005_pct | share of ±0.2% and ±0.05% monitor runs that set the flag |
+| lock_us_N, band_N, vctrl_land_N | cold start of ratio N (model with logic) |
+| relock_us_ramp, relock_us_sel32, relock_us_reference | relock times of the three cases |
+| residual_lol_us, watchdog_ns | loss of lock after the residual is reached, and reference stop to hold |
+
+Results (model with logic, `make logic`, that is `signoff sim signoff/newtxpll.toml logic --out
+build/logic/run`): failures 0 of 12 cases, unknown_outputs 0, mon_flag_020_pct 100,
+mon_flag_005_pct 0, lock_us 6.324 µs for both ratios (band 3 at 0.530 V and band 4 at 0.711 V),
+relock 5.80 / 5.82 / 5.87 µs, residual_lol_us 3.06 µs and watchdog_ns 92 at the bench's 8 ns
+sampling. The bench takes about 22 s on one core.
+
+## divider
+
+The divider bench runs the transistor divider chain (`circuits/divchain.sp` on bias,
+div23_cml, cml2cmos, cmos2cml, div23_tspc and retime). Two chain decks run side by side: /32 with
+the tank at 16.0 GHz and sel32 high, and /31 at 15.5 GHz with sel32 low. The tank is a
+differential sine centred at vcc, 0.5 V a side, through 50 Ω a side. The bias block feeds the
+four bias pins (en through 1 kΩ, its other outputs loaded as in the PLL). vcc and the bias block
+are on at the operating point and vdd steps up over 10 ps at t = 0, so the CMOS side starts from
+an arbitrary state. fb drives `benches/div_fbload.inc`.
+
+Every fb period whose first rising edge comes after 1.5 ns is counted in input cycles. The
+modulus return (F5) is followed edge by edge in /31: a rise of cell 3's modout, the clk4 rise
+before it, cell 2's output fall before that and the modin pulse after it. modin is judged as
+cell 2 sees it, r2n against cell 2's own vref, sampled at the rises of cell 2's own clock pair
+that make its output rise. Each pulse must start after one such instant and before the next,
+and end after that one and before the one after it, and the margin is the least of those four
+distances.
+
+Cell 3's toggle limit is found on two copies of cells 3 to 5, one dividing by 7 and one by 8.
+In the main figure they are clocked as in the chain, from a cell 2 at /2 driven by a cell 1
+stand-in (a 0.16 V sine a side through 500 Ω), then cml2cmos, with cmos2cml and the retimer on
+cell 3's modout. The second figure clocks them from a pulse with 25 ps edges through 50 Ω. The
+clock is raised from 3 GHz in 0.25 GHz steps until a copy divides wrong, and the limit is then
+bisected four times (16 MHz). A plain bisection is not used, because at slow the count fails in
+bands.
+
+| figure | meaning |
+|---|---|
+| count_min_31, count_max_31, count_min_32, count_max_32 | least and greatest count over every fb period from 1.5 ns (whole numbers when every period is within 0.05 of one) |
+| f5_margin_ps | least F5 margin over the /31 pulses (negative when a pulse is caught by no instant or by two) |
+| f5_delay_ps | longest delay from cell 2's output fall to the modin pulse it causes |
+| cell3_fmax_ghz, cell3_fmax_pulse_ghz | highest clock at which both copies divide right at every step, with the real clock and with the pulse |
+| retime_margin_pct | least distance of a modout change from the retimer's clk4 rises, in % of the shortest clk4 period |
+| c2c_duty_pct | clk4's duty in /32 over whole periods |
+| tank_to_fb_ps_31, tank_to_fb_ps_32 | mean delay from the tank rise that causes an fb rise to that rise |
+| power_mw | the chain's power from vcc and vdd in /32, bias block excluded, fb load included |
+
+After printing every figure the bench exits non-zero when either ratio is not counted right in
+every period, because the other figures then describe a chain that does not divide.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| count /31, /32 | 31, 32 | does not divide | 31, 32 |
+| f5_margin_ps (f5_delay_ps) | 98.6 (275.6) | not meaningful | 96.0 (222.4) |
+| cell3_fmax_ghz, cell3_fmax_pulse_ghz | 4.828, 5.578 | 3.594, 4.000 | 5.922, 7.594 |
+| retime_margin_pct | 34.7 | not meaningful | 25.3 |
+| c2c_duty_pct | 48.6 | 54.5 | 50.2 |
+| tank_to_fb_ps_31, _32 | 253.8, 257.7 | none valid | 199.8, 206.0 |
+| power_mw | 21.80 | 21.26 | 23.35 |
+
+Runs: `make bench B=divider CORNER=C` (schematic). The slow run exits non-zero. A corner takes
+1.7 to 3.2 minutes of wall time on two cores.
+
+## refbuf
+
+The refbuf bench drives ref_in from a 50 Ω source. `ref` carries the PFD's clock input stand-in
+(5 fF) and a transistor div4 whose outputs carry 2 fF each. refbuf and div4 have their own
+supplies. The square swings 0 to the corner's vdd with 50 ps edges.
+
+| run | input | supply | length |
+|---|---|---|---|
+| startup | 50% square from 0.5 ns | ramps 0 to vdd in 1 ns | 48 ns |
+| early | 50% square from 0 ns | ramps from 20 to 40 ns | 88 ns |
+| sine | 0.3 Vpp sine | steady | 48 ns |
+| stop_high, stop_low | 8 cycles, held high or low for 200 ns (10 time constants), then 12 cycles | steady | about 240 ns |
+| duty40, duty60 | 40% and 60% square | steady | 48 ns |
+| noinput | 0 V | ramps 0 to vdd in 1 ns | 40 ns |
+
+Further decks run div4 behind refbuf from each of its four start states and at 600 MHz, and
+behind the retimer's output. The thin-oxide terminals are read from the netlist: every
+sg13_lv_nmos and sg13_lv_pmos line of `.subckt refbuf` and `.subckt div4` gives d, g, s and b,
+all four are saved, and the largest |v(i) − v(j)| over every device and run is printed. Edges,
+duty and delay are taken over the last 8 cycles. Delay is from the source's rising mid crossing
+to ref's rising vdd/2 crossing. Static means ref stays within 10% of vdd of one rail over the
+last 20 ns (no input) or over the second half of each stop.
+
+| figure | meaning |
+|---|---|
+| max_lv_stress_v, div4_lv_stress_v | largest thin-oxide terminal voltage in refbuf and in div4 over the refbuf runs |
+| div4_runs_lv_stress_v | the same in div4 over its own runs |
+| gate1_min_v, gate1_max_v, gate1_outside_v | the first gate's range with the supply up, and how far it leaves the rails |
+| rise_ps, fall_ps, edge_ps | ref's 20–80% edges, worst of the sine and startup runs |
+| delay_sine_ps, delay_square_ps | input to ref delay |
+| duty_sine_pct, duty_square_pct, duty_in40_pct, duty_in60_pct | ref's duty for each input |
+| power_mw, div4_power_mw | refbuf's and div4's power |
+| div4_ok, div4_states_ok, div4_fmax_ok, div4_fb_ok, resume_ok | 1 when div4 divides (every start state, 600 MHz, behind the retimer) and ref resumes after a stop |
+| static_noinput, static_stopped | 1 when ref rests at a rail with no input and while stopped |
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| max_lv_stress_v | 1.2451 | 1.1789 | 1.3078 |
+| div4_lv_stress_v | 1.2427 | 1.1819 | 1.2996 |
+| gate1_min_v, gate1_max_v | 0.014, 1.097 | 0.012, 1.047 | 0.019, 1.151 |
+| rise_ps, fall_ps | 32.85, 33.45 | 48.22, 48.99 | 24.10, 23.91 |
+| delay_sine_ps, delay_square_ps | 437.8, 217.2 | 567.1, 309.0 | 324.2, 155.1 |
+| duty_sine_pct | 51.36 | 51.55 | 51.29 |
+| power_mw | 0.111 | 0.091 | 0.155 |
+
+Runs: `make bench B=refbuf CORNER=C` (schematic). gate1_outside_v is 0 and every flag is 1 at
+every corner. A corner takes about 2.5 minutes, one ngspice at a time.
+
+## bias
+
+The bias bench loads the bias block with the charge pump and with stand-ins of the HBT blocks'
+bias pins (`benches/pump_loads.inc`, diode-connected npn13G2 with emitter degeneration, pins near
+0.95 V). The pump is held in a steady up state and then a steady down state at code 4 with vctrl
+at vdd/2, so Icp is its output current. The filter resistor is taken out of the lf cell and
+measured alone. The same decks run again at −40 and 125 °C for the temperature spread, and a 1 µs
+ramp of vdd, vcc and en gives the start-up time.
+
+| figure | meaning |
+|---|---|
+| icp_ua, icp_up_ua, icp_dn_ua | pump current at code 4, mean magnitude and each side |
+| icp_ref_ua | the pump reference current |
+| rfilt_ohm, icpr_mv | the filter resistor, and Icp·R at the corner |
+| icpr_cold_mv, icpr_hot_mv, icpr_spread_pct | Icp·R at −40 and 125 °C, and the spread of the three |
+| ib_vco_ua … ib_cp_ua | every bias output |
+| pin_max_v | highest voltage of an HBT block's bias pin |
+| power_mw | the bias block's power from vdd, vcc and en |
+| startup_us | time for icp_ref and ib_vco to reach 90% of their final value, worst of the three temperatures |
+
+Run: `make bench B=bias CORNER=C`.
+
+## pumpcheck
+
+The pumpcheck bench runs the PFD and the pump with ideal 20 µA bias currents
+(`benches/pump_bias.inc`). ref and fb come from pulse sources through 1 kΩ with 30 ps edges at
+500 MHz, and vctrl is held by a voltage source at 0.6 V, so the charge is the integral of its
+current.
+
+| figure | meaning |
+|---|---|
+| icp_up_ua, icp_dn_ua | pump current at code 4, steady up and down, vctrl 0.6 V |
+| mismatch_lo_pct, mismatch_mid_pct, mismatch_hi_pct, mismatch_pct | (Iup − Idn)/mean at 0.3 V, 0.6 V and vdd − 0.3 V, and the worst magnitude |
+| reset_up_ps, reset_dn_ps, reset_ps | on-times of the output switches in phase (upb low, dn high), cycles 4 to 7, and their mean |
+| zero_charge_fc, lead_charge_fc, lag_charge_fc | net charge a cycle in phase, and with ref leading and lagging by 100 ps |
+| lead_sign_ok | 1 when lead > zero > lag and lead > 0 > lag |
+| static_offset_ps | ref lead at zero net charge, interpolated and refined by one more run |
+
+With the PFD's make-before-break drive, up and dnb drive the idle switches inside the output
+switches' window, so the pulses are read on upb and dn, the output switches' gates. Their on-time
+is the reset pulse that the model uses.
+
+Run: `make bench B=pumpcheck CORNER=C`.
+
+## outbuf
+
+The outbuf bench drives the output buffer from a differential 16.1 GHz sine centred at vcc
+through 50 Ω a side, at both ends of the tank's swing (0.4 and 0.6 V a side). The buffer drives
+the serializer's clock input (`benches/serdes_load.sp`) and is biased by 100 µA into its ib pin.
+Each figure is the worse of the two swings. The bias pin's voltage goes to stderr as a check of
+the 1.0 V rule.
+
+| figure | meaning |
+|---|---|
+| swing_mv | least single-ended peak at out_p and out_n from each side's mean |
+| duty_pct, duty_err_pct | duty of the differential output, and its distance from 50% |
+| power_mw | vcc supply and bias pin |
+
+Run: `make bench B=outbuf CORNER=C`.
