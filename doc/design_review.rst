@@ -138,7 +138,7 @@ corner. The benches and their figures are described in doc/benches.md.
        first period at typ and fast.
      - Divider bench by hand (every period printed). On the new chain the loop bench's typ ten-cycle
        runs count 31 and 32 in every period (``signoff sim signoff/newtxpll.toml loop --corner
-       typ``). Fast has not been rerun.
+       typ``), and at fast likewise (CI, commit c4dde10).
    * - L6
      - The F5 return-loop margin printed −251.5 ps at fast beside a right count
      - medium

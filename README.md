@@ -4,8 +4,9 @@ newtxpll is the transmit clock PLL of a 31/32 Gb/s half-rate serializer, in IHP'
 BiCMOS kit. From a 500 MHz reference it multiplies by 31 or 32 (register `sel32`) to 15.5 or
 16.0 GHz. It is an integer-N charge-pump loop with an LC VCO of npn13G2 and a 3-bit switched bank,
 a CML/TSPC divider, and a loop whose bandwidth is held nearly constant by construction. Circuits
-are hand-written ngspice SPICE, one block a file in `circuits/`, benches are in `benches/`, and
-the measurement code is the Python package `pllmeas/`.
+are hand-written ngspice SPICE, one block a file in `circuits/`, the control logic is
+SystemVerilog in `rtl/`, the loop model is Python in `model/`, benches are in `benches/`, and the
+measurement code is the Python package `pllmeas/`.
 
 ```
  ref_in ─►[refbuf]─ref─►[pfd]─up/dn─►[cp + replica + DAC]─vctrl─►[lf]─┐                 vcc 2.5 V
@@ -22,91 +23,120 @@ through cap_cmim, whose gates sit on staggered taps of a ladder with a diode-con
 device at its foot, so the tuning curve is straightened and tracks the threshold. The pump's
 reference current is a bandgap-type voltage over an rppd resistor of the filter resistor's
 width, so Icp·R is a flat voltage times a ratio of like resistors. The pump's 3-bit DAC default
-follows `sel32` (code 5 for /31, 4 for /32), not the band (doc/ports.md).
+follows `sel32` (code 2 for both ratios), not the band (doc/ports.md).
 
-At typical the loop has Icp = 136.3 µA at code 4 and 144.0 µA at code 5 (bias and pumpcheck
-benches), R = 4.59 kΩ, C1 = 40.4 pF, C2 = 2.70 pF, and Kvco = 0.996 GHz/V at the /32 lock point
-and 0.965 GHz/V at the /31 one (loop bench probe). The crossover Icp·R·Kvco/(2π·N) is then
-3.10 MHz (/32) and 3.28 MHz (/31), which puts the closed-loop −3 dB near 1.55·fc, 4.8–5.1 MHz. That
-is a hand estimate; the model that judges the bandwidth row is not built yet.
+The control logic (`rtl/`, SystemVerilog, doc/registers.md) starts the PLL, finds the band by a
+binary search with a neighbour compare, closes the loop, watches lock and runs the frequency
+monitor. The loop's bandwidth and margin come from a sampled z-domain model (`model/`, doc/model.md)
+fitted to block simulations at each corner. The PFD and pump give 1.6 to 2.6 times the pump's DC
+current of charge per second of phase error near lock (the PFD's make-before-break drive and the
+switching edges), so the model measures that charge-against-error curve, and the filter
+(R 2.25 kΩ, C1 90.9 pF, C2 5.52 pF) and the pump code were chosen from it.
 
 ## Results
 
-Every figure is from the schematic (transistors, with estimated wire loads and junction areas);
-nothing here comes from an extracted layout or from the model, neither of which exists yet. Runs
-are noiseless, so the phase errors are deterministic, never random jitter. The corners are typ
-(tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT) and fast (ff,
-1.26/2.625 V, −40 °C, bcs).
+Each figure names its source: the model (fitted to schematic block runs at the corner), or the
+schematic (transistors with estimated wire loads and junction areas). Nothing here comes from an
+extracted layout. Transient runs are noiseless, so their phase errors are deterministic, never
+random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
+The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
+and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
+.ci/run) on commit c4dde10 (2026-12-22, 33 min of spec runs on 8 cores shared with other work); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
+--corner C`.
 
 ### Locked rows
 
-| row | limit | typ | slow | fast | run |
+| row | limit | typ | slow | fast | source, bench |
 |---|---|---|---|---|---|
-| range_low: vco.fmin_ghz | ≤ 15.4 GHz | 14.55 | 13.98 | 15.17 | vco bench |
-| range_high: vco.fmax_ghz | ≥ 16.1 GHz | 17.16 | 16.49 | 17.85 | vco bench |
-| band_overlap: vco.overlap_pct | ≥ 20% | 43.7 | 31.6 | 52.0 | vco bench |
-| lock_start: loop.start_err_ps (/31, /32) | ≥ 150 ps | 170.3, 170.3 | 171.0, 171.0 | 169.9, 169.9 | loop bench, settling run |
-| lock_typ, lock_corners: loop.phase_err_ps (/31, /32) | ≤ 40 ps | 0.68, 9.03 | not printed (12.29, 28.71 in the settling run): the transistor divider does not divide at slow | 1.02, 1.62 | loop bench, settling run, confirmed by the ten-cycle transistor runs |
-| power: loop.power_mw (/31, /32) | ≤ 100 mW | 47.29, 47.43 | — | 49.81, 49.93 | loop bench, ten-cycle transistor run |
+| lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.98 | 15.17 | schematic, vco |
+| highest frequency of the highest band (GHz) | ≥ 16.1 | 17.16 | 16.49 | 17.85 | schematic, vco |
+| least overlap of adjacent bands (%) | ≥ 20 | 43.65 | 31.65 | 52.02 | schematic, vco |
+| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.78 | — | schematic ripple and measured Kvco, pump |
+| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | schematic, pump |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | 0.289, 0.284 | not measured (pending) | 0.237, 0.237 | model estimate, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 3.821, 4.164 | 3.814, 3.562 | 5.360, 5.527 | model, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 62.18, 62.53 | 62.75, 62.65 | 62.63, 62.69 | model, model |
+| cold start to lock, both ratios (µs) | ≤ 12 | 6.324 | 6.324 | 6.324 | model with the logic in Icarus, model |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 9.90, 12.21 | not measured (pending) | 2.75, 3.13 | schematic, loop |
+| start error of the transistor loop (ps) | ≥ 150 | 170.1 | 170.38 | 170.0 | schematic, loop |
+| transistor against model step response, /31 and /32 (%) | ≤ 20 | 4.43, 3.99 | 8.56, 9.21 | 1.55, 1.55 | schematic and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 47.76, 47.96 | — | — | schematic, loop |
+| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
+| logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model, logic |
+| monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model, logic |
+| logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
-The loop rows come from one run of the loop bench at each corner with this commit's circuits
-(`make bench B=loop CORNER=...`); doc/loop.md explains the runs and gives their other figures.
-Rows not listed here are on `signoff/pending` with their reasons.
+Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. At slow the
+transistor divider does not divide (review row L4), so the loop's transistor runs and the divider's
+edge-jitter run give nothing there: lock_corners and jitter stay open at slow. The jitter estimate
+at slow with the divider's typical figure in its place is 0.38 ps (/32, `make noise-plot`,
+doc/phase_noise.png).
+
+### Model figures at each lock point (model bench)
+
+| figure | typ /31 | typ /32 | slow /31 | slow /32 | fast /31 | fast /32 |
+|---|---|---|---|---|---|---|
+| landing band, vctrl (V) | 3, 0.530 | 4, 0.711 | 5, 0.486 | 6, 0.643 | 0, 0.712 | 2, 0.693 |
+| Kvco at the landing point (GHz/V) | 1.023 | 1.039 | 1.069 | 1.001 | 1.030 | 1.120 |
+| pump DC current, code 2 (µA) | 120.6 | 120.6 | 107.6 | 107.6 | 135.0 | 135.0 |
+| pump gain near lock, charge per second of error (µA) | 222.8 | 247.7 | 191.8 | 197.4 | 347.7 | 340.6 |
+| static error where the gain is taken (ps) | −10.31 | −5.22 | −6.36 | +2.24 | −6.96 | −7.16 |
+| PFD reset pulse (ps) | 144.0 | 144.2 | 185.7 | 185.8 | 112.5 | 112.5 |
+| filter R (Ω), C1, C2 (pF) | 2254, 90.92, 5.521 | 2254, 90.92, 5.521 | 2515, 100.0, 6.074 | 2515, 100.0, 6.074 | 2021, 81.82, 4.969 | 2021, 81.82, 4.969 |
+| divider delay (ps) | 259.3 | 259.3 | 335.7 | 335.7 | 205.7 | 205.7 |
+| bandwidth (MHz), margin to 3–6 | 3.821, 0.821 | 4.164, 1.164 | 3.814, 0.814 | 3.562, 0.562 | 5.360, 0.640 | 5.527, 0.473 |
+| phase margin (°) | 62.18 | 62.53 | 62.75 | 62.65 | 62.63 | 62.69 |
+| jitter, an estimate (ps) and its largest source | 0.289, reference buffer 203 fs | 0.284, reference buffer 210 fs | not measured | not measured | 0.237, reference buffer 181 fs | 0.237, reference buffer 184 fs |
 
 ### Block benches
 
-These figures belong to no locked row. They come from `make bench B=... CORNER=...`, run on
-2026-12-22 for vco, pumpcheck, bias and divider and on 2026-12-21 for outbuf and refbuf, whose
-circuits have not changed since.
+These figures belong to no locked row. They come from `make bench B=... CORNER=...` on this
+commit's circuits (schematic), except where a row names another run.
 
 | bench | figure | typ | slow | fast | budget |
 |---|---|---|---|---|---|
-| vco | Kvco at mid-window, band 0 / band 7 (GHz/V) | 0.920 / 1.302 | 0.830 / 1.151 | 0.982 / 1.398 | ≈ 0.9 |
 | vco | Kvco spread over the window's middle 60%, worst band (%) | 14.8 | 23.9 | 18.4 | ±10% (missed, doc/failures.md) |
 | vco | drift at band 4, mid-window, −40 → 125 °C (MHz) | 15.3 | 20.4 | 3.7 | ≤ 40 (F9) |
-| vco | power (mW) | 2.94 | 2.62 | 3.20 | ≤ 15 |
-| bias | Icp at code 4 (µA) | 136.3 | 121.3 | 152.8 | ≈ 135 |
-| bias | Icp·R_filter at the corner / −40 °C / 125 °C (mV) | 625.7 / 621.4 / 634.1 | 623.6 / 609.2 / 623.6 | 627.4 / 627.4 / 651.1 | ±8% over all (F2) |
+| vconoise | FOM at 1 MHz, an estimate (dB) | 177.39 | 177.44 | 177.24 | ≥ 176 (stretch) |
 | bias | Icp·R spread (%) | 2.0 | 2.3 | 3.8 | ±8 |
-| bias | power (mW) | 1.86 | 1.99 | 1.93 | ≤ 2 |
 | pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%) | 1.46 | 1.82 | 1.30 | ≤ 2 |
-| pumpcheck | PFD reset pulse, mean of up and dn (ps) | 111.1 | 146.4 | 86.1 | 80–150 |
-| pumpcheck | static offset: ref lead for zero net charge (ps) | −2.6 | +5.0 | −6.1 | ≤ 10 systematic (F8) |
+| pumpcheck | PFD reset pulse, output switches' on-time (ps) | 144.0 | 185.7 | 112.4 | 80–150 (missed at slow) |
+| pumpcheck | static offset, ref lead for zero net charge (ps) | −4.0 | +4.9 | −8.4 | ≤ 10 systematic (F8) |
 | outbuf | least single-ended peak into the serializer's input at 16.1 GHz (mV) | 341.4 | 341.1 | 333.0 | ≥ 300 |
-| outbuf | duty error, differential (%) | 0.009 | 0.006 | 0.013 | ≤ 2 |
-| outbuf | power (mW) | 20.0 | 18.9 | 21.2 | ≤ 25 |
-| refbuf | 20–80% edges at ref, rise / fall (ps) | 27.4 / 24.6 | 39.1 / 35.7 | 19.9 / 18.0 | ≤ 60 |
-| refbuf | duty from a 0.3 Vpp sine (%) | 49.2 | 49.4 | 49.0 | 40–60 |
-| refbuf | power (mW) | 0.083 | 0.074 | 0.106 | ≤ 1 |
-| divider | count_31 / count_32 (input cycles a fb period) | 30.997 / 32.002 | no count: fb shows 2 edges (L4) | 31.001 / 32.001 | 31 / 32 (F5) |
-| divider | cell 3 (TSPC) highest toggle frequency, ideal clock (GHz) | 6.125 | 4.367 | 7.961 | ≥ 4.8 at slow (missed) |
-| divider | F5 return loop: delay and printed margin (ps) | 257 / 112.2 | — | 558 / −251.5 (L6: the count is right) | window 124–372 |
-| divider | retimer setup/hold margin (% of the clk4 period) | 36.7 | — | 26.1 | ≥ 25 |
-| divider | cml2cmos duty at 4 GHz (%) | 52.3 | — | 51.3 | 45–55 |
-| divider | power, chain (mW) | 21.6 | — | 23.1 | ≤ 24 + 2 + 2 + 7 |
+| refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.245 / 1.243 | 1.180 / 1.182 | 1.308 / 1.300 | ≤ 1.32 |
+| refbuf | 20–80% edges at ref, rise / fall (ps) | 34.8 / 34.7 | 50.5 / 50.6 | 25.7 / 25.0 | ≤ 60 |
+| refbuf | power (mW) | 0.112 | 0.091 | 0.155 | ≤ 1 |
+| divider | VCO cycles in every fb period, /31 and /32 | 31, 32 | does not divide (L4) | 31, 32 | 31, 32 |
+| divider | cell 3 toggle limit on the real cml2cmos clock / on an ideal pulse (GHz) | 4.83 / 5.58 | 3.59 / 4.00 | 5.92 / 7.59 | ≥ 4.8 at slow (missed) |
+| divider | F5 return loop: delay and margin (ps) | 275.6 / 98.6 | — | 222.4 / 96.0 | window 124–372 |
+| divider | retimer setup/hold margin (% of the clk4 period) | 34.7 | — | 25.3 | ≥ 25 |
+| divider | power, chain (mW) | 21.8 | 21.3 | 23.4 | ≤ 24 + 2 + 2 + 7 |
+| logic | cold start to lock, both ratios (µs, model with logic) | 6.32 | — | — | ≤ 12 (aim 9.5) |
 
-The outbuf duty is measured on out_p − out_n. Single-ended, about each output's own mean, it is
-45.1 / 48.4 / 43.9%, from the waveform's flat top and sharper bottom.
+The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3). The
+retimer still reaches 1.499 V across a device at fast (review row B4, on `signoff/pending`).
 
 ## Set-up, the main job and the tests
 
 On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff` command:
 
-    make setup      # Debian packages (ngspice, python3-venv) and .venv from requirements.txt
+    make setup      # Debian packages (ngspice, iverilog, yosys, python3-venv) and .venv
     make lock       # the main job: the loop bench at typical and the vco bench at every corner,
                     # through `signoff sim`; writes doc/lock_transient.png and doc/tuning.png
     make test       # pytest, then `signoff run` whole on each configuration in signoff/
 
-`make lock` took 4 min 27 s on 8 cores (2026-12-22) and wrote both plots. `.ci/run` installs what it uses, runs `make
-test` and prints `signoff/pending`. A block bench at one corner is `make bench B=vco|divider|bias|
-pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast`.
+The logic bench needs Icarus Verilog with SystemVerilog (`-g2012`) and a Yosys with `read_slang`
+built in (its synthesis case); Debian's yosys package may lack the latter. `.ci/run` installs what
+it uses, runs `make test`, prints `signoff/pending` and its wall time and core-minutes. Other
+targets: `make logic` (the logic bench, about 20 s), `make noise-plot` (doc/phase_noise.png at
+slow), and `make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast` for a
+block bench at one corner.
 
-`make lock-whole` runs the whole loop on transistors at typical, both ratios side by side, from
-the settling run's start to 0.3 µs (`benches/loop.py --whole`), and plots doc/lock_whole.png. On
-2026-12-22 it took 21 min 15 s (4.5–4.6 ms a step) and both ratios locked. /31 started from
-−168.7 ps and ended with 2.52 ps as the largest error over the last 20 reference cycles, and /32
-started from −170.8 ps and ended with 15.56 ps, still settling (its mean error 13.8 ps, where the
-settling run reaches 9 ps by 0.52 µs). The power was 47.27 and 47.41 mW.
+`make lock-whole` runs the whole loop on transistors at typical, both ratios side by side, to
+0.3 µs (`benches/loop.py --whole`), and plots doc/lock_whole.png. It was last run on 2026-12-22
+with the previous filter (R 4.59 kΩ, C1 40.4 pF), pump codes and PFD: 21 min 15 s, /31 from
+−168.7 ps to 2.52 ps and /32 from −170.8 ps to 15.56 ps, still settling. It has not been run on
+this commit's circuits.
 
 ## Sign-off
 
@@ -122,14 +152,15 @@ lists the parts not built yet. The project writes no check of its own for what s
 | path | what |
 |---|---|
 | circuits/*.sp | the leaf blocks, one subcircuit a file, and `pll.sp`, `divchain.sp`, which join them |
-| benches/ | the benches, bench-only loads and the behavioural stand-ins (`standins.sp`) |
-| pllmeas/ | measurement code: edges, frequency, phase error, band overlap, power, duty, spice logs |
-| tests/ | pytest tests of the measurement code (inputs in `tests/cases/`) and the planted circuit fault (`tests/faults/`) |
+| rtl/*.sv | the control logic, top `pll_ctrl` |
+| model/ | the loop model: block figures, the sampled z-domain loop, the time model, the step comparison, the noise estimate |
+| benches/ | the benches (`logic/` holds the cocotb bench), bench-only loads and the behavioural stand-ins (`standins.sp`) |
+| pllmeas/ | measurement code: edges, frequency, phase error, band overlap, power, duty, pump charge, spice logs |
+| tests/ | pytest tests of the measurement and model code (inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | `devrun` (a command bench at one corner by hand) and `plots.py` |
-| doc/ports.md | ports, levels, bias currents and conventions of every block |
-| doc/loop.md | the loop bench: its runs, figures and results, and how the loop was closed |
-| doc/logic.md | the control logic's description and rules (not built yet) |
+| scripts/ | `devrun` (a command bench at one corner by hand), `plots.py`, `noise_plot.py` |
+| doc/ports.md, doc/registers.md | ports of every block; the logic's ports, registers and sequence |
+| doc/loop.md, doc/benches.md, doc/model.md, doc/logic.md | the loop bench, every other bench, the model, the logic's rules |
 | doc/failures.md | each design failure: symptom, cause, fix |
 | doc/design_review.rst | the review table: each finding, its severity, fix and the test or run that covers it |
-| doc/tuning.png, doc/lock_transient.png, doc/lock_whole.png | VCO tuning at three corners, the loop bench's runs at typical and the whole loop on transistors at typical (schematic) |
+| doc/*.png | tuning at three corners, the lock transient at typical with the model, the whole loop on transistors (previous circuits) and phase noise by source at slow |

@@ -84,28 +84,29 @@ each ratio and step_err_pct for the row, and writes the trace and the model side
 
 ## Results (schematic, noiseless)
 
-One run of the loop bench at each corner with the circuits of this commit (`make bench B=loop
-CORNER=...`). The phase errors are deterministic, never random jitter.
+The loop bench's runs in CI (`signoff run signoff/newtxpll.toml`, commit c4dde10), one at each
+corner. The phase errors are deterministic, never random jitter.
 
 | figure | typ /31 | typ /32 | slow /31 | slow /32 | fast /31 | fast /32 |
 |---|---|---|---|---|---|---|
-| band, DAC code | 3, 5 | 4, 4 | 5, 5 | 6, 4 | 0, 5 | 2, 4 |
-| Kvco at the lock point (GHz/V, probe) | 0.965 | 0.996 | 0.979 | 0.797 | 0.930 | 1.006 |
-| start_err_ps (settling) | 170.3 | 170.3 | 171.0 | 171.0 | 169.9 | 169.9 |
-| first comparison, flip-flop net − error (ps) | −1.4 | −1.4 | −5.7 | −5.7 | +2.0 | +2.0 |
-| phase_err_ps (settling) | 0.68 | 9.03 | 12.29 (not printed) | 28.71 (not printed) | 1.02 | 1.62 |
-| mean error over the last 20 cycles (ps) | +0.42 | +8.73 | +12.05 | +28.26 | −0.84 | −1.44 |
-| held run's frequency error (MHz) | −7.78 | +7.66 | no division | no division | +4.57 | +3.54 |
-| ten-cycle runs' frequency error (MHz) | +0.17 | −0.99 | — | — | −1.57 | −1.31 |
-| ten-cycle first errors, lag / lead (ps) | +80.9 / −78.9 | +78.7 / −81.1 | — | — | +82.1 / −80.8 | +79.7 / −80.0 |
-| pump charge, lag / lead (fC) | +136.1 / −131.3 | +85.9 / −174.1 | — | — | +140.7 / −152.0 | +134.9 / −139.5 |
+| band, DAC code | 3, 2 | 4, 2 | 5, 2 | 6, 2 | 0, 2 | 2, 2 |
+| Kvco at the lock point (GHz/V, probe) | 0.965 | 0.997 | 0.978 | 0.800 | 0.930 | 1.006 |
+| start error, settling run (ps) | −170.1 | −170.1 | −170.4 | −170.4 | −170.0 | −170.0 |
+| first comparison, flip-flop net width (ps) | −172.7 | −172.7 | −178.3 | −178.4 | −169.1 | −169.1 |
+| settling run's preset frequency error (MHz) | +0.091 | +0.088 | +0.092 | −0.099 | −0.146 | −0.140 |
+| largest error over the last 20 cycles, settling run (ps) | 9.90 | 12.21 | 26.51 (not printed) | 48.44 (not printed) | 2.75 | 3.13 |
+| mean error over the last 20 cycles (ps) | 8.04 | 10.41 | 24.84 | 46.30 | −1.71 | −2.24 |
+| held run's preset frequency error (MHz) | +0.582 | +0.637 | no division | no division | −0.683 | −0.600 |
+| ten-cycle runs' preset frequency error, lag / lead (MHz) | +0.589 / +0.601 | +0.566 / +0.652 | — | — | −0.621 / −0.730 | −0.610 / −0.654 |
+| ten-cycle first errors, lag / lead (ps) | +80.2 / −79.6 | +80.5 / −79.5 | — | — | +80.2 / −80.4 | +79.6 / −80.1 |
+| pump charge, lag / lead (fC) | +138.6 / −90.4 | +131.0 / −105.5 | — | — | +176.0 / −126.8 | +175.3 / −125.1 |
 | VCO cycles a feedback period, ten-cycle runs | 31 | 32 | — | — | 31 | 32 |
-| power_mw (ten-cycle, lag) | 47.29 | 47.43 | — | — | 49.81 | 49.93 |
+| power_mw (ten-cycle, lag) | 47.76 | 47.96 | — | — | 50.35 | 50.52 |
 
 At slow the transistor divider chain does not divide (L4 in doc/design_review.rst), so the held
-run finds two feedback edges and phase_err_ps stays unprinted there. At fast the /31 held run
-counts 32 once, in the chain's second period after start-up (L5), and the release waits for two
-periods that count 31. The bench at typical alone took 4 to 5 minutes (ten-cycle runs 4.7 ms a
+run finds two feedback edges and phase_err_ps stays unprinted there. At slow the settling
+run (fitted dividers) also ends with a standing error of 24.8 and 46.3 ps, so /32 would miss the
+40 ps row there even with a dividing chain. The bench at typical alone took 4 to 5 minutes (ten-cycle runs 4.7 ms a
 step, settling runs 0.9 ms a step).
 
 ## Closing the loop, from behavioural blocks to transistors
