@@ -69,7 +69,7 @@ and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/new
 Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. At slow the
 transistor divider does not divide (review row L4), so the loop's transistor runs and the divider's
 edge-jitter run give nothing there: lock_corners and jitter stay open at slow. The jitter estimate
-at slow with the divider's typical figure in its place is 0.38 ps (/32, `make noise-plot`,
+at slow with the divider's typical figure in its place is 0.363 ps (/32, `make noise-plot` on c4dde10,
 doc/phase_noise.png).
 
 ### Model figures at each lock point (model bench)
