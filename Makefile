@@ -12,12 +12,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
-APT := ngspice iverilog yosys python3 python3-venv
+APT := ngspice iverilog yosys magic python3 python3-venv
 
-.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench clean
+.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
-	@if ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
+	@if ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); fi
 	/usr/bin/python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
@@ -33,9 +33,23 @@ signoff: setup
 	  tail -1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; exit $$rc
 
-test: pytest signoff-dir signoff
+test: pytest signoff-dir layout signoff
 signoff-dir:
 	@mkdir -p build
+
+# the drawn PFD and pump: Magic draws it from the kit's generators, then EXTBlock goes on its rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/pfdcp.gds
+build/gds/pfdcp.gds: layout/pfdcp.tcl layout/extblock.py .venv/ok
+	rm -rf build/layout && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pfdcp.tcl \
+	  < /dev/null > magic.log 2>&1
+	@test -s build/layout/pfdcp.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PY) layout/extblock.py build/layout/pfdcp.gds $@
+
+layout-png: build/gds/pfdcp.gds
+	$(PY) scripts/layout_png.py $< doc/layout.png \
+	  "drawn by layout/pfdcp.tcl (make layout), rendered by scripts/layout_png.py"
 
 lock: setup
 	signoff sim signoff/newtxpll.toml vco --corner typ,slow,fast --out build/tuning
@@ -47,7 +61,7 @@ lock: setup
 	grep -q '^row lock_typ, met' build/lock.log
 
 lock-whole: setup
-	scripts/devrun typ build/lock-whole "$(CELLS_loop)" $(PY) benches/loop.py --whole \
+	scripts/devrun typ build/lock-whole "$(call files,$(CELLS_loop))" $(PY) benches/loop.py --whole \
 	  --t-stop 0.3e-6 | tee build/lock-whole.out
 	$(PY) scripts/plots.py whole doc/lock_whole.png build/lock-whole
 
@@ -58,23 +72,29 @@ logic: setup
 # figure (fs rms, from `scripts/noise_plot.py measure` at typ), said so in the plot's record
 DIVIDER_FS := 81
 noise-plot: setup
-	signoff sim signoff/newtxpll.toml model --corner slow --out build/noise-model
-	scripts/devrun slow build/noise/slow "$(CELLS_loop)" $(PY) scripts/noise_plot.py measure \
+	@# the jitter row is unprinted at slow, so signoff sim ends non-zero; the fitted parameters must be there
+	signoff sim signoff/newtxpll.toml model --corner slow --out build/noise-model || \
+	  test -s build/noise-model/spec/model/slow/params_32.json
+	scripts/devrun slow build/noise/slow "$(call files,$(CELLS_loop))" $(PY) scripts/noise_plot.py measure \
 	  --params build/noise-model/spec/model/slow/params_32.json --divider-fs $(DIVIDER_FS) \
 	  --divider-basis "the typical corner's figure: the divider does not divide at slow"
 	$(PY) scripts/noise_plot.py plot build/noise/slow/noise_sources.json doc/phase_noise.png
 
 bench: setup
-	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(CELLS_$(B))" $(PY) benches/$(B).py
+	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(call files,$(CELLS_$(B)))" $(PY) benches/$(B).py
+
+# devrun reads one file a cell, and pfdcp's schematic instantiates pfd and cp from their own
+PARTS_pfdcp := pfd cp
+files = $(strip $(foreach c,$(1),$(PARTS_$(c)) $(c)))
 
 CELLS_vco := vco coil
 CELLS_vconoise := vco coil
 CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc retime
-CELLS_bias := bias cp lf
-CELLS_pumpcheck := pfd cp lf bias
+CELLS_bias := bias pfdcp lf
+CELLS_pumpcheck := pfdcp lf bias
 CELLS_outbuf := outbuf
 CELLS_refbuf := refbuf div4
-CELLS_loop := bias refbuf pfd cp lf vco coil div23_cml cml2cmos cmos2cml div23_tspc retime div4 outbuf
+CELLS_loop := bias refbuf pfdcp lf vco coil div23_cml cml2cmos cmos2cml div23_tspc retime div4 outbuf
 
 clean:
 	rm -rf build

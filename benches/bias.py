@@ -2,10 +2,10 @@
 """bias: the bias block loaded by the charge pump and by stand-ins of the other blocks.
 
 Schematic (transistors) at one corner: $SIGNOFF_HEADER gives the corner's models, temperature
-and supplies, $SIGNOFF_NETLIST the cells bias, cp and lf. The HBT blocks' bias pins are loaded by
-benches/pump_loads.inc (diode-connected npn13G2 with emitter degeneration, pins near 0.95 V); the
-pump takes icp_ref and ib_cp itself and is held in a steady up state and then a steady down state
-at code 4 with vctrl = vdd/2 (mid-window), so Icp is its output current.
+and supplies, $SIGNOFF_NETLIST the cells bias, pfdcp and lf. The HBT blocks' bias pins are loaded
+by benches/pump_loads.inc (diode-connected npn13G2 with emitter degeneration, pins near 0.95 V);
+the pump takes icp_ref and ib_cp itself. Its PFD holds it on up and then down at code 4 with
+vctrl = vdd/2 (mid-window), by a long reference lead and lag, so Icp is its output current.
 
 R_filter is the lf cell's rppd resistor, taken out of the lf subcircuit in $SIGNOFF_NETLIST and
 measured alone at the same corner and temperature. The same decks are rerun at -40 C and 125 C
@@ -34,12 +34,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from pllmeas import header_at_temp, log_values, single_instance, spread_pct, up_down_mean  # noqa: E402
 from pllmeas.bench import BenchError, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.pfdcp import held_control, held_currents, held_sources  # noqa: E402
 
 # HBT-block pins: (name, nominal uA, emitter degeneration in ohm for ~0.95 V at the pin)
 HBT_PINS = [("ib_vco", 200, 500), ("ib_cml1", 100, 1000), ("ib_cml2", 100, 1000),
             ("ib_c2c", 50, 2000), ("ib_m2c", 50, 2000), ("ib_ob", 100, 1000)]
 COLD, HOT = -40.0, 125.0
-OP_NAMES = (["icp", "rf", "p", "icp_ref", "ib_cp"] + [p for p, _, _ in HBT_PINS]
+OP_NAMES = (["rf", "p", "icp_ref", "ib_cp"] + [p for p, _, _ in HBT_PINS]
             + [f"v_{p}" for p, _, _ in HBT_PINS])
 START_NAMES = ["iref_end", "ivco_end", "t1", "t2"]
 
@@ -62,37 +63,35 @@ def head(title, header_path, netlist):
 """
 
 
-def deck(header_path, netlist, state):
-    """DC deck: bias, pump at code 4 in state 'up' or 'dn', stand-in loads, filter resistor."""
-    lv = {"up": ("{vdd}", "0", "0", "{vdd}"), "dn": ("0", "{vdd}", "{vdd}", "0")}[state]
-    values = [echo("icp", "i(vct)"), echo("rf", "-1/i(vr)"),
+def deck(header_path, netlist, vdd):
+    """Bias, pump at code 4, stand-in loads, filter resistor: the operating point with the PFD
+    held, then the pump held on up and down."""
+    values = [echo("rf", "-1/i(vr)"),
               echo("p", "-(i(vddb)*v(vddb) + i(vccb)*v(vccb) + i(ven)*v(en))"),
               echo("icp_ref", "i(vm_icp_ref)"), echo("ib_cp", "i(vm_ib_cp)")]
     values += [echo(p, f"i(vm_{p})") + "\n" + echo(f"v_{p}", f"v({p})") for p, _, _ in HBT_PINS]
-    return head(f"bias bench ({state})", header_path, netlist) + f"""vddb vddb 0 {{vdd}}
+    return head("bias bench", header_path, netlist) + f"""vddb vddb 0 {{vdd}}
 vccb vccb 0 {{vcc}}
 ven en 0 {{vdd}}
 vddp vddp 0 {{vdd}}
 xb en icp_ref_b ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp_b vddb vccb 0 bias
 vm_icp_ref icp_ref_b icp_ref 0
 vm_ib_cp ib_cp_b ib_cp 0
-* pump at code 4, loop closed, steady {state}; vctrl held mid-window
-vup up 0 {lv[0]}
-vupb upb 0 {lv[1]}
-vdn dn 0 {lv[2]}
-vdnb dnb 0 {lv[3]}
+* pump at code 4, loop closed; vctrl held mid-window
+{chr(10).join(held_sources(vdd))}
 vc0 cp0 0 0
 vc1 cp1 0 0
 vc2 cp2 0 {{vdd}}
 vlo loop_open 0 0
 vct vctrl 0 {{vdd/2}}
-xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vddp 0 cp
+xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vddp 0 pfdcp
 * the filter's resistor alone, 1 V across it
 vr rr 0 1
 xrf rr 0 0 lf_r
+.options method=trap
 .control
 op
-""" + "\n".join(values) + """
+""" + "\n".join(values + held_control("i(vct)")) + """
 .endc
 .end
 """
@@ -145,38 +144,37 @@ def main():
         hp = os.path.join(rundir, f"header_{key}.spice")
         with open(hp, "w") as f:
             f.write(header_at_temp(header_text, t))
-        decks += [(f"bias_{key}_up", deck(hp, net_all, "up"), []),
-                  (f"bias_{key}_dn", deck(hp, net_all, "dn"), []),
+        decks += [(f"bias_{key}", deck(hp, net_all, so.vdd), []),
                   (f"bias_{key}_start", startup_deck(hp, net_all), [])]
     logs = run_decks(rundir, decks)
     res, icpr, start_us = {}, {}, []
     for key in temps:
-        up = log_values(logs[f"bias_{key}_up"], OP_NAMES)
-        dn = log_values(logs[f"bias_{key}_dn"], OP_NAMES)
-        res[key] = (up, dn)
-        icpr[key] = up_down_mean(up["icp"], dn["icp"]) * up["rf"] * 1e3
+        op = log_values(logs[f"bias_{key}"], OP_NAMES)
+        icp = held_currents(logs[f"bias_{key}"])
+        res[key] = (op, icp)
+        icpr[key] = up_down_mean(icp["up"], icp["dn"]) * op["rf"] * 1e3
         st = log_values(logs[f"bias_{key}_start"], START_NAMES)
-        if st["iref_end"] < 0.5 * up["icp_ref"] or abs(st["ivco_end"]) < 0.5 * abs(up["ib_vco"]):
+        if st["iref_end"] < 0.5 * op["icp_ref"] or abs(st["ivco_end"]) < 0.5 * abs(op["ib_vco"]):
             raise BenchError(f"{key}: bias did not start (icp_ref {st['iref_end']})")
         start_us.append(max(st["t1"], st["t2"]) * 1e6)
 
-    up, dn = res["nom"]
+    op, icp = res["nom"]
     figs = {
-        "icp_ua": up_down_mean(up["icp"], dn["icp"]) * 1e6,
-        "icp_up_ua": up["icp"] * 1e6,
-        "icp_dn_ua": -dn["icp"] * 1e6,
-        "icp_ref_ua": up["icp_ref"] * 1e6,
-        "rfilt_ohm": up["rf"],
+        "icp_ua": up_down_mean(icp["up"], icp["dn"]) * 1e6,
+        "icp_up_ua": icp["up"] * 1e6,
+        "icp_dn_ua": -icp["dn"] * 1e6,
+        "icp_ref_ua": op["icp_ref"] * 1e6,
+        "rfilt_ohm": op["rf"],
         "icpr_mv": icpr["nom"],
         "icpr_cold_mv": icpr["cold"],
         "icpr_hot_mv": icpr["hot"],
         "icpr_spread_pct": spread_pct(list(icpr.values()), icpr["nom"]),
     }
     for p, _, _ in HBT_PINS:
-        figs[f"{p}_ua"] = abs(up[p]) * 1e6
-    figs["ib_cp_ua"] = up["ib_cp"] * 1e6
-    figs["pin_max_v"] = max(up[f"v_{p}"] for p, _, _ in HBT_PINS)
-    figs["power_mw"] = up["p"] * 1e3
+        figs[f"{p}_ua"] = abs(op[p]) * 1e6
+    figs["ib_cp_ua"] = op["ib_cp"] * 1e6
+    figs["pin_max_v"] = max(op[f"v_{p}"] for p, _, _ in HBT_PINS)
+    figs["power_mw"] = op["p"] * 1e3
     figs["startup_us"] = max(start_us)
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")

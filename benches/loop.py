@@ -16,6 +16,7 @@ import pllmeas  # noqa: E402
 from model.compare import step_compare  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 from pllmeas import bench, wave  # noqa: E402
+from pllmeas.pfdcp import inner_net  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
@@ -48,13 +49,21 @@ C1_F, C2_F = 90.9e-12, 5.52e-12   # circuits/lf.sp at typical, for the pump's ch
 PROBE_T, PROBE_FROM = 3e-9, 1.5e-9
 LF_C1_NODE = "nz"
 RATIOS = {31: dict(sel32=0, code=2, f=31 * FREF), 32: dict(sel32=1, code=2, f=32 * FREF)}
-STANDIN_OK = {"bias", "refbuf", "cp", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
+STANDIN_OK = {"bias", "refbuf", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
 SETTLE_STANDINS = {"vco": "vco_fit", "coil": "coil_b", "divchain": "divchain_fit",
                    "div4": "div4_b", "outbuf": "outbuf_b"}
 
 
 BenchError = bench.BenchError
 getenv = bench.env
+
+
+def flipflop_probes():
+    """v() of the PFD's flip-flop outputs yr and yf in the loop, named as the netlist in use
+    (schematic or extracted pfdcp) holds them."""
+    with open(getenv("SIGNOFF_NETLIST")) as f:
+        text = f.read()
+    return [f"v({inner_net(text, 'xpll.xpfdcp', 'xpfd', net)})" for net in ("yr", "yf")]
 
 
 def start_ngspice(deck):
@@ -268,7 +277,7 @@ def loop_deck(dk, name, n, pre, td, t_stop, kind, t_release=None, standins=()):
         ic += " v(xpll.xvco.ph)=0"   # the phase integrator starts at zero
     else:
         ic += f" v(xpll.tank_p)={dk.vcc + 0.05} v(xpll.tank_n)={dk.vcc - 0.05}"
-    vecs = (f"v(xpll.ref) v(xpll.fb) v(xpll.upb) v(xpll.dn) v(xpll.xpfd.yr) v(xpll.xpfd.yf) "
+    vecs = (f"v(xpll.ref) v(xpll.fb) v(xpll.upb) v(xpll.dn) {' '.join(flipflop_probes())} "
             f"v(xpll.vctrl) v(xpll.xlf.{LF_C1_NODE}) i(vdd) i(vcc)")
     if "vco" not in swaps:
         vecs += " v(xpll.tank_p) v(xpll.tank_n)"
@@ -293,6 +302,7 @@ class Record:
         self.fb = wave.crossings(self.t, self.v["v(xpll.fb)"], vdd / 2, "rise", hyst=0.05 * vdd,
                                  allow_none=True)
         self.tank = "v(xpll.tank_p)" in self.v
+        self.flipflops = flipflop_probes()
 
     def counts(self, edges):
         d = self.v["v(xpll.tank_p)"] - self.v["v(xpll.tank_n)"]
@@ -310,8 +320,8 @@ class Record:
         outputs (yr, yf) and the on-times of the pump's output switches (upb low, dn high)."""
         te, err = self.errors(t_from)
         lvl, span, hyst = self.vdd / 2, TREF / 2, 0.05 * self.vdd
-        wr, wf = pllmeas.first_comparison(self.t, self.vdd - self.v["v(xpll.xpfd.yr)"],
-                                          self.vdd - self.v["v(xpll.xpfd.yf)"], lvl, t_from, span,
+        yr, yf = (self.v[name] for name in self.flipflops)
+        wr, wf = pllmeas.first_comparison(self.t, self.vdd - yr, self.vdd - yf, lvl, t_from, span,
                                           hyst)
         wu, wd = pllmeas.first_comparison(self.t, self.vdd - self.v["v(xpll.upb)"],
                                           self.v["v(xpll.dn)"], lvl, t_from, span, hyst)

@@ -14,6 +14,7 @@ from model import fit, zdomain  # noqa: E402
 from model.params import CODES, RATIOS, LoopParams, dac_scale  # noqa: E402
 from pllmeas import pulse_widths, read_wrdata  # noqa: E402
 from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.pfdcp import held_control, held_currents, held_sources  # noqa: E402
 from pllmeas.spice import log_values  # noqa: E402
 
 FREF = 500e6
@@ -32,6 +33,7 @@ DIV_FROM = 12e-9
 DIV_PERIODS = 3
 HBT_LOADS = [("ib_vco", 500, 2), ("ib_ob", 1000, 1), ("ib_cml1", 1000, 1), ("ib_cml2", 1000, 1),
              ("ib_c2c", 2000, 1), ("ib_m2c", 2000, 1)]
+PFDCP = "xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 pfdcp"
 
 
 def bench_module(name):
@@ -58,20 +60,15 @@ def code_lines(code):
 
 
 def pump_dc_deck(so, vctrl):
-    """Up and down currents of the pump at every code, vctrl held; the bias block feeds it."""
+    """Up and down currents of the pump at every code, vctrl held; the bias block feeds it and
+    its PFD holds it on up and then down by a long reference lead and lag."""
     lines = ["* model bench: pump currents"] + bias_lines(so) + code_lines(0)
-    lines += ["vlo loop_open 0 0", "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0",
-              "vdnb dnb 0 {vdd}",
-              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
-              f"vct vctrl 0 {vctrl:.4f}", ".control"]
-    for state, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
-        for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels):
-            lines.append(f"alter {name} dc = {so.vdd * level}")
-        for code in range(CODES):
-            for bit in range(3):
-                lines.append(f"alter vc{bit} dc = {so.vdd if (code >> bit) & 1 else 0}")
-            lines += ["op", f"let i_{state}{code} = i(vct)",
-                      f"echo \"{state}{code} = $&i_{state}{code}\""]
+    lines += ["vlo loop_open 0 0", *held_sources(so.vdd), PFDCP, f"vct vctrl 0 {vctrl:.4f}",
+              ".options method=trap", ".control"]
+    for code in range(CODES):
+        for bit in range(3):
+            lines.append(f"alter vc{bit} dc = {so.vdd if (code >> bit) & 1 else 0}")
+        lines += held_control("i(vct)", f"held{code}_") + ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -79,9 +76,8 @@ def pump_dc_deck(so, vctrl):
 def tap_deck(so):
     """vctrl with the loop open: the pump's tap holds the filter, probed by a current."""
     lines = ["* model bench: ladder tap"] + bias_lines(so) + code_lines(4)
-    lines += ["vlo loop_open 0 {vdd}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0",
-              "vdnb dnb 0 {vdd}",
-              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+    lines += ["vlo loop_open 0 {vdd}", "vhold hold 0 {vdd}", "vref ref 0 0", "vfb fb 0 0",
+              PFDCP,
               "xlf vctrl 0 lf", "iprobe 0 vctrl dc 0", ".control",
               "op", "let v_open = v(vctrl)", "echo \"tap0 = $&v_open\"",
               f"alter iprobe dc = {TAP_PROBE}", "op", "let v_probe = v(vctrl)",
@@ -109,9 +105,7 @@ def pfd_deck(so, code, vctrl, late, path):
               f"vrs rs 0 pulse(0 {{vdd}} {t_ref:.4g} 30p 30p {pw:.5g} {TREF:.5g})",
               f"vfs fs 0 pulse(0 {{vdd}} {t_fb:.4g} 30p 30p {pw:.5g} {TREF:.5g})",
               "rrs rs ref 1k", "rfs fs fb 1k",
-              "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
-              f"vct vctrl 0 {vctrl:.4f}", ".options method=trap", ".control",
+              PFDCP, f"vct vctrl 0 {vctrl:.4f}", ".options method=trap", ".control",
               f"tran 1p {PUMP_CYCLES * TREF:.5g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {path} i(vct) v(upb) v(dn)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -162,10 +156,9 @@ wrdata {path} v(tank_p,tank_n) v(xdiv.o1p,xdiv.o1n) v(xdiv.o2p,xdiv.o2n) v(clk4)
 # measurements
 
 def measure_pump_dc(log):
-    names = [f"{s}{c}" for s in ("up", "dn") for c in range(CODES)]
-    v = log_values(log, names)
-    up = np.array([v[f"up{c}"] for c in range(CODES)])
-    dn = -np.array([v[f"dn{c}"] for c in range(CODES)])
+    held = [held_currents(log, f"held{c}_") for c in range(CODES)]
+    up = np.array([h["up"] for h in held])
+    dn = -np.array([h["dn"] for h in held])
     if np.any(up <= 0) or np.any(dn <= 0):
         raise BenchError("the pump's up current must flow into vctrl and its dn current out")
     return up, dn

@@ -109,8 +109,7 @@ def lock_deck(so, load, ratio, offsets, name):
               "r_hold s_hold hold 1k"]
     lines += edge_source("ref", ref, vdd) + edge_source("fb", fb, vdd)
     lines += [
-        "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vcp vdd 0 cp",
+        "xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vcp vdd 0 pfdcp",
         "vq vcp vctrl 0",
         "xlf vctrl 0 lf",
         "xvl vctrl 0 0 0 0 vcc vcc 0 vcc 0 vco_vctrl",

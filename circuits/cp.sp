@@ -85,42 +85,4 @@ xrlb tap lfoot vss rppd w=1u l=9.4u
 xmnlf lfoot loop_open vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * tap switch, a few hundred ohms at VGS ~0.6 V
 xmntp vctrl loop_open tap vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-
-* wire loads
-xw1 up vss cparasitic c=5f         $ 50 um from the PFD
-xw2 upb vss cparasitic c=5f        $ 50 um from the PFD
-xw3 dn vss cparasitic c=5f         $ 50 um from the PFD
-xw4 dnb vss cparasitic c=5f        $ 50 um from the PFD
-xw5 icp_ref vss cparasitic c=5f    $ 50 um gate line of the DAC mirrors
-xw6 ib_cp vss cparasitic c=5f      $ 50 um
-xw7 cp0 vss cparasitic c=5f        $ 50 um control input
-xw8 cp1 vss cparasitic c=5f        $ 50 um control input
-xw9 cp2 vss cparasitic c=5f        $ 50 um control input
-xw10 loop_open vss cparasitic c=5f $ 50 um control input
-xw11 vctrl vss cparasitic c=10f    $ 100 um in the pump
-xw12 pref vss cparasitic c=5f        $ 50 um pmos gate line
-xw13 d0 vss cparasitic c=1f        $ 10 um
-xw14 d1 vss cparasitic c=1f        $ 10 um
-xw15 d2 vss cparasitic c=1f        $ 10 um
-xw16 pu vss cparasitic c=3f        $ 30 um
-xw17 nb vss cparasitic c=3f        $ 30 um
-xw35 nrs vss cparasitic c=1f       $ 10 um
-xw36 dsum vss cparasitic c=3f      $ 30 um
-xw28 pcs vss cparasitic c=2f       $ 20 um
-xw29 pus vss cparasitic c=5f       $ 50 um across the wide source
-xw30 m2s vss cparasitic c=2f       $ 20 um
-xw31 ncs vss cparasitic c=2f       $ 20 um
-xw32 nds vss cparasitic c=5f       $ 50 um across the wide source
-xw33 vcp vss cparasitic c=5f       $ 50 um cascode gate line
-xw34 vcn vss cparasitic c=5f       $ 50 um cascode gate line
-xw18 nd vss cparasitic c=3f        $ 30 um
-xw19 vrep vss cparasitic c=5f      $ 50 um
-xw20 tn vss cparasitic c=1f        $ 10 um
-xw21 la vss cparasitic c=1f        $ 10 um
-xw22 pb vss cparasitic c=2f        $ 20 um
-xw23 tp vss cparasitic c=1f        $ 10 um
-xw24 lb vss cparasitic c=1f        $ 10 um
-xw25 tap vss cparasitic c=2f       $ 20 um
-xw26 lfoot vss cparasitic c=1f        $ 10 um
-xw27 vdd vss cparasitic c=10f      $ 100 um supply rail
 .ends cp

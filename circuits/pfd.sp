@@ -77,41 +77,4 @@ xmph rp holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 * hold inverter, minimum size: hold is static
 xmhp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmhn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire loads
-xw1 ref vss cparasitic c=5f     $ 50 um from the reference buffer
-xw2 fb vss cparasitic c=5f      $ 50 um from the retimer
-xw3 up vss cparasitic c=5f      $ 50 um to the pump
-xw4 upb vss cparasitic c=5f     $ 50 um to the pump
-xw5 dn vss cparasitic c=5f      $ 50 um to the pump
-xw6 dnb vss cparasitic c=5f     $ 50 um to the pump
-xw7 xr vss cparasitic c=1f      $ 10 um
-xw8 yr vss cparasitic c=1f      $ 10 um
-xw21 ur1 vss cparasitic c=1f    $ 10 um
-xw25 ur2 vss cparasitic c=1f    $ 10 um
-xw26 ur3 vss cparasitic c=2f    $ 20 um to both gates
-xw27 urd vss cparasitic c=1f    $ 10 um
-xw28 urn vss cparasitic c=1f    $ 10 um
-xw29 sr1 vss cparasitic c=0.5f  $ 5 um
-xw30 sr2 vss cparasitic c=0.5f  $ 5 um
-xw31 df1 vss cparasitic c=1f    $ 10 um
-xw32 df2 vss cparasitic c=1f    $ 10 um
-xw33 df3 vss cparasitic c=2f    $ 20 um to both gates
-xw34 dfd vss cparasitic c=1f    $ 10 um
-xw35 dfo vss cparasitic c=1f    $ 10 um
-xw36 sf1 vss cparasitic c=0.5f  $ 5 um
-xw37 sf2 vss cparasitic c=0.5f  $ 5 um
-xw9 n1r vss cparasitic c=0.5f   $ 5 um
-xw10 n2r vss cparasitic c=0.5f  $ 5 um
-xw11 xf vss cparasitic c=1f     $ 10 um
-xw12 yf vss cparasitic c=1f     $ 10 um
-xw13 n1f vss cparasitic c=0.5f  $ 5 um
-xw14 n2f vss cparasitic c=0.5f  $ 5 um
-xw16 nno vss cparasitic c=0.5f  $ 5 um
-xw17 rp vss cparasitic c=0.5f   $ 5 um
-xw18 rst vss cparasitic c=2f    $ 20 um to both flip-flops
-xw19 vdd vss cparasitic c=5f    $ 50 um supply rail
-xw22 hold vss cparasitic c=5f    $ 50 um control input
-xw23 holdb vss cparasitic c=0.5f $ 5 um
-xw24 nfh vss cparasitic c=0.5f   $ 5 um
 .ends pfd

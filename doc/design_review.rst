@@ -6,7 +6,7 @@ plan added R1 and R2. The first loop on transistors was then reviewed from its n
 and a clean-clone sign-off run (L1–L10), and the plan as changed for the PFD's hold and the pump's
 replica was read for faults at mode changes (M1–M5, D1–D3). The block and model benches added
 findings of their own: the PFD and pump (P), the noise estimate (N), the model (V), the reference
-buffer and div4 (B) and the divider (X). No limit was eased. The F and R cases are worked from the
+buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y4. No limit was eased. The F and R cases are worked from the
 plan's budgets, the others from schematic runs unless a row says otherwise. "By hand" means
 ``make bench B=... CORNER=...``, and "signoff" means a bench that ``signoff run`` runs at every
 corner. The benches and their figures are described in doc/benches.md.
@@ -353,3 +353,33 @@ corner. The benches and their figures are described in doc/benches.md.
      - low
      - The 1.5 fF removed
      - Divider bench: retime_margin_pct 34.7% at typ, 25.3% at fast
+   * - Y1
+     - Magic writes rppd without EXTBlock: the drawn pfdcp's five rppd are missing from the
+       extracted netlist and LVS fails
+     - high
+     - layout/extblock.py adds EXTBlock over PolyRes and its contact poly after Magic writes the GDS;
+       a bounding-box marking gave 144 Rppd.c errors and was dropped
+     - ``signoff run signoff/pfdcp.toml``: lvs (101 devices and 16 ports match) and drc
+   * - Y2
+     - The drawn PFD's fb side first took its output inverter's input from the nand (dnb), a
+       mirror-image slip
+     - high
+     - The fb column plan corrected; the inverter's gates on dfo
+     - signoff lvs on pfdcp; the planted fault layout_steering_via_missing shows that a broken
+       switch-drive wire fails it
+   * - Y3
+     - The drawn PFD's wiring lengthens the reset pulse: 163/149 ps (up/dn on-time) at typical on
+       the extracted part against 151/138 ps on the schematic with estimated loads, 218/192 ps at
+       slow
+     - medium
+     - 0.2 µm lines, inputs in their own channel and the rppd ends turned took 28 ps off the first
+       extraction. The rest stays: the pulse sets no locked row directly, and its effect on the
+       static phase error and spur is in those rows on the extracted block
+     - pumpcell bench on the extracted cell (signoff/pfdcp.toml); pumpcheck on the extracted
+       netlist by hand: reset 155.2 ps at typ against 133.2 ps on the schematic without wire loads
+   * - Y4
+     - DRC errors met while drawing: metal1 steps at the pump's tie-row ends (M1.a, 8), merged
+       via1 cuts on the PFD's rppd (V1.a, 6)
+     - low
+     - Tie metal1 over the whole group; metal2 pad and via2 only on the resistors' terminals
+     - signoff drc on pfdcp (zero errors)

@@ -758,13 +758,24 @@ def vco_noise(so, rundir, band=None, vctrl=None):
 
 F_TOP = 2e11
 PUMP_FREQS = (1e3, 1e8, 5)
+PFDCP_NETS = "ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0".split()
+PFD_PORTS = {"ref", "fb", "up", "upb", "dn", "dnb"}
+PUMP_EDGES = "pulse(0 {vdd} 0.5e-9 30p 30p 0.97e-9 2e-9)"
 
 
-def pump_lines(so, code, up, dn, vctrl, ac=False):
-    """Deck lines of the pump at `code` fed by the bias block (its other outputs on npn13G2
-    diode loads), up and dn static, vctrl held by the source vct."""
+def pfd_nodes(text, path):
+    """Nodes of the PFD in the pfdcp instance `path` (nets PFDCP_NETS): its own and the nets
+    of its ports but hold, on the schematic (path.xpfd.n) or the flat extracted pfdcp
+    (path.xpfd_n)."""
+    inner = (f"{path}.xpfd.", f"{path}.xpfd_")
+    return [n for n in flat_nodes(text, "pfdcp", path, PFDCP_NETS)
+            if n in PFD_PORTS or n.startswith(inner)]
+
+
+def pump_lines(so, code, vctrl, ac=False):
+    """Deck lines of the PFD and pump at `code` fed by the bias block (its other outputs on
+    npn13G2 diode loads), vctrl held by the source vct; the caller drives ref, fb and hold."""
     bits = [so.vdd if (code >> b) & 1 else 0.0 for b in range(3)]
-    level = {True: ("{vdd}", "0"), False: ("0", "{vdd}")}
     return [f".include {ROOT}/benches/pump_loads.inc",
             "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}", "ven ven 0 {vdd}", "ren ven en 1k",
             "xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 bias",
@@ -773,17 +784,50 @@ def pump_lines(so, code, up, dn, vctrl, ac=False):
             "xlcc ib_c2c 0 npn_load re=2k nx=1", "xlm ib_m2c 0 npn_load re=2k nx=1",
             *[f"vc{b} cp{b} 0 {bits[b]}" for b in range(3)],
             "vlo loop_open 0 0",
-            f"vup up 0 {level[up][0]}", f"vupb upb 0 {level[up][1]}",
-            f"vdn dn 0 {level[dn][0]}", f"vdnb dnb 0 {level[dn][1]}",
-            "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+            " ".join(["xpc", *PFDCP_NETS, "pfdcp"]),
             f"vct vctrl 0 dc {vctrl:.6f}" + (" ac 1" if ac else "")]
+
+
+def both_on(t, upb, dn, level, t_from):
+    """The middle of the first span after t_from in which both output switches are on (upb
+    below level, dn above it)."""
+    on = ((upb < level) & (dn > level) & (t >= t_from)).astype(int)
+    starts = np.flatnonzero(np.diff(on) == 1) + 1
+    if not starts.size:
+        raise NoiseError(f"the pump's switches are never both on after {t_from:.4g} s")
+    ends = np.flatnonzero(np.diff(on[starts[0]:]) == -1)
+    if not ends.size:
+        raise NoiseError("the pump's switches are still both on at the end of the run")
+    return 0.5 * (t[starts[0]] + t[starts[0] + ends[0]])
 
 
 def pump_noise(so, rundir, vctrl, code):
     """Output current noise of the pump (A^2/Hz against frequency) with up and dn both on, as
-    during the PFD's reset pulse in lock, vctrl held at `vctrl`, fed by the bias block."""
-    lines = ["* pump noise", f".include {so.header}", f".include {so.netlist}",
-             *pump_lines(so, code, True, True, vctrl, ac=True), "hout o 0 vct 1"]
+    during the PFD's reset pulse in lock, vctrl held at `vctrl`, fed by the bias block.
+
+    ref and fb rise in phase, and in the middle of the second reset pulse the PFD is frozen:
+    ref, fb and every net of the PFD are held at their values there, through 1 fH. The switches'
+    gates are then quiet at AC, as they were when sources drove them, and the pump's operating
+    point is the one with both switches on."""
+    with open(so.netlist) as fh:
+        text = fh.read()
+    body = [f".include {so.header}", f".include {so.netlist}",
+            *pump_lines(so, code, vctrl, ac=True), "vhold hold 0 0", "rrs rs ref 1k",
+            "rfs fs fb 1k"]
+    holds = pfd_nodes(text, "xpc")
+    vecs = [f"v({n})" for n in holds] + ["v(rs)", "v(fs)"]
+    t_stop = 4.5e-9
+    ctl = [f"tran 1p {t_stop:.4g} 0 1p", f"wrdata {rundir}/pump_noise_edges.txt {' '.join(vecs)}"]
+    lines = ["* pump noise, edges", *body, f"vrs rs 0 {PUMP_EDGES}", f"vfs fs 0 {PUMP_EDGES}"]
+    _run(rundir, "noise_pump_edges", "\n".join(lines + _control(ctl)), ["pump_noise_edges.txt"])
+    t, d = read_run(os.path.join(rundir, "pump_noise_edges.txt"), vecs, t_stop)
+    t_on = both_on(t, d["v(upb)"], d["v(dn)"], so.vdd / 2, 2.5e-9)
+
+    at = {v: float(np.interp(t_on, t, d[v])) for v in vecs}
+    lines = ["* pump noise", *body, f"vrs rs 0 dc {at['v(rs)']:.6f}",
+             f"vfs fs 0 dc {at['v(fs)']:.6f}", "hout o 0 vct 1"]
+    for k, n in enumerate(holds):
+        lines += [f"vz{k} z{k} 0 dc {at[f'v({n})']:.6f}", f"lz{k} z{k} {n} 1e-15"]
     lo, hi, per = PUMP_FREQS
     ctl = [f"noise v(o) vct dec {per} {lo:.4g} {hi:.4g}", "setplot noise1",
            f"wrdata {rundir}/pump_noise.txt onoise_spectrum"]
@@ -1049,13 +1093,10 @@ def pfd_jitter(so, rundir, code=4, vctrl=0.6):
             *[f"vc{b} cp{b} 0 {bits[b]}" for b in range(3)],
             "vlo loop_open 0 0", "vhold hold 0 0",
             "rrs rs ref 1k", "rfs fs fb 1k",
-            "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
-            "xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 cp",
+            " ".join(["xpc", *PFDCP_NETS, "pfdcp"]),
             f"vct vctrl 0 {vctrl:.4f}"]
-    pulse = "pulse(0 {vdd} 0.5e-9 30p 30p 0.97e-9 2e-9)"
-    drives = [("vrs", "rs", pulse), ("vfs", "fs", pulse)]
-    holds = flat_nodes(text, "pfd", "xpfd", "ref fb hold up upb dn dnb vdd 0".split())
-    holds = [h for h in holds if h not in {"vdd", "0", "hold"}]
+    drives = [("vrs", "rs", PUMP_EDGES), ("vfs", "fs", PUMP_EDGES)]
+    holds = pfd_nodes(text, "xpc")
     half = so.vdd / 2
     result = {}
     for side in ("up", "dn"):

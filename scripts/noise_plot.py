@@ -10,6 +10,7 @@ sys.path.insert(0, ROOT)
 from model import noise  # noqa: E402
 from model.zdomain import LinearLoop  # noqa: E402
 from pllmeas.bench import run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.pfdcp import held_control, held_currents, held_sources  # noqa: E402
 
 R_BIAS = 1e9
 # PFD reset pulse at slow, typ and fast (pumpcheck bench); the divider's delay at typ (model bench)
@@ -23,22 +24,22 @@ COLOURS = {"VCO": "tab:blue", "pump": "tab:orange", "PFD": "tab:brown",
 
 def filter_and_pump(so, vctrl, code):
     """R, C1, C2 of circuits/lf.sp from its impedance, and the pump's up current at vctrl
-    (fed by the bias block)."""
+    (fed by the bias block, held on by a long reference lead)."""
     from model.fit import filter_from_impedance
-    from pllmeas import log_values, read_wrdata
+    from pllmeas import read_wrdata
     lf = ["* filter impedance", f".include {so.header}", f".include {so.netlist}",
           "iac 0 vctrl dc 0 ac 1", f"rb vctrl 0 {R_BIAS:g}", "xlf vctrl 0 lf",
           ".control", "set wr_singlescale", "set wr_vecnames", "ac dec 10 1e4 1e9",
           "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
           f"wrdata {so.dir}/plot_lf.txt zr zi", ".endc", ".end", ""]
     cp = ["* pump current", f".include {so.header}", f".include {so.netlist}",
-          *noise.pump_lines(so, code, True, False, vctrl), ".control", "op",
-          "let iup = -i(vct)", "echo \"plot_icp = $&iup\"", ".endc", ".end", ""]
+          *noise.pump_lines(so, code, vctrl), *held_sources(so.vdd), ".options method=trap",
+          ".control", *held_control("i(vct)"), ".endc", ".end", ""]
     logs = run_decks(so.dir, [("plot_lf", "\n".join(lf), ["plot_lf.txt"]),
                               ("plot_cp", "\n".join(cp), [])], at_once=1)
     f, d = read_wrdata(os.path.join(so.dir, "plot_lf.txt"), ["zr", "zi"])
     r, c1, c2, _ = filter_from_impedance(f, d["zr"] + 1j * d["zi"], R_BIAS)
-    icp = abs(log_values(logs["plot_cp"], ["plot_icp"])["plot_icp"])
+    icp = abs(held_currents(logs["plot_cp"])["up"])
     return r, c1, c2, icp
 
 

@@ -36,8 +36,8 @@ switching edges), so the model measures that charge-against-error curve, and the
 ## Results
 
 Each figure names its source: the model (fitted to schematic block runs at the corner), or the
-schematic (transistors with estimated wire loads and junction areas). Nothing here comes from an
-extracted layout. Transient runs are noiseless, so their phase errors are deterministic, never
+schematic (transistors with estimated wire loads and junction areas). Only the figures marked
+extracted, in the section on the drawn PFD and pump, come from a layout. Transient runs are noiseless, so their phase errors are deterministic, never
 random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
 The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
 and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
@@ -87,6 +87,31 @@ doc/phase_noise.png).
 | bandwidth (MHz), margin to 3–6 | 3.821, 0.821 | 4.164, 1.164 | 3.814, 0.814 | 3.562, 0.562 | 5.360, 0.640 | 5.527, 0.473 |
 | phase margin (°) | 62.18 | 62.53 | 62.75 | 62.65 | 62.63 | 62.69 |
 | jitter, an estimate (ps) and its largest source | 0.289, reference buffer 203 fs | 0.284, reference buffer 210 fs | not measured | not measured | 0.237, reference buffer 181 fs | 0.237, reference buffer 184 fs |
+
+### The drawn PFD and pump (pfdcp)
+
+The PFD and pump are one drawn cell, `pfdcp`, 193.8 × 87.2 µm (16,901 µm²), drawn by
+layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`, doc/layout.png). Its
+extracted wiring capacitance is 1,452 fF (`signoff run signoff/pfdcp.toml`: DRC clean, 101
+devices and 16 ports matched). The pump's up source interleaves its two mirror references in one
+row with dummies at both ends, the dn source likewise, and the PFD's fb side is the mirror image
+of its ref side. The pumpcell bench judges the extracted cell (capacitance only). The
+newtxpll benches still simulate pfdcp's schematic, now without estimated wire loads: the
+extracted cell holds 618 MOS fingers and 567 capacitors against 101 devices, and the model bench
+ran past its 20 minutes on it, so the static phase error, spur and lock rows on the extracted
+block are not run yet.
+
+| figure | typ | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
+| the same, extracted (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` |
+| static phase error, 3σ range over 20 samples, schematic (ps) | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | ±40 | pump, CI on c4dde10 |
+| the same at typ, nominal sample, /31 and /32, extracted (ps) | −2.84, +7.64 | — | — | ±40 | pump, `signoff sim` with the layout key |
+
+The zero-charge lead misses its ±10 ps at the window's ends, on the schematic too (pending, three
+recorded attempts in doc/failures.md): the PFD keeps both switches of a side on for 60–80 ps, and
+in that overlap the source's current divides between vctrl and the replica's vrep, which sits
+21–36 mV off vctrl there.
 
 ### Block benches
 

@@ -359,6 +359,21 @@ ramp of vdd, vcc and en gives the start-up time.
 
 Run: `make bench B=bias CORNER=C`.
 
+## pumpcell
+
+The drawn PFD and pump (signoff/pfdcp.toml) with the loop filter and the VCO's varactor network
+on vctrl, at pump code 2 with the loop closed and the hold released before the first edges. ref
+and fb come from 500 MHz square waves through 400 Ω with 60 ps edges. The filter's capacitors
+start at the point, and a 0 V source between the pump and the filter gives the net charge a
+cycle over the last four of seven cycles. Each point (vctrl 0.3 V, vdd/2 and vdd − 0.3 V) runs
+in phase, at a 100 ps lead and at a 100 ps lag; the zero of the charge against the lead is then
+run once more and the zero taken from the closest bracketing pair.
+
+| figure | meaning |
+|---|---|
+| offset_lo_ps, offset_mid_ps, offset_hi_ps | reference lead for zero net charge at each point |
+| offset_ps | the one of largest magnitude, with its sign (row pump_offset, ±10 ps) |
+
 ## pumpcheck
 
 The pumpcheck bench runs the PFD and the pump with ideal 20 µA bias currents

@@ -367,3 +367,65 @@ schematic (transistors) unless an entry says otherwise.
   tree's root on sys.path itself.
 - **The lock detector's fault patch applied with fuzz 2** after a comment in its context was
   reworded. Fix: the patch was regenerated and applies with `patch -F0`.
+
+## Layout of the PFD and pump (pfdcp)
+
+- **rppd missing from the extracted layout** (0 in the layout, 2 in the pump's schematic). Cause:
+  Magic writes no EXTBlock (111/0), and marking the head poly alone is not enough because the body
+  comes out only as PolyRes (128/0). Fix: layout/extblock.py covers PolyRes and the poly that
+  touches it, grown by 0.18 µm, after Magic writes the GDS.
+- **Rppd.c, 144 errors (SalBlock to contact)** when EXTBlock was drawn as the bounding box of each
+  resistor cell's pSD and SalBlock. Fix: the PolyRes-based marking above.
+- **Metal1 width errors at the ends of the pump's pmos rows.** Cause: the tie row's metal1 began
+  0.1 µm inside its tap, so a dummy's end strip left a 0.14 µm step. Fix: the tie metal1 spans the
+  whole group.
+- **dnb also drove an nmos and a pmos gate, and dfo matched nothing.** Cause: the fb side's column
+  plan, mirrored from the ref side, gave its output inverter the nand's net. Fix: the fb column
+  and the inverter's gates on dfo.
+- **V1.a at the PFD's rppd ends (6).** Cause: a via1 drawn over the generator's own via1 merged into
+  a cut that was no 0.19 µm square. Fix: only a metal2 pad and via2 on the resistors' terminals.
+- **Reset pulse 187/181 ps at typical on the first extraction** (151/138 ps on the schematic with
+  estimated loads). Cause: 0.4 µm tracks and columns 0.22 µm apart, and the ref, fb and hold tracks
+  beside the reset loop. Fix: 0.2 µm lines with pads only at vias (−23 ps), the inputs in their own
+  channel and the rppd ends turned so rst and urd take the short side (−5 ps). The drawn PFD
+  still gives 163/149 ps at typical against 151/138 ps on the schematic.
+- **Generated cells written under a path name, with duplicate definitions in the GDS.** Cause: the
+  label reader saved each generated cell into another folder. Fix: it saves into the working
+  folder, where the script runs.
+- **A rerun drew over the previous run's cell** ("key D not known"). Cause: Magic loaded the stale
+  .mag from the working folder. Fix: `make layout` draws in a fresh build/layout.
+
+### pump_offset at the window's ends (pumpcell bench)
+- **The zero-charge lead is −42.7 / −0.8 / +31.2 ps at vctrl 0.3 V / mid / vdd − 0.3 V at slow, and
+  −51.4 / −8.2 / +0.8 ps at fast, on the schematic** (the extracted block gives up to +79.3 ps).
+  The sources' DC currents agree within 1.8%. Cause, found at slow with current sensors on every
+  switch: the PFD keeps both switches of a side on for 60–80 ps at one end of each pulse, and in
+  that overlap the source's current divides between vctrl and vrep, which sits +21 mV from vctrl
+  at 0.3 V and −36 mV at vdd − 0.3 V (each half of the replica buffer has that offset alone; the
+  nmos half's input keeps only 0.1 V across it at the top). At 0.3 V the idle nmos switch's
+  reopening in mid-pulse also draws the dn charge from the source instead of vctrl. With an
+  ideal vrep the net charge at 0.3 V falls from +5.90 to +2.93 fC a cycle. Not fixed; three
+  attempts, schematic, offsets at lo / mid / hi:
+  1. Replica buffer at L = 2 µm, narrow inputs and wide loads (xmni 4/2, xmpl 32/2 ng 8, xmpi
+     8/2 ng 2, xmnl 16/2 ng 4): slow −38.9 / −0.9 / +12.8, fast −42.3 / −7.2 / −3.2 ps. The
+     buffer's DC offset only falls to +19.1 / −19.5 mV.
+  2. Attempt 1 with the nmos steering switches at 6 µm (ng 2): slow −13.4 / +8.6 / +20.2, fast
+     −12.7 / +0.5 / +0.4, typ −15.5 / +3.1 / +3.0 ps, but the DC mismatch at 0.3 V rises to 2.23%
+     at slow (2% budget).
+  3. Attempt 2 with the pmos steering switches at 12 µm (ng 3): slow −13.7 / +10.0 / +24.2, fast
+     −15.0 / +0.8 / +1.3 ps.
+  Halving the make-before-break resistors left the charge unchanged, because most of the overlap
+  is the extra gate of the nor-plus-inverter path. The next step is in the PFD: reopen the idle
+  switch at the pulse's end, or give both outputs of a side the same number of gates.
+
+### benches moved onto pfdcp
+- **The held transient that replaced the forced up and dn states read 0 A in its up window.**
+  Cause: a ref edge 0.2 ns after the hold's release came while reset was still falling. Fix: the
+  first edge 0.7 ns after the release.
+- **v(dn) read a constant.** Cause: a measure named dn replaced the node's vector. Fix: the
+  measures are prefixed held_.
+- **"timestep too small" at the dn edge of the held run on the extracted cell.** Fix: gear with a
+  100 ps maximum step, which also cut that run from 3.7 min to 15 s with the same currents.
+- **The model bench ran past its 20 minutes on the extracted cell** (618 MOS fingers and 567
+  capacitors; about 70 s for each of its 14 PFD runs). Not fixed: the newtxpll benches simulate
+  pfdcp's schematic until the extracted netlist runs within the benches' time.

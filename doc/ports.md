@@ -33,6 +33,7 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 | refbuf | ref_in ref vdd vss |
 | pfd | ref fb hold up upb dn dnb vdd vss (hold = 1 keeps both flip-flops in reset) |
 | cp | up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss (loop_open = 1 ties vctrl to the vdd/2 ladder tap; the sources keep running into the replica branch) |
+| pfdcp | ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd vss (the drawn cell joining pfd and cp; up, upb, dn, dnb are ports for probing) |
 | lf | vctrl vss |
 | vco | vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc vss |
 | coil | tank_p tank_n ct vss (ct is the centre tap, tied to vcc in pll.sp) |
