@@ -14,7 +14,7 @@ PY := .venv/bin/python
 CORNER ?= typ
 APT := ngspice iverilog yosys magic python3 python3-venv
 
-.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout layout-png clean
+.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
 	@if ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
@@ -33,7 +33,7 @@ signoff: setup
 	  tail -1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; exit $$rc
 
-test: pytest signoff-dir layout signoff
+test: pytest signoff-dir layout extracted signoff
 signoff-dir:
 	@mkdir -p build
 
@@ -46,6 +46,14 @@ build/gds/pfdcp.gds: layout/pfdcp.tcl layout/extblock.py .venv/ok
 	  < /dev/null > magic.log 2>&1
 	@test -s build/layout/pfdcp.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PY) layout/extblock.py build/layout/pfdcp.gds $@
+
+# Magic's extraction with like fingers merged, so that the loop's benches run in their time
+extracted: build/extracted/pfdcp_merged.spice
+build/extracted/pfdcp_merged.spice: build/gds/pfdcp.gds layout/merge_fingers.py circuits/pfd.sp circuits/cp.sp circuits/pfdcp.sp
+	@# signoff extract refuses a configuration whose extracted file is not there yet
+	grep -v '^extracted = ' signoff/pfdcp.toml > build/pfdcp-magic.toml
+	signoff extract build/pfdcp-magic.toml pfdcp
+	$(PY) layout/merge_fingers.py build/extracted/pfdcp.spice $@
 
 layout-png: build/gds/pfdcp.gds
 	$(PY) scripts/layout_png.py $< doc/layout.png \

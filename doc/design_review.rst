@@ -6,7 +6,7 @@ plan added R1 and R2. The first loop on transistors was then reviewed from its n
 and a clean-clone sign-off run (L1–L10), and the plan as changed for the PFD's hold and the pump's
 replica was read for faults at mode changes (M1–M5, D1–D3). The block and model benches added
 findings of their own: the PFD and pump (P), the noise estimate (N), the model (V), the reference
-buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y4. No limit was eased. The F and R cases are worked from the
+buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y5. No limit was eased. The F and R cases are worked from the
 plan's budgets, the others from schematic runs unless a row says otherwise. "By hand" means
 ``make bench B=... CORNER=...``, and "signoff" means a bench that ``signoff run`` runs at every
 corner. The benches and their figures are described in doc/benches.md.
@@ -383,3 +383,12 @@ corner. The benches and their figures are described in doc/benches.md.
      - low
      - Tie metal1 over the whole group; metal2 pad and via2 only on the resistors' terminals
      - signoff drc on pfdcp (zero errors)
+   * - Y5
+     - On the extracted pfdcp (merged netlist) the model bench finds the pump's gain near lock a
+       third lower than on the schematic (153.6 / 162.6 µA at typ, 136.2 / 113.1 µA at slow), so the
+       bandwidth falls to 2.73 / 2.83 MHz at typ and 2.75 / 2.14 MHz at slow, under 3 MHz
+     - high
+     - Open. The pump code and the filter are to be chosen again from the model on the extracted
+       cell; the loop's benches simulate pfdcp's schematic until then
+     - ``signoff sim signoff/newtxpll.toml model`` with pfdcp's layout and extracted keys, by hand;
+       signoff/pending (loop_on_extracted)

@@ -95,18 +95,24 @@ layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`, doc/l
 extracted wiring capacitance is 1,452 fF (`signoff run signoff/pfdcp.toml`: DRC clean, 101
 devices and 16 ports matched). The pump's up source interleaves its two mirror references in one
 row with dummies at both ends, the dn source likewise, and the PFD's fb side is the mirror image
-of its ref side. The pumpcell bench judges the extracted cell (capacitance only). The
-newtxpll benches still simulate pfdcp's schematic, now without estimated wire loads: the
-extracted cell holds 618 MOS fingers and 567 capacitors against 101 devices, and the model bench
-ran past its 20 minutes on it, so the static phase error, spur and lock rows on the extracted
-block are not run yet.
+of its ref side. The pumpcell bench simulates the extracted cell (capacitance only)
+with like fingers merged (`make extracted`, layout/merge_fingers.py), because Magic's netlist
+holds 618 MOS fingers and the model bench ran past its 20 minutes on it. The merged netlist keeps
+every capacitor and matches the schematic; on one 81-finger pmos at 1 GHz the merged device draws
+the same current with 2.3% less gate and 3.2% less drain capacitance than 81 separate fingers.
+The loop's benches (pump, model, loop) still simulate pfdcp's schematic, without estimated wire
+loads. On the extracted cell the model bench (merged netlist) finds the pump's gain near lock at
+153.6 and 162.6 µA at typ (247.0 and 284.8 µA on the schematic) and 136.2 and 113.1 µA at slow,
+which puts the bandwidth at 2.73 and 2.83 MHz (typ) and 2.75 and 2.14 MHz (slow), under the 3 MHz
+limit, with margins of 59.2 to 61.4°. The pump code and filter have to be chosen again from the
+model on the extracted cell before the loop's benches move onto it (signoff/pending).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
 | the same, extracted (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` |
 | static phase error, 3σ range over 20 samples, schematic (ps) | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | ±40 | pump, CI on c4dde10 |
-| the same at typ, nominal sample, /31 and /32, extracted (ps) | −2.84, +7.64 | — | — | ±40 | pump, `signoff sim` with the layout key |
+| the same at typ, nominal sample, /31 and /32, extracted (ps) | +5.00, +14.90 | — | — | ±40 | pump, `signoff sim` with the merged netlist |
 
 The zero-charge lead misses its ±10 ps at the window's ends, on the schematic too (pending, three
 recorded attempts in doc/failures.md): the PFD keeps both switches of a side on for 60–80 ps, and

@@ -427,5 +427,5 @@ schematic (transistors) unless an entry says otherwise.
 - **"timestep too small" at the dn edge of the held run on the extracted cell.** Fix: gear with a
   100 ps maximum step, which also cut that run from 3.7 min to 15 s with the same currents.
 - **The model bench ran past its 20 minutes on the extracted cell** (618 MOS fingers and 567
-  capacitors; about 70 s for each of its 14 PFD runs). Not fixed: the newtxpll benches simulate
-  pfdcp's schematic until the extracted netlist runs within the benches' time.
+  capacitors; about 70 s for each of its 14 PFD runs). Fix: the benches simulate Magic's netlist with
+  like fingers merged into one device each (layout/merge_fingers.py), 95 MOS and every capacitor.
