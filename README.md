@@ -41,7 +41,7 @@ extracted, in the section on the drawn PFD and pump, come from a layout. Transie
 random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
 The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
 and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
-.ci/run) on commit c4dde10 (2026-12-22, 33 min of spec runs on 8 cores shared with other work); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
+.ci/run) on commit 54c1abb (2026-12-22). The PFD and pump are simulated on pfdcp's schematic, which has lost its estimated wire loads to the layout; the model table below is from the run on c4dde10, with them; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
 --corner C`.
 
 ### Locked rows
@@ -51,16 +51,16 @@ and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/new
 | lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.98 | 15.17 | schematic, vco |
 | highest frequency of the highest band (GHz) | ≥ 16.1 | 17.16 | 16.49 | 17.85 | schematic, vco |
 | least overlap of adjacent bands (%) | ≥ 20 | 43.65 | 31.65 | 52.02 | schematic, vco |
-| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.78 | — | schematic ripple and measured Kvco, pump |
-| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | schematic, pump |
-| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | 0.289, 0.284 | not measured (pending) | 0.237, 0.237 | model estimate, model |
-| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 3.821, 4.164 | 3.814, 3.562 | 5.360, 5.527 | model, model |
-| phase margin, /31 and /32 (°) | ≥ 55 | 62.18, 62.53 | 62.75, 62.65 | 62.63, 62.69 | model, model |
+| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.17 | — | schematic ripple and measured Kvco, pump |
+| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −24.30 … +7.91 | −23.92 … +23.35 | −13.46 … +5.05 | schematic, pump |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | 0.285, 0.283 | not measured (pending) | 0.238, 0.238 | model estimate, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 4.219, 4.776 | 4.134, 3.836 | 6.073, 6.241 (missed, pending) | model, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 62.57, 62.77 | 62.75, 62.76 | 62.77, 62.76 | model, model |
 | cold start to lock, both ratios (µs) | ≤ 12 | 6.324 | 6.324 | 6.324 | model with the logic in Icarus, model |
-| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 9.90, 12.21 | not measured (pending) | 2.75, 3.13 | schematic, loop |
-| start error of the transistor loop (ps) | ≥ 150 | 170.1 | 170.38 | 170.0 | schematic, loop |
-| transistor against model step response, /31 and /32 (%) | ≤ 20 | 4.43, 3.99 | 8.56, 9.21 | 1.55, 1.55 | schematic and model, loop |
-| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 47.76, 47.96 | — | — | schematic, loop |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 5.82, 9.30 | not measured (pending) | 1.89, 2.19 | schematic, loop |
+| start error of the transistor loop (ps) | ≥ 150 | 170.22 | 170.79 | 170.03 | schematic, loop |
+| transistor against model step response, /31 and /32 (%) | ≤ 20 | 4.04, 3.31 | 8.02, 8.12 | 1.60, 1.65 | schematic and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 47.70, 47.90 | — | — | schematic, loop |
 | VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model, logic |
