@@ -41,7 +41,7 @@ extracted, in the section on the drawn PFD and pump, come from a layout. Transie
 random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
 The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
 and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
-.ci/run) on commit 54c1abb (2026-12-22). The PFD and pump are simulated on pfdcp's schematic, which has lost its estimated wire loads to the layout; the model table below is from the run on c4dde10, with them; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
+.ci/run) on commit 54c1abb (2026-12-22; 52.0 min wall and 262.8 core-minutes on 8 cores, over the 200 core-minute budget). The PFD and pump are simulated on pfdcp's schematic, which has lost its estimated wire loads to the layout; the model table below is from the run on c4dde10, with them; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
 --corner C`.
 
 ### Locked rows
@@ -110,7 +110,8 @@ model on the extracted cell before the loop's benches move onto it (signoff/pend
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
-| the same, extracted (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` |
+| the same, extracted, fingers merged (ps) | −54.2 / +11.0 / +38.4 | −36.4 / +26.7 / +97.9 | −63.5 / −0.8 / +12.8 | ±10 (missed) | pumpcell, CI on 54c1abb |
+| the same, extracted, every finger (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` without the extracted key |
 | static phase error, 3σ range over 20 samples, schematic (ps) | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | ±40 | pump, CI on c4dde10 |
 | the same at typ, nominal sample, /31 and /32, extracted (ps) | +5.00, +14.90 | — | — | ±40 | pump, `signoff sim` with the merged netlist |
 
