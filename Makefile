@@ -76,16 +76,13 @@ lock-whole: setup
 logic: setup
 	signoff sim signoff/newtxpll.toml logic --out build/logic/run
 
-# the divider does not divide at slow (L4), so its edge jitter there is the typical corner's
-# figure (fs rms, from `scripts/noise_plot.py measure` at typ), said so in the plot's record
-DIVIDER_FS := 81
 noise-plot: setup
-	@# the jitter row is unprinted at slow, so signoff sim ends non-zero; the fitted parameters must be there
+	@# signoff sim also judges rows that the model bench prints, and may end non-zero on one of
+	@# them; the fitted parameters must be there
 	signoff sim signoff/newtxpll.toml model --corner slow --out build/noise-model || \
 	  test -s build/noise-model/spec/model/slow/params_32.json
 	scripts/devrun slow build/noise/slow "$(call files,$(CELLS_loop))" $(PY) scripts/noise_plot.py measure \
-	  --params build/noise-model/spec/model/slow/params_32.json --divider-fs $(DIVIDER_FS) \
-	  --divider-basis "the typical corner's figure: the divider does not divide at slow"
+	  --params build/noise-model/spec/model/slow/params_32.json
 	$(PY) scripts/noise_plot.py plot build/noise/slow/noise_sources.json doc/phase_noise.png
 
 bench: setup

@@ -33,6 +33,9 @@ DIV_FROM = 12e-9
 DIV_PERIODS = 3
 HBT_LOADS = [("ib_vco", 500, 2), ("ib_ob", 1000, 1), ("ib_cml1", 1000, 1), ("ib_cml2", 1000, 1),
              ("ib_c2c", 2000, 1), ("ib_m2c", 2000, 1)]
+# decks side by side; the machine's pool (pllmeas.cores) holds the whole machine to its cores
+AT_ONCE = 4
+VCO_DECKS = 4
 PFDCP = "xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 pfdcp"
 
 
@@ -225,7 +228,7 @@ def fit_corner(so, codes=None):
     lf_path = os.path.join(so.dir, "lf_ac.txt")
     logs = run_decks(so.dir, [("model_pump_dc", pump_dc_deck(so, so.vdd / 2), []),
                               ("model_tap", tap_deck(so), []),
-                              ("model_lf", lf_deck(so, lf_path), ["lf_ac.txt"])], at_once=1)
+                              ("model_lf", lf_deck(so, lf_path), ["lf_ac.txt"])], at_once=3)
     icp_up, icp_dn = measure_pump_dc(logs["model_pump_dc"])
     v_tap, r_tap = measure_tap(logs["model_tap"])
     r, c1, c2, lf_misfit = measure_lf(lf_path)
@@ -233,9 +236,13 @@ def fit_corner(so, codes=None):
     # vco: every band over the window and at the tap
     runs = [(b, k, v, None) for b in range(8) for k, v in enumerate(list(grid) + [v_tap])]
     names = [vco.run_name(b, k, None) for b, k, _, _ in runs]
-    run_decks(so.dir, [("model_vco", vco.deck_text(runs, so.header, so.netlist, so.vdd, so.dir,
-                                                   "model"), [n + ".txt" for n in names])],
-              at_once=1)
+    decks = []
+    for part in range(VCO_DECKS):
+        mine = [r for r in runs if r[0] % VCO_DECKS == part]
+        decks.append((f"model_vco{part}", vco.deck_text(mine, so.header, so.netlist, so.vdd,
+                                                        so.dir, f"model{part}"),
+                      [vco.run_name(b, k, None) + ".txt" for b, k, _, _ in mine]))
+    run_decks(so.dir, decks, at_once=VCO_DECKS)
     freq = {}
     for (b, k, _, _), name in zip(runs, names):
         t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], vco.TSTOP)
@@ -270,7 +277,7 @@ def fit_corner(so, codes=None):
     # the divider's delay differs by a few ps between the ratios, so /32 serves both
     div_path = os.path.join(so.dir, "model_div32.txt")
     decks.append(("model_div32", divider_deck(so, 32, div_path), ["model_div32.txt"]))
-    run_decks(so.dir, decks, at_once=1)
+    run_decks(so.dir, decks, at_once=AT_ONCE)
     pump = {n: measure_curve(pfd_paths[n], so.vdd) for n in RATIOS}
     t, d = read_wrdata(div_path, ["v(tank_p,tank_n)", "v(xdiv.o1p,xdiv.o1n)",
                                   "v(xdiv.o2p,xdiv.o2n)", "v(clk4)", "v(fb)"])

@@ -75,6 +75,13 @@ adac [dfb] [fb] sb_dac2
 .model sb_dac2 dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
 .ends divchain_b
 
+* div4 in the settling run: its clock input's charge an edge at the corner (fit_div4_c)
+.subckt div4_fit clk q_i q_q vdd vss
+c1 clk vss {fit_div4_c}
+r1 q_i vss 1meg
+r2 q_q vss 1meg
+.ends div4_fit
+
 .subckt div4_b clk q_i q_q vdd vss
 r1 q_i vss 1meg
 r2 q_q vss 1meg
@@ -104,11 +111,16 @@ bn tank_n vss v=v(vcc)-0.4*sin(v(ph))
 rib ib_vco vss 5k
 .ends vco_fit
 
-* fitted divider: a comparator on the divided phase with the retimer's output, ~25 ps edges
-* through 300 ohm
+* fitted divider: a comparator on the divided phase, fitted to the transistor chain at the
+* corner. fitdiv_k sets fb's rise time and a matched lossless line its delay from the tank's
+* zero crossing (fitdiv_td); the deck sets both.
 .subckt divchain_fit tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc vss
-bfb fbi vss v=0.5*v(vdd)*(1+tanh(30*(v(tank_p)-v(tank_n))))
-rfb fbi fb 300
+bfb fbi vss v=0.5*v(vdd)*(1+tanh(fitdiv_k*(v(tank_p)-v(tank_n))))
+rs fbi fbs 50
+tdl fbs vss fbd vss z0=50 td={fitdiv_td}
+rt fbd vss 50
+bo fbo vss v=2*v(fbd)
+ro fbo fb 20
 rk clk4 vss 1meg
 r1 ib_cml1 vss 5k
 r2 ib_cml2 vss 5k

@@ -57,3 +57,39 @@ def step_compare(trace_t, trace_err, params, ratio, band=None, vctrl=None, cp_co
 
 def step_err_pct(trace_t, trace_err, params, ratio, **where):
     return step_compare(trace_t, trace_err, params, ratio, **where)["pct"]
+
+
+MIN_CHANGE = 1e-12
+MIN_CYCLES = 3
+
+
+def pair_compare(err_lag, err_lead, params, ratio, band=None, cp_code=None):
+    """The model against a pair of runs started late (err_lag, fb - ref > 0 at the first
+    comparison) and early, cycle by cycle. The pair's difference cancels what both runs share (a
+    preset off its lock point); its change since the first comparison is the loop's correction.
+    Returns the largest gap between the model's change and the runs' change, as a share (%) of
+    the runs' largest change, with the model's errors and the comparison where the gap lies."""
+    lag = np.asarray(err_lag, dtype=float)
+    lead = np.asarray(err_lead, dtype=float)
+    if lag.ndim != 1 or lag.shape != lead.shape:
+        raise ValueError("pair: the two runs' errors must be vectors of one length")
+    if lag.size < MIN_CYCLES:
+        raise ValueError(f"pair: {lag.size} comparisons, at least {MIN_CYCLES} needed")
+    if not (np.all(np.isfinite(lag)) and np.all(np.isfinite(lead))):
+        raise ValueError("pair: non-finite errors")
+    if not lag[0] > 0 > lead[0]:
+        raise ValueError(f"pair: first errors {lag[0] * 1e12:+.2f} and {lead[0] * 1e12:+.2f} ps "
+                         "are not a late and an early start")
+    where = dict(band=band, cp_code=cp_code)
+    m_lag = model_step(params, ratio, lag[0], lag.size, **where)
+    m_lead = model_step(params, ratio, lead[0], lead.size, **where)
+    runs = (lag - lead) - (lag[0] - lead[0])
+    model = (m_lag - m_lead) - (m_lag[0] - m_lead[0])
+    scale = float(np.max(np.abs(runs)))
+    if scale < MIN_CHANGE:
+        raise ValueError(f"pair: the runs' difference changed by only {scale * 1e12:.3f} ps, "
+                         "which measures no correction")
+    gap = np.abs(model - runs)
+    worst = int(np.argmax(gap))
+    return dict(pct=float(gap[worst] / scale * 100), cycle=worst, model_lag=m_lag,
+                model_lead=m_lead, change_runs=runs, change_model=model)

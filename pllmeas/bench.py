@@ -11,9 +11,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 
+from .cores import machine_pool
 from .wave import MeasureError, read_wrdata
+
+POLL_S = 0.05
 
 __all__ = ["BenchError", "Signoff", "env", "signoff_env", "run_decks", "read_run", "run_main",
            "FATAL_LINE", "fatal_line"]
@@ -80,13 +84,15 @@ def fatal_line(text):
     return m.group(0).strip() if m else None
 
 
-def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
-    """Write the decks into rundir and run each, at most `at_once` at a time.
+def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b"), pool=None, walls=None):
+    """Write the decks into rundir and run each, at most `at_once` at a time, each in a slot of
+    the machine's pool (pllmeas.cores), so that benches running side by side never ask for more
+    simulators than the machine has cores.
 
     decks: (name, text, outputs) triples. The deck is written to rundir/name.sp and run there;
     its stdout goes to name.log and its stderr to name.err (ngspice writes its error messages
     there). outputs names the files (in rundir) that the deck must write: any left from an
-    earlier run is removed first.
+    earlier run is removed first. walls, a dict, receives each run's wall seconds.
 
     Returns {name: stdout text}. Once every run has ended, raises BenchError naming each run
     that exited non-zero, printed a fatal line (fatal_line: an error, a time step too small, an
@@ -94,6 +100,7 @@ def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
     """
     if at_once < 1:
         raise BenchError(f"run_decks: at_once must be >= 1, got {at_once}")
+    pool = pool or machine_pool()
     jobs = []
     for name, text, outputs in decks:
         deck = os.path.join(rundir, name + ".sp")
@@ -107,34 +114,56 @@ def run_decks(rundir, decks, at_once=2, simulator=("ngspice", "-b")):
     if len({j[0] for j in jobs}) != len(jobs):
         raise BenchError("run_decks: two decks with one name")
 
-    logs, problems, running, waiting = {}, [], [], list(jobs)
-    while waiting or running:
-        while waiting and len(running) < at_once:
-            name, deck, outs = waiting.pop(0)
-            out = open(os.path.join(rundir, name + ".log"), "w")
-            err = open(os.path.join(rundir, name + ".err"), "w")
-            proc = subprocess.Popen([*simulator, deck], stdout=out, stderr=err, cwd=rundir)
-            running.append((name, outs, proc, out, err))
-        name, outs, proc, out, err = running.pop(0)
-        rc = proc.wait()
-        out.close()
-        err.close()
-        with open(out.name) as fh:
-            logs[name] = fh.read()
-        with open(err.name) as fh:
-            text_err = fh.read()
-        fatal = fatal_line(logs[name] + "\n" + text_err)
-        if rc != 0:
-            problems.append(f"{name}: ngspice exited {rc} (see {name}.log, {name}.err)")
-        elif fatal:
-            problems.append(f"{name}: {fatal} (see {name}.log)")
-        else:
-            absent = [os.path.basename(o) for o in outs if not os.path.exists(o)]
-            if absent:
-                problems.append(f"{name}: wrote no {', '.join(absent)} (see {name}.log)")
+    logs, problems, running, waiting, ended = {}, [], [], list(jobs), []
+    try:
+        while waiting or running:
+            while waiting and len(running) < at_once:
+                # wait for a slot only when nothing of ours runs, so that a slot is never held idle
+                slot = pool.take(wait=not running)
+                if slot is None:
+                    break
+                name, deck, outs = waiting.pop(0)
+                out = open(os.path.join(rundir, name + ".log"), "w")
+                err = open(os.path.join(rundir, name + ".err"), "w")
+                proc = subprocess.Popen([*simulator, deck], stdout=out, stderr=err, cwd=rundir)
+                running.append((name, outs, proc, out, err, slot, time.time()))
+            for job in [j for j in running if j[2].poll() is not None]:
+                running.remove(job)
+                pool.give(job[5])
+                ended.append(job)
+            if running and not ended:
+                time.sleep(POLL_S)
+            while ended:
+                name, outs, proc, out, err, _, t0 = ended.pop(0)
+                if walls is not None:
+                    walls[name] = time.time() - t0
+                _judge(name, outs, proc.returncode, out, err, logs, problems)
+    finally:
+        for name, outs, proc, out, err, slot, _ in running:
+            proc.kill()
+            proc.wait()
+            pool.give(slot)
     if problems:
         raise BenchError("simulation failed: " + "; ".join(problems))
     return logs
+
+
+def _judge(name, outs, rc, out, err, logs, problems):
+    out.close()
+    err.close()
+    with open(out.name) as fh:
+        logs[name] = fh.read()
+    with open(err.name) as fh:
+        text_err = fh.read()
+    fatal = fatal_line(logs[name] + "\n" + text_err)
+    if rc != 0:
+        problems.append(f"{name}: ngspice exited {rc} (see {name}.log, {name}.err)")
+    elif fatal:
+        problems.append(f"{name}: {fatal} (see {name}.log)")
+    else:
+        absent = [os.path.basename(o) for o in outs if not os.path.exists(o)]
+        if absent:
+            problems.append(f"{name}: wrote no {', '.join(absent)} (see {name}.log)")
 
 
 def read_run(path, names, t_stop):

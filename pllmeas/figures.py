@@ -30,6 +30,7 @@ __all__ = [
     "up_down_mean",
     "mismatch_pct",
     "div4_check",
+    "edge_charge",
 ]
 
 
@@ -203,3 +204,24 @@ def div4_check(t, q_i, q_q, level, t_in):
           and abs(lag - 0.25) < DIV4_LAG_TOL)
     return int(ok), (f"period {pi * 1e9:.3f}/{pq * 1e9:.3f} ns, duty {di * 100:.1f}/{dq * 100:.1f} %, "
                      f"lag {lag:.3f} of a period")
+
+
+def edge_charge(t, i, edges, span):
+    """Mean charge of the current i over [edge, edge + span] for each edge time in edges (e.g.
+    what a driver gives a load's input on each rising edge; divided by the swing, the load's
+    capacitance). Raises MeasureError on bad input or an edge whose window leaves the record."""
+    t = _time_axis(t)
+    i = _vector(i, "i", 2)
+    _same_length(t, i, "t", "i")
+    e = _vector(edges, "edges", 1)
+    span = _positive(span, "span", "edge_charge")
+    q = []
+    for a in e:
+        b = a + span
+        if a < t[0] or b > t[-1]:
+            raise MeasureError(f"edge_charge: the window from {a:.6g} s leaves the record")
+        m = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[m], [b]])
+        ii = np.concatenate([[np.interp(a, t, i)], i[m], [np.interp(b, t, i)]])
+        q.append(np.trapezoid(ii, tt))
+    return float(np.mean(q))

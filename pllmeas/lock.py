@@ -12,7 +12,8 @@ from .pump import pulse_widths
 from .wave import MeasureError, _scalar, _vector, crossings, edge_pairs_error
 
 __all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "correction_from_pair",
-           "first_comparison", "release_edge", "reference_delay"]
+           "first_comparison", "release_edge", "reference_delay", "source_moves", "next_edge",
+           "corrections"]
 
 
 def lock_vctrl(coef, f_target, vmin, vmax):
@@ -141,3 +142,63 @@ def reference_delay(source_first, period, ref_edges, t_from):
     if not 0 <= d < per:
         raise MeasureError(f"reference_delay: {d:.4g} is not within one period")
     return d
+
+
+def _low(t, td, period, high):
+    return (t - td) % period > high
+
+
+def source_moves(td_old, td_new, period, t0, high, guard=20e-12, most=None):
+    """Steps [(t, td), ...] that move a pulse source's delay from td_old to td_new (mod period)
+    after t0 without a jump in its level: each step comes at a time when the source is low both
+    before and after it (low once its phase (t - td) mod period exceeds `high`, the rise, width
+    and fall), at least `guard` inside either low phase, and moves the delay by at most `most`
+    (a quarter period unless given). Returns [] when the delays already agree."""
+    per = _scalar(period, "period")
+    high, guard = _scalar(high, "high"), _scalar(guard, "guard")
+    if not 0 < high < per or guard < 0 or high + 2 * guard >= per:
+        raise MeasureError(f"source_moves: a high time of {high:.4g} and guard {guard:.4g} leave "
+                           f"no low phase in a period of {per:.4g}")
+    most = per / 4 if most is None else _scalar(most, "most")
+    low = per - high - 2 * guard
+    if not 0 < most < low:
+        raise MeasureError(f"source_moves: a step of {most:.4g} does not fit a low phase of "
+                           f"{low:.4g}")
+    td, t = _scalar(td_old, "td_old"), _scalar(t0, "t0")
+    shift = (_scalar(td_new, "td_new") - td + per / 2) % per - per / 2
+    steps = int(np.ceil(abs(shift) / most - 1e-12))
+    moves = []
+    for k in range(steps):
+        nxt = td + shift / steps
+        # the next time at least guard into both low phases
+        grid = t + np.arange(0.0, 2 * per, per / 2000)
+        ok = [x for x in grid
+              if _low(x - guard, td, per, high) and _low(x + guard, td, per, high)
+              and _low(x - guard, nxt, per, high) and _low(x + guard, nxt, per, high)]
+        if not ok:
+            raise MeasureError(f"source_moves: no common low phase for delays {td:.6g} and "
+                               f"{nxt:.6g}")
+        t, td = ok[0], nxt
+        moves.append((float(t), float(td)))
+    return moves
+
+
+def next_edge(edges, t_min, settled=3, regular=0.01):
+    """The first edge at or after t_min that continues a run of edges at the mean spacing of the
+    last `settled` periods. Returns (time, spacing). Raises MeasureError with fewer edges, or
+    when those periods differ by more than the share `regular` of their mean."""
+    e = _vector(edges, "edges", int(settled) + 1)
+    last = np.diff(e[-int(settled) - 1:])
+    spacing = float(np.mean(last))
+    if spacing <= 0 or np.ptp(last) > regular * spacing:
+        raise MeasureError(f"next_edge: the last periods {last.tolist()} are not regular")
+    t_min = _scalar(t_min, "t_min")
+    k = max(0, int(np.ceil((t_min - e[-1]) / spacing - 1e-9)))
+    return float(e[-1] + k * spacing), spacing
+
+
+def corrections(q_lag, q_lead):
+    """(lag right, lead right, difference right) for the net pump charges of a run started with
+    the feedback late (it must charge the filter up) and one started with it early (down)."""
+    q1, q2 = _scalar(q_lag, "q_lag"), _scalar(q_lead, "q_lead")
+    return bool(q1 > 0), bool(q2 < 0), bool(q1 > q2)

@@ -60,11 +60,7 @@ def measure(args):
                           fref=500e6, t_div=T_DIV)
         t_on = T_RESET[so.corner]
         basis = "loop from this run's filter, DC pump current and VCO gain"
-    divider = None
-    if args.divider_fs is not None:
-        divider = (args.divider_fs * 1e-15, args.divider_basis or "given")
-    sources, record = noise.measure_sources(so, so.dir, vco["vctrl"], code, t_on, loop.r, vco=vco,
-                                            divider=divider)
+    sources, record = noise.measure_sources(so, so.dir, vco["vctrl"], code, t_on, loop.r, vco=vco)
     record["loop_basis"] = basis
     result = noise.jitter(loop, sources)
     record["jitter"] = dict(total_ps=result["total_ps"], by_source=result["by_source"])
@@ -118,8 +114,6 @@ def main():
                        "source into $SIGNOFF_DIR/noise_sources.json with its loop")
     m.add_argument("--params")
     m.add_argument("--ratio", type=int, default=32, choices=(31, 32))
-    m.add_argument("--divider-fs", type=float)
-    m.add_argument("--divider-basis")
     p = sub.add_parser("plot", help="the PNG from a noise record")
     p.add_argument("record")
     p.add_argument("png")

@@ -58,20 +58,18 @@ def settling(a1, a2, rundir, run):
 def lock(out, rundir):
     fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5.8, 7.0), dpi=90)
     settling(a1, a2, rundir, "settle")
-    for n in (31, 32):
-        m = np.loadtxt(os.path.join(rundir, f"model_step_{n}.csv"), delimiter=",", ndmin=2)
-        a1.plot(m[:, 0] * 1e6, m[:, 2] * 1e12, ":", lw=1.0, label=f"/{n} model")
-    a1.legend(fontsize=7)
-    for n in (31, 32):
-        for name, style in (("lag", "-"), ("lead", "--")):
-            e = np.loadtxt(os.path.join(rundir, f"ten_{name}_err_{n}.csv"), delimiter=",", ndmin=2)
-            a3.plot(np.arange(len(e)), e[:, 1] * 1e12, style, marker=".", lw=0.8,
-                    label=f"/{n} from {'+' if name == 'lag' else '-'}80 ps")
     a1.set_xlabel("time (us)")
     a1.set_title("settling run: oscillator and dividers fitted, the rest transistors", fontsize=8)
+    for k, n in enumerate((31, 32)):
+        m = np.loadtxt(os.path.join(rundir, f"model_pair_{n}.csv"), delimiter=",", ndmin=2)
+        cycles = np.arange(len(m))
+        for col, name, sign in ((0, "lag", "+"), (1, "lead", "-")):
+            a3.plot(cycles, m[:, col] * 1e12, "-", marker=".", color=f"C{2 * k + col}", lw=0.8,
+                    label=f"/{n} from {sign}80 ps")
+            a3.plot(cycles, m[:, col + 2] * 1e12, ":", color=f"C{2 * k + col}", lw=1.0)
     a3.set_ylabel("fb - ref (ps)")
     a3.set_xlabel("reference cycle after the release")
-    a3.set_title("ten-cycle runs, every block on transistors", fontsize=8)
+    a3.set_title("ten-cycle runs, every block on transistors; dotted: the model", fontsize=8)
     a3.legend(fontsize=6, ncol=2)
     a3.grid(alpha=0.3)
     fig.suptitle("Lock at typical, schematic, noiseless (loop bench)", fontsize=9)
@@ -83,8 +81,12 @@ def lock(out, rundir):
 def whole(out, rundir):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.8, 4.8), dpi=90, sharex=True)
     settling(a1, a2, rundir, "whole")
-    fig.suptitle("Lock at typical, every block on transistors, schematic, noiseless (make lock-whole)",
-                 fontsize=8)
+    for n in (31, 32):
+        m = np.loadtxt(os.path.join(rundir, f"model_step_{n}.csv"), delimiter=",", ndmin=2)
+        a1.plot(m[:, 0] * 1e6, m[:, 2] * 1e12, ":", lw=1.0, label=f"/{n} model")
+    a1.legend(fontsize=7)
+    fig.suptitle("Lock at typical, every block on transistors, schematic, noiseless; dotted: the "
+                 "model (make lock-whole)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

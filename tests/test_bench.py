@@ -6,6 +6,7 @@ import sys
 import pytest
 
 from pllmeas import MeasureError
+from pllmeas.cores import SlotPool
 from pllmeas.bench import (BenchError, Signoff, env, fatal_line, read_run, run_decks, run_main,
                            signoff_env)
 
@@ -176,3 +177,20 @@ def test_fatal_line_recovered_singular_matrix():
     assert fatal_line("doAnalyses: TRAN:  Timestep too small\n").startswith("doAnalyses")
     assert fatal_line("Error: measure  tdel  : out of interval\n") is None
     assert fatal_line("Error: unknown subckt: x1 a b c\n").startswith("Error")
+
+
+def test_run_decks_waits_for_the_machine_pool(sim, tmp_path):
+    run, simulator = sim
+    pool = SlotPool(tmp_path / "slots", 1)
+    walls = {}
+    run_decks(run, [(f"d{k}", "SLEEP 0.3\n", []) for k in range(3)], at_once=3,
+              simulator=simulator, pool=pool, walls=walls)
+    spans = [tuple(map(float, (run / f"d{k}.sp.span").read_text().split())) for k in range(3)]
+    overlap = [sum(1 for a, b in spans if a <= t0 < b) for t0, _ in spans]
+    assert max(overlap) == 1
+    assert sorted(walls) == ["d0", "d1", "d2"]
+    assert all(0.3 <= w < 3 for w in walls.values())
+    # every slot is given back
+    fd = pool.take(wait=False)
+    assert fd is not None
+    pool.give(fd)

@@ -6,6 +6,7 @@ import pytest
 from pllmeas import (
     MeasureError,
     div4_check,
+    edge_charge,
     edge_times,
     farthest,
     frequency,
@@ -294,3 +295,25 @@ def test_div4_check_refuses_bad_input():
         div4_check(t, q_i, np.where(t > 20 * NS, np.nan, q_q), 0.6, T_IN)
     with pytest.raises(MeasureError, match="t_in must be > 0"):
         div4_check(t, q_i, q_q, 0.6, 0.0)
+
+
+def test_edge_charge_of_a_capacitor():
+    # a 20 fF load driven by 1.2 V edges of 40 ps: 24 fC a rising edge, -24 fC a falling one
+    t = np.linspace(0, 4e-9, 40001)
+    rise, fall = np.array([0.5e-9, 2.5e-9]), np.array([1.5e-9, 3.5e-9])
+    v = np.zeros_like(t)
+    for a in rise:
+        v += 1.2 * np.clip((t - a) / 40e-12, 0, 1)
+    for a in fall:
+        v -= 1.2 * np.clip((t - a) / 40e-12, 0, 1)
+    i = 20e-15 * np.gradient(v, t)
+    assert edge_charge(t, i, rise, 0.2e-9) == pytest.approx(24e-15, abs=0.1e-15)
+    assert edge_charge(t, i, fall, 0.2e-9) == pytest.approx(-24e-15, abs=0.1e-15)
+
+
+@pytest.mark.parametrize("edges, span", [([3.9e-9], 0.2e-9), ([0.5e-9], 0.0), ([], 0.2e-9),
+                                         ([np.nan], 0.2e-9)])
+def test_edge_charge_refuses(edges, span):
+    t = np.linspace(0, 4e-9, 101)
+    with pytest.raises(MeasureError):
+        edge_charge(t, np.zeros_like(t), np.array(edges), span)

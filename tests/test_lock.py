@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from pllmeas import (MeasureError, correction_from_pair, cycles_between, errors_from_first_pair,
-                     first_comparison, lock_vctrl, reference_delay, release_edge)
+                     corrections, first_comparison, lock_vctrl, next_edge, reference_delay,
+                     release_edge, source_moves)
 
 PS = 1e-12
 NS = 1e-9
@@ -175,3 +176,75 @@ def test_reference_delay():
         reference_delay(src, per, ref, 50 * NS)      # nothing after 50 ns
     with pytest.raises(MeasureError):
         reference_delay(src, per, [float("nan")], 0.0)
+
+
+PER, HIGH = 2e-9, 1.05e-9
+
+
+def source_level(t, td):
+    return ((t - td) % PER) <= HIGH
+
+
+@pytest.mark.parametrize("td_old, td_new", [(2e-9, 2.08e-9), (2.08e-9, 2e-9), (2e-9, 2.9e-9),
+                                            (2.9e-9, 2e-9), (2.3e-9, 3.3e-9)])
+def test_source_moves_stay_low(td_old, td_new):
+    moves = source_moves(td_old, td_new, PER, 30e-9, HIGH, guard=20e-12)
+    assert moves
+    td, t_prev = td_old, 30e-9
+    for t, nxt in moves:
+        assert t >= t_prev
+        assert abs((nxt - td + PER / 2) % PER - PER / 2) <= PER / 4 + 1e-15
+        for x in (t - 20e-12, t, t + 20e-12):
+            assert not source_level(x, td) and not source_level(x, nxt)
+        td, t_prev = nxt, t
+    assert (td - td_new + PER / 2) % PER - PER / 2 == pytest.approx(0.0, abs=1e-15)
+    # a half-period move takes two steps, each at most a quarter period
+    if abs(td_new - td_old) > PER / 4:
+        assert len(moves) >= 2
+
+
+def test_source_moves_none_when_equal():
+    assert source_moves(2e-9, 4e-9, PER, 10e-9, HIGH) == []
+
+
+@pytest.mark.parametrize("high, guard", [(2.1e-9, 0.0), (0.0, 0.0), (1.05e-9, 0.5e-9)])
+def test_source_moves_refuses(high, guard):
+    with pytest.raises(MeasureError):
+        source_moves(2e-9, 2.5e-9, PER, 10e-9, high, guard)
+
+
+def test_next_edge():
+    edges = np.array([1.0, 3.0, 5.0, 7.0]) * 1e-9
+    t, spacing = next_edge(edges, 8e-9)
+    assert t == pytest.approx(9e-9, abs=1e-15) and spacing == pytest.approx(2e-9, abs=1e-15)
+    t, _ = next_edge(edges, 9e-9)
+    assert t == pytest.approx(9e-9, abs=1e-15)
+    t, _ = next_edge(edges, 9.001e-9)
+    assert t == pytest.approx(11e-9, abs=1e-15)
+    t, _ = next_edge(edges, 2e-9)
+    assert t == pytest.approx(7e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 3e-9], [1e-9, 3e-9, 5e-9, 7.2e-9], [1e-9, np.nan, 5e-9, 7e-9]])
+def test_next_edge_refuses(edges):
+    with pytest.raises(MeasureError):
+        next_edge(np.array(edges), 8e-9)
+
+
+def test_corrections_each_and_the_difference():
+    assert corrections(+140e-15, -110e-15) == (True, True, True)
+    # a charge common to both runs: the difference is right, the early run is not
+    assert corrections(+200e-15, +50e-15) == (True, False, True)
+    assert corrections(-50e-15, -200e-15) == (False, True, True)
+    # lag and lead swapped
+    assert corrections(-110e-15, +140e-15) == (False, False, False)
+    with pytest.raises(MeasureError):
+        corrections(float("nan"), 1e-15)
+
+
+def test_next_edge_regularity_is_a_share_of_the_period():
+    edges = np.array([1.0, 3.0, 5.05, 7.0]) * 1e-9          # periods spread by 2.5%
+    with pytest.raises(MeasureError):
+        next_edge(edges, 8e-9)
+    t, spacing = next_edge(edges, 8e-9, regular=0.05)
+    assert spacing == pytest.approx(2e-9, abs=1e-15) and t == pytest.approx(9e-9, abs=1e-15)

@@ -1,7 +1,9 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from model.compare import model_step, step_compare, step_err_pct
+from model.compare import model_step, pair_compare, step_compare, step_err_pct
 from model.params import LoopParams
 
 TREF = 2e-9
@@ -72,3 +74,59 @@ def test_garbled_trace_fails(typical, response, mangle):
         e = e * 0.01
     with pytest.raises(ValueError):
         step_err_pct(t, e, typical, 31)
+
+
+def scaled_gain(params, factor):
+    return dataclasses.replace(params, icp=[x * factor for x in params.icp],
+                               charge_q=[x * factor for x in params.charge_q])
+
+
+@pytest.fixture(scope="module")
+def pair(typical):
+    return (model_step(typical, 31, 80e-12, 10), model_step(typical, 31, -80e-12, 10))
+
+
+def test_pair_against_its_own_model_gives_zero(typical, pair):
+    res = pair_compare(*pair, typical, 31)
+    assert res["pct"] == pytest.approx(0.0, abs=1e-6)
+    # the runs correct: the late run's error falls, the early run's rises
+    assert pair[0][-1] < pair[0][0] and pair[1][-1] > pair[1][0]
+
+
+def test_pair_a_factor_of_two_in_the_loop_gain(typical):
+    # the model with half the gain of the runs reads 50%, with twice their gain 100%
+    weak = scaled_gain(typical, 0.5)
+    runs = (model_step(weak, 31, 80e-12, 10), model_step(weak, 31, -80e-12, 10))
+    assert pair_compare(*runs, typical, 31)["pct"] == pytest.approx(100.0, abs=8.0)
+    strong = scaled_gain(typical, 2.0)
+    runs = (model_step(strong, 31, 80e-12, 10), model_step(strong, 31, -80e-12, 10))
+    assert pair_compare(*runs, typical, 31)["pct"] == pytest.approx(50.0, abs=5.0)
+
+
+def test_pair_a_shared_drift_cancels(typical, pair):
+    drift = 0.7e-12 * np.arange(10)
+    assert pair_compare(pair[0] + drift, pair[1] + drift, typical, 31)["pct"] == pytest.approx(
+        0.0, abs=1e-6)
+
+
+def test_pair_swapped_sign_of_the_correction_is_caught(typical, pair):
+    lag, lead = pair
+    flipped = (lag[0] - (lag - lag[0]), lead[0] - (lead - lead[0]))
+    assert pair_compare(*flipped, typical, 31)["pct"] == pytest.approx(200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "length", "swapped", "flat"])
+def test_pair_garbled_fails(typical, pair, mangle):
+    lag, lead = pair[0].copy(), pair[1].copy()
+    if mangle == "nan":
+        lag[3] = np.nan
+    elif mangle == "short":
+        lag, lead = lag[:2], lead[:2]
+    elif mangle == "length":
+        lead = lead[:-1]
+    elif mangle == "swapped":
+        lag, lead = lead, lag
+    elif mangle == "flat":
+        lag, lead = np.full(10, 80e-12), np.full(10, -80e-12)
+    with pytest.raises(ValueError):
+        pair_compare(lag, lead, typical, 31)
