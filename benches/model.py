@@ -7,6 +7,7 @@ import time
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -14,25 +15,47 @@ from model import fit, zdomain  # noqa: E402
 from model.params import CODES, RATIOS, LoopParams, dac_scale  # noqa: E402
 from pllmeas import pulse_widths, read_wrdata  # noqa: E402
 from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.wave import MeasureError  # noqa: E402
 from pllmeas.pfdcp import held_control, held_currents, held_sources  # noqa: E402
 from pllmeas.spice import log_values  # noqa: E402
 
 FREF = 500e6
 TREF = 1 / FREF
 NV = 9
+# every band is measured at four points, the landing bands at every point
+COARSE = (0, 3, 5, 8)
 BW_MHZ = (3.0, 6.0)
 PM_MIN = 55.0
 LOCK_MAX_US = 12.0
 JITTER_MAX_PS = 1.5
 CURVE_PS = (-170, -60, -15, 0, 15, 60, 170)
-PUMP_CYCLES = 4
+# the pfd and pump: the pump's charge a comparison settles over about four comparisons from
+# the start, so comparisons 1 to 3 are measured and their settling extrapolated
+PUMP_FROM = TREF + 0.25e-9
+PUMP_CYCLES = 3
+# the run ends after the next comparison: runs that ended 0.1 ns before one failed at typ on a
+# time step too small in the bias block's sensing npn (xqs)
+PUMP_STOP = PUMP_FROM + PUMP_CYCLES * TREF + 0.55e-9
+PUMP_STEP = 2e-12
+PUMP_RESOLUTION = 0.01e-15
 R_BIAS = 1e9
 AC_F = (1e4, 1e9)
 TAP_PROBE = 10e-6
 DIV_FROM = 12e-9
-DIV_PERIODS = 3
+DIV_PERIODS = 2
 HBT_LOADS = [("ib_vco", 500, 2), ("ib_ob", 1000, 1), ("ib_cml1", 1000, 1), ("ib_cml2", 1000, 1),
              ("ib_c2c", 2000, 1), ("ib_m2c", 2000, 1)]
+# the VCO with its loads: the tank is settled 0.8 ns after its kick, its frequency is read over
+# the next 0.9 ns (13 cycles at 14.5 GHz), and 1.1 ps steps give 50 a cycle up to 18 GHz
+VCO_FROM = 0.8e-9
+VCO_STOP = 1.7e-9
+VCO_STEP = 1.1e-12
+VCO_RTUNE = 2.25e3
+# the tuning port: vctrl steps by PORT_STEP across the landing point at PORT_AT through PORT_RS
+PORT_STEP = 40e-3
+PORT_AT = 1.8e-9
+PORT_STOP = 5.5e-9
+PORT_RS = 50.0
 # decks side by side; the machine's pool (pllmeas.cores) holds the whole machine to its cores
 AT_ONCE = 4
 VCO_DECKS = 4
@@ -109,8 +132,8 @@ def pfd_deck(so, code, vctrl, late, path):
               f"vfs fs 0 pulse(0 {{vdd}} {t_fb:.4g} 30p 30p {pw:.5g} {TREF:.5g})",
               "rrs rs ref 1k", "rfs fs fb 1k",
               PFDCP, f"vct vctrl 0 {vctrl:.4f}", ".options method=trap", ".control",
-              f"tran 1p {PUMP_CYCLES * TREF:.5g}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {path} i(vct) v(upb) v(dn)", ".endc", ".end", ""]
+              f"tran {PUMP_STEP:.3g} {PUMP_STOP:.5g}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {path} i(vct) v(upb) v(dn) v(ref) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -156,6 +179,97 @@ wrdata {path} v(tank_p,tank_n) v(xdiv.o1p,xdiv.o1n) v(xdiv.o2p,xdiv.o2n) v(clk4)
 """
 
 
+def vco_lines(so, title, band=0):
+    """The VCO in its place: the bias block feeds it, divider cell 1 (dividing by 2, with a
+    stand-in for cell 2's input followers) and the output buffer (into the serializer's input)
+    load its tank. The rest of the divider chain sits behind cell 1 and does not load the tank."""
+    return [f"* model bench: {title}", f".include {so.header}", f".include {so.netlist}",
+            f".include {ROOT}/benches/serdes_load.sp", f".include {ROOT}/benches/pump_loads.inc",
+            "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
+            "vccl vccl 0 {vcc}  $ the serializer's own supply",
+            "ven s_en 0 {vdd}", "ren s_en en 1k",
+            "xb en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 bias",
+            "rcp_ref icp_ref 0 20k", "rcp_ib ib_cp 0 20k",
+            "xl_ib_cml2 ib_cml2 0 npn_load re=1000 nx=1",
+            "xl_ib_c2c ib_c2c 0 npn_load re=2000 nx=1",
+            "xl_ib_m2c ib_m2c 0 npn_load re=2000 nx=1",
+            *[f"vb{bit} band{bit} 0 {so.vdd if (band >> bit) & 1 else 0}" for bit in range(3)],
+            "xv vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 vco",
+            "xl tank_p tank_n vcc 0 coil",
+            "* cell 1 with its modulus and program inputs high, as in /32",
+            "xc1 tank_p tank_n vcc vcc vcc vcc o1p o1n m1p m1n ib_cml1 vcc 0 div23_cml",
+            "* cell 2's input followers, 0.5 mA each, and their 10 fF",
+            "xf2p vcc o1p f2p 0 npn13G2 Nx=1", "xf2n vcc o1n f2n 0 npn13G2 Nx=1",
+            "rf2p f2p 0 3k", "rf2n f2n 0 3k", "xwf2p f2p 0 cparasitic c=10f",
+            "xwf2n f2n 0 cparasitic c=10f",
+            "xob tank_p tank_n out_p out_n ib_ob vcc 0 outbuf",
+            "xsl out_p out_n vccl 0 serdes_load",
+            "* start-up kick, 1 mA for 30 ps across the tank",
+            "ik tank_n tank_p pulse(0 1m 20p 10p 10p 20p)",
+            ".options method=trap"]
+
+
+def vco_op_deck(so):
+    """The loaded VCO's operating point, whose node voltages outside the VCO seed the table's
+    runs: cell 1's latches and the bias block take a few thousand iterations from nothing."""
+    lines = vco_lines(so, "VCO operating point")
+    lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control", "op",
+              "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vco_nodeset(log):
+    """.nodeset lines from vco_op_deck's log, for every node outside the VCO and its tuning."""
+    values = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        name = words[0]
+        if name.startswith("xv.") or name in ("tune", "vctrl", "band0", "band1", "band2"):
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            continue
+        values.append(f"v({name})={value:.6g}")
+    if not any(v.startswith("v(xc1.") for v in values) or not any(
+            v.startswith("v(xb.") for v in values):
+        raise BenchError("the VCO's operating point printed no node of cell 1 or the bias block")
+    return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+
+
+def vco_table_deck(so, runs, nodeset, tag):
+    """One deck that runs the loaded VCO at each (band, index, vctrl) of runs."""
+    lines = vco_lines(so, f"tuning {tag}") + nodeset
+    lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control",
+              "set wr_singlescale", "set wr_vecnames"]
+    for band, k, v in runs:
+        lines += [f"alter vb{bit} dc = {so.vdd if (band >> bit) & 1 else 0.0}" for bit in range(3)]
+        lines += [f"alter vtune dc = {v:.6f}",
+                  f"tran {VCO_STEP:.3g} {VCO_STOP:.4g} {VCO_FROM:.4g} {VCO_STEP:.3g}",
+                  f"wrdata {vco_run(band, k)}.txt v(tank_p)-v(tank_n)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vco_run(band, k):
+    return f"model_vco_b{band}_v{k}"
+
+
+def port_deck(so, band, vctrl, nodeset, path):
+    """The loaded VCO at a landing point, its vctrl stepped from PORT_STEP / 2 below to
+    PORT_STEP / 2 above it through PORT_RS."""
+    v0, v1 = vctrl - PORT_STEP / 2, vctrl + PORT_STEP / 2
+    lines = vco_lines(so, f"tuning port, band {band}", band) + nodeset
+    lines += [f"vtune tune 0 pwl(0 {v0:.6f} {PORT_AT:.4g} {v0:.6f} {PORT_AT + 20e-12:.4g} "
+              f"{v1:.6f})", f"rtune tune vctrl {PORT_RS:g}", ".control", "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran {VCO_STEP:.3g} {PORT_STOP:.4g} 0 {VCO_STEP:.3g}",
+              f"wrdata {path} v(tank_p)-v(tank_n) v(vctrl) v(tune)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # measurements
 
 def measure_pump_dc(log):
@@ -181,28 +295,97 @@ def measure_lf(path):
 
 
 def measure_curve(paths, vdd):
-    """Net charge a comparison at each fb lateness, and the reset pulse of the in-phase run."""
-    e, q, reset = [], [], None
-    t0, t1 = TREF + 0.25e-9, (PUMP_CYCLES - 1) * TREF + 0.25e-9
+    """Net charge a comparison at each fb lateness; the reset pulse and the delay from the
+    PFD's inputs to the pump's switches in the in-phase run."""
+    e, q, reset, t_pfd = [], [], None, None
+    t0, t1 = PUMP_FROM, PUMP_FROM + PUMP_CYCLES * TREF
     for late in sorted(paths):
-        t, d = read_run(paths[late], ["i(vct)", "v(upb)", "v(dn)"], PUMP_CYCLES * TREF)
+        t, d = read_run(paths[late], ["i(vct)", "v(upb)", "v(dn)", "v(ref)", "v(fb)"], PUMP_STOP)
         # i(vct) flows from vctrl into the holding source: the pump's current into vctrl
         e.append(late)
-        q.append(fit.charge_cycles(t, d["i(vct)"], t0, TREF, PUMP_CYCLES - 2))
+        per = [fit.charge_cycles(t, d["i(vct)"], t0 + k * TREF, TREF, 1)
+               for k in range(PUMP_CYCLES)]
+        q.append(fit.settled(per, PUMP_RESOLUTION)[0])
         if late == 0.0:
             # the output switches' on-times: upb low, dn high
             reset = 0.5 * (np.mean(pulse_widths(t, vdd - d["v(upb)"], vdd / 2, t0, t1))
                            + np.mean(pulse_widths(t, d["v(dn)"], vdd / 2, t0, t1)))
+            t_pfd = float(np.mean(fit.pfd_delay(t, d["v(ref)"], d["v(fb)"], d["v(upb)"],
+                                                d["v(dn)"], vdd, t0 - TREF / 2, t1 - TREF / 2)))
     if np.any(np.diff(q) <= 0):
         raise BenchError("the pump's charge does not rise with the feedback's lateness: "
                          + ", ".join(f"{x * 1e12:.0f} ps {y * 1e15:.2f} fC" for x, y in zip(e, q)))
-    return e, q, reset
+    if reset is None:
+        raise BenchError("the charge curve has no in-phase run")
+    return e, q, reset, t_pfd
 
 
-def vco_table(freq):
-    table = np.array([[freq[(b, k)] for k in range(NV)] for b in range(8)])
-    tap = np.array([freq[(b, NV)] for b in range(8)])
-    return table, tap
+def measure_divider(path, vdd):
+    t, d = read_wrdata(path, ["v(tank_p,tank_n)", "v(xdiv.o1p,xdiv.o1n)", "v(xdiv.o2p,xdiv.o2n)",
+                              "v(clk4)", "v(fb)"])
+    delay, _ = fit.divider_delay(t, d["v(tank_p,tank_n)"], d["v(xdiv.o1p,xdiv.o1n)"],
+                                 d["v(xdiv.o2p,xdiv.o2n)"], d["v(clk4)"], d["v(fb)"], vdd,
+                                 DIV_FROM)
+    return delay
+
+
+def divider_delays(paths, vdd):
+    """Each ratio's divider delay, and a note for a ratio whose chain gave no delay at this
+    corner, which then takes the other ratio's. Where the chain does not divide (slow, L4) a
+    ratio can give too few feedback edges; with neither ratio's, the bench fails."""
+    delays, why = {}, {}
+    for n, path in paths.items():
+        try:
+            delays[n] = measure_divider(path, vdd)
+        except MeasureError as exc:
+            why[n] = str(exc)
+    if not delays:
+        raise BenchError("divider delay: " + "; ".join(f"/{n}: {w}" for n, w in why.items()))
+    notes = {}
+    for n in why:
+        other = next(iter(delays))
+        delays[n] = delays[other]
+        notes[n] = f"/{n} takes /{other}'s divider delay: {why[n]}"
+    return delays, notes
+
+
+def measure_port(path):
+    """(tau, Kvco across the step, the port's charge a volt, misfit) of a port_deck run."""
+    t, d = read_run(path, ["v(tank_p)-v(tank_n)", "v(vctrl)", "v(tune)"], PORT_STOP)
+    current = (d["v(tune)"] - d["v(vctrl)"]) / PORT_RS
+    return fit.tuning_port(t, d["v(tank_p)-v(tank_n)"], d["v(vctrl)"], current, VCO_FROM,
+                           PORT_AT)
+
+
+def vco_decks(so, runs, nodeset, tag):
+    """The runs (band, index, vctrl) in up to VCO_DECKS decks, split by band."""
+    groups = {}
+    for x in runs:
+        groups.setdefault(x[0] % VCO_DECKS, []).append(x)
+    return [(f"model_vco{tag}{part}", vco_table_deck(so, mine, nodeset, f"{tag}{part}"),
+             [vco_run(b, k) + ".txt" for b, k, _ in mine]) for part, mine in groups.items()]
+
+
+def read_vco(so, points, freq):
+    vco = bench_module("vco")
+    for b, k in points:
+        name = vco_run(b, k)
+        t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], VCO_STOP)
+        freq[(b, k)] = vco.tank_frequency(t, d[vco.VDIFF], name)
+
+
+def vco_table(freq, grid):
+    """Every band's frequency at every grid point: measured, or else from the spline through
+    the band's measured points."""
+    table = np.empty((8, grid.size))
+    for b in range(8):
+        have = [k for k in range(grid.size) if (b, k) in freq]
+        if len(have) < len(COARSE):
+            raise BenchError(f"band {b}: {len(have)} tuning points, {len(COARSE)} needed")
+        f = np.array([freq[(b, k)] for k in have])
+        table[b] = CubicSpline(grid[have], f)(grid)
+        table[b, have] = f
+    return table
 
 
 # external figures
@@ -220,52 +403,61 @@ def fit_corner(so, codes=None):
     """Measures the blocks at the corner and fits the model: a Fitted with params per ratio
     (also written to params_<N>.json in the run folder). codes: pump code a ratio, else the
     model's defaults."""
-    vco = bench_module("vco")
     v_lo, v_hi = 0.3, so.vdd - 0.3
     grid = np.linspace(v_lo, v_hi, NV)
 
-    # pump, tap and filter
+    # pump, tap, filter and the loaded VCO's operating point
     lf_path = os.path.join(so.dir, "lf_ac.txt")
     logs = run_decks(so.dir, [("model_pump_dc", pump_dc_deck(so, so.vdd / 2), []),
                               ("model_tap", tap_deck(so), []),
-                              ("model_lf", lf_deck(so, lf_path), ["lf_ac.txt"])], at_once=3)
+                              ("model_lf", lf_deck(so, lf_path), ["lf_ac.txt"]),
+                              ("model_vco_op", vco_op_deck(so), [])], at_once=AT_ONCE)
     icp_up, icp_dn = measure_pump_dc(logs["model_pump_dc"])
     v_tap, r_tap = measure_tap(logs["model_tap"])
     r, c1, c2, lf_misfit = measure_lf(lf_path)
+    nodeset = vco_nodeset(logs["model_vco_op"])
 
-    # vco: every band over the window and at the tap
-    runs = [(b, k, v, None) for b in range(8) for k, v in enumerate(list(grid) + [v_tap])]
-    names = [vco.run_name(b, k, None) for b, k, _, _ in runs]
-    decks = []
-    for part in range(VCO_DECKS):
-        mine = [r for r in runs if r[0] % VCO_DECKS == part]
-        decks.append((f"model_vco{part}", vco.deck_text(mine, so.header, so.netlist, so.vdd,
-                                                        so.dir, f"model{part}"),
-                      [vco.run_name(b, k, None) + ".txt" for b, k, _, _ in mine]))
-    run_decks(so.dir, decks, at_once=VCO_DECKS)
+    # vco: every band at the coarse points; the divider at each ratio
     freq = {}
-    for (b, k, _, _), name in zip(runs, names):
-        t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], vco.TSTOP)
-        freq[(b, k)] = vco.tank_frequency(t, d[vco.VDIFF], name)
-    table, f_tap = vco_table(freq)
+    decks = vco_decks(so, [(b, k, grid[k]) for b in range(8) for k in COARSE], nodeset, "c")
+    div_paths = {n: os.path.join(so.dir, f"model_div{n}.txt") for n in RATIOS}
+    decks += [(f"model_div{n}", divider_deck(so, n, div_paths[n]), [f"model_div{n}.txt"])
+              for n in RATIOS]
+    run_decks(so.dir, decks, at_once=AT_ONCE)
+    read_vco(so, [(b, k) for b in range(8) for k in COARSE], freq)
+    t_div, div_notes = divider_delays(div_paths, so.vdd)
 
-    # landing band and vctrl of each ratio, before the pump's transient runs there
+    # landing bands: where the band search ends, from the frequency at the tap
+    coarse = vco_table(freq, grid)
+    f_tap = np.array([CubicSpline(grid[list(COARSE)], row[list(COARSE)])(v_tap)
+                      for row in coarse])
+    bands = {n: fit.search_band(f_tap, n * FREF) for n in RATIOS}
+
+    # vco: the landing bands at the points between
+    between = [(b, k, grid[k]) for b in sorted(set(bands.values())) for k in range(NV)
+               if k not in COARSE]
+    run_decks(so.dir, vco_decks(so, between, nodeset, "f"), at_once=AT_ONCE)
+    read_vco(so, [(b, k) for b, k, _ in between], freq)
+    table = vco_table(freq, grid)
+    measured = {b: [k for k in range(NV) if (b, k) in freq] for b in range(8)}
+
+    # landing vctrl of each ratio, before the pump's and the port's runs there
     provisional = LoopParams(
         corner=so.corner, source="", fref=FREF, vdd=so.vdd, tune_v=[float(x) for x in grid],
         tune_f=table.tolist(), v_tap=v_tap, r_tap=r_tap, icp=list(0.5 * (icp_up + icp_dn)),
         r=r, c1=c1, c2=c2, t_reset=100e-12, t_div=0.0)
     use = dict(provisional.cp_default, **(codes or {}))
+    f_tap = np.array([provisional.f_vco(b, v_tap) for b in range(8)])
     land = {}
     for n in RATIOS:
-        band = fit.search_band(f_tap, n * FREF)
-        vl = provisional.tuning(band).solve(n * FREF)
+        vl = provisional.tuning(bands[n]).solve(n * FREF)
         if vl is None:
-            raise BenchError(f"/{n}: band {band} does not reach {n * FREF / 1e9:.2f} GHz "
+            raise BenchError(f"/{n}: band {bands[n]} does not reach {n * FREF / 1e9:.2f} GHz "
                              "inside the window")
-        land[n] = (band, vl)
+        land[n] = (bands[n], vl)
 
-    # pfd and pump at each ratio's code and landing vctrl
-    decks, pfd_paths = [], {}
+    # pfd and pump at each ratio's code and landing vctrl; the tuning port there
+    decks, pfd_paths, port_paths = [], {}, {}
     for n in RATIOS:
         code = use[n]
         pfd_paths[n] = {}
@@ -274,31 +466,30 @@ def fit_corner(so, codes=None):
             pfd_paths[n][late_ps * 1e-12] = os.path.join(so.dir, name + ".txt")
             decks.append((name, pfd_deck(so, code, land[n][1], late_ps * 1e-12,
                                          pfd_paths[n][late_ps * 1e-12]), [name + ".txt"]))
-    # the divider's delay differs by a few ps between the ratios, so /32 serves both
-    div_path = os.path.join(so.dir, "model_div32.txt")
-    decks.append(("model_div32", divider_deck(so, 32, div_path), ["model_div32.txt"]))
+        port_paths[n] = os.path.join(so.dir, f"model_port{n}.txt")
+        decks.append((f"model_port{n}", port_deck(so, *land[n], nodeset, port_paths[n]),
+                      [f"model_port{n}.txt"]))
     run_decks(so.dir, decks, at_once=AT_ONCE)
     pump = {n: measure_curve(pfd_paths[n], so.vdd) for n in RATIOS}
-    t, d = read_wrdata(div_path, ["v(tank_p,tank_n)", "v(xdiv.o1p,xdiv.o1n)",
-                                  "v(xdiv.o2p,xdiv.o2n)", "v(clk4)", "v(fb)"])
-    t_div, _ = fit.divider_delay(t, d["v(tank_p,tank_n)"], d["v(xdiv.o1p,xdiv.o1n)"],
-                                 d["v(xdiv.o2p,xdiv.o2n)"], d["v(clk4)"], d["v(fb)"], so.vdd,
-                                 DIV_FROM)
+    port = {n: measure_port(port_paths[n]) for n in RATIOS}
 
     # the fitted model: DC currents for every code, the charge curve at each ratio's code
     icp_dc = 0.5 * (icp_up + icp_dn)
     params = {}
     for n in RATIOS:
-        e, q, reset = pump[n]
+        e, q, reset, t_pfd = pump[n]
+        tau, _, c_port, _ = port[n]
         params[n] = LoopParams(
             corner=so.corner, source=f"schematic, model bench at {so.corner}", fref=FREF,
             vdd=so.vdd, tune_v=[float(x) for x in grid], tune_f=table.tolist(), v_tap=v_tap,
             r_tap=r_tap, icp=[float(x) for x in icp_dc], r=r, c1=c1, c2=c2, t_reset=reset,
-            t_div=t_div, charge_e=e, charge_q=q, charge_code=use[n], cp_default=use)
+            t_div=t_div[n], charge_e=e, charge_q=q, charge_code=use[n], cp_default=use,
+            tau_tune=tau, c_tune=c_port, t_pfd=t_pfd)
         params[n].to_json(os.path.join(so.dir, f"params_{n}.json"))
     return Fitted(params=params, land=land, table=table, f_tap=f_tap, icp_up=icp_up,
                   icp_dn=icp_dn, v_tap=v_tap, r_tap=r_tap, r=r, c1=c1, c2=c2,
-                  lf_misfit=lf_misfit, t_div=t_div, pump=pump)
+                  lf_misfit=lf_misfit, t_div=t_div, div_notes=div_notes, pump=pump, port=port,
+                  measured=measured)
 
 
 @dataclass
@@ -315,8 +506,11 @@ class Fitted:
     c1: float
     c2: float
     lf_misfit: float
-    t_div: float
+    t_div: dict
+    div_notes: dict
     pump: dict
+    port: dict
+    measured: dict
 
 
 def main():
@@ -336,10 +530,16 @@ def main():
     print(f"lf_misfit_pct = {lf_misfit * 100:.3f}")
     print(f"v_tap_v = {v_tap:.4f}")
     print(f"r_tap_ohm = {r_tap:.0f}")
-    print(f"t_div_ps = {t_div * 1e12:.1f}")
+    for n in RATIOS:
+        if n in fitted.div_notes:
+            print(f"# {fitted.div_notes[n]}")
+        print(f"t_div_{n}_ps = {t_div[n] * 1e12:.1f}")
+    print("# tuning (GHz) of the VCO with cell 1, the output buffer and the bias block; points "
+          "in brackets are the spline's between measured ones")
     for b in range(8):
-        print(f"# band {b}: " + " ".join(f"{x / 1e9:.4f}" for x in table[b])
-              + f" GHz; at the tap {f_tap[b] / 1e9:.4f}")
+        print(f"# band {b}: " + " ".join(
+            f"{x / 1e9:.4f}" if k in fitted.measured[b] else f"({x / 1e9:.4f})"
+            for k, x in enumerate(table[b])) + f"; at the tap {f_tap[b] / 1e9:.4f}")
     print(f"fmin_ghz = {table.min() / 1e9:.4f}")
     print(f"fmax_ghz = {table.max() / 1e9:.4f}")
     for c in range(CODES):
@@ -360,12 +560,18 @@ def main():
         print(f"land_band_{n} = {band}")
         print(f"land_vctrl_{n}_v = {vl:.4f}")
         print(f"kvco_{n}_ghz_v = {ll.kvco / 1e9:.4f}")
+        tau, _, c_port, misfit = fitted.port[n]
+        print(f"# /{n} tuning port: vctrl stepped {PORT_STEP * 1e3:.0f} mV across the landing "
+              f"point, the tank's phase fitted within {misfit * 1e3:.3f} mcycles rms")
+        print(f"tau_tune_{n}_ns = {tau * 1e9:.3f}")
+        print(f"c_tune_{n}_pf = {c_port * 1e12:.4f}")
         print(f"icp_{n}_ua = {icp_dc[code] * 1e6:.2f}")
         print(f"icp_gain_{n}_ua = {ll.icp * 1e6:.2f}")
         print(f"static_err_{n}_ps = {p.static_error() * 1e12:.2f}")
         print("# /%d charge a comparison: " % n + ", ".join(
             f"{x * 1e12:.0f} ps {y * 1e15:.2f} fC" for x, y in zip(p.charge_e, p.charge_q)))
         print(f"reset_{n}_ps = {p.t_reset * 1e12:.1f}")
+        print(f"t_pfd_{n}_ps = {p.t_pfd * 1e12:.1f}")
         print(f"bw_mhz = {bw:.3f}")
         print(f"bw_margin_{n}_mhz = {fit.margin(bw, *BW_MHZ):.3f}")
         print(f"pm_deg = {pm:.2f}")

@@ -78,6 +78,12 @@ def divider_delay(t, tank, o1, o2, clk4, fb, vdd, t_from):
     """Mean delay from the tank's rising zero crossing to the fb edge it causes: fb rises on
     clk4, clk4 on cell 2's falling output, cell 2 on cell 1's rising output, cell 1 on the tank.
     Returns (mean, spread) over the fb edges after t_from."""
+    delays = divider_delays(t, tank, o1, o2, clk4, fb, vdd, t_from)
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
+def divider_delays(t, tank, o1, o2, clk4, fb, vdd, t_from):
+    """divider_delay's delay of each fb edge after t_from, in order."""
     fb_edges = crossings(t, fb, vdd / 2, "rise", hyst=0.1 * vdd)
     fb_edges = fb_edges[fb_edges > t_from]
     if fb_edges.size < 2:
@@ -86,8 +92,28 @@ def divider_delay(t, tank, o1, o2, clk4, fb, vdd, t_from):
               crossings(t, o1, 0.0, "rise", hyst=0.02),
               crossings(t, o2, 0.0, "fall", hyst=0.02),
               crossings(t, clk4, vdd / 2, "rise", hyst=0.1 * vdd)]
-    delays = np.array([traced_delay(x, stages) for x in fb_edges])
-    return float(np.mean(delays)), float(np.ptp(delays))
+    return np.array([traced_delay(x, stages) for x in fb_edges])
+
+
+SETTLE_RATIO_MAX = 0.8
+
+
+def settled(values, resolution):
+    """The value that a figure measured once a period tends to while it settles geometrically,
+    from its last three values (Aitken's extrapolation): x3 + d2 r / (1 - r), with d1 and d2 the
+    last two steps and r = d2 / d1. A last step within `resolution` counts as settled.
+    Returns (value, r)."""
+    x = np.asarray(values, dtype=float)
+    if x.ndim != 1 or x.size < 3 or not np.all(np.isfinite(x)):
+        raise MeasureError("settling: three or more finite values are needed")
+    d1, d2 = x[-2] - x[-3], x[-1] - x[-2]
+    if abs(d2) <= resolution:
+        return float(x[-1]), 0.0
+    r = d2 / d1 if d1 != 0 else np.inf
+    if not 0 < r < SETTLE_RATIO_MAX:
+        raise MeasureError(f"settling: steps of {d1:.4g} and then {d2:.4g} do not shrink by a "
+                           "steady ratio")
+    return float(x[-1] + d2 * r / (1 - r)), float(r)
 
 
 def charge_cycles(t, i, t_from, period, cycles):
@@ -125,3 +151,114 @@ def margin(value, lo=None, hi=None):
     if not d:
         raise ValueError("margin: no limit")
     return min(d)
+
+
+def lagged(t, v, tau):
+    """v (linear between samples) through a first-order lag tau, starting settled."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if tau == 0:
+        return v.copy()
+    out = np.empty_like(v)
+    out[0] = v[0]
+    h = np.diff(t)
+    a = np.exp(-h / tau)
+    # the exact response to a ramp over each sample interval
+    with np.errstate(invalid="ignore", divide="ignore"):
+        ramp = np.where(h > 0, 1 - tau * (1 - a) / np.where(h > 0, h, 1), 0.0)
+    for k in range(1, v.size):
+        out[k] = a[k - 1] * out[k - 1] + (1 - a[k - 1]) * v[k - 1] + ramp[k - 1] * (v[k] - v[k - 1])
+    return out
+
+
+PORT_MIN_STEP = 5e-3
+PORT_MIN_CYCLES = 40
+PORT_TAU_MAX = 5e-9
+PORT_RMS_MAX = 2e-3
+
+
+def tuning_port(t, tank, vctrl, i_in, t_from, t_step):
+    """The VCO's tuning port from a run whose vctrl steps at t_step: the lag tau (s) between
+    vctrl and the frequency, the frequency's slope across the step (Hz/V) and the charge that
+    the port takes a volt (F). The tank's phase (its rising zero crossings after t_from) is
+    fitted by f0 t + drift t^2 / 2 + K times the integral of vctrl through the lag, for the tau
+    with the least misfit. i_in is the current into the vctrl pin.
+    Returns (tau, kvco, c_port, rms misfit in cycles)."""
+    from scipy.optimize import minimize_scalar
+
+    t = np.asarray(t, dtype=float)
+    for name, x in (("tank", tank), ("vctrl", vctrl), ("current", i_in)):
+        x = np.asarray(x, dtype=float)
+        if x.shape != t.shape or not np.all(np.isfinite(x)):
+            raise MeasureError(f"tuning port: {name} must be finite and as long as the time")
+    if not (np.all(np.isfinite(t)) and np.all(np.diff(t) >= 0)):
+        raise MeasureError("tuning port: time must be finite and rising")
+    if not t[0] <= t_from < t_step < t[-1]:
+        raise MeasureError("tuning port: the fit must start before the step, inside the record")
+    vctrl = np.asarray(vctrl, dtype=float)
+    i_in = np.asarray(i_in, dtype=float)
+    edges = crossings(t, np.asarray(tank, dtype=float), 0.0, "rise", hyst=0.05)
+    edges = edges[edges > t_from]
+    if edges.size < PORT_MIN_CYCLES or np.sum(edges < t_step) < PORT_MIN_CYCLES / 4:
+        raise MeasureError(f"tuning port: {edges.size} tank cycles after {t_from:.3g} s, too few "
+                           "on one side of the step")
+    before = np.interp(t_from, t, vctrl)
+    dv = vctrl[-1] - before
+    if abs(dv) < PORT_MIN_STEP:
+        raise MeasureError(f"tuning port: vctrl moved {dv * 1e3:.2f} mV, too small a step")
+    cycles = np.arange(edges.size, dtype=float)
+    # time in ns and vctrl in V ns keep the columns of the fit alike in size
+    x = (edges - edges[0]) * 1e9
+
+    def fitted(tau):
+        vt = lagged(t, vctrl - before, tau)
+        area = np.concatenate([[0.0], np.cumsum(0.5 * (vt[1:] + vt[:-1]) * np.diff(t))]) * 1e9
+        a = np.column_stack([np.ones_like(x), x, 0.5 * x * x, np.interp(edges, t, area)])
+        coef, *_ = np.linalg.lstsq(a, cycles, rcond=None)
+        return coef, float(np.sqrt(np.mean((cycles - a @ coef) ** 2))), vt
+
+    taus = np.linspace(0.0, PORT_TAU_MAX, 51)
+    misfits = [fitted(x0)[1] for x0 in taus]
+    k = int(np.argmin(misfits))
+    if k == taus.size - 1:
+        raise MeasureError(f"tuning port: no lag up to {PORT_TAU_MAX * 1e9:.1f} ns fits")
+    lo, hi = taus[max(k - 1, 0)], taus[k + 1]
+    tau = float(minimize_scalar(lambda x0: fitted(x0)[1], bounds=(lo, hi), method="bounded",
+                                options=dict(xatol=1e-13)).x)
+    coef, rms, vt = fitted(tau)
+    if rms > PORT_RMS_MAX:
+        raise MeasureError(f"tuning port: the tank's phase misses the fit by {rms:.2g} cycles rms")
+    kvco = float(coef[3]) * 1e9
+    if kvco <= 0:
+        raise MeasureError("tuning port: the frequency does not rise with vctrl")
+    m = t >= t_from
+    charge = np.trapezoid(i_in[m], t[m])
+    c_port = float(charge / (vt[-1] - vt[m][0]))
+    if c_port < 0:
+        raise MeasureError("tuning port: the pin gives charge back as vctrl rises")
+    return tau, kvco, c_port, rms
+
+
+def pfd_delay(t, ref, fb, upb, dn, vdd, t_from, t_to):
+    """Mean delays from the PFD's inputs to its pump switches between t_from and t_to: ref
+    rising to upb falling, and fb rising to dn rising, each to the first such edge after it.
+    Returns (up delay, dn delay)."""
+    level, hyst = vdd / 2, 0.1 * vdd
+    out = []
+    for name_in, x_in, name_out, x_out, edge in (("ref", ref, "upb", upb, "fall"),
+                                                 ("fb", fb, "dn", dn, "rise")):
+        inputs = crossings(t, x_in, level, "rise", hyst=hyst)
+        outputs = crossings(t, x_out, level, edge, hyst=hyst)
+        inputs = inputs[(inputs >= t_from) & (inputs < t_to)]
+        if inputs.size == 0:
+            raise MeasureError(f"pfd delay: no {name_in} edge between {t_from:.3g} and "
+                               f"{t_to:.3g} s")
+        delays = []
+        for x in inputs:
+            after = outputs[outputs > x]
+            if after.size == 0:
+                raise MeasureError(f"pfd delay: no {name_out} edge after the {name_in} edge at "
+                                   f"{x:.4g} s")
+            delays.append(after[0] - x)
+        out.append(float(np.mean(delays)))
+    return tuple(out)

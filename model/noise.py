@@ -1172,7 +1172,8 @@ def write_record(path, record, loop=None):
     data = dict(record)
     if loop is not None:
         data["loop"] = {k: float(getattr(loop, k)) for k in
-                        ("icp", "kvco", "n", "r", "c1", "c2", "fref", "t_div")}
+                        ("icp", "kvco", "n", "r", "c1", "c2", "fref", "t_div", "t_pfd",
+                         "tau_tune", "c_tune")}
     with open(path, "w") as fh:
         json.dump(data, fh, indent=1)
 

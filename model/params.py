@@ -40,6 +40,9 @@ class LoopParams:
     charge_e: list = None
     charge_q: list = None
     charge_code: int = None
+    tau_tune: float = 0.0
+    c_tune: float = 0.0
+    t_pfd: float = 0.0
 
     def __post_init__(self):
         self.cp_default = {int(k): int(v) for k, v in self.cp_default.items()}
@@ -65,6 +68,14 @@ class LoopParams:
                 raise ValueError(f"{name} must be a positive number, not {x!r}")
         if not isinstance(self.t_div, (int, float)) or not math.isfinite(self.t_div) or self.t_div < 0:
             raise ValueError(f"t_div must be a delay >= 0, not {self.t_div!r}")
+        for name in ("tau_tune", "c_tune", "t_pfd"):
+            x = getattr(self, name)
+            if not isinstance(x, (int, float)) or not math.isfinite(x) or x < 0:
+                raise ValueError(f"{name} must be a number >= 0, not {x!r}")
+        if self.t_div + self.t_pfd >= self.tref:
+            raise ValueError("t_div and t_pfd together must stay within a reference period")
+        if self.c_tune > 0 and self.tau_tune == 0:
+            raise ValueError("c_tune loads vctrl through the tuning port: it needs tau_tune > 0")
         if not 0 < self.compliance < self.vdd / 2:
             raise ValueError("compliance must lie inside half the supply")
         if abs(self.mismatch) >= 1:
@@ -194,7 +205,8 @@ class LoopParams:
     def typical(cls):
         """Typical schematic figures: tuning from the vco bench (build/tuning/spec/vco/typ); the
         filter, the pump's DC currents, its charge curve at code 4 and the /32 lock point, the
-        reset pulse and the divider delay from the model bench at typ."""
+        reset pulse, the divider delay, the PFD's delay and the tuning port at the /31 lock point
+        from the model bench at typ."""
         icp4 = 136.25e-6
         return cls(
             corner="typ",
@@ -214,6 +226,9 @@ class LoopParams:
             charge_e=[x * 1e-12 for x in TYP_CHARGE_PS],
             charge_q=[x * 1e-15 for x in TYP_CHARGE_FC],
             charge_code=4,
+            tau_tune=0.948e-9,
+            c_tune=0.388e-12,
+            t_pfd=211.8e-12,
         )
 
 

@@ -1,6 +1,8 @@
 """Event-driven time model of the loop: PFD, pump, filter, VCO and divider."""
 import math
 
+import numpy as np
+
 from .params import RATIOS
 
 H_MAX = 0.4e-9
@@ -14,38 +16,68 @@ def phi1(z):
 
 
 class Filter:
-    """Series R-C1 with C2 across it, optionally pulled to the ladder tap, in the eigenbasis
-    of its state matrix. The state is (v1, v2): v1 across C1, v2 = vctrl."""
+    """Series R-C1 with C2 across it, optionally pulled to the ladder tap, and the VCO's tuning
+    port: its node vt follows vctrl through a first-order lag tau_tune and loads vctrl with c_tune
+    through tau_tune / c_tune. The state is (v1, v2, vt), v1 across C1 and v2 = vctrl; it is
+    solved exactly in the eigenbasis of its state matrix."""
 
-    def __init__(self, r, c1, c2, g_tap):
-        a1 = 1.0 / (r * c1)
-        a2 = 1.0 / (r * c2)
-        a = [[-a1, a1], [a2, -a2 - g_tap / c2]]
-        tr = a[0][0] + a[1][1]
-        det = a[0][0] * a[1][1] - a[0][1] * a[1][0]
-        root = math.sqrt(tr * tr / 4 - det)
-        self.mu = (tr / 2 + root, tr / 2 - root)
-        # eigenvectors (a12, mu - a11)
-        vec = [(a[0][1], m - a[0][0]) for m in self.mu]
-        self.v = [[vec[0][0], vec[1][0]], [vec[0][1], vec[1][1]]]
-        d = self.v[0][0] * self.v[1][1] - self.v[0][1] * self.v[1][0]
-        self.vi = [[self.v[1][1] / d, -self.v[0][1] / d], [-self.v[1][0] / d, self.v[0][0] / d]]
-        self.c2 = c2
+    def __init__(self, r, c1, c2, g_tap, tau_tune=0.0, c_tune=0.0):
+        g_tune = c_tune / tau_tune if tau_tune > 0 else 0.0
+        a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                      [1 / (r * c2), -(1 / r + g_tap + g_tune) / c2, g_tune / c2],
+                      [0.0, 0.0, 0.0]])
+        if tau_tune > 0:
+            a[2, 1], a[2, 2] = 1 / tau_tune, -1 / tau_tune
+            size = 3
+        else:
+            size = 2
+        a = a[:size, :size]
+        mu, vec = np.linalg.eig(a)
+        if np.max(np.abs(mu.imag)) > 1e-9 * np.max(np.abs(mu.real)):
+            raise ValueError("filter: the network's modes must be real")
+        order = np.argsort(mu.real)
+        self.mu = [float(m) for m in mu.real[order]]
+        self.v = vec.real[:, order]
+        self.vi = np.linalg.inv(self.v)
+        # a unit current into vctrl, in modes
+        self.b = [float(x) / c2 for x in self.vi[:, 1]]
+        # a 2-state filter runs as three with a dead mode, vt being vctrl itself
+        vi = self.vi.tolist()
+        cols = self.v.tolist()
+        if size == 2:
+            vi = [row + [0.0] for row in vi] + [[0.0, 0.0, 0.0]]
+            cols = [row + [0.0] for row in cols]
+            cols.append(list(cols[1]))
+            self.mu.append(0.0)
+            self.b.append(0.0)
+        self.cols = cols
+        self.rows = list(zip(self.mu, vi, self.b))
         self.g_tap = g_tap
 
-    def to_modes(self, x1, x2):
-        vi = self.vi
-        return vi[0][0] * x1 + vi[0][1] * x2, vi[1][0] * x1 + vi[1][1] * x2
+    def flow(self, state, i, v_tap):
+        """The network from state with the constant current i into vctrl."""
+        return Flow(self, state, i + self.g_tap * v_tap)
 
-    def flow(self, v1, v2, i, v_tap, t):
-        """(v1, v2) after t with the constant current i into vctrl."""
-        y1, y2 = self.to_modes(v1, v2)
-        c1, c2 = self.to_modes(0.0, (i + self.g_tap * v_tap) / self.c2)
-        m1, m2 = self.mu
-        y1 = math.exp(m1 * t) * y1 + t * phi1(m1 * t) * c1
-        y2 = math.exp(m2 * t) * y2 + t * phi1(m2 * t) * c2
-        v = self.v
-        return v[0][0] * y1 + v[0][1] * y2, v[1][0] * y1 + v[1][1] * y2
+
+class Flow:
+    """The filter's state s after the start of a step with a constant drive."""
+
+    def __init__(self, flt, state, drive):
+        self.terms = [(m, row[0] * state[0] + row[1] * state[1] + row[2] * state[2], b * drive)
+                      for m, row, b in flt.rows]
+        self.cols = flt.cols
+
+    def modes(self, s):
+        return [math.exp(m * s) * y + s * phi1(m * s) * d for m, y, d in self.terms]
+
+    def state(self, s):
+        ys = self.modes(s)
+        return [col[0] * ys[0] + col[1] * ys[1] + col[2] * ys[2] for col in self.cols]
+
+    def node(self, j, s):
+        col = self.cols[j]
+        ys = self.modes(s)
+        return col[0] * ys[0] + col[1] * ys[1] + col[2] * ys[2]
 
 
 class Loop:
@@ -63,6 +95,7 @@ class Loop:
         v0 = params.v_tap if vctrl is None else float(vctrl)
         self.v1 = v0
         self.v2 = v0
+        self.vt = v0
         self.phi = float(vco_phase) % ratio
         self.drift = 0.0
         self.ref_on = True
@@ -73,12 +106,14 @@ class Loop:
         self.t_up = self.t_dn = 0.0
         self.t_rst = None
         self.pending = []
+        self.arrivals = []
         self.clamp = 0
         self.last_fb = None
         self.last_ref = None
         self.phase_err_s = None
-        self.filters = {False: Filter(params.r, params.c1, params.c2, 0.0),
-                        True: Filter(params.r, params.c1, params.c2, 1.0 / params.r_tap)}
+        port = (params.tau_tune, params.c_tune)
+        self.filters = {False: Filter(params.r, params.c1, params.c2, 0.0, *port),
+                        True: Filter(params.r, params.c1, params.c2, 1.0 / params.r_tap, *port)}
         self.i_up = [i * (1 + params.mismatch / 2) for i in params.icp]
         self.i_dn = [i * (1 - params.mismatch / 2) for i in params.icp]
         self.band = None
@@ -136,8 +171,12 @@ class Loop:
         return self.v2
 
     @property
+    def v_tune(self):
+        return self.vt
+
+    @property
     def f_vco(self):
-        return self.tuning.f(self.v2) + self.drift
+        return self.tuning.f(self.vt) + self.drift
 
     def ref_edge_near(self, t):
         return self.t_ref0 + round((t - self.t_ref0) / self.tref) * self.tref
@@ -157,6 +196,9 @@ class Loop:
             if self.pending and (self.pending[0] < t_ev or (self.pending[0] == t_ev
                                                             and kind == "end")):
                 t_ev, kind = self.pending[0], "fb"
+            if self.arrivals and (self.arrivals[0][0] < t_ev or (self.arrivals[0][0] == t_ev
+                                                                 and kind == "end")):
+                t_ev, kind = self.arrivals[0][0], "pfd"
             if t_ev > self.t:
                 self.run_to(t_ev)
                 if self.pending and self.pending[0] < t_ev:
@@ -170,23 +212,33 @@ class Loop:
             elif kind == "ref":
                 self.next_ref += self.tref
                 self.last_ref = t_ev
-                if not self.hold and self.t_rst is None and not self.up:
-                    self.up = True
-                    self.t_up = t_ev
-                    if self.dn:
-                        self.t_rst = t_ev + self.p.t_reset
-            else:
+                self.arrivals.append((t_ev + self.p.t_pfd, "up"))
+            elif kind == "fb":
                 self.pending.pop(0)
                 edges.append(t_ev)
                 self.last_fb = t_ev
                 self.phase_err_s = t_ev - self.ref_edge_near(t_ev)
-                if not self.hold and self.t_rst is None and not self.dn:
-                    self.dn = True
-                    self.t_dn = t_ev
-                    if self.up:
-                        self.t_rst = t_ev + self.p.t_reset
+                self.arrivals.append((t_ev + self.p.t_pfd, "dn"))
+                self.arrivals.sort()
+            else:
+                self.pfd_edge(t_ev, self.arrivals.pop(0)[1])
             if self.clamp * self.pump_current() <= 0:
                 self.clamp = 0
+
+    def pfd_edge(self, t, side):
+        """An edge reaching the PFD's flip-flops and the pump, t_pfd after its input."""
+        if self.hold or self.t_rst is not None:
+            return
+        if side == "up" and not self.up:
+            self.up = True
+            self.t_up = t
+            if self.dn:
+                self.t_rst = t + self.p.t_reset
+        elif side == "dn" and not self.dn:
+            self.dn = True
+            self.t_dn = t
+            if self.up:
+                self.t_rst = t + self.p.t_reset
 
     def settle_charge(self, t):
         """Tops up the comparison's charge to the measured curve: the pulses gave the pump's
@@ -219,30 +271,26 @@ class Loop:
                 h = min(h, self.pending[0] - self.t)
             if h <= 0:
                 return
+            flow = flt.flow((self.v1, self.v2, self.vt), i, p.v_tap)
             clamp = self.clamp
             if clamp == 0 and i != 0:
                 lim = p.v_hi if i > 0 else p.v_lo
-                v2 = flt.flow(self.v1, self.v2, i, p.v_tap, h)[1]
-                if (v2 - lim) * i > 0:
-                    h = self.time_to_level(flt, i, lim, h)
+                if (flow.node(1, h) - lim) * i > 0:
+                    h = self.time_to_level(flow, i, lim, h)
                     clamp = 1 if i > 0 else -1
             if self.clamp == 0:
-                def gain(s):
-                    return self.phase_gain(flt, i, s)
-
-                def vctrl_at(s):
-                    return flt.flow(self.v1, self.v2, i, p.v_tap, s)[1]
+                def tune_at(s):
+                    return flow.node(2, s)
             else:
-                f_clamped = self.tuning.f(self.v2) + self.drift
+                def tune_at(s):
+                    return self.clamped(s)[2]
 
-                def gain(s):
-                    return f_clamped * s
+            def gain(s):
+                return self.phase_gain(tune_at, s)
 
-                def vctrl_at(s):
-                    return self.v2
             dphi = gain(h)
             if self.phi + dphi >= self.n:
-                s = self.crossing(self.n - self.phi, h, gain, vctrl_at)
+                s = self.crossing(self.n - self.phi, h, gain, tune_at)
                 t_fb = self.t + s + p.t_div
                 if t_fb < self.t + h:
                     h = t_fb - self.t
@@ -254,38 +302,44 @@ class Loop:
             else:
                 self.phi += dphi
             if self.clamp == 0:
-                v1, v2 = flt.flow(self.v1, self.v2, i, p.v_tap, h)
+                v1, v2, vt = flow.state(h)
                 if clamp != 0:
                     v2 = p.v_hi if clamp > 0 else p.v_lo
             else:
-                v2 = self.v2
-                v1 = v2 + (self.v1 - v2) * math.exp(-h / (p.r * p.c1))
-            self.v1, self.v2, self.clamp = v1, v2, clamp
+                v1, v2, vt = self.clamped(h)
+            self.v1, self.v2, self.vt, self.clamp = v1, v2, vt, clamp
             self.t += h
 
-    def phase_gain(self, flt, i, s):
-        """VCO cycles over s from the present state (Simpson's rule on f(vctrl))."""
+    def clamped(self, s):
+        """The state after s with vctrl held at the pump's limit: C1 and the tuning node
+        follow it."""
+        p = self.p
+        v2 = self.v2
+        v1 = v2 + (self.v1 - v2) * math.exp(-s / (p.r * p.c1))
+        vt = v2 if p.tau_tune == 0 else v2 + (self.vt - v2) * math.exp(-s / p.tau_tune)
+        return v1, v2, vt
+
+    def phase_gain(self, tune_at, s):
+        """VCO cycles over s from the present state (Simpson's rule on f(vt))."""
         if s <= 0:
             return 0.0
-        vm = flt.flow(self.v1, self.v2, i, self.p.v_tap, s / 2)[1]
-        ve = flt.flow(self.v1, self.v2, i, self.p.v_tap, s)[1]
         f = self.tuning.f
-        return (f(self.v2) + 4 * f(vm) + f(ve)) * s / 6 + self.drift * s
+        return (f(self.vt) + 4 * f(tune_at(s / 2)) + f(tune_at(s))) * s / 6 + self.drift * s
 
-    def crossing(self, need, h, gain, vctrl_at):
+    def crossing(self, need, h, gain, tune_at):
         """Time within h at which the VCO completes `need` more cycles (Newton's method)."""
-        s = min(h, need / max(self.tuning.f(self.v2) + self.drift, 1.0))
+        s = min(h, need / max(self.tuning.f(self.vt) + self.drift, 1.0))
         for _ in range(NEWTON_STEPS):
-            f = self.tuning.f(vctrl_at(s)) + self.drift
+            f = self.tuning.f(tune_at(s)) + self.drift
             s = min(h, max(0.0, s + (need - gain(s)) / f))
         return s
 
-    def time_to_level(self, flt, i, level, h):
+    def time_to_level(self, flow, i, level, h):
         lo, hi = 0.0, h
         rising = i > 0
         for _ in range(50):
             mid = 0.5 * (lo + hi)
-            v2 = flt.flow(self.v1, self.v2, i, self.p.v_tap, mid)[1]
+            v2 = flow.node(1, mid)
             if (v2 > level) == rising:
                 hi = mid
             else:

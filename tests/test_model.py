@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.params import LoopParams, dac_scale
-from model.zdomain import LinearLoop, linear_loop
+from model.zdomain import LinearLoop, linear_loop, tuning_modes
 
 
 def textbook(icp=100e-6, kvco=1e9, n=32, r=5e3, c1=40e-12):
@@ -147,4 +147,93 @@ def test_unknown_figure_fails():
     d = LoopParams.typical().to_dict()
     d["kvco"] = 1e9
     with pytest.raises(ValueError, match="kvco"):
+        LoopParams.from_dict(d)
+
+
+# the VCO's tuning port
+
+def test_port_modes_carry_the_charge():
+    # a charge into vctrl lifts vctrl at once by Q / C2 and the tuning node not at all, and
+    # settles on C1 + C2 + Ct
+    plain = tuning_modes(2.25e3, 90e-12, 5.5e-12)
+    assert sum(a for a, _ in plain) == pytest.approx(1 / 5.5e-12, rel=1e-9)
+    port = tuning_modes(2.25e3, 90e-12, 5.5e-12, 1e-9, 0.4e-12)
+    assert abs(sum(a for a, _ in port)) < 1e-6 / 5.5e-12
+    assert port[0] == (pytest.approx(1 / 95.9e-12, rel=1e-9), 0.0)
+    assert min(mu for _, mu in port) == pytest.approx(-1 / 1e-9 * (1 + 0.4 / 5.5), rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 5e-9])
+def test_port_lag_in_the_open_loop(tau):
+    plain = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_div=200e-12)
+    port = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_div=200e-12,
+                      tau_tune=tau)
+    f = np.array([2e6, 10e6])
+    ratio = port.open_loop(f) / plain.open_loop(f)
+    want = 1 / (1 + 2j * np.pi * f * tau)
+    assert np.max(np.abs(ratio - want)) < 2e-3
+    assert port.pm_deg() < plain.pm_deg() - np.degrees(np.arctan(2 * np.pi * 2e6 * tau))
+
+
+def test_port_load_takes_from_the_proportional_kick():
+    # a port of 1 pF behind a lag far shorter than a period only adds to C2
+    loaded = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, tau_tune=1e-13,
+                        c_tune=1e-12)
+    wider = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 3.7e-12, 500e6)
+    f = np.geomspace(1e5, 1e8, 7)
+    assert np.max(np.abs(loaded.open_loop(f) / wider.open_loop(f) - 1)) < 1e-3
+    assert loaded.kick(2e-9) == pytest.approx(wider.kick(2e-9), rel=1e-3)
+
+
+def test_resistor_noise_through_the_port():
+    loop = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, tau_tune=1e-9,
+                      c_tune=0.4e-12)
+    f = 20e6
+    s = 2j * np.pi * f
+    # the noise voltage in series with R divides onto C2 and the port, and the port lags it
+    y_port = s * 0.4e-12 / (1 + s * 1e-9)
+    z_shunt = 1 / (s * 2.7e-12 + y_port)
+    vt = z_shunt / (4.6e3 + 1 / (s * 40e-12) + z_shunt) / (1 + s * 1e-9)
+    want = 2 * np.pi * 1e9 / s * vt * loop.error_transfer(f)
+    assert loop.resistor_transfer(f) == pytest.approx(want, rel=1e-9)
+
+
+@pytest.mark.parametrize("tau, c", [(-1e-9, 0.0), (float("nan"), 0.0), (0.0, 0.4e-12),
+                                    (1e-9, -0.4e-12)])
+def test_garbled_port_fails(tau, c):
+    with pytest.raises(ValueError):
+        LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, tau_tune=tau, c_tune=c)
+    d = LoopParams.typical().to_dict()
+    d.update(tau_tune=tau, c_tune=c)
+    with pytest.raises(ValueError):
+        LoopParams.from_dict(d)
+
+
+def test_linear_loop_takes_the_port_from_the_figures():
+    p = LoopParams.typical()
+    loop = linear_loop(p, 31)
+    assert (loop.tau_tune, loop.c_tune) == (p.tau_tune, p.c_tune)
+    assert p.tau_tune > 0 and p.c_tune > 0
+
+
+def test_pfd_delay_adds_to_the_divider_delay():
+    split = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_div=200e-12,
+                       t_pfd=300e-12, tau_tune=1e-9)
+    joined = LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_div=500e-12,
+                        tau_tune=1e-9)
+    f = np.geomspace(1e5, 2e8, 9)
+    assert np.max(np.abs(split.open_loop(f) - joined.open_loop(f))) < 1e-12
+    assert split.pm_deg() < LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6,
+                                       t_div=200e-12, tau_tune=1e-9).pm_deg() - 0.2
+    with pytest.raises(ValueError):
+        LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_div=1e-9, t_pfd=1.1e-9)
+    with pytest.raises(ValueError):
+        LinearLoop(136e-6, 1e9, 31, 4.6e3, 40e-12, 2.7e-12, 500e6, t_pfd=-1e-12)
+
+
+@pytest.mark.parametrize("t_pfd", [-1e-12, float("nan"), 1.9e-9])
+def test_garbled_pfd_delay_fails(t_pfd):
+    d = LoopParams.typical().to_dict()
+    d["t_pfd"] = t_pfd
+    with pytest.raises(ValueError):
         LoopParams.from_dict(d)

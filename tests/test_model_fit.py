@@ -170,3 +170,117 @@ def test_garbled_curve_fails():
     d["charge_q"] = [abs(x) + 1e-15 * k for k, x in enumerate(d["charge_q"])]
     with pytest.raises(ValueError):
         LoopParams.from_dict(d)
+
+
+# the VCO's tuning port
+
+def test_lag_of_a_ramp_trails_it_by_tau():
+    t = np.concatenate([np.linspace(0, 5e-9, 700), np.linspace(5e-9, 20e-9, 300)[1:]])
+    v = 0.5 + 1e7 * t
+    out = fit.lagged(t, v, 1.5e-9)
+    assert out[0] == 0.5
+    assert out[-1] == pytest.approx(0.5 + 1e7 * (20e-9 - 1.5e-9), abs=1e-6)
+    assert np.array_equal(fit.lagged(t, v, 0.0), v)
+
+
+def port_record(tau=1e-9, kvco=1e9, c_port=0.4e-12, drift=2e14, step=40e-3, t_stop=6.5e-9):
+    """A tank whose frequency follows vctrl through a lag tau, vctrl stepping at 1.8 ns, and
+    the current the port takes."""
+    t = np.linspace(0, t_stop, int(t_stop / 1e-12) + 1)
+    ts, v0 = 1.8e-9, 0.52
+    after = np.clip(t - ts, 0, None)
+    vctrl = v0 + step * (t > ts)
+    lag = step * (-np.expm1(-after / tau))
+    phase = 15.5e9 * t + 0.5 * drift * t**2 + kvco * (step * after - lag * tau)
+    current = np.where(t > ts, c_port * step / tau * np.exp(-after / tau), 0.0)
+    return t, 0.5 * np.sin(2 * np.pi * phase), vctrl, current
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 1e-9, 2e-9])
+def test_tuning_port_recovers_lag_gain_and_charge(tau):
+    tau_got, k, c, rms = fit.tuning_port(*port_record(tau=tau), 0.8e-9, 1.8e-9)
+    assert tau_got == pytest.approx(tau, abs=10e-12)
+    assert k == pytest.approx(1e9, rel=2e-3)
+    assert c == pytest.approx(0.4e-12, abs=0.005e-12)
+    assert rms < 1e-4
+
+
+def test_tuning_port_sees_no_lag_in_a_prompt_tank():
+    tau_got, k, _, _ = fit.tuning_port(*port_record(tau=1e-13), 0.8e-9, 1.8e-9)
+    assert tau_got < 20e-12
+    assert k == pytest.approx(1e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("mangle", ["falling", "no step", "nan", "short", "late start",
+                                    "stopped tank"])
+def test_tuning_port_refuses_garbled_runs(mangle):
+    t, tank, vctrl, current = port_record(kvco=-1e9 if mangle == "falling" else 1e9,
+                                          step=0.0 if mangle == "no step" else 40e-3)
+    t_from = 0.8e-9
+    if mangle == "nan":
+        tank[300] = np.nan
+    elif mangle == "short":
+        t, tank, vctrl, current = t[:1900], tank[:1900], vctrl[:1900], current[:1900]
+    elif mangle == "late start":
+        t_from = 2e-9
+    elif mangle == "stopped tank":
+        tank = np.where(t > 3e-9, 0.0, tank)
+    with pytest.raises(MeasureError):
+        fit.tuning_port(t, tank, vctrl, current, t_from, 1.8e-9)
+
+
+# the PFD's delay
+
+def pfd_record(d_up=200e-12, d_dn=230e-12, late=0.0):
+    t = np.linspace(0, 6e-9, 6001)
+
+    def square(delay, high=1.2):
+        phase = ((t - 0.5e-9 - delay) % 2e-9) < 1e-9
+        return np.where(t > 0.5e-9 + delay, high * phase, 0.0)
+
+    ref, fb = square(0.0), square(late)
+    upb = 1.2 - square(d_up) * (((t - 0.5e-9 - d_up) % 2e-9) < 0.15e-9)
+    dn = square(late + d_dn) * (((t - 0.5e-9 - late - d_dn) % 2e-9) < 0.15e-9)
+    return t, ref, fb, upb, dn
+
+
+def test_pfd_delay_reads_each_side():
+    up, dn = fit.pfd_delay(*pfd_record(), 1.2, 1.25e-9, 5.25e-9)
+    assert up == pytest.approx(200e-12, abs=1.5e-12)
+    assert dn == pytest.approx(230e-12, abs=1.5e-12)
+    up, dn = fit.pfd_delay(*pfd_record(d_up=230e-12, d_dn=200e-12), 1.2, 1.25e-9, 5.25e-9)
+    assert (up, dn) == (pytest.approx(230e-12, abs=1.5e-12), pytest.approx(200e-12, abs=1.5e-12))
+
+
+def test_pfd_delay_refuses_a_pump_that_never_turns_on():
+    t, ref, fb, upb, dn = pfd_record()
+    with pytest.raises(MeasureError):
+        fit.pfd_delay(t, ref, fb, upb, np.zeros_like(dn), 1.2, 1.25e-9, 5.25e-9)
+    with pytest.raises(MeasureError):
+        fit.pfd_delay(t, ref, fb, upb, dn, 1.2, 5.3e-9, 5.9e-9)
+
+
+# settling figures
+
+@pytest.mark.parametrize("final, start, ratio", [(12.8e-15, 13.9e-15, 0.45),
+                                                 (-8.2e-15, -8.8e-15, 0.6),
+                                                 (260.1e-12, 254.9e-12, 0.72)])
+def test_settled_finds_where_a_geometric_sequence_goes(final, start, ratio):
+    x = final + (start - final) * ratio ** np.arange(4)
+    value, r = fit.settled(x[1:], resolution=abs(final) * 1e-6)
+    assert value == pytest.approx(final, abs=abs(final) * 1e-9)
+    assert r == pytest.approx(ratio, rel=1e-6)
+    # the last value alone falls short by more than half its last step
+    assert abs(x[-1] - final) > 0.5 * abs(x[-1] - x[-2])
+
+
+def test_settled_takes_a_settled_value():
+    value, r = fit.settled([2.50e-15, 2.49e-15, 2.4901e-15], resolution=0.02e-15)
+    assert value == 2.4901e-15 and r == 0.0
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 1.0], [1.0, 2.0, 3.0], [1.0, 2.0],
+                                    [1.0, np.nan, 2.0], [1.0, 1.5, 1.95]])
+def test_settled_refuses_what_does_not_settle(values):
+    with pytest.raises(MeasureError):
+        fit.settled(values, resolution=1e-3)

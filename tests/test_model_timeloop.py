@@ -150,3 +150,84 @@ def test_bad_controls_fail():
         loop.set_controls(3, -1, True, True)
     with pytest.raises(ValueError):
         Loop.locked(p, 31, 2.5e-9)
+
+
+# the VCO's tuning port
+
+def with_port(tau, c_port):
+    """Plain pump figures with the given port and no PFD delay."""
+    return dataclasses.replace(plain(), tau_tune=tau, c_tune=c_port, t_pfd=0.0)
+
+
+def bare():
+    return with_port(0.0, 0.0)
+
+
+def test_tuning_node_follows_vctrl_by_its_lag():
+    loop = Loop(with_port(1e-9, 0.0), 31, band=3, vctrl=0.6, loop_open=False, hold=True)
+    loop.vt = 0.5
+    loop.advance_to(1e-9)
+    assert loop.v_tune == pytest.approx(0.6 - 0.1 / np.e, abs=1e-6)
+    assert loop.vctrl == pytest.approx(0.6, abs=1e-9)
+
+
+def test_tuning_port_takes_its_share_of_the_charge():
+    p = with_port(1e-9, 0.4e-12)
+    loop = Loop(p, 31, band=3, vctrl=0.6, loop_open=False, hold=True)
+    loop.vt = 0.0
+    loop.advance_to(300e-9)
+    want = 0.6 * (p.c1 + p.c2) / (p.c1 + p.c2 + 0.4e-12)
+    assert loop.vctrl == pytest.approx(want, abs=1e-6)
+    assert loop.v_tune == pytest.approx(want, abs=1e-6)
+
+
+def test_vco_runs_on_the_tuning_node():
+    loop = Loop(with_port(1e-9, 0.0), 31, band=3, vctrl=0.6, loop_open=False, hold=True)
+    loop.vt = 0.5
+    assert loop.f_vco == pytest.approx(loop.tuning.f(0.5), abs=1.0)
+
+
+@pytest.mark.parametrize("n", [31, 32])
+def test_time_model_with_port_agrees_with_the_sampled_linear_loop(n):
+    p = with_port(1e-9, 0.4e-12)
+    want = linear_loop(p, n).step_response(-170e-12, 250)
+    e = errors(Loop.locked(p, n, -170e-12), 250)
+    assert np.max(np.abs(e - want)) < 0.03 * 170e-12
+    # the port's own part of the first ten corrections, in both forms
+    e_bare = errors(Loop.locked(bare(), n, -170e-12), 10)
+    bare_linear = linear_loop(bare(), n).step_response(-170e-12, 10)
+    assert np.max(np.abs((e[:10] - e_bare) - (want[:10] - bare_linear))) < 0.06e-12
+    assert np.max(np.abs(e[:10] - e_bare)) > 0.3e-12
+
+
+def test_port_slows_the_first_corrections():
+    plainer = Loop.locked(bare(), 31, 80e-12)
+    lagged = Loop.locked(with_port(1e-9, 0.0), 31, 80e-12)
+    first = [errors(x, 2) for x in (plainer, lagged)]
+    step_plain = first[0][1] - first[0][0]
+    step_lag = first[1][1] - first[1][0]
+    assert step_plain < 0 and step_lag < 0
+    assert 0.3 < step_lag / step_plain < 0.75
+
+
+# the PFD's delay
+
+def test_pump_waits_for_the_pfd():
+    p = dataclasses.replace(bare(), t_pfd=200e-12)
+    loop = Loop.locked(p, 31, 60e-12)
+    v0 = loop.vctrl
+    loop.advance_to(TREF + 150e-12)
+    assert loop.vctrl == pytest.approx(v0, abs=1e-9)
+    loop.advance_to(TREF + 250e-12)
+    assert loop.vctrl - v0 > 1e-3
+    loop.advance_to(1.5 * TREF)
+    assert loop.phase_err_s == pytest.approx(60e-12, abs=0.01e-12)
+
+
+def test_time_model_with_pfd_delay_agrees_with_the_sampled_linear_loop():
+    p = dataclasses.replace(with_port(1e-9, 0.4e-12), t_pfd=200e-12)
+    want = linear_loop(p, 31).step_response(-170e-12, 250)
+    e = errors(Loop.locked(p, 31, -170e-12), 250)
+    assert np.max(np.abs(e - want)) < 0.03 * 170e-12
+    e_prompt = errors(Loop.locked(with_port(1e-9, 0.4e-12), 31, -170e-12), 10)
+    assert np.max(np.abs(e[:10] - e_prompt)) > 0.1e-12

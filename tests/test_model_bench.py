@@ -1,0 +1,80 @@
+"""Tests of the model bench's own steps: the operating point that seeds the VCO's runs and the
+tuning table that it builds from measured and interpolated points."""
+
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches",
+                                                                          "model.py"))
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+OP_LOG = """No. of Data Rows : 1
+vdd = 1.200000e+00
+tune = 6.000000e-01
+vctrl = 6.000000e-01
+xv.vp1 = 6.000000e-01
+xc1.mqp = 2.349920e+00
+xb.pg = 1.553400e+00
+o1p = 2.355960e+00
+vdd#branch = -3.11998e-04
+Note: Simulation executed from .control section
+"""
+
+
+def test_nodeset_keeps_the_loads_and_leaves_the_vco():
+    lines = bench.vco_nodeset(OP_LOG)
+    text = " ".join(lines)
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert "v(xc1.mqp)=2.34992" in text and "v(xb.pg)=1.5534" in text
+    assert "v(o1p)=2.35596" in text and "v(vdd)=1.2" in text
+    assert "xv." not in text and "v(vctrl)" not in text and "v(tune)" not in text
+    assert "#branch" not in text
+
+
+def test_nodeset_refuses_a_log_without_the_loads():
+    with pytest.raises(bench.BenchError):
+        bench.vco_nodeset(OP_LOG.replace("xc1.mqp", "xq.mqp"))
+    with pytest.raises(bench.BenchError):
+        bench.vco_nodeset("")
+
+
+def test_table_keeps_measured_points_and_fills_the_rest():
+    grid = np.linspace(0.3, 0.9, bench.NV)
+    curve = [14.5e9 + 0.3e9 * b + 1e9 * (grid - 0.3) - 0.4e9 * (grid - 0.6) ** 3
+             for b in range(8)]
+    freq = {(b, k): curve[b][k] for b in range(8) for k in bench.COARSE}
+    freq.update({(3, k): curve[3][k] + 1e6 for k in range(bench.NV) if k not in bench.COARSE})
+    table = bench.vco_table(freq, grid)
+    assert table[3, 1] == curve[3][1] + 1e6
+    for k in bench.COARSE:
+        assert table[0, k] == curve[0][k]
+    # the spline through four points of a cubic is the cubic
+    assert np.max(np.abs(table[5] - curve[5])) < 1e3
+
+
+def test_table_refuses_a_band_short_of_points():
+    grid = np.linspace(0.3, 0.9, bench.NV)
+    freq = {(b, k): 15e9 + 1e8 * b + 1e9 * grid[k] for b in range(8) for k in bench.COARSE}
+    del freq[(6, bench.COARSE[1])]
+    with pytest.raises(bench.BenchError, match="band 6"):
+        bench.vco_table(freq, grid)
+
+
+def test_a_ratio_without_a_divider_delay_takes_the_others(monkeypatch):
+    def fake(path, vdd):
+        if "31" in path:
+            raise bench.MeasureError("divider delay: 1 fb edges after 1.2e-08 s")
+        return 259.3e-12
+
+    monkeypatch.setattr(bench, "measure_divider", fake)
+    delays, notes = bench.divider_delays({31: "model_div31.txt", 32: "model_div32.txt"}, 1.2)
+    assert delays == {31: 259.3e-12, 32: 259.3e-12}
+    assert list(notes) == [31] and "/31 takes /32's" in notes[31]
+    monkeypatch.setattr(bench, "measure_divider", lambda path, vdd: fake("31", vdd))
+    with pytest.raises(bench.BenchError):
+        bench.divider_delays({31: "a", 32: "b"}, 1.2)

@@ -15,15 +15,34 @@ schematic block runs, and its jitter is an estimate.
 | parameter | meaning | measured by (model bench deck) |
 |---|---|---|
 | fref, vdd | 500 MHz, the corner's supply | corner |
-| tune_v, tune_f | 8 bands × 9 vctrl points from 0.3 V to vdd − 0.3 V | model_vco |
+| tune_v, tune_f | 8 bands × 9 vctrl points from 0.3 V to vdd − 0.3 V, of the VCO with its loads | model_vcoc, model_vcof |
 | v_tap, r_tap | the ladder tap that loop_open ties vctrl to, and its resistance with the switch | model_tap |
 | icp | DC pump current of each of the 8 codes, (12 + code)/16 of the reference | model_pump_dc |
 | r, c1, c2 | the filter: R in series with C1 from vctrl to ground, C2 across both | model_lf |
 | t_reset | the output switches' on-time with ref and fb in phase | model_pfdN_0 |
-| t_div | delay from the VCO edge to the feedback edge | model_div32 |
+| t_div | delay from the VCO edge to the feedback edge, each ratio its own | model_div31, model_div32 |
+| t_pfd | delay from the PFD's input edges to the pump's switches | model_pfdN_0 |
+| tau_tune, c_tune | the VCO's tuning port: the lag from vctrl to the tuning node, and its charge a volt | model_portN |
 | charge_e, charge_q, charge_code | net charge a comparison against the feedback's lateness, and the code it was measured at | model_pfdN_e |
 | cp_default | the pump code of each ratio, code 2 for both | rtl/pll_ctrl.sv |
 | compliance | the pump works from 0.3 V to vdd − 0.3 V | fixed |
+
+The divider's delay is the mean over the feedback edges from 12 ns, once the level shifter's
+duty loop has settled, on each ratio's own chain (255 ps at /31 and 259 ps at /32 at typ). Where
+a ratio's chain gives fewer than two feedback edges there (at slow the chain does not divide),
+that ratio takes the other's delay and the bench prints why.
+
+The tuning table is measured on the VCO in its place: fed by the bias block, with divider cell 1
+(dividing by 2, its outputs on a stand-in for cell 2's input followers) and the output buffer
+with the serializer's input on its tank. The rest of the divider chain sits behind cell 1 and
+does not load the tank, and leaving it out keeps a point at about 3 s of CPU. Every band is
+measured at four of the nine points (both ends, and 0.525 and 0.675 V at typ), and the landing
+band of each ratio at all nine. The other bands' remaining points are their spline's, so they serve
+the band search and the cold start but not the bandwidth. Each run starts from an operating point
+seeded with `.nodeset` from one run of the whole deck, because cell 1's latches and the bias
+block otherwise take about 2,600 Newton iterations to converge. The tank is kicked, settles by
+0.8 ns and is read over the next 0.9 ns. At typ these loads put the tank 8 to 18 MHz below the
+vco bench's stand-in loads with its ideal 200 µA, and lower Kvco by 1 to 3%.
 
 Each band's tuning is a cubic spline of its table, continued linearly past its ends, so f(v) and
 Kvco(v) = df/dv are smooth inside the window. The lock point of a ratio is the band whose vctrl
@@ -37,8 +56,13 @@ The PFD and the pump do not give Icp·e of charge for a feedback lateness e. Nea
 flip-flops have a timing gain of about 1.3 and an offset of several picoseconds, and the pump's
 switching edges add charge, so the small-signal gain is 1.6 to 2.6 times the DC current and
 differs between corners. The model therefore uses the measured curve Q(e) at seven points
-(−170, −60, −15, 0, 15, 60 and 170 ps), each the net charge a cycle in cycles 2 and 3 of a run
-with the PFD and pump fed by the bias block and vctrl held at the ratio's landing point.
+(−170, −60, −15, 0, 15, 60 and 170 ps), each the net charge a cycle of a run with the PFD and
+pump fed by the bias block and vctrl held at the ratio's landing point. The charge a comparison
+settles over about four comparisons from the start of a run (at typ, +60 ps: 13.90, 13.37, 13.06,
+12.92 and then 12.81 fC), and the second and third read 3 to 4% high. Comparisons 1 to 3 are
+therefore measured, and the curve takes the value their geometric settling tends to,
+q3 + d2·r/(1 − r) with d1, d2 the two steps and r = d2/d1 (Aitken's extrapolation). At typ it
+lands within 0.03 fC of a run seven comparisons long.
 
 For a code k other than the measured one, the curve is scaled by icp[k]/icp[charge_code]. Beyond
 the curve's ends it continues at the code's DC current. The static error e0 is the zero of Q(e),
@@ -48,20 +72,61 @@ and the pump's small-signal gain is the slope of the segment that contains it:
 
 Without a curve the model falls back to Q = icp[k]·e, e0 = 0 and Kp = icp[k].
 
+The charge does not start at the input edge. The PFD's flip-flops and the switch drivers take
+t_pfd from a ref or fb edge at the PFD's input (at half the supply) to upb falling or dn rising.
+It is the mean of the two, read in the in-phase run. At typ it is 212 ps, against 200 ps (up)
+and 230 ps (dn) in the transistor loop's ten-cycle runs.
+
+## Tuning port
+
+vctrl reaches each sub-varactor's plates through 19 kΩ, into the plate's coupling capacitor and
+varactor (30 to 55 fF), so the VCO's frequency follows vctrl through a lag of about 1 ns, and
+the port draws charge from vctrl as it follows. The model lumps the eight feeds into one tuning
+node vt:
+
+    dvt/dt = (vctrl − vt) / tau_tune,    i_port = c_tune · dvt/dt,    f = f_band(vt)
+
+The model bench measures it on the loaded VCO at each ratio's landing point (model_portN): vctrl
+steps from 20 mV below to 20 mV above the landing vctrl through 50 Ω at 1.8 ns. The tank's
+phase at its rising zero crossings from 0.8 ns to 5.5 ns is fitted by
+
+    φ(t) = φ0 + f0·t + α·t²/2 + K·∫ (vt − v0) dt
+
+with vt the measured vctrl through the lag, and tau_tune is the lag with the least misfit.
+c_tune is the charge into the pin over the same time divided by the change of vt. The α term
+takes up the tank's slow drift after its start (about 0.2 MHz a nanosecond, from the npn's
+self-heating). K still reads about 3% below the table's slope, because the drift is not quite a
+constant rate, so K is not used. At typ:
+
+| ratio | tau_tune | c_tune | fit misfit |
+|---|---|---|---|
+| /31 (band 3, 0.541 V) | 0.948 ns | 0.388 pF | 0.026 mcycles rms |
+| /32 (band 4, 0.728 V) | 1.008 ns | 0.371 pF | 0.034 mcycles rms |
+
+The same lag, fitted to the transistor loop's own ten-cycle runs (the VCO's zero crossings
+against the model's tuning spline driven by the run's vctrl), reads 0.95 to 1.05 ns with the
+spline's slope within 3%.
+
 ## Linear loop
 
-Each comparison puts a charge into the filter at its reference edge. The filter's impedance is
+Each comparison puts a charge into vctrl t_pfd after its reference edge. vctrl carries C2, the
+series R and C1, and the tuning port, and the VCO follows the tuning node:
 
-    Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·tp)),    tp = R·C1·C2 / (C1 + C2)
+    Y(s) = s·C2 + s·C1 / (1 + s·R·C1) + s·c_tune / (1 + s·tau_tune)
+    Zt(s) = vt / i = 1 / (Y(s)·(1 + s·tau_tune))
 
-and the VCO phase, in seconds of feedback edge, that a unit charge builds up after a time t is
+The tuning node's response to a unit charge into vctrl is a sum over the network's modes,
+vt(t) = a0 + Σ am·exp(μm·t), with a0 = 1/(C1 + C2 + c_tune) and μm < 0 the eigenvalues of
+its state matrix. The VCO phase, in seconds of feedback edge, that a unit charge builds up after
+a time t is
 
-    g(t) = Kvco / (N·fref) · [ t/(C1 + C2) + C1·tp / (C2·(C1 + C2)) · (1 − exp(−t/tp)) ]
+    g(t) = Kvco / (N·fref) · [ a0·t + Σ am·(exp(μm·t) − 1)/μm ]
 
-The feedback edge k samples the VCO's phase t_div before it, so the open loop is the
-impulse-invariant sum
+Without the port this is t/(C1 + C2) + C1·tp / (C2·(C1 + C2)) · (1 − exp(−t/tp)), with
+tp = R·C1·C2 / (C1 + C2). The feedback edge k samples the VCO's phase t_div before it, so the
+open loop is the impulse-invariant sum
 
-    L(z) = Kp · Σ(k ≥ 1) g(k·Tref − t_div) · z^(−k)
+    L(z) = Kp · Σ(k ≥ 1) g(k·Tref − t_div − t_pfd) · z^(−k)
 
 which has a closed form on the unit circle, z = exp(j·2π·f·Tref). The figures are taken from it:
 
@@ -82,63 +147,81 @@ The transfers that the noise estimate uses follow from L:
 | reference, PFD and divider phase | N·L/(1 + L) |
 | VCO phase | 1/(1 + L) |
 | pump noise current (A) | 2π·N/Kp · L/(1 + L) |
-| voltage in series with R | 2π·Kvco/s · Zc2/(R + Zc1 + Zc2) · 1/(1 + L) |
+| voltage in series with R | 2π·Kvco/s · Zp/(R + Zc1 + Zp) · 1/(1 + s·tau_tune) · 1/(1 + L) |
+
+Here Zp is C2 in parallel with the port, 1/(s·C2 + s·c_tune/(1 + s·tau_tune)). At typ the port
+costs the loop 1.7° of margin and, with the peaking that brings, widens its −3 dB bandwidth by
+about 2%. The PFD's delay costs 0.2°.
 
 The linear loop's own tests (tests/test_model.py) take a type-II loop with no C2 and a 1 THz
 reference, which must give the textbook −3 dB point
 ωn·√(1 + 2ζ² + √((1 + 2ζ²)² + 1)) within 0.2% and the textbook margin
 atan(2ζ·√(2ζ² + √(4ζ⁴ + 1))) within 0.2°, at three pairs of R and C1. A change of Icp must move
-the bandwidth by the closed form's ratio.
+the bandwidth by the closed form's ratio. With the port, a unit charge must lift vctrl by 1/C2 at
+once and leave vt where it was, the open loop must be the port-less loop times 1/(1 + s·tau_tune)
+at 2 and 10 MHz, a fast port of 1 pF must act as 1 pF more of C2, and t_pfd must act exactly as
+more divider delay.
 
 ## Time model
 
 `model.timeloop.Loop` runs the same blocks event by event:
 
-- A reference edge sets up, a feedback edge sets dn, and both clear t_reset after the second.
-  Edges during the reset are lost. With hold high both flip-flops stay clear and every edge is
-  ignored.
+- A reference edge sets up and a feedback edge sets dn, each t_pfd after the edge, and both
+  clear t_reset after the second. Edges during the reset are lost. With hold high both
+  flip-flops stay clear and every edge is ignored. The phase error is read at the edges
+  themselves.
 - The pump gives its DC current while one side is on (up and down split by the mismatch
   parameter). When the PFD clears, the comparison's charge is topped up to Q(t_dn − t_up) from the
   measured curve, and the difference goes into C2.
 - The pump stops at 0.3 V and vdd − 0.3 V, and vctrl rests there while C1 follows through R.
 - loop_open ties vctrl to v_tap through r_tap. The pump still follows up and dn, so hold must be
   high with it.
-- The filter is solved exactly between events. The VCO's phase is integrated over steps of at
-  most 0.4 ns from the band's spline, plus any drift set with `set_drift_hz`. The divider counts N
-  VCO cycles, and its edge appears t_div later.
+- The filter and the tuning port (v1, vctrl and vt) are solved exactly between events, in the
+  eigenbasis of their state matrix. The VCO's phase is integrated over steps of at most 0.4 ns
+  from the band's spline at vt, plus any drift set with `set_drift_hz`. The divider counts N VCO
+  cycles, and its edge appears t_div later.
 - The reference can be switched off and back on, on the same grid.
 
 The logic bench and the model bench's cold start drive it from the RTL in 8 ns steps
-(one clk_ref4 period). 15,000 reference cycles take about 0.55 s of CPU. Its tests check that a
+(one clk_ref4 period). 15,000 reference cycles take about 1 s of CPU. Its tests check that a
 slow loop's step from −100 ps follows the closed-form second-order error response within 3% of
 the step, while a loop of twice the gain misses it by more than 10%, that at typical the time
 model and the sampled linear loop agree within 3% of a 170 ps step, that an acquisition from
 vdd − 0.3 V with cycle slips locks to the static error, and that a lost reference drives vctrl
-to 0.3 V and holds it there.
+to 0.3 V and holds it there. For the port they check that vt reaches 0.6 − 0.1/e V one
+tau_tune after a step from 0.5 V, that the port takes its share c_tune/(C1 + C2 + c_tune) of the
+charge, that the port's part of a step response agrees with the linear loop's within 4%, and that
+the pump turns on t_pfd after the edge.
 
 ## Step comparison
 
-The model is compared with the transistor loop on the same phase step (row model_agreement,
-limit 20%). `model.compare.step_compare` starts the time model closed at its own lock point, with
-the divider placed so that its first comparison has the trace's first error e[0], and takes the
-model's error at every comparison of the trace:
+The model is compared with the transistor loop on its correction of a phase step (row
+model_agreement, limit 20%). The loop bench runs two ten-cycle transistor runs a ratio, started
+in lock with the first comparison at +80 ps (feedback late) and at −80 ps, and gives their
+errors (fb − ref at each comparison) to `model.compare.pair_compare` with the model bench's
+figures at the corner. The time model starts closed at its own lock point in the runs' band,
+with its first comparison at each run's first error. The difference of the two runs cancels what
+they share (a preset off the lock point, the reference buffer still settling), and its change
+since the first comparison is the loop's correction:
 
-    step_err_pct = max over k of |e_trace[k] − e_model[k]| / |e[0] − offset| · 100
+    D[k] = (e_lag[k] − e_lead[k]) − (e_lag[0] − e_lead[0])
+    step_err_pct = max over k of |D_model[k] − D_runs[k]| / max over k of |D_runs[k]| · 100
 
-Here offset is the static error that the loop settles to, zero unless given. The trace must have
-at least 10 points on the reference grid, and a step under 10 ps is refused.
-The model must start at its own lock point: the loop bench's preset vctrl comes from a probe with
-the real tank loads, and giving it to the model starts the model about 9 MHz off.
+A factor of 2 in loop gain reads about 50%. The model must start at its own lock point, because
+the transistor loop's preset comes from its own probe and held run. `model.compare.step_compare`
+compares a single trace the same way against its first error, and the loop bench uses it for
+its whole run on transistors (`make lock-whole`).
 
-The loop bench (`benches/loop.py`, doc/loop.md) prints step_err_pct against its settling run.
-For the comparison it builds the model from its own decks at the corner (the model bench's pump,
-tap, filter and charge-curve decks at each ratio's lock vctrl and code 2) with the settling run's
-fitted oscillator and t_div = 0, because the settling run's dividers are fitted stand-ins. It
-writes the model's errors beside the trace in `model_step_N.csv`. On the earlier typical traces,
-released about 10 ns after vdd rose while the bias block was still starting, the model missed by
-22.4% (/31) and 24.1% (/32) of the step, with the largest gap in the first 15 comparisons. The
-loop bench now releases hold 60 ns after vdd rises in its fitted runs. No complete run with that
-release has printed step_err_pct yet.
+At typ the transistors correct the difference by −13.2 ps (/31) and −12.5 ps (/32) over the ten
+comparisons, and the model by −14.7 and −13.8 ps, so step_err_pct is 11.7% and 10.1%, largest at
+the tenth comparison. These figures come from the ten-cycle runs of one loop bench run at typ and
+the model bench's figures from a later run (build/model-typ-new), compared offline. Without the
+tuning port, the PFD's delay and the settled charge curve, and with the vco bench's loads in the
+tuning table, the same runs gave 30.3% and 43.6% (doc/failures.md). What is left was not taken
+apart further. The transistor loop locks 4 to 8 mV above the model's own lock point, because its
+VCO runs about 5 MHz slower after tens of nanoseconds than in the table's 1.7 ns runs, and in the
+early-started /31 run the divider's delay shrinks by 0.4 ps over the ten comparisons, which the
+model's fixed t_div does not follow.
 
 ## Noise estimate
 
