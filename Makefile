@@ -6,18 +6,19 @@
 #   make lock-whole   the whole loop on transistors to 0.3 us at typical, doc/lock_whole.png
 #                     (about 20 minutes)
 #   make logic        the control logic's bench (cocotb in Icarus around the model), about 20 s
-#   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (about 2 minutes)
+#   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (NOISE_CORNER=typ
+#                     or fast for another corner, under build/noise/)
 #   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
-APT := ngspice iverilog yosys magic python3 python3-venv
+APT := ngspice libngspice0 iverilog yosys magic python3 python3-venv
 
 .PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
-	@if ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
+	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep -q 'libngspice\.so\.0 ' || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); fi
 	/usr/bin/python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
@@ -26,11 +27,23 @@ setup: .venv/ok
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# every configuration side by side: the machine's slot pool (pllmeas/cores.py) keeps their
+# simulators within its cores, and the drawn cell's DRC and LVS fill the loop benches' gaps
 signoff: setup
-	@set -o pipefail; rc=0; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || rc=1; \
-	  tail -1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || rc=1; \
+	@mkdir -p build; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); \
+	  ( t0=$$(date +%s); signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; \
+	    echo "$$(( $$(date +%s) - t0 ))" > build/signoff-$$n.wall ) & \
+	done; wait; rc=0; \
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c ($$(cat build/signoff-$$n.wall) s)"; \
+	  cat build/signoff-$$n.log; \
+	  test "$$(cat build/signoff-$$n.rc)" = 0 || rc=1; \
+	  tail -1 build/signoff-$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)' || rc=1; \
+	done; \
+	echo "== each bench's wall and CPU time, by run folder"; \
+	find build/signoff -name command.log | sort | while read -r f; do \
+	  grep -hE '^[a-z0-9 ]+: [0-9.]+ s wall, [0-9.]+ s CPU$$' "$$f" | sed "s|^|$${f%/command.log}: |"; \
 	done; exit $$rc
 
 test: pytest signoff-dir layout extracted signoff
@@ -76,14 +89,18 @@ lock-whole: setup
 logic: setup
 	signoff sim signoff/newtxpll.toml logic --out build/logic/run
 
+# the jitter row is the slow corner's; NOISE_CORNER=typ or fast gives the same figures there
+NOISE_CORNER ?= slow
+NOISE_PNG = $(if $(filter slow,$(NOISE_CORNER)),doc/phase_noise.png,build/noise/$(NOISE_CORNER)/phase_noise.png)
 noise-plot: setup
 	@# signoff sim also judges rows that the model bench prints, and may end non-zero on one of
 	@# them; the fitted parameters must be there
-	signoff sim signoff/newtxpll.toml model --corner slow --out build/noise-model || \
-	  test -s build/noise-model/spec/model/slow/params_32.json
-	scripts/devrun slow build/noise/slow "$(call files,$(CELLS_loop))" $(PY) scripts/noise_plot.py measure \
-	  --params build/noise-model/spec/model/slow/params_32.json
-	$(PY) scripts/noise_plot.py plot build/noise/slow/noise_sources.json doc/phase_noise.png
+	signoff sim signoff/newtxpll.toml model --corner $(NOISE_CORNER) --out build/noise-model || \
+	  test -s build/noise-model/spec/model/$(NOISE_CORNER)/params_32.json
+	scripts/devrun $(NOISE_CORNER) build/noise/$(NOISE_CORNER) "$(call files,$(CELLS_loop))" \
+	  $(PY) scripts/noise_plot.py measure \
+	  --params build/noise-model/spec/model/$(NOISE_CORNER)/params_32.json
+	$(PY) scripts/noise_plot.py plot build/noise/$(NOISE_CORNER)/noise_sources.json $(NOISE_PNG)
 
 bench: setup
 	scripts/devrun $(CORNER) build/$(B)/$(CORNER) "$(call files,$(CELLS_$(B)))" $(PY) benches/$(B).py

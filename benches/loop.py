@@ -54,7 +54,6 @@ T_MID, T_FORK = 22e-9, 30e-9
 C1_TYP, C2_TYP = 90.9e-12, 5.52e-12   # circuits/lf.sp at typical, for a preset's estimate
 MID_REGULAR = 0.05       # the feedback period's spread allowed for the coarse move at T_MID
 SETTLED = 3              # feedback periods that must count right before a release
-PROBE_T, PROBE_FROM = 3e-9, 1.5e-9
 LF_C1_NODE = "nz"
 RATIOS = {31: dict(sel32=0, code=2, f=31 * FREF), 32: dict(sel32=1, code=2, f=32 * FREF)}
 STANDIN_OK = {"bias", "refbuf", "lf", "vco", "coil", "divchain", "div4", "outbuf"}
@@ -166,84 +165,29 @@ def pulse(vdd, td):
     return f"0 {vdd} {td:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {TREF / 2 - REF_EDGE:.6e} {TREF:.6e}"
 
 
-# probe: preset band and vctrl, and the fit of the behavioural oscillator
+# presets: the model bench's landing band and vctrl, and the fitted oscillator
 
-def probe_deck(dk, name, band_points, sel32, real_loads):
-    """The VCO at each (band, vctrl); vctrl from a source through the filter's 2.25 kohm.
-    real_loads: the divider chain, output buffer and serializer input (else benches/vco_load.inc)."""
-    lines = [f"* newtxpll loop bench: VCO probe {name}"] + dk.includes() + dk.supplies()
-    lines += [
-        "xbias en icp_ref ib_vco ib_cml1 ib_cml2 ib_c2c ib_m2c ib_ob ib_cp vdd vcc 0 bias",
-        "xvco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 vco",
-        "xcoil tank_p tank_n vcc 0 coil",
-        "rcp_ib ib_cp 0 20k  $ the pump's bias pin, loaded as the pump's diode would",
-        "rcp_ref icp_ref 0 20k",
-        f"vtune tune 0 {band_points[0][1]}",
-        "rtune tune vctrl 2.25k",
-    ]
-    if real_loads:
-        lines += ["xdiv tank_p tank_n sel32 fb clk4 ib_cml1 ib_cml2 ib_c2c ib_m2c vdd vcc 0 divchain",
-                  "xob tank_p tank_n out_p out_n ib_ob vcc 0 outbuf",
-                  "xload out_p out_n vccl 0 serdes_load"]
-    else:
-        lines += [f".include {ROOT}/benches/vco_load.inc", "xvl tank_p tank_n vccl 0 vco_load",
-                  "rl1 ib_cml1 0 5k", "rl2 ib_cml2 0 5k", "rl3 ib_c2c 0 5k", "rl4 ib_m2c 0 5k",
-                  "rl5 ib_ob 0 5k"]
-    lines += dk.controls(band_points[0][0], 4, sel32, pump=False)
-    lines += [f".ic v(tank_p)={dk.vcc + 0.05} v(tank_n)={dk.vcc - 0.05}",
-              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(tank_p) v(tank_n)"]
-    files = []
-    for k, (band, v) in enumerate(band_points):
-        for bit in range(3):
-            lines.append(f"alter v_band{bit} dc={dk.vdd if (band >> bit) & 1 else 0}")
-        lines.append(f"alter vtune dc={v}")
-        lines.append(f"tran {T_STEP} {PROBE_T}")
-        fn = f"{name}_{k}.txt"
-        lines.append(f"wrdata {fn} v(tank_p) v(tank_n)")
-        lines.append("destroy all")
-        files.append(fn)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", files
+FIT_SPAN = 0.16          # V either side of the lock point for the fitted oscillator's quadratic
 
 
-def probe_freq(path):
-    t, v = wave.read_wrdata(path, ["v(tank_p)", "v(tank_n)"])
-    d = v["v(tank_p)"] - v["v(tank_n)"]
-    return wave.frequency(t, d, 0.0, t_from=PROBE_FROM, hyst=0.02)
-
-
-def choose_presets(dk, ratios, log, walls):
-    """The preset band and vctrl of each ratio at this corner, and the fit f(vctrl)."""
-    vmin, vmax = 0.3, dk.vdd - 0.3
-    vmid = 0.5 * (vmin + vmax)
-    decks = []
-    for name, bands in (("probe_bands_lo", range(4)), ("probe_bands_hi", range(4, 8))):
-        text, files = probe_deck(dk, name, [(b, vmid) for b in bands], 1, False)
-        decks.append((name, text, files))
-    bench.run_decks(dk.dir, decks, at_once=2, walls=walls)
-    fmid = [probe_freq(os.path.join(dk.dir, f)) for d in decks for f in d[2]]
-    log.append("probe (bench-side loads) at vctrl %.3f V: " % vmid
-               + ", ".join("b%d %.3f GHz" % (b, f / 1e9) for b, f in enumerate(fmid)))
-    pts = [vmin + 0.1, vmid, vmax - 0.1]
-    band = {n: int(np.argmin([abs(f - RATIOS[n]["f"]) for f in fmid])) for n in ratios}
-    decks = []
-    for n in ratios:
-        text, files = probe_deck(dk, f"probe_tune{n}", [(band[n], v) for v in pts],
-                                 RATIOS[n]["sel32"], True)
-        decks.append((f"probe_tune{n}", text, files))
-    bench.run_decks(dk.dir, decks, at_once=2, walls=walls)
+def landing_presets(land, tuning, log):
+    """Each ratio's preset from the model bench's fit at the corner: the band where the band
+    search ends, the lock vctrl there and Kvco, from the VCO's tuning table with its real loads,
+    and a quadratic f(vctrl) through the table's points near the lock point for the settling
+    run's fitted oscillator."""
+    grid = np.asarray(tuning.tune_v, dtype=float)
     presets = {}
-    for n, (_, _, files) in zip(ratios, decks):
-        f = np.array([probe_freq(os.path.join(dk.dir, x)) for x in files])
-        coef = np.polyfit(np.array(pts), f, 2)
-        log.append("/%d band %d, real loads: %s" % (n, band[n], ", ".join(
-            "%.2f V %.4f GHz" % (x, y / 1e9) for x, y in zip(pts, f))))
-        vl = pllmeas.lock_vctrl(coef, RATIOS[n]["f"], vmin, vmax)
-        kv = 2 * coef[0] * vl + coef[1]
-        log.append(f"/{n}: preset band {band[n]}, lock vctrl {vl:.4f} V, "
-                   f"Kvco there {kv / 1e9:.3f} GHz/V")
-        presets[n] = dict(band=band[n], v=vl, coef=[float(c) for c in coef], kvco=float(kv))
+    for n in RATIOS:
+        band, v = land[n]
+        f = np.asarray(tuning.tune_f[band], dtype=float)
+        near = np.abs(grid - v) <= FIT_SPAN
+        if np.count_nonzero(near) < 3:
+            raise BenchError(f"/{n}: {np.count_nonzero(near)} table points near {v:.3f} V")
+        coef = np.polyfit(grid[near], f[near], 2)
+        kv = float(tuning.kvco(band, v))
+        log.append(f"/{n}: preset band {band}, lock vctrl {v:.4f} V, Kvco there {kv / 1e9:.3f} "
+                   "GHz/V (the model bench's tuning table)")
+        presets[n] = dict(band=int(band), v=float(v), coef=[float(c) for c in coef], kvco=kv)
     return presets
 
 
@@ -962,14 +906,31 @@ def children_cpu():
     return t.children_user + t.children_system
 
 
+def fit_and_land(log):
+    """The model bench's fit at the corner, as a Task, and an Event set once it has the landing
+    points (its .presets then hold each ratio's preset)."""
+    landed = threading.Event()
+
+    def on_landing(land, tuning):
+        landed.presets = landing_presets(land, tuning, log)
+        landed.set()
+
+    so = bench.signoff_env()
+    fitting = Task(lambda: model_bench().fit_corner(so, on_landing=on_landing))
+    fitting.start()
+    while not landed.wait(1.0):
+        if not fitting.is_alive():
+            fitting.get()
+            raise BenchError("the model bench's fit ended before its landing points")
+    return fitting, landed.presets
+
+
 def run_bench(dk, ratios, log):
     t0 = time.time()
     walls = {}
-    presets = choose_presets(dk, ratios, log, walls)
+    fitting, presets = fit_and_land(log)
+    walls["model_landing"] = time.time() - t0
     jobs = {n: start_tran(dk, n, presets[n], ten_runs()) for n in ratios}
-    so = bench.signoff_env()
-    fitting = Task(lambda: model_bench().fit_corner(so))
-    fitting.start()
     settling = Task(lambda: settle_part(dk, presets, ratios, jobs, log, walls))
     settling.start()
     reports = {}
@@ -993,11 +954,10 @@ def run_bench(dk, ratios, log):
 
 def run_whole(dk, ratios, t_stop, log):
     t0 = time.time()
-    walls = {}
-    presets = choose_presets(dk, ratios, log, walls)
+    fitting, presets = fit_and_land(log)
     runs = [dict(name="whole", err=START_AIM, after=t_stop)]
     jobs = {n: start_tran(dk, n, presets[n], runs) for n in ratios}
-    fitted = model_bench().fit_corner(bench.signoff_env())
+    fitted = fitting.get()
     reports = {n: finish_tran(dk, n, jobs[n]) for n in ratios}
     for line in log:
         print("# " + line)

@@ -28,6 +28,7 @@ BW_MHZ = (3.0, 6.0)
 PM_MIN = 55.0
 LOCK_MAX_US = 12.0
 JITTER_MAX_PS = 1.5
+JITTER_CORNERS = ("slow",)
 CURVE_PS = (-170, -60, -15, 0, 15, 60, 170)
 # the pfd and pump: the pump's charge a comparison settles over about four comparisons from
 # the start, so comparisons 1 to 3 are measured and their settling extrapolated
@@ -399,10 +400,11 @@ def cold_start(params, ratio, workdir):
     return entry(params, ratio, workdir)
 
 
-def fit_corner(so, codes=None):
+def fit_corner(so, codes=None, on_landing=None):
     """Measures the blocks at the corner and fits the model: a Fitted with params per ratio
     (also written to params_<N>.json in the run folder). codes: pump code a ratio, else the
-    model's defaults."""
+    model's defaults. on_landing(land, tuning), when given, is called as soon as each ratio's
+    landing (band, vctrl) is known, with a LoopParams whose tuning table is final."""
     v_lo, v_hi = 0.3, so.vdd - 0.3
     grid = np.linspace(v_lo, v_hi, NV)
 
@@ -417,15 +419,11 @@ def fit_corner(so, codes=None):
     r, c1, c2, lf_misfit = measure_lf(lf_path)
     nodeset = vco_nodeset(logs["model_vco_op"])
 
-    # vco: every band at the coarse points; the divider at each ratio
+    # vco: every band at the coarse points
     freq = {}
     decks = vco_decks(so, [(b, k, grid[k]) for b in range(8) for k in COARSE], nodeset, "c")
-    div_paths = {n: os.path.join(so.dir, f"model_div{n}.txt") for n in RATIOS}
-    decks += [(f"model_div{n}", divider_deck(so, n, div_paths[n]), [f"model_div{n}.txt"])
-              for n in RATIOS]
     run_decks(so.dir, decks, at_once=AT_ONCE)
     read_vco(so, [(b, k) for b in range(8) for k in COARSE], freq)
-    t_div, div_notes = divider_delays(div_paths, so.vdd)
 
     # landing bands: where the band search ends, from the frequency at the tap
     coarse = vco_table(freq, grid)
@@ -455,9 +453,15 @@ def fit_corner(so, codes=None):
             raise BenchError(f"/{n}: band {bands[n]} does not reach {n * FREF / 1e9:.2f} GHz "
                              "inside the window")
         land[n] = (bands[n], vl)
+    if on_landing is not None:
+        on_landing(land, provisional)
 
-    # pfd and pump at each ratio's code and landing vctrl; the tuning port there
-    decks, pfd_paths, port_paths = [], {}, {}
+    # pfd and pump at each ratio's code and landing vctrl, the tuning port there, and the
+    # divider at each ratio
+    div_paths = {n: os.path.join(so.dir, f"model_div{n}.txt") for n in RATIOS}
+    decks = [(f"model_div{n}", divider_deck(so, n, div_paths[n]), [f"model_div{n}.txt"])
+             for n in RATIOS]
+    pfd_paths, port_paths = {}, {}
     for n in RATIOS:
         code = use[n]
         pfd_paths[n] = {}
@@ -472,6 +476,7 @@ def fit_corner(so, codes=None):
     run_decks(so.dir, decks, at_once=AT_ONCE)
     pump = {n: measure_curve(pfd_paths[n], so.vdd) for n in RATIOS}
     port = {n: measure_port(port_paths[n]) for n in RATIOS}
+    t_div, div_notes = divider_delays(div_paths, so.vdd)
 
     # the fitted model: DC currents for every code, the charge curve at each ratio's code
     icp_dc = 0.5 * (icp_up + icp_dn)
@@ -588,15 +593,22 @@ def main():
         print(f"lock_margin_{n}_us = {fit.margin(res['lock_us'], hi=LOCK_MAX_US):.3f}")
 
     from model import noise
-    try:
-        sources, record = noise.measure_sources(so, so.dir, vctrl=land[32][1],
-                                                cp_code=params[32].cp_default[32],
-                                                t_on=params[32].t_reset, r=params[32].r)
-    except noise.NoiseError as exc:
-        # jitter_ps is left unprinted, so its row fails as not measured; the loop's other
-        # figures do not depend on the noise runs
-        sources = None
-        print(f"# jitter_ps is not printed: the noise sources could not be measured: {exc}")
+    sources = None
+    if so.corner not in JITTER_CORNERS:
+        # the noise runs cost a quarter of the bench, and only the slow corner's jitter is
+        # judged; `make noise-plot NOISE_CORNER=...` estimates it at any corner
+        print(f"# jitter_ps is estimated at {', '.join(JITTER_CORNERS)} only, the corner of the "
+              "specification's row")
+    else:
+        try:
+            sources, record = noise.measure_sources(so, so.dir, vctrl=land[32][1],
+                                                    cp_code=params[32].cp_default[32],
+                                                    t_on=params[32].t_reset, r=params[32].r)
+        except noise.NoiseError as exc:
+            # jitter_ps is left unprinted, so its row fails as not measured; the loop's other
+            # figures do not depend on the noise runs
+            sources = None
+            print(f"# jitter_ps is not printed: the noise sources could not be measured: {exc}")
     for n in RATIOS:
         if sources is None:
             break

@@ -176,10 +176,20 @@ def read_run(path, names, t_stop):
 
 
 def run_main(label, main):
-    """Run main(); on BenchError or MeasureError print `label: message` on stderr and exit 1."""
+    """Run main(); on BenchError or MeasureError print `label: message` on stderr and exit 1.
+    Either way the bench's wall time and CPU time (its own and its simulators') go on stderr."""
+    t0 = time.time()
     try:
         main()
     except (BenchError, MeasureError) as exc:
         sys.stdout.flush()
         print(f"{label}: {exc}", file=sys.stderr)
+        _times(label, t0)
         sys.exit(1)
+    _times(label, t0)
+
+
+def _times(label, t0):
+    t = os.times()
+    cpu = t.user + t.system + t.children_user + t.children_system
+    print(f"{label}: {time.time() - t0:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr, flush=True)

@@ -1,6 +1,7 @@
 """Tests of pllmeas.bench with a stand-in simulator: a Python script that does what each deck's
 lines tell it (print a line, write a file, print to stderr, exit with a code)."""
 
+import re
 import sys
 
 import pytest
@@ -155,7 +156,9 @@ def test_run_main_exits_1(capsys, error):
         run_main("bias bench", main)
     assert exc.value.code == 1
     out, err = capsys.readouterr()
-    assert out == "icp_ua = 136.3\n" and err == f"bias bench: {error}\n"
+    lines = err.splitlines()
+    assert out == "icp_ua = 136.3\n" and lines[0] == f"bias bench: {error}"
+    assert re.fullmatch(r"bias bench: \d+\.\d s wall, \d+\.\d s CPU", lines[1])
 
 
 def test_run_main_passes_other_errors_and_success():

@@ -300,6 +300,77 @@ schematic (transistors) unless an entry says otherwise.
   by about 50 ns at typ). Fix: the loop bench releases hold no earlier than 60 ns after vdd rises
   in its fitted runs and 32 ns in its transistor runs.
 
+- **The held transistor run drifted 7–10 MHz after its preset had read within 2 MHz at 5 ns**
+  (typ, the loop bench's first form on ngspice's shared library). Cause: without the fitted runs
+  before it, the transistor run started with vctrl at its target, and the power-up step (+11 mV
+  at /31, +20 mV at /32) shared itself with C1 over about 12 ns. Fix: a first 0.45 ns of the run
+  reads the step and every preset is set below its target by it, with C1 at the target; the
+  frequency error is estimated for the charge shared between C2 and C1.
+- **The ten-cycle runs started at +105 and −53 ps instead of ±80 ps** (typ). Cause: refbuf's delay
+  was taken as the median over every reference edge from 4 ns, while refbuf's self-bias still
+  settles (20 kΩ into about 1 pF): 270 ps against 244 ps over the last edges. Fix: the delay is
+  read from the last three reference edges before the fork, after any move of the source.
+- **The reference was not moved into phase at 16 ns** ("the last feedback periods count [31, 31,
+  30]" at /31, "the last periods ... are not regular" at /32, typ). Cause: the chain's timing
+  still settles after its start at about 9 ns. Fix: the coarse move comes at 22 ns and allows a
+  5% spread of the feedback period; the fork's ±80 ps moves are placed from the regular periods.
+- **The settling runs took twice their time with div4 on transistors** (3.9 against 1.7 ms a
+  step at typ, 220 s a ratio). Fix: each div4 in the settling run is its clock input's
+  capacitance, measured at the corner as the charge a transistor div4 draws on a rising edge
+  (7.0 fF at typ).
+- **The loop bench oversubscribed the machine in CI** (the review of every corner: each ten-cycle
+  run 890–970 s inside CI against about 140 s alone). Cause: signoff runs as many benches at once
+  as the machine has cores, and the loop bench ran four decks of its own beside them. Fix: every
+  simulator run of every bench first takes a slot of a machine-wide pool with one slot a core
+  (pllmeas/cores.py); the loop bench's transistor runs share their power-up (the held run goes on
+  in forked copies for the ten-cycle runs), which halves their simulated time.
+
+### model against the ten-cycle runs
+Figures are step_err_pct at typ for /31 and /32 (limit 20%), from the ten-cycle transistor runs
+of one loop bench run and the model's figures, compared offline with `pair_compare`.
+- **The model corrected the pair's difference 30% (/31) and 44% (/32) more than the transistors
+  (−17.2 against −13.2 ps, −18.0 against −12.5 ps over ten comparisons), a cycle ahead of
+  them.** Cause: the VCO follows vctrl through its varactor feeds (19 kΩ into 30–55 fF), a lag
+  the model did not have. Fitted to the runs themselves (the VCO's zero crossings against the
+  model's tuning spline driven by the run's vctrl), the lag reads 0.95–1.05 ns with the spline's
+  slope within 3%. Fix, attempt 1: a tuning node behind a first-order lag that loads vctrl, in
+  the time model and the linear loop, measured on the VCO at each landing point (0.94 and 0.99 ns,
+  0.39 and 0.37 pF at typ). 20.5% and 32.1% with the lag alone, 15.7% and 27.2% with its load.
+- **/32 stayed at 27%.** Cause: its tuning table came from the vco bench's stand-in loads and
+  ideal 200 µA, which put the tank 8–18 MHz high, so the model locked at 0.711 V where the
+  table's Kvco (1.04 GHz/V) is 8% above its value at the transistors' 0.736 V (band 4 flattens
+  there). Fix, attempt 2: the table from the VCO with divider cell 1, the output buffer, the
+  serializer's input and the bias block, the charge curve at the new landing vctrl, and each
+  ratio's own divider delay: 17.1% and 17.3%. The loop bench's probe reads Kvco 0.965 and
+  0.997 GHz/V from a quadratic through points 200 mV apart; the table's spline gives 1.028 and
+  0.959 at the model's lock points. The transistor loop still locks 4–8 mV above the model, its
+  VCO about 5 MHz slower after tens of ns than in the table's 1.7 ns runs.
+- **The transistors' charge reached vctrl about 0.2 ns later than the model's.** Cause: the
+  PFD's flip-flops and the switch drivers take 200 ps (ref to upb) and 230 ps (fb to dn) in the
+  loop; the model turned the pump on at the input edges. Fix, attempt 3: a PFD delay t_pfd in
+  both forms, measured in the in-phase pump run (212 ps at typ): 15.0% and 15.1%.
+- **The transistor runs' pump gave 4–8% less charge a comparison than the curve from the third
+  comparison on.** Neither cause named first explains it: the curve at the transistors' lock
+  vctrl instead of the model's moves the pair's charge difference by 1%, and 60 ps edges on the
+  pump run's inputs instead of 30 ps by under 1%. Cause: the pump's charge a comparison settles
+  over about four comparisons from the start of a run (at +60 ps: 13.90, 13.37, 13.06, 12.92,
+  then 12.81 fC), and the curve was read in the second and third. Fix, attempt 4: comparisons 1
+  to 3 are measured and their geometric settling extrapolated (within 0.03 fC of a 7-comparison
+  run): 11.7% and 10.1% (model bench at typ, build/model-typ-new).
+- **Ending the pump's run at 6.35 to 6.45 ns, just before its fourth comparison, failed on a time
+  step too small in the bias block's sensing npn (xqs), in the ±15 ps runs at 2 ps steps.** A run
+  that steps the lateness through the curve in one deck failed the same way at 16.7 ns. Fix: each
+  run ends 0.55 ns after a comparison. The sequence in one deck was not kept either, because the
+  pump's charge remembers the lateness before (−7.93 fC at −60 ps after −170 ps, −8.24 settled).
+- **The first full run of these decks took 605 s of CPU at typ (beside other runs), over the
+  model bench's 9 minutes.** Cause: the VCO with cell 1 and the bias block costs four times the
+  stand-in's point even with its operating point seeded by `.nodeset` (cell 1's latches otherwise
+  take about 2,600 iterations to converge), and /31 got its own divider run. Fix: every band at
+  four points instead of five (the landing bands at nine), the port's run to 5.5 ns instead of
+  6.5 ns, and the divider's runs to 17 ns instead of 19 ns: 530 s, with the pump's runs at 2 ps
+  steps three comparisons long. Not kept: the divider's delay read from 7 ns with its settling
+  extrapolated, because at slow the chain gave one or two feedback edges by 14 ns.
+
 ## Model, noise and logic benches
 
 ### model (model bench)
