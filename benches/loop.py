@@ -21,7 +21,12 @@ from pllmeas.pfdcp import inner_net  # noqa: E402
 
 FREF = 500e6
 TREF = 1.0 / FREF
-T_STOP = 0.5e-6          # settling run after the release
+# the settling run goes on until its error has settled: checked every SETTLE_STEP from
+# SETTLE_MIN after the release, up to SETTLE_MAX; settled when the last LAST_N errors span at
+# most SETTLED_SPREAD and their mean moved at most SETTLED_MOVE over the last SETTLE_STEP
+SETTLE_MIN, SETTLE_STEP, SETTLE_MAX = 0.4e-6, 0.1e-6, 1.5e-6
+SETTLED_SPREAD, SETTLED_MOVE = 2e-12, 1e-12
+T_STOP = 0.5e-6          # the whole run's length after the release (make lock-whole)
 T_STEP = 1.25e-12        # 50 steps a 16 GHz cycle
 T_STEP_FIT = 10e-12      # fitted runs carry no 16 GHz waveform
 LAST_N = 20
@@ -471,32 +476,41 @@ def tran_worker(spec_path):
     s.close()
 
 
-def start_tran(dk, n, pre, runs, python=sys.executable):
-    """Starts tran_worker for ratio n in a process of its own; returns (process, spec path)."""
+def start_worker(dk, name, flag, spec):
+    """Starts this bench with flag (--tran-worker, --settle-worker) on spec, a dict, in a
+    process of its own, which writes name.json; returns (process, log)."""
     import subprocess
 
-    spec = os.path.join(dk.dir, f"tran{n}_spec.json")
-    for stale in (f"tran{n}.json", f"tran{n}_held.txt.done"):
+    path = os.path.join(dk.dir, f"{name}_spec.json")
+    for stale in (f"{name}.json", f"{name}_held.txt.done"):
         if os.path.exists(os.path.join(dk.dir, stale)):
             os.remove(os.path.join(dk.dir, stale))
-    with open(spec, "w") as fh:
-        json.dump(dict(ratio=n, preset=pre, runs=runs), fh, indent=1)
-    log = open(os.path.join(dk.dir, f"tran{n}_worker.log"), "w")
-    proc = subprocess.Popen([python, os.path.abspath(__file__), "--tran-worker", spec],
+    with open(path, "w") as fh:
+        json.dump(spec, fh, indent=1)
+    log = open(os.path.join(dk.dir, f"{name}_worker.log"), "w")
+    proc = subprocess.Popen([sys.executable, os.path.abspath(__file__), flag, path],
                             stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
     return proc, log
 
 
-def finish_tran(dk, n, job):
+def finish_worker(dk, name, job):
     proc, log = job
     rc = proc.wait()
     log.close()
-    path = os.path.join(dk.dir, f"tran{n}.json")
+    path = os.path.join(dk.dir, f"{name}.json")
     if rc != 0 or not os.path.exists(path):
         text = open(log.name).read().strip().splitlines()
-        raise BenchError(f"/{n} transistor worker exited {rc}: {text[-1] if text else 'no output'}")
+        raise BenchError(f"{name}: its worker exited {rc}: {text[-1] if text else 'no output'}")
     with open(path) as fh:
         return json.load(fh)
+
+
+def start_tran(dk, n, pre, runs):
+    return start_worker(dk, f"tran{n}", "--tran-worker", dict(ratio=n, preset=pre, runs=runs))
+
+
+def finish_tran(dk, n, job):
+    return finish_worker(dk, f"tran{n}", job)
 
 
 def wait_for(path, proc, what):
@@ -670,6 +684,8 @@ def qualify(n, held, lag, lead, settle):
         why.append("the late run charges less than the early one")
     if not settle["first_ok"]:
         why.append("the settling run's first comparison is not its start error")
+    if not settle["settled"]:
+        why.append(f"the settling run had not settled {SETTLE_MAX * 1e6:.1f} us after its release")
     return not why, "; ".join(why)
 
 
@@ -776,20 +792,65 @@ def settle_part(dk, presets, ratios, jobs, log, walls):
                    f"{fitdiv[n]['delay'] * 1e12:.1f} ps (spread {fitdiv[n]['spread'] * 1e12:.1f} ps),"
                    f" fb rise 20-80% {fitdiv[n]['edge'] * 1e12:.1f} ps")
     hfit, pfit = held_fit_runs(dk, start, ratios, fitdiv, log, walls)
-    decks, rel = [], {}
+    jobs, rel = {}, {}
     for n in ratios:
         td, rel[n] = placed(hfit[n], START_AIM)
-        decks.append((f"settle{n}", "\n".join(loop_lines(
-            dk, f"settle{n}", n, pfit[n], td, "fit", rel[n], rel[n] + T_STOP, fitdiv[n])),
-            [f"settle{n}.txt"]))
-    bench.run_decks(dk.dir, decks, at_once=2, walls=walls)
+        deck = dk.write(f"settle{n}", loop_lines(dk, f"settle{n}", n, pfit[n], td, "fit",
+                                                 rel[n], fitdiv=fitdiv[n]))
+        jobs[n] = start_worker(dk, f"settle{n}", "--settle-worker",
+                               dict(ratio=n, deck=deck, t_rel=rel[n]))
     out = {}
     for n in ratios:
-        rec = Record(os.path.join(dk.dir, f"settle{n}.txt"), loop_vectors("fit"), dk.vdd,
-                     os.path.join(dk.dir, f"settle{n}.log"))
-        out[n] = dict(settle_figures(rec, n, rel[n], f"/{n} settling run", log, dk),
-                      ms=rec.ms_per_step(), held=hfit[n], fitdiv=fitdiv[n])
+        rep = finish_worker(dk, f"settle{n}", jobs[n])
+        walls[f"settle{n}"] = rep["wall"]
+        if rep["failed"]:
+            raise BenchError(f"/{n} settling run: {rep['failed']}")
+        rec = Record(os.path.join(dk.dir, f"settle{n}.txt"), loop_vectors("fit"), dk.vdd)
+        tag = f"/{n} settling run"
+        log.append(f"{tag}: {'settled' if rep['settled'] else 'not settled'} "
+                   f"{(rep['t_end'] - rel[n]) * 1e6:.2f} us after the release")
+        out[n] = dict(settle_figures(rec, n, rel[n], tag, log, dk), settled=rep["settled"],
+                      t_after=rep["t_end"] - rel[n], ms=1e3 * rep["cpu"] / rec.t.size,
+                      held=hfit[n], fitdiv=fitdiv[n])
     return out
+
+
+def settle_worker(spec_path):
+    """The settling run of one ratio in ngspice's shared library, paused every SETTLE_STEP from
+    SETTLE_MIN after the release until its error has settled or SETTLE_MAX. Writes
+    settle<N>.txt and settle<N>.json."""
+    with open(spec_path) as fh:
+        spec = json.load(fh)
+    dk = Deck(getenv("SIGNOFF_DIR"))
+    n, t_rel = spec["ratio"], spec["t_rel"]
+    out = dict(ratio=n, failed=None, settled=False, t_end=None)
+    path = os.path.join(dk.dir, f"settle{n}.txt")
+    machine_pool().take()
+    vecs = loop_vectors("fit")
+    s = Session(os.path.join(dk.dir, f"settle{n}_run.log"))
+    t0 = time.time()
+    try:
+        s.source(spec["deck"])
+        t = t_rel + SETTLE_MIN
+        s.start(T_STEP_FIT, t_rel + SETTLE_MAX + TREF, t, save=vecs)
+        while True:
+            s.write(path, vecs)
+            rec = Record(path, vecs, dk.vdd)
+            te, err = rec.errors(t_rel)
+            out["settled"] = pllmeas.settled(te, err, LAST_N, SETTLE_STEP, SETTLED_SPREAD,
+                                             SETTLED_MOVE)
+            out["t_end"] = float(rec.t[-1])
+            if out["settled"] or t >= t_rel + SETTLE_MAX - 1e-12:
+                break
+            t += SETTLE_STEP
+            s.go_on(t)
+    except (BenchError, wave.MeasureError) as exc:
+        out["failed"] = str(exc)
+    out["cpu"] = time.process_time()
+    out["wall"] = time.time() - t0
+    with open(os.path.join(dk.dir, f"settle{n}.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
+    s.close()
 
 
 def tran_part(dk, ratios, reports, log, c1, c2):
@@ -850,6 +911,7 @@ def report(ratios, presets, tran, settle, fitted, walls, t0):
         print(f"settle_div_delay_{n}_ps = {s['fitdiv']['delay'] * 1e12:.1f}")
         print(f"settle_div_edge_{n}_ps = {s['fitdiv']['edge'] * 1e12:.1f}")
         print(f"settle_ms_per_step_{n} = {s['ms']:.3f}")
+        print(f"settle_us_{n} = {s['t_after'] * 1e6:.2f}")
         if "failed" in t:
             print(f"# /{n} transistor runs FAILED: {t['failed']}")
             results[n] = dict(ok=False, why=t["failed"])
@@ -999,9 +1061,13 @@ def main():
     ap.add_argument("--t-stop", type=float, default=T_STOP)
     ap.add_argument("--ratios", default="31,32")
     ap.add_argument("--tran-worker", help=argparse.SUPPRESS)
+    ap.add_argument("--settle-worker", help=argparse.SUPPRESS)
     args = ap.parse_args()
     if args.tran_worker:
         tran_worker(args.tran_worker)
+        return
+    if args.settle_worker:
+        settle_worker(args.settle_worker)
         return
     dk = Deck(getenv("SIGNOFF_DIR"))
     log = []

@@ -13,7 +13,7 @@ from .wave import MeasureError, _scalar, _vector, crossings, edge_pairs_error
 
 __all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "correction_from_pair",
            "first_comparison", "release_edge", "reference_delay", "source_moves", "next_edge",
-           "corrections"]
+           "corrections", "settled"]
 
 
 def lock_vctrl(coef, f_target, vmin, vmax):
@@ -202,3 +202,23 @@ def corrections(q_lag, q_lead):
     the feedback late (it must charge the filter up) and one started with it early (down)."""
     q1, q2 = _scalar(q_lag, "q_lag"), _scalar(q_lead, "q_lead")
     return bool(q1 > 0), bool(q2 < 0), bool(q1 > q2)
+
+
+def settled(t_ref, err, last_n, back, spread, move):
+    """True when a phase error has settled: its last last_n values span at most `spread`, and
+    their mean lies within `move` of the mean of the last_n values that ended `back` (s)
+    earlier. The second test keeps the flat top of an overshoot from reading as settled.
+    Raises MeasureError when the record is too short to tell."""
+    t = _vector(t_ref, "t_ref", 2)
+    e = _vector(err, "err", 2)
+    if t.size != e.size:
+        raise MeasureError("settled: times and errors differ in length")
+    n = int(last_n)
+    back, spread, move = _scalar(back, "back"), _scalar(spread, "spread"), _scalar(move, "move")
+    earlier = np.flatnonzero(t <= t[-1] - back)
+    if n < 2 or e.size < n or earlier.size < n:
+        raise MeasureError(f"settled: {e.size} errors do not hold {n} now and {n} from "
+                           f"{back:.3g} s before")
+    now = e[-n:]
+    before = e[earlier[-1] - n + 1:earlier[-1] + 1]
+    return bool(np.ptp(now) <= spread and abs(np.mean(now) - np.mean(before)) <= move)

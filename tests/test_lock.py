@@ -5,7 +5,7 @@ import pytest
 
 from pllmeas import (MeasureError, correction_from_pair, cycles_between, errors_from_first_pair,
                      corrections, first_comparison, lock_vctrl, next_edge, reference_delay,
-                     release_edge, source_moves)
+                     release_edge, settled, source_moves)
 
 PS = 1e-12
 NS = 1e-9
@@ -248,3 +248,24 @@ def test_next_edge_regularity_is_a_share_of_the_period():
         next_edge(edges, 8e-9)
     t, spacing = next_edge(edges, 8e-9, regular=0.05)
     assert spacing == pytest.approx(2e-9, abs=1e-15) and t == pytest.approx(9e-9, abs=1e-15)
+
+
+def test_settled_waits_past_an_overshoot():
+    t = np.arange(500) * 2e-9
+    # a second-order settling: 170 ps from below, overshoot, then a 2 ps static error
+    e = 2e-12 - 172e-12 * np.exp(-t / 150e-9) * np.cos(2 * np.pi * t / 900e-9)
+    flat_top = int(np.argmax(e[:300]))
+    # at the overshoot's flat top the last 20 errors are within 2 ps but still moving
+    assert np.ptp(e[flat_top - 19:flat_top + 1]) < 2e-12
+    assert not settled(t[:flat_top + 1], e[:flat_top + 1], 20, 100e-9, 2e-12, 1e-12)
+    assert settled(t, e, 20, 100e-9, 2e-12, 1e-12)
+    # a slow ramp of 0.1 ps a cycle spans 1.9 ps over 20 cycles and moves 5 ps in 100 ns
+    ramp = 1e-13 * np.arange(500)
+    assert not settled(t, ramp, 20, 100e-9, 2e-12, 1e-12)
+
+
+@pytest.mark.parametrize("n", [20, 60])
+def test_settled_refuses_a_short_record(n):
+    t = np.arange(50) * 2e-9
+    with pytest.raises(MeasureError):
+        settled(t, np.zeros(50), n, 100e-9 if n == 20 else 10e-9, 2e-12, 1e-12)

@@ -43,7 +43,7 @@ def run(err0, q, counts=31, ferr=0.6e6, first_ok=True):
 
 
 HELD = dict(ferr=0.5e6)
-SETTLE = dict(first_ok=True)
+SETTLE = dict(first_ok=True, settled=True)
 
 
 def test_qualify_a_right_pair():
@@ -143,3 +143,9 @@ def test_divider_fit_reads_the_chain_back_to_the_tank(tmp_path):
     assert fit["edge"] == pytest.approx(18e-12, abs=0.5e-12)
     slope = 0.8 * 2 * np.pi * 500e6
     assert fit["k"] == pytest.approx(2 * np.arctanh(0.6) / (slope * 18e-12), rel=0.03)
+
+
+def test_qualify_refuses_an_unsettled_settling_run():
+    ok, why = loop.qualify(31, HELD, run(80 * PS, 140 * FC), run(-80 * PS, -90 * FC),
+                           dict(first_ok=True, settled=False))
+    assert not ok and "had not settled" in why
