@@ -111,12 +111,12 @@ files = $(strip $(foreach c,$(1),$(PARTS_$(c)) $(c)))
 
 CELLS_vco := vco coil
 CELLS_vconoise := vco coil
-CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc retime
+CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime
 CELLS_bias := bias pfdcp lf
 CELLS_pumpcheck := pfdcp lf bias
 CELLS_outbuf := outbuf
 CELLS_refbuf := refbuf div4
-CELLS_loop := bias refbuf pfdcp lf vco coil div23_cml cml2cmos cmos2cml div23_tspc retime div4 outbuf
+CELLS_loop := bias refbuf pfdcp lf vco coil div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime div4 outbuf
 
 clean:
 	rm -rf build

@@ -16,31 +16,32 @@ xrf4 ef4 vss vss rppd w=0.5u l=3.6u
 * cmos gains too little at 4 GHz to take the 0.3 V cml swing directly
 xq1 cn fp e vss npn13G2 Nx=1
 xq2 vcc fn e vss npn13G2 Nx=1
-* tail 0.5 mA, one Nx=10 device rather than m=10 units
-xqt e ib et vss npn13G2 Nx=10
-xrt et vss vss rppd w=5u l=3.6u
-* 2 kohm load on cn only
-xrl2 vcc cn vss rppd w=0.5u l=3.6u
+* tail 1 mA as two Nx=10 devices, which halves cn's time constant
+xqt1 e ib et1 vss npn13G2 Nx=10
+xrt1 et1 vss vss rppd w=5u l=3.6u
+xqt2 e ib et2 vss npn13G2 Nx=10
+xrt2 et2 vss vss rppd w=5u l=3.6u
+* 1 kohm load on cn only
+xrl2 vcc cn vss rppd w=1u l=3.6u
 
-* ac coupling, 96 fF
-xc1 cn a cap_cmim w=8u l=8u
+* ac coupling, 150 fF
+xc1 cn a cap_cmim w=10u l=10u
 
 * inverter 1
-xm1 b a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 b a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* a sits at the inverters' switching point, 0.245 vcc at every corner, from 150 and 49 kohm
-* the divider hangs on vcc, which is up at the operating point, so a needs no settling when vdd
-* rises. Its 3.8 ns with the coupling cap keeps the crossing still over the /31 pattern.
-xrb1 vcc a vss rhigh w=0.5u l=55u
-xrb2 a vss vss rhigh w=0.5u l=17.9u
+xm1 b a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm2 b a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 30 kohm from the output, three inversions round, holds a where clk4's duty is one half
+* It settles within 6 ns of vdd rising and moves the edges after a swallow by about 20 ps.
+xrfb out a vss rhigh w=0.5u l=11u
 
 * inverter 2
-xm3 c b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4 c b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm3 c b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm4 c b vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 
 * output inverter, drives cell 3 and the retimer
-xm5 out c vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xm6 out c vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 32/16 um for 30 ps edges at slow, which cell 3 needs above 4.3 GHz
+xm5 out c vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xm6 out c vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * wire loads
 * inputs from cell 2, 30 um each
@@ -58,7 +59,8 @@ xw16 c vss cparasitic c=1f
 xw10 eb vss cparasitic c=0.3f
 xw11 ef3 vss cparasitic c=0.3f
 xw12 ef4 vss cparasitic c=0.3f
-xw13 et vss cparasitic c=0.3f
+xw13 et1 vss cparasitic c=0.3f
+xw17 et2 vss cparasitic c=0.3f
 * output to cell 3 and the retimer, 50 um
 xw14 out vss cparasitic c=5f
 * bias line, 10 um

@@ -1,51 +1,37 @@
 .subckt div23_tspc clk modin p_n out modout ext vdd vss
 
-* ff1 stage 1, x1 = not(q and (mb or p_n))
-* toggle pmos, 3 um to rise within the low half at slow
-xm2 a1 q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* swallow branch, 2 um each
-xm3 b1 mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 a1 p_n b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the clocked pmos sits next to x1, so that a1 cannot share its charge with x1 over the long
-* clock phases of cells 4 and 5
-xm1 x1 clk a1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* pull-down, 1.5 um each
-xm5 x1 q n1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm6 n1 mb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm7 n1 p_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* ff1 stage 1, x1 = not(q and (mb or p_n)), ratioed
+* one clocked pmos against the nmos network, so x1 rises through a single device
+xm1 x1 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 3 um each holds x1 near 0.15 V against the pmos while the clock is low
+xm5 x1 q n1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm6 n1 mb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm7 n1 p_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ff1 stage 2, y1 = not x1
-* precharge, 1.5 um
 xm8 y1 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* evaluate stack, 2 um for a fast fall
 xm9 y1 x1 n2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 n2 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ff1 stage 3, q = not y1
-* pull-up 3.5 um, drives three gates and qb's inverter
 xm11 q y1 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-* pull-down stack, 2.5 um each to take q low within a 104 ps clock high at slow
 xm12 q clk n3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xm13 n3 y1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* ff2 stage 1, x2 = not(modin and qb)
-* parallel pmos 2 um, clocked pmos 3 um next to x2
-xm15 a2 qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm16 a2 modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm14 x2 clk a2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* pull-down stack, 2 um on the qb path
-xm17 x2 qb n4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm18 n4 modin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ff2 stage 1, x2 = not(modin and qb), ratioed like x1
+xm14 x2 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm17 x2 qb n4 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm18 n4 modin vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ff2 stage 2, evaluate stack 3 um
-* y2 falls fast for the modulus return and a short glitch on mb
+* y2 falls fast for a short glitch on mb
 xm19 y2 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm20 y2 x2 n5 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm21 n5 clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ff2 stage 3, mb = not m
-* 3/2.5 um, drives ff1 and the modout nand
-xm22 mb y2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* pull-up 4.5 um, the modulus back to the cell before ends within two of its clock periods
+xm22 mb y2 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xm23 mb clk n6 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xm24 n6 y2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
@@ -54,25 +40,21 @@ xm25 qb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 xm26 qb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * out, 4/2 um, the next cell's clock
-* at 2/1 um cell 4 missed its swallow from 4.6 GHz on at slow with cell 3 still right
 xm27 out qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm28 out qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * modout = not(mb and ext)
-* pmos 3 um on mb and 1 um on the static ext, nmos 3 um
+* nmos 4.5 um each, for the same reason as mb's pull-up
 xm29 modout mb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm30 modout ext vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm31 modout mb n7 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm32 n7 ext vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm31 modout mb n7 vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xm32 n7 ext vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * wire loads
 * internal nodes, 5 um each
-xw1 a1 vss cparasitic c=0.5f
-xw2 b1 vss cparasitic c=0.5f
 xw3 n1 vss cparasitic c=0.5f
 xw4 n2 vss cparasitic c=0.5f
 xw5 n3 vss cparasitic c=0.5f
-xw6 a2 vss cparasitic c=0.5f
 xw7 n4 vss cparasitic c=0.5f
 xw8 n5 vss cparasitic c=0.5f
 xw9 n6 vss cparasitic c=0.5f

@@ -1,13 +1,18 @@
-"""Divider chain measurements on edge times: counts a period, the modulus return, retiming."""
+"""Divider chain measurements on edge times: counts a period, the modulus return, retiming,
+settling, and the thin-oxide devices of the chain's leaves."""
 
 from __future__ import annotations
 
+import re
+
 import numpy as np
 
+from .refbuf import LV_MODELS, _body, lv_terminals
+from .spice import _logical_lines
 from .wave import MeasureError
 
 __all__ = ["period_counts", "modulus_return", "sample_margin", "high_fractions", "follow_back",
-           "divides"]
+           "divides", "settle_time", "chain_lv_devices"]
 
 
 def _edges(x, what):
@@ -35,11 +40,12 @@ def period_counts(fb_rise, f_in, t_from):
 def modulus_return(q_fall, q_rise, ck_rise, clk4_rise, m3_rise, mod_on, mod_off, t_from):
     """The return loop of the second cell, followed edge by edge.
 
-    clk4 rises where cell 2's output falls (q_fall), cell 3's modout rises (m3_rise) after a
-    clk4 rise, and cmos2cml turns cell 2's modin on (mod_on) and off (mod_off) after it. Cell 2
-    takes modin at the rise of its clock (ck_rise) that makes its output rise: those are the
-    sampling instants. For each m3 rise after t_from, the pulse it starts must begin after one
-    instant and before the next, and end after that one and before the one after it.
+    clk4 rises where cell 2's output falls (q_fall), cell 3 asserts its modulus (m3_rise, the
+    edge that cmos2cml follows) after a clk4 rise, and cmos2cml turns cell 2's modin on
+    (mod_on) and off (mod_off) after it. Cell 2 takes modin at the rise of its clock (ck_rise)
+    that makes its output rise: those are the sampling instants. For each assertion after
+    t_from, the pulse it starts must begin after one instant and before the next, and end
+    after that one and before the one after it.
 
     Returns (delays, margin): the delay from the output fall that starts each loop to the modin
     pulse it makes, and the least of the four distances over the pulses. A pulse that no instant
@@ -140,3 +146,69 @@ def divides(out_rise, period, n, t_from, tol=0.25):
         return False
     cycles = np.diff(r) / period
     return bool(np.all(np.abs(cycles - n) < tol))
+
+
+def settle_time(fb_rise, f_in, n, tol=0.05):
+    """The first feedback rise from which every period to the record's end is n input cycles
+    within tol. Raises MeasureError with fewer than three rises or when the last period is
+    wrong (the chain has not settled in the record)."""
+    r = _edges(fb_rise, "fb rises")
+    if not f_in > 0:
+        raise MeasureError(f"settle_time: input frequency {f_in} is not positive")
+    if r.size < 3:
+        raise MeasureError(f"fb shows {r.size} rising edges, need at least 3")
+    bad = np.flatnonzero(np.abs(np.diff(r) * f_in - n) > tol)
+    if bad.size == 0:
+        return float(r[0])
+    if bad[-1] == r.size - 2:
+        raise MeasureError(f"the last fb period is {np.diff(r)[-1] * f_in:.2f} input cycles, "
+                           f"not {n}")
+    return float(r[bad[-1] + 1])
+
+
+def chain_lv_devices(netlist_text, chain_text, chain, instance, nets, models=LV_MODELS):
+    """Every thin-oxide device inside the leaves that `.subckt chain` (in chain_text) places,
+    with the deck's node names of its d, g, s and b, as lv_terminals gives them for one leaf.
+
+    instance is the deck's instance of the chain (e.g. xdiv) and nets its nets in the chain's
+    port order; a net inside the chain becomes `instance.net`. Leaves are looked up in
+    netlist_text. Returns [(device, {terminal: node})], the device named by its whole path
+    (e.g. xdiv.xc3.xm9). Raises MeasureError when the chain is missing, a leaf it places is not
+    in the netlist, an instance line cannot be read, or no leaf holds a thin-oxide device.
+    """
+    lines = _logical_lines(chain_text)
+    ports, body = _body(lines, chain)
+    nets = [str(n).lower() for n in nets]
+    if len(nets) != len(ports):
+        raise MeasureError(f"chain_lv_devices: {chain} has {len(ports)} ports, {len(nets)} nets "
+                           "given")
+    where = dict(zip(ports, nets))
+    leaf_lines = _logical_lines(netlist_text)
+    defined = {m.group(1).lower() for m in
+               (re.match(r"^\.subckt\s+(\S+)", ln, re.I) for ln in leaf_lines) if m}
+    inst = instance.lower()
+    out = []
+    for ln in body:
+        words = re.sub(r"\s*=\s*", "=", ln).lower().split()
+        if not words[0].startswith("x"):
+            continue
+        plain = [w for w in words[1:] if "=" not in w]
+        if len(plain) < 2:
+            raise MeasureError(f"chain_lv_devices: cannot read instance line {ln!r}")
+        leaf, conns = plain[-1], plain[:-1]
+        if leaf not in defined:
+            raise MeasureError(f"chain_lv_devices: {chain} places {leaf}, which the netlist "
+                               "does not define")
+        if not any(re.search(rf"\b{m}\b", x, re.I) for x in _body(leaf_lines, leaf)[1]
+                   for m in models):
+            continue
+        mapped = []
+        for c in conns:
+            c = where.get(c, f"{inst}.{c}")
+            mapped.append("0" if c in ("0", "gnd") else c)
+        path = f"{inst}.{words[0]}"
+        out += [(f"{path}.{dev}", terms) for dev, terms in
+                lv_terminals(netlist_text, leaf, path, mapped, models)]
+    if not out:
+        raise MeasureError(f"chain_lv_devices: no leaf of {chain} holds a thin-oxide device")
+    return out

@@ -31,7 +31,10 @@ for line in open(sys.argv[1]).read().splitlines():
 
 
 @pytest.fixture
-def sim(tmp_path):
+def sim(tmp_path, monkeypatch):
+    # a pool of its own, so that benches running on the machine meanwhile take no slot from it
+    monkeypatch.setenv("NEWTXPLL_SLOTS", str(tmp_path / "machine-slots"))
+    monkeypatch.setenv("NEWTXPLL_CORES", "4")
     script = tmp_path / "fake_sim.py"
     script.write_text(FAKE)
     run = tmp_path / "run"

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from pllmeas.divider import (divides, follow_back, high_fractions, modulus_return,
-                             period_counts, sample_margin)
+from pllmeas.divider import (chain_lv_devices, divides, follow_back, high_fractions,
+                             modulus_return, period_counts, sample_margin, settle_time)
 from pllmeas.wave import MeasureError
 
 F_IN = 15.5e9
@@ -142,3 +142,75 @@ def test_divides_one_wrong_period_fails():
 
 def test_divides_too_few_edges_is_false():
     assert not divides([1e-9], 1e-10, 7, 0.0)
+
+
+# settling
+
+def test_settle_time_after_the_last_wrong_period():
+    fb = 1e-9 + np.cumsum([0, 28, 35, 31, 31, 31, 31]) * T_IN
+    assert settle_time(fb, F_IN, 31) == pytest.approx(fb[2], abs=1e-15)
+
+
+def test_settle_time_all_right_is_the_first_rise():
+    fb = 2e-9 + np.arange(5) * 32 * T_IN
+    assert settle_time(fb, F_IN, 32) == pytest.approx(2e-9, abs=1e-15)
+    assert settle_time(fb, F_IN, 32) != settle_time(fb[1:], F_IN, 32)
+
+
+def test_settle_time_wrong_ratio_or_last_period_fails():
+    fb = 1e-9 + np.arange(6) * 31 * T_IN
+    with pytest.raises(MeasureError):
+        settle_time(fb, F_IN, 32)
+    late = np.append(fb, fb[-1] + 30 * T_IN)
+    with pytest.raises(MeasureError):
+        settle_time(late, F_IN, 31)
+
+
+def test_settle_time_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        settle_time([1e-9, 3e-9], F_IN, 31)
+
+
+# thin-oxide devices of the chain's leaves
+
+LEAVES = """
+.subckt inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw y vss cparasitic c=1f
+.ends inv
+.subckt load a vss
+xr a vss vss rppd w=0.5u l=2u
+.ends load
+"""
+CHAIN = """
+.subckt chain in out vdd vss
+xi1 in mid vdd vss inv
+xi2 mid out vdd vss inv
+xl mid vss load
+.ends chain
+"""
+
+
+def test_chain_lv_devices_maps_ports_and_inner_nets():
+    devs = dict(chain_lv_devices(LEAVES, CHAIN, "chain", "xc", ["a", "b", "vd", "0"]))
+    assert sorted(devs) == ["xc.xi1.xn", "xc.xi1.xp", "xc.xi2.xn", "xc.xi2.xp"]
+    assert devs["xc.xi1.xp"] == {"d": "xc.mid", "g": "a", "s": "vd", "b": "vd"}
+    assert devs["xc.xi2.xn"] == {"d": "b", "g": "xc.mid", "s": "0", "b": "0"}
+
+
+def test_chain_lv_devices_unknown_leaf_fails():
+    with pytest.raises(MeasureError):
+        chain_lv_devices(LEAVES, CHAIN.replace("vss load", "vss loadx"), "chain", "xc",
+                         ["a", "b", "vd", "0"])
+
+
+def test_chain_lv_devices_wrong_nets_or_no_lv_fails():
+    with pytest.raises(MeasureError):
+        chain_lv_devices(LEAVES, CHAIN, "chain", "xc", ["a", "b", "vd"])
+    only_load = ".subckt chain in vss\nxl in vss load\n.ends chain\n"
+    with pytest.raises(MeasureError):
+        chain_lv_devices(LEAVES, only_load, "chain", "xc", ["a", "0"])
+    with pytest.raises(MeasureError):
+        chain_lv_devices(LEAVES, CHAIN, "nochain", "xc", ["a", "b", "vd", "0"])
+

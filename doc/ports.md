@@ -39,8 +39,9 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 | coil | tank_p tank_n ct vss (ct is the centre tap, tied to vcc in pll.sp) |
 | div23_cml | clk_p clk_n modin_p modin_n p_p p_n out_p out_n modout_p modout_n ib vcc vss |
 | cml2cmos | in_p in_n out ib vdd vcc vss |
-| cmos2cml | mod_in sel32 mod_p mod_n p_p p_n ib vdd vcc vss |
+| cmos2cml | mod_in sel32 mod_p mod_n p_p p_n ib vdd vcc vss (mod_in is cell 3's mb, low asserting) |
 | div23_tspc | clk modin p_n out modout ext vdd vss (cells 3, 4, 5: p_n is the program input, active low, so cells 3-4 take sel32 directly; ext = 0 takes the cell out of the chain, forcing its modout high) |
+| div23_tspc_fast | clk modin p_n out modout mb vdd vss (cell 3 alone: as div23_tspc with no ext, and mb, its modulus stage's inverted output, straight to cmos2cml's mod_in) |
 | retime | d clk fb vdd vss |
 | div4 | clk q_i q_q vdd vss |
 | outbuf | in_p in_n out_p out_n ib vcc vss |
@@ -56,9 +57,11 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
   default code follows sel32 only: /32 → 4 (1.00×, 135 µA), /31 → 5 (1.0625×, 143 µA), because
   Kvco/N is 6.6% lower at 15.5 GHz with N = 31 than at 16 GHz with N = 32.
 - Divider: cells 1–2 (div23_cml) take the tank through their input emitter followers (cell 1) and
-  cell 1's output (cell 2). `cml2cmos` turns cell 2's output (4.03 GHz) into CMOS for cell 3.
-  `cmos2cml` turns cell 3's `modout` into CML for cell 2's `modin`, and sel32 into the static CML
-  p levels of cells 1–2 (p = 1 for /31). Cells 3–5 are TSPC. /31: cells 1–4 all divide by 3 and
+  cell 1's output (cell 2). `cml2cmos` turns cell 2's output (4.03 GHz) into CMOS for cell 3, its
+  duty held at one half by a resistor from its output back to its coupled node. `cmos2cml` turns
+  cell 3's `mb` (div23_tspc_fast's inverted modulus output, low asserting) into CML for cell 2's
+  `modin`, and sel32 into the static CML p levels of cells 1–2 (p = 1 for /31). Cells 3–5 are
+  TSPC: cell 3 is div23_tspc_fast, cells 4–5 div23_tspc. /31: cells 1–4 all divide by 3 and
   cell 5 is off; /32: cells 1–5 all divide by 2. `retime` reclocks the chain's output with the
   4 GHz CMOS clock and drives `fb`.
 - `outbuf` drives the serializer's clock input, a bench-only load (`benches/serdes_load.sp`): an
