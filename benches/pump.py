@@ -19,9 +19,11 @@ T_EDGE = 60e-12
 R_DRIVE = 400.0
 T_RELEASE = 0.5e-9
 T_FIRST = 1.0037e-9
-# keep 1.5 ps: with 2 ps every slow run stopped at one reference edge, time step too small at
-# the bias block's start-up sensor npn
-T_MAX = 1.5e-12
+# 5 ps: against 1.5 ps the zero-charge offset moved by at most 0.12 ps and the gain by 0.6% at
+# typ and slow, for a third of the time; every sample at every corner ran. (At 2 ps an earlier
+# bias block stopped every slow run at one reference edge, time step too small at its start-up
+# sensor npn; the present one does not.)
+T_MAX = 5e-12
 
 # lock points (band, vctrl) from the loop bench's VCO probes with the divider chain and output
 # buffer on the tank; cp codes as the sequencer sets them
