@@ -6,7 +6,9 @@ plan added R1 and R2. The first loop on transistors was then reviewed from its n
 and a clean-clone sign-off run (L1–L10), and the plan as changed for the PFD's hold and the pump's
 replica was read for faults at mode changes (M1–M5, D1–D3). The block and model benches added
 findings of their own: the PFD and pump (P), the noise estimate (N), the model (V), the reference
-buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y5. No limit was eased. The F and R cases are worked from the
+buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y5. A review of every
+corner on a clean clone's run (C1–C19) was answered in part by the divider's redesign and the
+loop bench's new form, which added W1 and X2. No limit was eased. The F and R cases are worked from the
 plan's budgets, the others from schematic runs unless a row says otherwise. "By hand" means
 ``make bench B=... CORNER=...``, and "signoff" means a bench that ``signoff run`` runs at every
 corner. The benches and their figures are described in doc/benches.md.
@@ -55,7 +57,7 @@ corner. The benches and their figures are described in doc/benches.md.
      - high
      - Leaf cmos2cml, and cell 3 clocked from cell 2's inverted output (window 124–372 ps)
      - Divider bench by hand: every period counts 31 and 32 at typ and fast, F5 margin 98.6 and 96.0
-       ps. At slow the chain does not divide (L4).
+       ps. At slow the chain did not divide until the redesign of C1 (L4).
    * - F6
      - A count 4 low in 4–8% of windows, so the band search picks the wrong neighbour. The feedback
        counter and the div4 Gray pair were synchronised apart.
@@ -127,9 +129,10 @@ corner. The benches and their figures are described in doc/benches.md.
      - At slow the divider chain does not divide: clk4's duty drifts with the level shifter's start
        offset, and cell 3 swallows twice under the real clock
      - high
-     - Open. Best slow figures: cell 3 to 3.594 GHz with the real clock and 4.000 GHz with the ideal
-       pulse, against 4.03 GHz in use. The attempts are summarised in doc/failures.md.
-     - Divider bench by hand at slow (exits non-zero: no period counts right)
+     - Fixed with C1 and C2: cell 3 toggles to 4.77 GHz at slow on the real clock, clk4's duty
+       stays 49.9–50.9%, and the chain counts 31 and 32 in every period at slow up to 17.31 GHz.
+       The attempts are summarised in doc/failures.md.
+     - Divider bench by hand at every corner; the loop bench's transistor runs at slow (signoff)
    * - L5
      - Typ /31 ten-cycle run counts one period of 32 after the start, because the chain misses its
        first swallow after start-up
@@ -283,9 +286,9 @@ corner. The benches and their figures are described in doc/benches.md.
      - jitter_ps at slow is not measured, because the divider's edge-jitter deck gives no feedback
        edge there
      - high
-     - Open with L4. The model bench prints no stand-in, so the jitter row fails as not measured at
-       slow.
-     - Model bench at slow
+     - Fixed with L4: the divider's edge-jitter deck gives its edges at slow, and the model bench
+       prints jitter_ps there (0.379 / 0.351 ps, /31 / /32, by hand; divider and retimer 39 / 32 fs)
+     - Model bench at slow (signoff, jitter)
    * - N4
      - The reference buffer's edge jitter is 2.0 ps at slow, 292 of the 384 fs total (estimate, aim
        0.1 ps)
@@ -392,3 +395,170 @@ corner. The benches and their figures are described in doc/benches.md.
        cell; the loop's benches simulate pfdcp's schematic until then
      - ``signoff sim signoff/newtxpll.toml model`` with pfdcp's layout and extracted keys, by hand;
        signoff/pending (loop_on_extracted)
+   * - C1
+     - Slow: the chain does not divide (/31 counts 43–89, /32 9–34; cell 3 3.59 GHz on the real
+       clock, 4.00 on an ideal pulse). The plan's 4.8 GHz for cell 3 at slow is beyond this kit
+       (fanout-of-4 delay 109 ps there).
+     - high
+     - Budget replaced: the chain counts 31 and 32 in every period up to 1.05 times the VCO's
+       highest frequency at each corner. Ratioed first stages in every TSPC cell, cell 3 as its own
+       leaf (div23_tspc_fast) with its mb straight to cmos2cml, and cmos2cml's switch a pmos on mb
+       in the npn's emitter. Counts 31 and 32 in every period at 15.5 GHz, 16.0 GHz and 18.02 /
+       17.31 / 18.74 GHz (typ / slow / fast); cell 3 toggles to 6.50 / 4.77 / 7.75 GHz; the return
+       loop's margin is 83 / 70 / 29 ps.
+     - Divider bench by hand at every corner (``make bench B=divider CORNER=...``), and over five
+       mismatch samples at slow (doc/failures.md); the loop bench's transistor runs count N in
+       every period at every corner (signoff, lock_corners)
+   * - C2
+     - Slow: clk4's duty drifts from 99% to 43% over 20 ns
+     - high
+     - A 30 kΩ rhigh from cml2cmos's output back to its coupled node, a 1 mA pair and larger
+       inverters: 50.1–51.0% / 49.9–50.9% / 50.7–51.1%, settled 6.2 / 6.7 / 5.2 ns after vdd rises
+     - Divider bench by hand at every corner: c2c_duty_pct, c2c_settle_ns
+   * - C3
+     - model_agreement passes at slow (8.02 / 8.12%) where the transistor divider does not
+       divide: step_err_pct compared the model with the settling run, whose oscillator and divider
+       are fitted stand-ins
+     - high
+     - The model (the model bench's fit at the corner, in the transistors' band) predicts the
+       ten-cycle runs from +80 and −80 ps; step_err_pct is the largest gap between the model's
+       and the transistors' change of the pair's difference over ten comparisons, as a share of
+       the transistors' largest change. It first read 30–44% at typ: the model gained the VCO's
+       tuning port, the PFD's delay, each ratio's divider delay, a settled charge curve and a
+       tuning table with real loads (doc/failures.md, model against the ten-cycle runs). By hand:
+       11.7 / 9.6% at typ, 11.0 / 17.7% at slow (/31 / /32). make lock-whole has the model's
+       phase-step response beside the whole transistor run.
+     - Loop bench (signoff, every corner): step_err_pct; tests/test_model_compare.py (a factor
+       of 2 in the loop's gain reads 50% and 100%); make lock-whole (README)
+   * - C4
+     - Slow: lock_start 170.79 ps passes with no transistor loop, and a ratio whose transistor
+       runs fail drops out of phase_err_ps, start_err_ps, power_mw and step_err_pct
+     - high
+     - Every row's figure is printed only when both ratios qualify (transistor runs, the settling
+       run's first comparison and its settling); otherwise none is, and the failing ratio's reason
+       is printed
+     - Loop bench (signoff, every corner); tests/test_loopbench.py plants a failed ratio of
+       either kind and shows that no row is printed
+   * - C5
+     - A charge common to both ten-cycle runs passes (+200 and +50 fC read as a correction)
+     - medium
+     - The late run's charge must be positive, the early run's negative and their difference
+       positive, each with the corner's own C1 and C2 from the model bench's filter run
+     - Loop bench; tests/test_loopbench.py (+200 / +50 fC refused) and tests/test_lock.py
+   * - C6
+     - The model's tuning table comes from the VCO with bench loads and an ideal 200 µA: at slow
+       /32 it lands at 0.643 V with Kvco 1.001 GHz/V against 0.731 V and 0.800 GHz/V with real
+       loads
+     - high
+     - The model bench's tuning table is measured with divider cell 1, the output buffer into the
+       serializer's input and the bias block, and the loop bench takes its presets from it. Open:
+       the vco bench's range rows still use the bench loads; at slow /32 the model now lands in
+       band 6 at 0.723 V with Kvco 0.70 GHz/V and a bandwidth of 2.49 MHz, under 3 MHz
+     - Model bench (signoff, every corner); signoff/pending (bandwidth); the vco bench's loads
+       are part of the work on the drawn pump and the loop's bandwidth
+   * - C7
+     - The pump bench takes band and vctrl from a typed table (LOCK)
+     - medium
+     - Open: the pump bench is to find the lock point at the corner, with the work on the drawn
+       pump
+     - signoff/pending (bandwidth, loop_on_extracted); the pump bench
+   * - C8
+     - The settling run's divider is a comparator with no delay (transistors 206 / 259 / 336
+       ps), and div4 and outbuf loads are bare resistors
+     - medium
+     - The settling run's divider stand-in takes its delay (a lossless line) and fb's rise time
+       from the held transistor run at the corner (255–307 ps), and each div4 is its clock input's
+       capacitance measured at the corner (7.0 fF at typ). The fitted oscillator's tank is an
+       ideal source whose fit was taken with the divider, the output buffer and the serializer's
+       input on the real tank, so the output buffer keeps its stand-in.
+     - Loop bench (signoff, every corner): settle_div_delay, settle_div_edge;
+       tests/test_loopbench.py (the divider fit on a chain with known delays)
+   * - C9
+     - /31 uses /32's divider delay and noise sources; lock_us uses the typical div4 delay; the
+       logic bench runs on the typical parameters at pump code 4
+     - medium
+     - Each ratio's divider delay is measured at the corner, and a ratio that must take the
+       other's says so in the bench's log. Open: lock_us's div4 delay and the logic bench's
+       parameters
+     - Model bench (signoff); the rest with the work on the drawn pump
+   * - C10
+     - An ideal Q = 10 tank reads FOM 199.85 dB through the noise code, 3.05 dB above the 196.8 dB
+       ceiling
+     - high
+     - Open: the one-sided LTV formula, with the noise estimate's rework
+     - noise tests and the vconoise bench, then
+   * - C11
+     - About 15 tests pass with a factor of 2 or a flipped sign; three functions have no test
+     - medium
+     - Open: tolerances in the value's unit, with the noise estimate's rework. The tests added
+       here give theirs in the value's unit.
+     - pytest, then
+   * - C12
+     - pump_offset at the window's ends: −53 / +6 ps (typ, schematic), +98 ps (slow, extracted)
+     - high
+     - Open: a replica amplifier of over 50 dB and complementary switch drive, with the work on
+       the drawn pump
+     - pumpcell (pfdcp.toml); signoff/pending (pump_offset)
+   * - C13
+     - Extracted, the pump's gain near lock falls by a third and the bandwidth to 2.14–2.83 MHz
+     - high
+     - Open: a reset delay independent of the arrival spacing, with the work on the drawn pump
+     - signoff/pending (bandwidth, loop_on_extracted)
+   * - C14
+     - Fast: 1.499 V across the retimer's stage-2 data nmos (xm7)
+     - medium
+     - A 0.5 µm nmos on d holds n1 at vss while d is high. The divider bench's new probe of every
+       thin-oxide device finds the retimer's stage-1 clocked pmos at 1.49–1.54 V and the TSPC
+       cells over 1.32 V too (X2), so the finding stays open there
+     - Divider bench by hand at every corner (lv_max_v); signoff/pending (retime_overstress,
+       divider_overstress)
+   * - C15
+     - A reference dropout takes the logic out of FAIL; several behaviours can be removed with
+       every case passing
+     - medium
+     - Open: the RTL and the register manual made to agree, and a case for each behaviour, with
+       the noise estimate's rework
+     - logic bench, then
+   * - C16
+     - CI took 52 min wall and 262.8 core-minutes on 8 cores; the ten-cycle runs took 890–970 s
+       inside it against about 140 s alone
+     - medium
+     - Every simulator run of every bench takes a slot of a machine-wide pool with one slot a
+       core (pllmeas/cores.py), both configurations run side by side, the loop bench's
+       transistor runs share their power-up in forked copies, its presets come from the model
+       bench's fit, its settling run stops once settled, its div4 stand-in is a capacitance, and
+       the model bench estimates jitter at its row's corner only. Each bench prints its wall and
+       CPU time.
+     - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
+   * - C17
+     - model/noise.py is 1,200 lines, 850 of them decks
+     - low
+     - Open: the decks go to the benches, with the noise estimate's rework
+     - reading, then
+   * - C18
+     - Pending reasons and documents quoted earlier runs; step_err_pct was said never to have
+       been printed
+     - low
+     - Every pending reason and document rewritten from this version's runs, each naming its run
+     - reading
+   * - C19
+     - ``make logic`` takes 1 min 14 s; the README says about 20 s
+     - low
+     - Open: the time as measured, with the logic's missing cases
+     - reading, then
+   * - W1
+     - Slow /32: the settling run's error overshoots to about +45 ps at 0.45 µs and was still
+       40.3 ps over its last 20 cycles at 0.5 µs, where the run stopped
+     - high
+     - The settling run goes on until its error has settled (checked every 0.1 µs from 0.4 µs,
+       up to 1.5 µs): /32 at slow settles after 1.10 µs at 7.50 ps (by hand)
+     - Loop bench (signoff, every corner): settle_us, phase_err_ps; tests/test_lock.py (an
+       overshoot's flat top is not read as settled)
+   * - X2
+     - Every TSPC cell and cml2cmos exceed 1.32 V across a thin-oxide device (cell 3 1.54 / 1.44 /
+       1.61 V, cells 4–5 up to 1.58 V, the retimer up to 1.54 V, cml2cmos's first pmos 1.70–1.77 V
+       within 0.2 ns of a 10 ps supply ramp)
+     - high
+     - Open: the dynamic nodes are kicked past the rails by the clock's gate-drain charge, as in
+       the old div4 (B3)
+     - Divider bench by hand at every corner (lv_max_v); signoff/pending (divider_overstress)

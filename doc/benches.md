@@ -59,17 +59,21 @@ deck at a time on the corner's header and netlist.
 | model_pump_dc | bias block and pump, steady up and steady down at every code, vctrl held at vdd/2: the DC current of each code |
 | model_tap | bias block and pump with loop_open high, the filter on vctrl, 0 and 10 µA into vctrl: the ladder tap's voltage and resistance |
 | model_lf | the lf cell alone, an AC current into vctrl, 1 GΩ bias: R, C1 and C2 by a least-squares fit of Y = sC2 + sC1/(1 + sRC1) |
-| model_vco | the vco bench's deck, 8 bands at 9 vctrl points and each band at the tap voltage |
-| model_pfdN_e | PFD and pump at the ratio's code and landing vctrl, fed by the bias block, feedback late by e = −170, −60, −15, 0, 15, 60 and 170 ps: the net charge a cycle, and the reset pulse from the in-phase run |
-| model_div32 | the divider chain and bias block from a 16 GHz tank stand-in: the tank-to-feedback delay, traced edge by edge from 12 ns (used for both ratios) |
+| model_vco_op | the loaded VCO's operating point, whose node voltages start every VCO deck (.nodeset) |
+| model_vcoc0–3 | the VCO with its real loads (bias block, divider cell 1 and the output buffer into the serializer's input) at every band and at four of the nine vctrl points from 0.3 V to vdd − 0.3 V (the 1st, 4th, 6th and 9th), in four decks side by side |
+| model_vcofK | the landing bands at the other five points (one deck a band) |
+| model_pfdN_e | PFD and pump at the ratio's code and landing vctrl, fed by the bias block, feedback late by e = −170, −60, −15, 0, 15, 60 and 170 ps: the net charge a cycle once settled, the reset pulse and the PFD's delay from the in-phase run |
+| model_portN | the loaded VCO at the ratio's landing point, vctrl stepped by 40 mV through 50 Ω: the tuning port's lag and charge a volt |
+| model_divN | the divider chain and bias block from a tank stand-in at N·fref: each ratio's tank-to-feedback delay, traced edge by edge from 12 ns |
+| noise_* , vconoise_* | at slow only (the jitter row's corner): the noise sources of doc/model.md |
 
 The landing band is the band whose tap frequency lies nearest N·fref, as the band search ends, and
 the landing vctrl is the root of that band's tuning spline. bw_mhz and pm_deg come from the
 linear loop at that point with the pump's small-signal gain at the static error. lock_us comes
 from the logic's cold start in Icarus around the time model (logic bench), and jitter_ps from the
-noise sources measured by `model/noise.py` at the /32 landing point. When those sources cannot be
-measured, jitter_ps is left unprinted, so the jitter row fails as not measured. This is the case
-at slow, where the divider's edge-jitter deck gives no feedback edge (L4 in the review table).
+noise sources measured by `model/noise.py` at each ratio's landing point, at slow only, the
+corner where the specification sets the jitter row. When those sources cannot be measured,
+jitter_ps is left unprinted, so the jitter row fails as not measured.
 The fitted parameters are written to `params_31.json` and `params_32.json` in the run folder.
 
 | figure | meaning |
@@ -112,7 +116,9 @@ source between the pump and the filter reads the pump's current. vctrl and the f
 start at the corner's lock point (band and vctrl from the loop bench's VCO probes, typed into
 the bench). ref and fb are squares with 60 ps edges through 400 Ω, about refbuf's and the
 retimer's output inverters, and hold is released 0.5 ns before the first edge. The bench runs
-with a 1.5 ps maximum step (at 2 ps every slow run stopped at the bias block's start-up npn).
+with a 5 ps maximum step: against 1.5 ps, the offset of zero charge moved by at most 0.12 ps and
+the gain by 0.6% at typ and slow (`signoff sim ... pump --samples 0`), and every mismatch sample at
+every corner ran, in a third of the time (doc/failures.md).
 
 After one warm-up cycle at zero offset, fb is offset by −15 ps and then +15 ps, each for two
 cycles with the second measured, and the static error is the zero of the line through the two
@@ -239,55 +245,66 @@ sampling. The bench takes about 22 s on one core.
 ## divider
 
 The divider bench runs the transistor divider chain (`circuits/divchain.sp` on bias,
-div23_cml, cml2cmos, cmos2cml, div23_tspc and retime). Two chain decks run side by side: /32 with
-the tank at 16.0 GHz and sel32 high, and /31 at 15.5 GHz with sel32 low. The tank is a
+div23_cml, cml2cmos, cmos2cml, div23_tspc_fast, div23_tspc and retime). It first runs the vco
+bench's deck for band 7 at vctrl = vdd − 0.3 V, whose frequency is the VCO's highest at the
+corner (vco_fmax_ghz), and then six chain decks: /31 (sel32 low) and /32 (sel32 high) at 15.5
+GHz, 16.0 GHz and 1.05 times that highest frequency (f_top_ghz), four at a time. The tank is a
 differential sine centred at vcc, 0.5 V a side, through 50 Ω a side. The bias block feeds the
 four bias pins (en through 1 kΩ, its other outputs loaded as in the PLL). vcc and the bias block
 are on at the operating point and vdd steps up over 10 ps at t = 0, so the CMOS side starts from
 an arbitrary state. fb drives `benches/div_fbload.inc`.
 
-Every fb period whose first rising edge comes after 1.5 ns is counted in input cycles. The
-modulus return (F5) is followed edge by edge in /31: a rise of cell 3's modout, the clk4 rise
-before it, cell 2's output fall before that and the modin pulse after it. modin is judged as
-cell 2 sees it, r2n against cell 2's own vref, sampled at the rises of cell 2's own clock pair
-that make its output rise. Each pulse must start after one such instant and before the next,
-and end after that one and before the one after it, and the margin is the least of those four
-distances.
+Every fb period whose first rising edge comes after 10 ns is counted in input cycles, eight or
+nine periods a deck. The modulus return (F5) is followed edge by edge in /31 from the later of
+10 ns and the chain's settling: a fall of cell 3's mb, the clk4 rise before it, cell 2's output
+fall before that and the modin pulse after it. modin is judged as cell 2 sees it, r2n against
+cell 2's own vref, sampled at the rises of cell 2's own clock pair that make its output rise.
+Each pulse must start after one such instant and before the next, and end after that one and
+before the one after it, and the margin is the least of those four distances. Every thin-oxide
+(sg13_lv) device of the chain is probed for the largest voltage between any two of its
+terminals over every deck.
 
 Cell 3's toggle limit is found on two copies of cells 3 to 5, one dividing by 7 and one by 8.
 In the main figure they are clocked as in the chain, from a cell 2 at /2 driven by a cell 1
 stand-in (a 0.16 V sine a side through 500 Ω), then cml2cmos, with cmos2cml and the retimer on
-cell 3's modout. The second figure clocks them from a pulse with 25 ps edges through 50 Ω. The
-clock is raised from 3 GHz in 0.25 GHz steps until a copy divides wrong, and the limit is then
-bisected four times (16 MHz). A plain bisection is not used, because at slow the count fails in
+cell 3's mb and modout. The second figure clocks them from a pulse with 25 ps edges through 50 Ω.
+The clock is raised from 3 GHz in 0.25 GHz steps until a copy divides wrong, and the limit is
+then bisected four times (16 MHz). A plain bisection is not used, because the count can fail in
 bands.
 
 | figure | meaning |
 |---|---|
-| count_min_31, count_max_31, count_min_32, count_max_32 | least and greatest count over every fb period from 1.5 ns (whole numbers when every period is within 0.05 of one) |
-| f5_margin_ps | least F5 margin over the /31 pulses (negative when a pulse is caught by no instant or by two) |
-| f5_delay_ps | longest delay from cell 2's output fall to the modin pulse it causes |
-| cell3_fmax_ghz, cell3_fmax_pulse_ghz | highest clock at which both copies divide right at every step, with the real clock and with the pulse |
+| vco_fmax_ghz, f_top_ghz | the VCO's highest frequency at the corner, and 1.05 times it |
+| count_min_N_F, count_max_N_F | least and greatest count of ratio N over every fb period from 10 ns at F = 15p5, 16p0 or top (whole numbers when every period is within 0.05 of one) |
+| lv_max_v | the largest voltage across any two terminals of any sg13_lv device in any deck (the device, its terminals and the time follow on the next line) |
+| f5_margin_ps | least F5 margin over the /31 pulses of the three /31 decks (negative when a pulse is caught by no instant or by two) |
+| f5_delay_ps, f5_delay_min_ps | longest and shortest delay from cell 2's output fall to the modin pulse it causes |
 | retime_margin_pct | least distance of a modout change from the retimer's clk4 rises, in % of the shortest clk4 period |
-| c2c_duty_pct | clk4's duty in /32 over whole periods |
+| c2c_duty_pct, c2c_duty_min_pct, c2c_duty_max_pct | clk4's duty in /32 at 16 GHz over whole periods, and its least and greatest over the decks at 15.5 and 16 GHz |
+| c2c_settle_ns, settle_ns | when clk4's duty has come within 5% of a half for good, and when the whole chain has settled, after vdd rises |
+| cell3_fmax_ghz, cell3_fmax_pulse_ghz | highest clock at which both copies divide right at every step, with the real clock and with the pulse |
 | tank_to_fb_ps_31, tank_to_fb_ps_32 | mean delay from the tank rise that causes an fb rise to that rise |
-| power_mw | the chain's power from vcc and vdd in /32, bias block excluded, fb load included |
+| power_mw | the chain's power from vcc and vdd in /32 at 16 GHz, bias block excluded, fb load included |
 
-After printing every figure the bench exits non-zero when either ratio is not counted right in
-every period, because the other figures then describe a chain that does not divide.
+After printing every figure the bench exits non-zero when any deck is not counted right in every
+period, because the other figures then describe a chain that does not divide.
+
+Results (schematic, `make bench B=divider CORNER=C`, this version):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| count /31, /32 | 31, 32 | does not divide | 31, 32 |
-| f5_margin_ps (f5_delay_ps) | 98.6 (275.6) | not meaningful | 96.0 (222.4) |
-| cell3_fmax_ghz, cell3_fmax_pulse_ghz | 4.828, 5.578 | 3.594, 4.000 | 5.922, 7.594 |
-| retime_margin_pct | 34.7 | not meaningful | 25.3 |
-| c2c_duty_pct | 48.6 | 54.5 | 50.2 |
-| tank_to_fb_ps_31, _32 | 253.8, 257.7 | none valid | 199.8, 206.0 |
-| power_mw | 21.80 | 21.26 | 23.35 |
+| vco_fmax_ghz (f_top_ghz) | 17.161 (18.019) | 16.487 (17.312) | 17.849 (18.741) |
+| counts /31, /32 at 15.5, 16.0 GHz and f_top | 31, 32 in every period | 31, 32 in every period | 31, 32 in every period |
+| cell3_fmax_ghz, cell3_fmax_pulse_ghz | 6.500, 6.750 | 4.766, 4.906 | 7.750, 7.750 |
+| f5_margin_ps (f5_delay_min_ps) | 83.1 (195.6) | 70.0 (259.0) | 28.9 (145.2) |
+| retime_margin_pct | 28.9 | 28.8 | 21.2 |
+| c2c_duty_min_pct to _max_pct (c2c_settle_ns) | 50.1–51.0 (6.16) | 49.9–50.9 (6.72) | 50.7–51.1 (5.20) |
+| tank_to_fb_ps_31, _32 | 235.3, 239.9 | 305.4, 306.6 | 186.0, 190.0 |
+| lv_max_v | 1.733 | 1.771 | 1.703 |
+| power_mw | 23.99 | 23.58 | 25.93 |
 
-Runs: `make bench B=divider CORNER=C` (schematic). The slow run exits non-zero. A corner takes
-1.7 to 3.2 minutes of wall time on two cores.
+The five mismatch samples at slow are in doc/failures.md (divider chain). A corner takes 7 to 10
+minutes of wall time on three cores (about 1,200 to 1,500 CPU-s).
 
 ## refbuf
 

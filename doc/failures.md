@@ -151,7 +151,11 @@ schematic (transistors) unless an entry says otherwise.
 - **The pump bench stopped at one reference edge at slow** ("time step too small" at the bias
   block's start-up sensor npn, after "temperature limiting function received NaN" at the
   operating point), with trap or gear and with other tolerances. Fix: a maximum step of 1.5 ps
-  (2 ps failed).
+  (2 ps failed). With the present bias block the bench runs at 5 ps: the 20 samples and the
+  nominal run at typ, slow and fast all ran (`signoff sim signoff/newtxpll.toml pump --corner
+  C`), the offset of zero charge within 0.12 ps and the gain within 0.6% of the 1.5 ps runs at
+  typ and slow, and 3 sigma at typ −24.24 ps against −24.30 ps; the bench's 63 runs take about
+  720 CPU-s against 2,100.
 - **The VCO at rest as the vctrl load gave a singular matrix at its reference npn's internal
   base.** Fix: the bench cuts the varactor network behind vctrl out of the vco cell and ties the
   tank ends to vcc.
@@ -231,6 +235,68 @@ schematic (transistors) unless an entry says otherwise.
 - **In the whole PLL, bias and the divider chain had no operating point** ("temperature limiting
   function received NaN", trouble at the bias core's npn): it converged with cmos2cml's bias pin
   fed by a resistor instead of the bias block's hv pmos source.
+
+- **Slow: the chain still did not divide (the review of every corner: /31 counted 43–89, /32 9–34;
+  cell 3 toggled to 3.59 GHz on the real clock, 4.00 on an ideal pulse).** Cause: the plan's
+  4.8 GHz for cell 3 at slow is beyond this kit (a fanout-of-4 delay is 109 ps there), and in
+  cell 3's first stages the series pmos let x2 reach only 0.61 V within a clock half. Fix: the
+  budget became a count of 31 and 32 in every period up to 1.05 times the VCO's highest
+  frequency at each corner (cell 3 at 4.33 GHz at slow); x1 and x2 of every TSPC cell are ratioed
+  (one clocked pmos from vdd against the nmos network), and cell 3 is its own leaf,
+  div23_tspc_fast, with wider stages: cell 3 toggles to 4.77 GHz at slow on the real clock (4.91
+  on a pulse), 6.50 at typ and 7.75 at fast.
+- **The trial chain with ratioed first stages counted 28 for /31 at slow** (the review's lead, /32
+  right). Cause: the modulus return (cell 2 → cml2cmos → cell 3 → cmos2cml → cell 2's modin) took
+  524 ps against its 124–372 ps window: cell 3's modout went through one more gate, and cmos2cml's
+  inverter drove the common-base switch's emitter through 2.1 kΩ. Fix: cell 3 gives its mb
+  straight to cmos2cml, whose switch is now a pmos on mb in the npn's emitter with the cascode
+  base one vbe above vdd (so no MOS terminal leaves 0..vdd), and cell 3's mb stage is wider: the
+  return takes 195–200 ps at typ, 259–261 ps at slow and 145–148 ps at fast, with 83, 70 and 29 ps
+  of margin.
+- **Slow: clk4's duty drifted from 99% to 43% over 20 ns.** Cause: cml2cmos biased its first
+  inverter at 0.245·vcc from a divider, not at that inverter's switching point, and three
+  inverters at their bandwidth multiplied the error. Fix: a 30 kΩ rhigh from the shifter's output
+  back to its coupled node (three inversions round) holds the duty where it is one half, with
+  the pair's tail at 1 mA and a 1 kΩ load (cn's time constant halved), 150 fF coupling and the
+  inverters at 6/3, 14/7 and 32/16 µm for 30 ps edges at slow: the duty is 50.1–51.0% at typ,
+  49.9–50.9% at slow and 50.7–51.1% at fast, settled 6.2, 6.7 and 5.2 ns after vdd rises.
+- **The retimer's stage-2 data nmos (xm7) saw 1.499 V at fast.** Cause: its source node n1 floated
+  while clk was low and the clocked foot's charge kicked it to −0.245 V. Fix: a 0.5 µm nmos on d
+  holds n1 at vss while d is high; with d low, xm7 is on and ties n1 to the precharged y. The
+  largest voltage across xm7 is now under the retimer's other devices'. Not fixed with it: the
+  stage-1 clocked pmos (xm4) reaches 1.49 V (typ) to 1.54 V (fast) from bulk to drain, because x
+  is kicked below vss, and the retimer's setup and hold margin at fast is 21.2% of its period
+  against the 25% budget (28.9% at typ, 28.8% at slow).
+- **The divider bench's thin-oxide probe, new with this version, finds every TSPC cell and
+  cml2cmos over 1.32 V** (the review's row B4 had left cells 3 to 5 unprobed): cell 3 1.54 / 1.44
+  / 1.61 V (typ / slow / fast, the ratioed x1's clocked pmos from source to drain, or x2's stack
+  nmos), cells 4 and 5 1.37–1.58 V, cmos2cml's pmos 1.23–1.39 V, the retimer 1.32–1.54 V, and
+  cml2cmos's first pmos 1.70–1.77 V from source to gate within 0.2 ns of vdd's rise, which the
+  bench ramps in 10 ps. Not fixed: the dynamic nodes are kicked past the rails by the clock's
+  gate-drain charge, as in the old div4 (review row B3), and no variant was tried in this version
+  (signoff/pending, divider_overstress).
+
+- **Five fixed-seed mismatch samples at slow** (`SEED=N scripts/devrun slow build/divider/slow_seedN
+  "bias div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime" .venv/bin/python
+  benches/divider.py`, N = 1 to 5, on this version's divider):
+
+  | sample | VCO limit | /31, /32 at 15.5 and 16.0 GHz | /31, /32 at 1.05 × the limit | cell 3 limit | return margin | clk4 duty | largest lv voltage |
+  |---|---|---|---|---|---|---|---|
+  | 1 | 16.53 GHz | 31, 32 | 31, 32 at 17.35 GHz | 4.78 GHz | 71.8 ps | 49.6–50.6% | 1.72 V |
+  | 2 | 16.39 GHz | 31, 32 | **/31 9.84 and 29.16**, /32 32 at 17.21 GHz | 4.61 GHz | not printed | not printed | 1.72 V |
+  | 3 | 16.48 GHz | 31, 32 | 31, 32 at 17.30 GHz | 4.66 GHz | 68.6 ps | 50.7–53.0% | 1.98 V |
+  | 4 | 16.37 GHz | 31, 32 | 31, 32 at 17.19 GHz | 4.48 GHz | 71.6 ps | 50.2–51.6% | 1.90 V |
+  | 5 | **stopped** | not printed | not printed | not printed | not printed | not printed | not printed |
+
+  Two misses, not fixed (signoff/pending, divider_mismatch). Sample 2: at the swallow, clk4's
+  periods read 4, 4, 4, 7.42, 3.62, 3.78, 3.94 VCO cycles, so cml2cmos passes one short pulse of
+  cell 2 as a runt that no later stage sees, and cell 3 and the return loop then count a wrong
+  pattern (cell 3's own limit, 4.61 GHz, is above the 4.30 GHz it needs there). Sample 5: the
+  VCO-limit deck's operating point met a singular matrix at a band resistor's internal node and
+  the "temperature limiting function received NaN" before gmin stepping converged; the bench
+  counts a singular matrix as a failed run unless a stepping completes straight after it, so it
+  stopped before the chain's runs were read. The sample-3 and -4 overstress (1.98 and 1.90 V) is
+  cml2cmos's first pmos at power-up, as in the nominal run (divider_overstress).
 
 ### Whole-loop runs
 - **A 0.6 µs loop run (VCO, bias, filter, refbuf, div4, outbuf on transistors) stopped at 431 ns:
@@ -419,8 +485,8 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
 - **Jitter at slow with the pump's DC current as the loop's gain put fc at 1.48 MHz** against
   3.9–4.3 MHz from the model bench. Fix: the plot's run takes the model bench's fitted parameters.
 - **jitter_ps is not measured at slow.** Cause: in the divider's edge-jitter deck cml2cmos's second
-  inverter swings only −0.02 to 0.49 V at 4 GHz, so no feedback edge comes. Not fixed (L4): the
-  model bench leaves jitter_ps unprinted there.
+  inverter swings only −0.02 to 0.49 V at 4 GHz, so no feedback edge comes. Fixed with the divider's redesign (the
+  divider chain, above): the model bench prints jitter_ps at slow, 0.379 and 0.351 ps (by hand).
 
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**

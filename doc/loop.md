@@ -2,8 +2,8 @@
 
 The loop bench (`benches/loop.py`, bench `loop` in signoff) judges the closed loop at one corner,
 /31 and /32 side by side. The whole loop on transistors costs about 5 ms a time step at typical,
-and a run of 0.5 µs after the release, long enough to settle, is about 400,000 steps or half an
-hour a ratio. That is over the specification's 30 minutes a corner, so the bench uses the
+and a run of 1 µs after the release, long enough to settle at every corner, is about 800,000
+steps or an hour a ratio. That is over the specification's 30 minutes a corner, so the bench uses the
 specification's two-run form, and each figure names its run. `make lock-whole` runs the whole loop
 on transistors instead.
 
@@ -62,8 +62,13 @@ the oscillator and dividers fitted at the corner (`benches/standins.sp`):
   rising edge at the corner (about 7 fF at typical).
 
 A held fitted run places the release and checks the fitted preset's frequency (its power-up step
-taken from the transistor run). The settling run then starts from −170 ps (feedback leading) and
-runs 0.5 µs after the release.
+taken from the transistor run). The settling run then starts from −170 ps (feedback leading) in
+ngspice's shared library and runs until its error has settled: from 0.4 µs after the release it
+is read every 0.1 µs, and it has settled when its last 20 errors span at most 2 ps and their mean
+moved by at most 1 ps over the last 0.1 µs (the second test keeps the flat top of an overshoot
+from reading as settled). It stops there, or at 1.5 µs, and a ratio whose run has not settled by
+then prints no row. At slow /32, where the loop's bandwidth is lowest, the error overshoots to
+about +45 ps at 0.45 µs and settles after about 1.1 µs.
 
 ## Figures and their judgement
 
@@ -78,6 +83,7 @@ runs 0.5 µs after the release.
 | `held_preset_ferr_*`, `ten_*_preset_ferr_*` | held, ten-cycle | frequency error before the release (MHz) |
 | `ten_*_charge_*`, `ten_charge_difference_*` | ten-cycle | the pump's net charge into the filter over the ten comparisons, C1·ΔV(C1) + C2·ΔV(vctrl) with the corner's C1 and C2 from the model bench's filter run |
 | `settle_div_delay_*`, `settle_div_edge_*` | held transistor run | the fitted divider's delay and rise time |
+| `settle_us_*` | settling | how long the settling run ran after its release (µs) |
 | `wall_s_*`, `loop_wall_s`, `loop_cpu_s` | every run | wall and CPU seconds |
 
 A ratio qualifies when its held run and both ten-cycle runs are within 5 MHz of the target before

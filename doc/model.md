@@ -29,8 +29,9 @@ schematic block runs, and its jitter is an estimate.
 
 The divider's delay is the mean over the feedback edges from 12 ns, once the level shifter's
 duty loop has settled, on each ratio's own chain (255 ps at /31 and 259 ps at /32 at typ). Where
-a ratio's chain gives fewer than two feedback edges there (at slow the chain does not divide),
-that ratio takes the other's delay and the bench prints why.
+a ratio's chain gives fewer than two feedback edges there, that ratio takes the other's delay and
+the bench prints why (the earlier divider did not divide at slow; the present one gives both
+ratios' delays at every corner).
 
 The tuning table is measured on the VCO in its place: fed by the bias block, with divider cell 1
 (dividing by 2, its outputs on a stand-in for cell 2's input followers) and the output buffer
