@@ -17,7 +17,9 @@ T_RELEASE = 0.5e-9
 T_FIRST = 1.0e-9
 NCYC = 7
 CYCLES = 4                     # the last four cycles are measured, after three start-up cycles
-T_MAX = 1e-12
+# 2.5 ps: against 1 ps the zero-charge lead moved by at most 0.1 ps at every corner and end of
+# the window (extracted, fingers merged), in 40% of the time
+T_MAX = 2.5e-12
 LEAD = 100e-12                 # the lead and lag beside the in-phase run
 CODE = 2                       # the sequencer's pump code for both ratios
 WAVES = ["v(ref)", "v(fb)", "i(vq)", "v(vctrl)"]

@@ -3,6 +3,7 @@ function, and the loop's integrated jitter by source."""
 import json
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -1131,16 +1132,27 @@ def measure_sources(so, rundir, vctrl, cp_code, t_on, r, fref=500e6, vco=None, d
     the PFD's, reference buffer's and divider's edge jitter, and 4kTR of the filter's r.
     divider: (sigma_t, basis) to use in place of the divider's run. Returns (sources, record):
     record is plain data for write_record."""
-    vco = vco if vco is not None else vco_noise(so, rundir)
-    f_pump, s_pump = pump_noise(so, rundir, vctrl, cp_code)
-    ref = refbuf_jitter(so, rundir)
+    # the sources' runs are independent (each its own decks and files), so they run side by
+    # side; each deck still waits for a slot of the machine's pool (pllmeas.cores)
+    work = dict(pump=lambda: pump_noise(so, rundir, vctrl, cp_code),
+                ref=lambda: refbuf_jitter(so, rundir),
+                pfd=lambda: pfd_jitter(so, rundir, cp_code, vctrl))
+    if vco is None:
+        work["vco"] = lambda: vco_noise(so, rundir)
     if divider is None:
-        div = divider_jitter(so, rundir)
+        work["div"] = lambda: divider_jitter(so, rundir)
+    with ThreadPoolExecutor(len(work)) as pool:
+        futures = {k: pool.submit(f) for k, f in work.items()}
+    got = {k: f.result() for k, f in futures.items()}
+    vco = got.get("vco", vco)
+    f_pump, s_pump = got["pump"]
+    ref, pfd = got["ref"], got["pfd"]
+    if divider is None:
+        div = got["div"]
         div_basis = f"divider edges {div['sigma_t'] * 1e15:.0f} fs"
     else:
         div = dict(sigma_t=_positive(divider[0], "divider jitter"))
         div_basis = f"divider edges {div['sigma_t'] * 1e15:.0f} fs, {divider[1]}"
-    pfd = pfd_jitter(so, rundir, cp_code, vctrl)
     duty = t_on * fref
     sources = {
         "VCO": Source("vco", lambda f: 2 * vco["l_curve"](f),

@@ -384,7 +384,9 @@ and fb come from 500 MHz square waves through 400 Ω with 60 ps edges. The filte
 start at the point, and a 0 V source between the pump and the filter gives the net charge a
 cycle over the last four of seven cycles. Each point (vctrl 0.3 V, vdd/2 and vdd − 0.3 V) runs
 in phase, at a 100 ps lead and at a 100 ps lag; the zero of the charge against the lead is then
-run once more and the zero taken from the closest bracketing pair.
+run once more and the zero taken from the closest bracketing pair. The runs take steps of at
+most 2.5 ps: against 1 ps, every corner's three zeros moved by at most 0.1 ps (extracted,
+fingers merged, `signoff sim signoff/pfdcp.toml pumpcell --corner C`), in 40% of the time.
 
 | figure | meaning |
 |---|---|
