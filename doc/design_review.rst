@@ -425,8 +425,8 @@ corner. The benches and their figures are described in doc/benches.md.
        and the transistors' change of the pair's difference over ten comparisons, as a share of
        the transistors' largest change. It first read 30–44% at typ: the model gained the VCO's
        tuning port, the PFD's delay, each ratio's divider delay, a settled charge curve and a
-       tuning table with real loads (doc/failures.md, model against the ten-cycle runs). By hand:
-       11.7 / 9.6% at typ, 11.0 / 17.7% at slow (/31 / /32). make lock-whole has the model's
+       tuning table with real loads (doc/failures.md, model against the ten-cycle runs). CI on
+       0e02b0c: 6.53 / 11.41% at typ, 10.99 / 17.73% at slow, 10.25 / 4.73% at fast (/31 / /32). make lock-whole has the model's
        phase-step response beside the whole transistor run.
      - Loop bench (signoff, every corner): step_err_pct; tests/test_model_compare.py (a factor
        of 2 in the loop's gain reads 50% and 100%); make lock-whole (README)
@@ -436,14 +436,17 @@ corner. The benches and their figures are described in doc/benches.md.
      - high
      - Every row's figure is printed only when both ratios qualify (transistor runs, the settling
        run's first comparison and its settling); otherwise none is, and the failing ratio's reason
-       is printed
+       is printed. With the divider mended, both ratios qualify at every corner (CI on 0e02b0c:
+       phase_err_ps 4.10 / 0.39, 0.93 / 7.50 and 0.96 / 1.34 ps at typ, slow and fast)
      - Loop bench (signoff, every corner); tests/test_loopbench.py plants a failed ratio of
        either kind and shows that no row is printed
    * - C5
      - A charge common to both ten-cycle runs passes (+200 and +50 fC read as a correction)
      - medium
      - The late run's charge must be positive, the early run's negative and their difference
-       positive, each with the corner's own C1 and C2 from the model bench's filter run
+       positive, each with the corner's own C1 and C2 from the model bench's filter run (CI on
+       0e02b0c: +143.7 / −92.3 and +143.3 / −107.2 fC at typ, +136.5 / −92.7 and +105.6 / −122.2
+       at slow, +168.7 / −115.6 and +163.0 / −118.7 at fast, /31 and /32)
      - Loop bench; tests/test_loopbench.py (+200 / +50 fC refused) and tests/test_lock.py
    * - C6
      - The model's tuning table comes from the VCO with bench loads and an ideal 200 µA: at slow
@@ -528,7 +531,10 @@ corner. The benches and their figures are described in doc/benches.md.
        transistor runs share their power-up in forked copies, its presets come from the model
        bench's fit, its settling run stops once settled, its div4 stand-in is a capacitance, and
        the model bench estimates jitter at its row's corner only. Each bench prints its wall and
-       CPU time.
+       CPU time. A clean-clone CI on 0e02b0c took 30.2 min and 202.2 core-minutes with every
+       corner's loop bench run to its end; the pump bench at 5 ps steps (a third of its time)
+       and the pumpcell bench at 2.5 ps (40%), both checked against the finer steps, and the
+       model bench's decks and noise runs side by side, followed.
      - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
    * - C17
      - model/noise.py is 1,200 lines, 850 of them decks
@@ -544,7 +550,8 @@ corner. The benches and their figures are described in doc/benches.md.
    * - C19
      - ``make logic`` takes 1 min 14 s; the README says about 20 s
      - low
-     - Open: the time as measured, with the logic's missing cases
+     - The README gives the time as measured (67 s wall, 2026-12-23). Open: the logic's missing
+       cases (C15)
      - reading, then
    * - W1
      - Slow /32: the settling run's error overshoots to about +45 ps at 0.45 µs and was still

@@ -49,10 +49,19 @@ def measure(args):
     if args.params:
         from model.params import LoopParams
         from model.zdomain import linear_loop
+        from model.fit import search_band
         params = LoopParams.from_json(args.params)
-        loop = linear_loop(params, args.ratio, band=vco["band"], vctrl=vco["vctrl"])
+        # the loop at the model bench's landing point: the band that the search ends in, from
+        # the tuning table's frequencies at the ladder tap, and the vctrl there that gives N fref
+        target = args.ratio * params.fref
+        band = search_band([params.f_vco(b, params.v_tap) for b in range(8)], target)
+        vctrl = params.tuning(band).solve(target)
+        if vctrl is None:
+            raise SystemExit(f"noise_plot: band {band} does not reach {target / 1e9:.3f} GHz")
+        loop = linear_loop(params, args.ratio, band=band, vctrl=vctrl)
         t_on, code = params.t_reset, params.cp_default[args.ratio]
-        basis = f"loop from {os.path.relpath(args.params, ROOT)}"
+        basis = (f"loop from {os.path.relpath(args.params, ROOT)} at band {band}, "
+                 f"vctrl {vctrl:.4f} V")
     else:
         code = CODE[args.ratio]
         r, c1, c2, icp = filter_and_pump(so, vco["vctrl"], code)
@@ -60,7 +69,8 @@ def measure(args):
                           fref=500e6, t_div=T_DIV)
         t_on = T_RESET[so.corner]
         basis = "loop from this run's filter, DC pump current and VCO gain"
-    sources, record = noise.measure_sources(so, so.dir, vco["vctrl"], code, t_on, loop.r, vco=vco)
+    pump_v = vctrl if args.params else vco["vctrl"]
+    sources, record = noise.measure_sources(so, so.dir, pump_v, code, t_on, loop.r, vco=vco)
     record["loop_basis"] = basis
     result = noise.jitter(loop, sources)
     record["jitter"] = dict(total_ps=result["total_ps"], by_source=result["by_source"])

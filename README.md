@@ -41,8 +41,11 @@ extracted, in the section on the drawn PFD and pump, come from a layout. Transie
 random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
 The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
 and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
-.ci/run) on commit 54c1abb (2026-12-22; 52.0 min wall and 262.8 core-minutes on 8 cores, over the 200 core-minute budget). The PFD and pump are simulated on pfdcp's schematic, which has lost its estimated wire loads to the layout; the model table below is from the run on c4dde10, with them; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
---corner C`.
+.ci/run on a clean clone) on commit 0e02b0c (2026-12-23), with the PFD and pump on pfdcp's
+schematic; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`. That
+run took 30.2 min wall and 202.2 core-minutes on 8 cores; the commit after it shortened the
+pumpcell bench's time step and ran the model bench's decks and noise runs side by side, without
+changing a figure of this table; `.ci/run` prints its own wall time and core-minutes at its end.
 
 ### Locked rows
 
@@ -51,42 +54,49 @@ and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/new
 | lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.98 | 15.17 | schematic, vco |
 | highest frequency of the highest band (GHz) | ≥ 16.1 | 17.16 | 16.49 | 17.85 | schematic, vco |
 | least overlap of adjacent bands (%) | ≥ 20 | 43.65 | 31.65 | 52.02 | schematic, vco |
-| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.17 | — | schematic ripple and measured Kvco, pump |
-| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −24.30 … +7.91 | −23.92 … +23.35 | −13.46 … +5.05 | schematic, pump |
-| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | 0.285, 0.283 | not measured (pending) | 0.238, 0.238 | model estimate, model |
-| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 4.219, 4.776 | 4.134, 3.836 | 6.073, 6.241 (missed, pending) | model, model |
-| phase margin, /31 and /32 (°) | ≥ 55 | 62.57, 62.77 | 62.75, 62.76 | 62.77, 62.76 | model, model |
-| cold start to lock, both ratios (µs) | ≤ 12 | 6.324 | 6.324 | 6.324 | model with the logic in Icarus, model |
-| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 5.82, 9.30 | not measured (pending) | 1.89, 2.19 | schematic, loop |
-| start error of the transistor loop (ps) | ≥ 150 | 170.22 | 170.79 | 170.03 | schematic, loop |
-| transistor against model step response, /31 and /32 (%) | ≤ 20 | 4.04, 3.31 | 8.02, 8.12 | 1.60, 1.65 | schematic and model, loop |
-| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 47.70, 47.90 | — | — | schematic, loop |
+| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.24 | — | schematic ripple and measured Kvco, pump |
+| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −24.24 … +7.88 | −23.86 … +23.13 | −13.34 … +5.07 | schematic, pump |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.379, 0.351 | — | model estimate, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 4.257, 4.359 | 4.013, 2.488 (missed, pending) | 5.960, 6.176 (missed, pending) | model, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 60.66, 60.66 | 60.68, 58.90 | 60.60, 60.56 | model, model |
+| cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.352 | 6.324, 6.324 | model with the logic in Icarus, model |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 4.10, 0.39 | 0.93, 7.50 | 0.96, 1.34 | schematic, loop |
+| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 170.48, 170.72 | 170.94, 170.84 | 170.59, 170.55 | schematic, loop |
+| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 6.53, 11.41 | 10.99, 17.73 | 10.25, 4.73 | schematic and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 49.81, 50.09 | — | — | schematic, loop |
 | VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
-Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. At slow the
-transistor divider does not divide (review row L4), so the loop's transistor runs and the divider's
-edge-jitter run give nothing there: lock_corners and jitter stay open at slow. The jitter estimate
-at slow with the divider's typical figure in its place is 0.363 ps (/32, `make noise-plot` on c4dde10,
-doc/phase_noise.png).
+Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. The loop
+bench prints a row only when the transistor runs of both ratios qualify at the corner, and all
+three corners printed. Its ten-cycle runs' net charges into the filter (the late run's, the early
+run's and their difference, fC, with the corner's own C1 and C2) were +143.7 / −92.3 / 235.96
+and +143.3 / −107.2 / 250.5 at typ (/31, /32), +136.5 / −92.7 / 229.2 and +105.6 / −122.2 /
+227.8 at slow, and +168.7 / −115.6 / 284.2 and +163.0 / −118.7 / 281.7 at fast. The settling
+runs settled 0.80 / 0.80, 0.90 / 1.10 and 0.70 / 0.70 µs after their release.
 
 ### Model figures at each lock point (model bench)
 
 | figure | typ /31 | typ /32 | slow /31 | slow /32 | fast /31 | fast /32 |
 |---|---|---|---|---|---|---|
-| landing band, vctrl (V) | 3, 0.530 | 4, 0.711 | 5, 0.486 | 6, 0.643 | 0, 0.712 | 2, 0.693 |
-| Kvco at the landing point (GHz/V) | 1.023 | 1.039 | 1.069 | 1.001 | 1.030 | 1.120 |
-| pump DC current, code 2 (µA) | 120.6 | 120.6 | 107.6 | 107.6 | 135.0 | 135.0 |
-| pump gain near lock, charge per second of error (µA) | 222.8 | 247.7 | 191.8 | 197.4 | 347.7 | 340.6 |
-| static error where the gain is taken (ps) | −10.31 | −5.22 | −6.36 | +2.24 | −6.96 | −7.16 |
-| PFD reset pulse (ps) | 144.0 | 144.2 | 185.7 | 185.8 | 112.5 | 112.5 |
+| landing band, vctrl (V) | 3, 0.541 | 4, 0.728 | 5, 0.527 | 6, 0.723 | 0, 0.692 | 2, 0.674 |
+| Kvco at the landing point (GHz/V) | 1.028 | 0.959 | 1.052 | 0.696 | 1.024 | 1.122 |
+| tuning port's lag (ns) | 0.948 | 1.008 | 1.174 | 1.185 | 0.862 | 0.854 |
+| pump DC current, code 2 (µA) | 120.5 | 120.5 | 107.5 | 107.5 | 134.9 | 134.9 |
+| pump gain near lock, charge per second of error (µA) | 241.5 | 273.3 | 199.2 | 189.2 | 377.9 | 368.9 |
+| static error where the gain is taken (ps) | −10.23 | −4.96 | −5.06 | +2.43 | −5.82 | −6.13 |
+| PFD reset pulse, PFD delay to the pump (ps) | 133.2, 211.8 | 133.5, 211.8 | 169.7, 291.7 | 170.2, 291.8 | 104.7, 159.2 | 104.7, 159.2 |
 | filter R (Ω), C1, C2 (pF) | 2254, 90.92, 5.521 | 2254, 90.92, 5.521 | 2515, 100.0, 6.074 | 2515, 100.0, 6.074 | 2021, 81.82, 4.969 | 2021, 81.82, 4.969 |
-| divider delay (ps) | 259.3 | 259.3 | 335.7 | 335.7 | 205.7 | 205.7 |
-| bandwidth (MHz), margin to 3–6 | 3.821, 0.821 | 4.164, 1.164 | 3.814, 0.814 | 3.562, 0.562 | 5.360, 0.640 | 5.527, 0.473 |
-| phase margin (°) | 62.18 | 62.53 | 62.75 | 62.65 | 62.63 | 62.69 |
-| jitter, an estimate (ps) and its largest source | 0.289, reference buffer 203 fs | 0.284, reference buffer 210 fs | not measured | not measured | 0.237, reference buffer 181 fs | 0.237, reference buffer 184 fs |
+| divider delay (ps) | 235.2 | 239.9 | 305.5 | 306.6 | 186.0 | 190.0 |
+| bandwidth (MHz) | 4.257 | 4.359 | 4.013 | 2.488 | 5.960 | 6.176 |
+| phase margin (°) | 60.66 | 60.66 | 60.68 | 58.90 | 60.60 | 60.56 |
+| jitter, an estimate (ps), and its largest source | — | — | 0.379, reference buffer 296 fs | 0.351, reference buffer 244 fs | — | — |
+
+The model bench estimates jitter at slow only, the corner where the specification sets its row.
+By source at slow (fs, /31 and /32): VCO 172 and 208, pump 143 and 130, PFD 8 and 6, filter
+resistor 62 and 51, reference buffer 296 and 244, divider and retimer 39 and 32.
 
 ### The drawn PFD and pump (pfdcp)
 
@@ -101,18 +111,19 @@ holds 618 MOS fingers and the model bench ran past its 20 minutes on it. The mer
 every capacitor and matches the schematic; on one 81-finger pmos at 1 GHz the merged device draws
 the same current with 2.3% less gate and 3.2% less drain capacitance than 81 separate fingers.
 The loop's benches (pump, model, loop) still simulate pfdcp's schematic, without estimated wire
-loads. On the extracted cell the model bench (merged netlist) finds the pump's gain near lock at
+loads. On the extracted cell the model bench (merged netlist, CI on 54c1abb, before the model's
+tuning table took the VCO's real loads; not run since) found the pump's gain near lock at
 153.6 and 162.6 µA at typ (247.0 and 284.8 µA on the schematic) and 136.2 and 113.1 µA at slow,
-which puts the bandwidth at 2.73 and 2.83 MHz (typ) and 2.75 and 2.14 MHz (slow), under the 3 MHz
+which put the bandwidth at 2.73 and 2.83 MHz (typ) and 2.75 and 2.14 MHz (slow), under the 3 MHz
 limit, with margins of 59.2 to 61.4°. The pump code and filter have to be chosen again from the
 model on the extracted cell before the loop's benches move onto it (signoff/pending).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
-| the same, extracted, fingers merged (ps) | −54.2 / +11.0 / +38.4 | −36.4 / +26.7 / +97.9 | −63.5 / −0.8 / +12.8 | ±10 (missed) | pumpcell, CI on 54c1abb |
+| the same, extracted, fingers merged (ps) | −54.2 / +11.0 / +38.4 | −36.4 / +26.7 / +97.9 | −63.5 / −0.8 / +12.8 | ±10 (missed) | pumpcell, CI on 0e02b0c (1 ps steps; at 2.5 ps, by hand, every zero within 0.1 ps of these) |
 | the same, extracted, every finger (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` without the extracted key |
-| static phase error, 3σ range over 20 samples, schematic (ps) | −23.26 … +7.70 | −20.63 … +25.35 | −15.88 … +4.68 | ±40 | pump, CI on c4dde10 |
+| static phase error, 3σ range over 20 samples, schematic (ps) | −24.24 … +7.88 | −23.86 … +23.13 | −13.34 … +5.07 | ±40 | pump, CI on 0e02b0c |
 | the same at typ, nominal sample, /31 and /32, extracted (ps) | +5.00, +14.90 | — | — | ±40 | pump, `signoff sim` with the merged netlist |
 
 The zero-charge lead misses its ±10 ps at the window's ends, on the schematic too (pending, three
@@ -138,21 +149,28 @@ commit's circuits (schematic), except where a row names another run.
 | refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.245 / 1.243 | 1.180 / 1.182 | 1.308 / 1.300 | ≤ 1.32 |
 | refbuf | 20–80% edges at ref, rise / fall (ps) | 34.8 / 34.7 | 50.5 / 50.6 | 25.7 / 25.0 | ≤ 60 |
 | refbuf | power (mW) | 0.112 | 0.091 | 0.155 | ≤ 1 |
-| divider | VCO cycles in every fb period, /31 and /32 | 31, 32 | does not divide (L4) | 31, 32 | 31, 32 |
-| divider | cell 3 toggle limit on the real cml2cmos clock / on an ideal pulse (GHz) | 4.83 / 5.58 | 3.59 / 4.00 | 5.92 / 7.59 | ≥ 4.8 at slow (missed) |
-| divider | F5 return loop: delay and margin (ps) | 275.6 / 98.6 | — | 222.4 / 96.0 | window 124–372 |
-| divider | retimer setup/hold margin (% of the clk4 period) | 34.7 | — | 25.3 | ≥ 25 |
-| divider | power, chain (mW) | 21.8 | 21.3 | 23.4 | ≤ 24 + 2 + 2 + 7 |
+| divider | VCO cycles in every fb period, /31 and /32, at 15.5, 16.0 GHz and 1.05 × the VCO's highest frequency | 31, 32 (to 18.02 GHz) | 31, 32 (to 17.31 GHz) | 31, 32 (to 18.74 GHz) | 31, 32 |
+| divider | cell 3 toggle limit on the real cml2cmos clock / on a pulse (GHz) | 6.50 / 6.75 | 4.77 / 4.91 | 7.75 / 7.75 | ≥ 1.05 × fmax / 4 (4.33 at slow) |
+| divider | F5 return loop: shortest delay and margin (ps) | 195.6 / 83.1 | 259.0 / 70.0 | 145.2 / 28.9 | window 124–372 |
+| divider | clk4 duty, least to greatest (%), and its settling after vdd rises (ns) | 50.1–51.0, 6.16 | 49.9–50.9, 6.72 | 50.7–51.1, 5.20 | 45–55 |
+| divider | retimer setup/hold margin (% of the clk4 period) | 28.9 | 28.8 | 21.2 | ≥ 25 (missed at fast) |
+| divider | largest voltage across a thin-oxide device (V) | 1.73 | 1.77 | 1.70 | ≤ 1.32 (missed, pending) |
+| divider | power, chain (mW) | 23.99 | 23.58 | 25.93 | ≤ 24 + 2 + 2 + 7 |
 | logic | cold start to lock, both ratios (µs, model with logic) | 6.32 | — | — | ≤ 12 (aim 9.5) |
 
 The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3). The
-retimer still reaches 1.499 V across a device at fast (review row B4, on `signoff/pending`).
+divider's figures are from `make bench B=divider CORNER=C` on this version (schematic); at slow,
+over five fixed-seed mismatch samples, three count right everywhere, one drops a clk4 pulse at
+1.05 × its VCO's limit and one stops at its operating point (doc/failures.md, divider chain). Its
+TSPC cells, the retimer and cml2cmos still exceed 1.32 V across a thin-oxide device
+(`signoff/pending`, divider_overstress and retime_overstress).
 
 ## Set-up, the main job and the tests
 
 On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff` command:
 
-    make setup      # Debian packages (ngspice, iverilog, yosys, python3-venv) and .venv
+    make setup      # Debian packages (ngspice and its shared library libngspice0, iverilog,
+                    # yosys, magic, python3-venv) and .venv
     make lock       # the main job: the loop bench at typical and the vco bench at every corner,
                     # through `signoff sim`; writes doc/lock_transient.png and doc/tuning.png
     make test       # pytest, then `signoff run` whole on each configuration in signoff/
@@ -160,15 +178,18 @@ On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff`
 The logic bench needs Icarus Verilog with SystemVerilog (`-g2012`) and a Yosys with `read_slang`
 built in (its synthesis case); Debian's yosys package may lack the latter. `.ci/run` installs what
 it uses, runs `make test`, prints `signoff/pending` and its wall time and core-minutes. Other
-targets: `make logic` (the logic bench, about 20 s), `make noise-plot` (doc/phase_noise.png at
+targets: `make logic` (the logic bench, 67 s wall on a loaded 8-core machine on 2026-12-23), `make noise-plot` (doc/phase_noise.png at
 slow), and `make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast` for a
 block bench at one corner.
 
 `make lock-whole` runs the whole loop on transistors at typical, both ratios side by side, to
-0.3 µs (`benches/loop.py --whole`), and plots doc/lock_whole.png. It was last run on 2026-12-22
-with the previous filter (R 4.59 kΩ, C1 40.4 pF), pump codes and PFD: 21 min 15 s, /31 from
-−168.7 ps to 2.52 ps and /32 from −170.8 ps to 15.56 ps, still settling. It has not been run on
-this commit's circuits.
+0.3 µs (`benches/loop.py --whole`), with the model's response to the same phase step beside
+each run, and plots doc/lock_whole.png. Run on 2026-12-23 on commit 625f818 (this version's
+circuits; schematic, noiseless): 53 min 42 s wall, each ratio's run about 45 CPU-minutes. /31
+starts from −165.2 ps and /32 from −160.6 ps; at 0.3 µs, 0.27 µs after the release, their errors
+are still settling, 18.15 and 21.75 ps at most over the last 20 cycles (mean 17.54 and 21.48 ps),
+and the model's response lies within 1.22% and 3.19% of the transistors' largest change
+(whole_model_step_err). Power 49.80 and 50.08 mW.
 
 ## Sign-off
 
@@ -195,4 +216,4 @@ lists the parts not built yet. The project writes no check of its own for what s
 | doc/loop.md, doc/benches.md, doc/model.md, doc/logic.md | the loop bench, every other bench, the model, the logic's rules |
 | doc/failures.md | each design failure: symptom, cause, fix |
 | doc/design_review.rst | the review table: each finding, its severity, fix and the test or run that covers it |
-| doc/*.png | tuning at three corners, the lock transient at typical with the model, the whole loop on transistors (previous circuits) and phase noise by source at slow |
+| doc/*.png | tuning at three corners, the lock transient at typical with the model, the whole loop on transistors with the model and phase noise by source at slow |

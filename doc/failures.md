@@ -488,6 +488,12 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   inverter swings only −0.02 to 0.49 V at 4 GHz, so no feedback edge comes. Fixed with the divider's redesign (the
   divider chain, above): the model bench prints jitter_ps at slow, 0.379 and 0.351 ps (by hand).
 
+- **`make noise-plot` read 0.362 ps at slow /32 against the model bench's 0.351 ps, from the same
+  noise sources.** Cause: the script took the loop at the vconoise probe's lock point (band 6,
+  0.649 V, Kvco 0.90 GHz/V, bench loads), not at the model bench's landing point (0.7227 V, Kvco
+  0.70 GHz/V with the real loads), so its loop was wider. Fix: the script finds the landing band
+  and vctrl from the model bench's tuning table as the model bench does; it now reads 0.351 ps.
+
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**
   Cause: the bench polled the state sampled before the write took effect, and with the reference

@@ -127,6 +127,7 @@ in doc/failures.md.
 | 5 | bias, refbuf, pfd, cp, lf | the fitted oscillator and dividers | 168, 168 ps | 12.8, 5.7 ps at 0.52 µs | 3.5 |
 | 6 | every block | — | the two-run form above, with the PFD's hold | 0.68, 9.03 ps (settling run), confirmed by the ten-cycle runs | 4.7 |
 | 7 | every block | — | 168.7, 170.8 ps (`make lock-whole`, 0.3 µs) | 2.52, 15.56 ps, /32 still settling | 4.5–4.6 |
+| 8 | every block, this version's divider and filter | — | 165.2, 160.6 ps (`make lock-whole` on 625f818, 0.3 µs) | 18.15, 21.75 ps at 0.3 µs, still settling; the model within 1.22 and 3.19% of the run | about 10 |
 
 Runs 1 to 5 were made before the PFD had its hold input. The whole loop then measured 15–18 ms
 a step, against 4.7 ms now; the cause of the difference was not separated.

@@ -259,24 +259,25 @@ The estimate has these limits:
   stage's, which need not be the edge that caused it. The CML cells' figures are alike on both
   edges.
 - The VCO is measured at the /32 lock point only, and the pump at one vctrl and code.
-- At slow the divider's deck gives no feedback edge (cml2cmos does not toggle there), so the
-  sources cannot be measured and the model bench leaves jitter_ps unprinted. A stated figure can
-  be passed in instead (`measure_sources(..., divider=(sigma, reason))`), and the record and plot
-  then name it.
+- The divider's deck at slow gives its edges since the divider's redesign, so the model bench
+  prints jitter_ps there. A stated figure can still be passed in instead
+  (`measure_sources(..., divider=(sigma, reason))`), and the record and plot then name it.
 
-doc/phase_noise.png shows the phase noise by source at slow, /32, from
-`scripts/noise_plot.py measure` into build/noise/slow with the loop of the model bench's slow
-run and a typical divider figure of 81 fs, then `scripts/noise_plot.py plot`. It was made before
-the last changes to refbuf, the PFD and the VCO's tap filters, so it is an earlier estimate:
+doc/phase_noise.png shows the phase noise by source at slow, /32, from `make noise-plot` on
+this version (2026-12-23): `scripts/noise_plot.py measure` into build/noise/slow with the loop of
+the model bench's slow run at its landing point (band 6, vctrl 0.7227 V; fc 1.64 MHz, 58.9°),
+then `scripts/noise_plot.py plot`. Its total equals the model bench's /32 figure (0.351 ps in CI
+on 0e02b0c). An earlier version of the script took the loop at the vconoise probe's lock point
+(0.649 V, where Kvco is 0.90 GHz/V against 0.70 GHz/V at the landing point) and read 0.362 ps.
 
 | source | fs rms | share of the variance |
 |---|---|---|
-| reference buffer (2.00 ps an edge) | 292 | 58% |
-| VCO | 197 | 26% |
-| pump | 142 | 14% |
-| filter resistor | 56 | 2% |
-| divider and retimer (typical figure) | 12 | 0.1% |
-| PFD | 8 | 0.0% |
-| total | 384 | |
+| reference buffer (2.00 ps an edge) | 244 | 48% |
+| VCO | 208 | 35% |
+| pump | 130 | 14% |
+| filter resistor | 51 | 2% |
+| divider and retimer (0.26 ps an edge) | 32 | 0.8% |
+| PFD | 7 | 0.0% |
+| total | 351 | |
 
 At typ and fast the model bench gives 0.24–0.29 ps (doc/benches.md).
