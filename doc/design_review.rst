@@ -534,7 +534,10 @@ corner. The benches and their figures are described in doc/benches.md.
        CPU time. A clean-clone CI on 0e02b0c took 30.2 min and 202.2 core-minutes with every
        corner's loop bench run to its end; the pump bench at 5 ps steps (a third of its time)
        and the pumpcell bench at 2.5 ps (40%), both checked against the finer steps, and the
-       model bench's decks and noise runs side by side, followed.
+       model bench's decks and noise runs side by side, followed. CI on ccfa163 then took 39.7
+       min and 263.4 core-minutes on a machine about a third slower for the same work (the vco
+       bench at typ 123.2 CPU-s against 100.3), so the finding stays open (signoff/pending,
+       ci_time)
      - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
    * - C17
      - model/noise.py is 1,200 lines, 850 of them decks

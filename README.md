@@ -45,7 +45,11 @@ and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/new
 schematic; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`. That
 run took 30.2 min wall and 202.2 core-minutes on 8 cores; the commit after it shortened the
 pumpcell bench's time step and ran the model bench's decks and noise runs side by side, without
-changing a figure of this table; `.ci/run` prints its own wall time and core-minutes at its end.
+changing a figure of this table. CI on that next commit (ccfa163) took 39.7 min and 263.4
+core-minutes: the machine was slower then, with every bench about a third slower in CPU time for
+the same work (the vco bench at typ 123.2 CPU-s against 100.3 in the run on 0e02b0c, and 116.7
+alone right after), so CI's time on this version is not yet known to be inside the specification's
+30 minutes and 200 core-minutes (`signoff/pending`, ci_time).
 
 ### Locked rows
 
@@ -121,7 +125,7 @@ model on the extracted cell before the loop's benches move onto it (signoff/pend
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
-| the same, extracted, fingers merged (ps) | −54.2 / +11.0 / +38.4 | −36.4 / +26.7 / +97.9 | −63.5 / −0.8 / +12.8 | ±10 (missed) | pumpcell, CI on 0e02b0c (1 ps steps; at 2.5 ps, by hand, every zero within 0.1 ps of these) |
+| the same, extracted, fingers merged (ps) | −54.2 / +11.1 / +38.3 | −36.4 / +26.7 / +97.9 | −63.6 / −0.8 / +12.7 | ±10 (missed) | pumpcell, CI on ccfa163 (2.5 ps steps; every zero within 0.1 ps of the 1 ps run on 0e02b0c) |
 | the same, extracted, every finger (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` without the extracted key |
 | static phase error, 3σ range over 20 samples, schematic (ps) | −24.24 … +7.88 | −23.86 … +23.13 | −13.34 … +5.07 | ±40 | pump, CI on 0e02b0c |
 | the same at typ, nominal sample, /31 and /32, extracted (ps) | +5.00, +14.90 | — | — | ±40 | pump, `signoff sim` with the merged netlist |
