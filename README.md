@@ -100,7 +100,11 @@ runs settled 0.80 / 0.80, 0.90 / 1.10 and 0.70 / 0.70 µs after their release.
 
 The model bench estimates jitter at slow only, the corner where the specification sets its row.
 By source at slow (fs, /31 and /32): VCO 172 and 208, pump 143 and 130, PFD 8 and 6, filter
-resistor 62 and 51, reference buffer 296 and 244, divider and retimer 39 and 32.
+resistor 62 and 51, reference buffer 296 and 244, divider and retimer 39 and 32. At the other
+corners the same estimate, by hand with `make noise-plot NOISE_CORNER=C` (and `--ratio 31`) on this
+version (2026-12-23) at the model bench's landing points, gives 0.289 and 0.282 ps at typ and
+0.241 and 0.241 ps at fast (/31, /32), the reference buffer again the largest source (212 and 214
+fs at typ, 189 and 192 fs at fast).
 
 ### The drawn PFD and pump (pfdcp)
 
