@@ -58,7 +58,7 @@ PORT_AT = 1.8e-9
 PORT_STOP = 5.5e-9
 PORT_RS = 50.0
 # decks side by side; the machine's pool (pllmeas.cores) holds the whole machine to its cores
-AT_ONCE = 8          # decks at once; the machine pool (pllmeas.cores) holds them to its free cores
+AT_ONCE = 4
 VCO_DECKS = 4
 PFDCP = "xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 pfdcp"
 

@@ -536,8 +536,9 @@ corner. The benches and their figures are described in doc/benches.md.
        and the pumpcell bench at 2.5 ps (40%), both checked against the finer steps, and the
        model bench's decks and noise runs side by side, followed. CI on ccfa163 then took 39.7
        min and 263.4 core-minutes on a machine about a third slower for the same work (the vco
-       bench at typ 123.2 CPU-s against 100.3), so the finding stays open (signoff/pending,
-       ci_time)
+       bench at typ 123.2 CPU-s against 100.3), and CI on 3e6b6ef 31.3 min and 222.0
+       core-minutes, failing on the model bench's time-out at slow with its decks eight at once
+       (since four again). The finding stays open (signoff/pending, ci_time)
      - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
    * - C17
      - model/noise.py is 1,200 lines, 850 of them decks

@@ -88,22 +88,21 @@ The fitted parameters are written to `params_31.json` and `params_32.json` in th
 | r_ohm, c1_pf, c2_pf, lf_misfit_pct | the filter as fitted, and the fit's misfit (at most 1%) |
 | v_tap_v, r_tap_ohm, t_div_ps, fmin_ghz, fmax_ghz, cpu_s | tap, divider delay, tuning range and the bench's CPU time |
 
-Results (model fitted to schematic block runs, code 2 for both ratios):
+Results (model fitted to schematic block runs, code 2 for both ratios; CI on 0e02b0c, the same
+on ccfa163):
 
-| corner, ratio | bw_mhz | pm_deg | lock_us | jitter_ps (estimate) | band, vctrl (V) | pump gain (µA) | DC Icp (µA) |
-|---|---|---|---|---|---|---|---|
-| typ /31 | 3.821 | 62.18 | 6.324 | 0.289 | 3, 0.5298 | 222.75 | 120.56 |
-| typ /32 | 4.162 | 62.53 | 6.324 | 0.284 | 4, 0.7107 | 247.65 | 120.56 |
-| slow /31 | 3.814 | 62.75 | 6.324 | not measured | 5, 0.4855 | 191.80 | 107.56 |
-| slow /32 | 3.561 | 62.65 | 6.324 | not measured | 6, 0.6430 | 197.37 | 107.56 |
-| fast /31 | 5.358 | 62.63 | 6.324 | 0.237 | 0, 0.7120 | 347.59 | 134.95 |
-| fast /32 | 5.526 | 62.69 | 6.324 | 0.237 | 2, 0.6922 | 340.44 | 134.95 |
+| corner, ratio | bw_mhz | pm_deg | lock_us | jitter_ps (estimate) | band, vctrl (V) | pump gain (µA) | DC Icp (µA) | t_div (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typ /31 | 4.257 | 60.66 | 6.324 | — | 3, 0.5407 | 241.46 | 120.54 | 235.2 |
+| typ /32 | 4.359 | 60.66 | 6.324 | — | 4, 0.7280 | 273.30 | 120.54 | 239.9 |
+| slow /31 | 4.013 | 60.68 | 6.324 | 0.3786 | 5, 0.5271 | 199.17 | 107.52 | 305.5 |
+| slow /32 | 2.488 | 58.90 | 6.352 | 0.3514 | 6, 0.7227 | 189.21 | 107.52 | 306.6 |
+| fast /31 | 5.960 | 60.60 | 6.324 | — | 0, 0.6921 | 377.90 | 134.94 | 186.0 |
+| fast /32 | 6.176 | 60.56 | 6.324 | — | 2, 0.6739 | 368.89 | 134.94 | 190.0 |
 
-Runs: `signoff sim signoff/newtxpll.toml model --corner C --out build/model/final_C`, and at typ
-again on the final netlists (`--out build/model/check_typ`) with the same figures to the table's
-last digit. t_div is 259.3 / 335.7 / 205.7 ps at typ / slow / fast. lock_us is the same
-everywhere because the sequencer's timers and lock windows set it, not the loop. The bench takes
-249–276 s of CPU a corner, about 70 s of it in the noise runs.
+jitter_ps is estimated at slow only. lock_us is nearly the same everywhere because the
+sequencer's timers and lock windows set it, not the loop. The bench took 379 / 689 / 454 s of CPU
+at typ / slow / fast in CI on 0e02b0c, the slow run's noise runs about 300 s of it.
 
 ## pump
 

@@ -494,6 +494,14 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   0.70 GHz/V with the real loads), so its loop was wider. Fix: the script finds the landing band
   and vctrl from the model bench's tuning table as the model bench does; it now reads 0.351 ps.
 
+- **CI on 3e6b6ef: the model bench at slow ran past its 20 minutes and was stopped, so jitter,
+  bandwidth, phase_margin and lock_time had no value at slow and the lf_r_half fault could not be
+  judged.** Cause: with its decks eight at once (and the loop bench's fit likewise, through the
+  same module) the loop benches' long transistor runs held most of the machine's slots, and the
+  model bench's decks waited: its fit and cold starts ended 1,145 s after it started, against
+  about 250 s alone. Fix: the model bench's decks four at once again, as in CI on 0e02b0c (671 s
+  there), and its time-out at 30 minutes. Not yet run through CI.
+
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**
   Cause: the bench polled the state sampled before the write took effect, and with the reference
