@@ -18,7 +18,7 @@ APT := ngspice libngspice0 iverilog yosys magic python3 python3-venv
 .PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
-	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep -q 'libngspice\.so\.0 ' || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
+	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep 'libngspice\.so\.0 ' >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); fi
 	/usr/bin/python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt

@@ -501,6 +501,11 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   model bench's decks waited: its fit and cold starts ended 1,145 s after it started, against
   about 250 s alone. Fix: the model bench's decks four at once again, as in CI on 0e02b0c (671 s
   there), and its time-out at 30 minutes. Not yet run through CI.
+- **A clean-clone CI on 23a69b8 stopped in its first second, at apt-get ("Package 'magic' has no
+  installation candidate"), on a machine that had every package.** Cause: the check for
+  libngspice piped `ldconfig -p` into `grep -q` under pipefail, and grep's early exit can kill
+  ldconfig with SIGPIPE, which read as a missing library. Fix: grep reads the whole list, in
+  .ci/run and in the Makefile's setup.
 
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**
