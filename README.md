@@ -43,17 +43,12 @@ The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wc
 and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
 .ci/run on a clean clone) on commit 0e02b0c (2026-12-23), with the PFD and pump on pfdcp's
 schematic; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`. That
-run took 30.2 min wall and 202.2 core-minutes on 8 cores; the commit after it shortened the
-pumpcell bench's time step and ran the model bench's noise runs side by side, without
-changing a figure of this table. CI on that next commit (ccfa163) took 39.7 min and 263.4
-core-minutes: the machine was slower then, with every bench about a third slower in CPU time for
-the same work (the vco bench at typ 123.2 CPU-s against 100.3 in the run on 0e02b0c, and 116.7
-alone right after). CI on 3e6b6ef took 31.3 min and 222.0 core-minutes and failed: its model
-bench at slow, its decks then eight at once, waited for slots behind the loop benches' transistor
-runs and passed its 20-minute time-out (doc/failures.md). This version runs those decks four at
-once again, as on 0e02b0c, with a 30-minute time-out; it has not been through CI yet, and CI's
-time is not shown inside the specification's 30 minutes and 200 core-minutes
-(`signoff/pending`, ci_time).
+run took 30.2 min wall and 202.2 core-minutes on 8 cores. The commits after it shortened the
+pump and pumpcell benches' time steps, ran the model bench's noise runs side by side and gave it
+a 30-minute time-out, without changing a figure of this table. CI on 1573aca (2026-12-23) gave
+every figure of this table again and took 27.6 min wall and 199.1 core-minutes on 8 cores, within
+the specification's 30 minutes and 200 core-minutes; doc/failures.md has the runs in between,
+one of which failed on the model bench's time-out at slow.
 
 ### Locked rows
 

@@ -500,7 +500,8 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   same module) the loop benches' long transistor runs held most of the machine's slots, and the
   model bench's decks waited: its fit and cold starts ended 1,145 s after it started, against
   about 250 s alone. Fix: the model bench's decks four at once again, as in CI on 0e02b0c (671 s
-  there), and its time-out at 30 minutes. Not yet run through CI.
+  there), and its time-out at 30 minutes. CI on 1573aca: the model bench at slow took 656 s
+  wall, and CI 27.6 min and 199.1 core-minutes.
 - **A clean-clone CI on 23a69b8 stopped in its first second, at apt-get ("Package 'magic' has no
   installation candidate"), on a machine that had every package.** Cause: the check for
   libngspice piped `ldconfig -p` into `grep -q` under pipefail, and grep's early exit can kill
