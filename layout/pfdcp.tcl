@@ -164,7 +164,7 @@ proc cp_bands {} {
 
     # steering pairs, each under its own inputs (up upb dn dnb on the top edge); the gap puts
     # them under the middle of the PFD, which sits right of the replica amplifier
-    lappend p2 [cp_gap 19.7] \
+    lappend p2 [cp_gap 22.4] \
         [cp_mos pswi p 4 0.13 [cp_group pu vrep 4] up] \
         [cp_mos psw p 4 0.13 [cp_group pu vctrl 4] upb] \
         [cp_gap 2.0] \
@@ -601,61 +601,60 @@ set pfd_pitch 0.62
 # ref side columns, index 0 next to the centre; the transmission gate's own gates take the vdd
 # and vss columns
 set pfd_side_columns {
-    rst n1r xr n1r ref yr n2r xr n2r
+    rst n1r xr n1r ref yr n2r xr n2r -
     yr gr -
-    gr vdd cr vss
-    cr upb - -
-    gr br -
-    br up - -
+    gr - - upb -
+    yr vdd cr vss
+    cr - - up -
 }
 
 # ref side devices: name type w_finger nf d g s first_column last_column
 set pfd_side_devices {
     {xm1r  p 1 1 n1r rst vdd  0 1}
     {xm2r  p 2 1 xr ref n1r   2 4}
-    {xm4r  p 4 2 yr xr vdd    5 7}
-    {xm3r  n 3 1 xr rst vss   0 3}
-    {xm5r  n 4 1 yr ref n2r   4 6}
-    {xm6r  n 4 1 n2r xr vss   7 8}
-    {xm7r  p 4 2 gr yr vdd    9 11}
-    {xm8r  n 4 1 gr yr vss    9 11}
-    {xm11r n 4 1 cr vdd gr    12 14}
-    {xm12r p 4 2 cr vss gr    12 15}
-    {xm13r p 2.5 4 upb cr vdd 16 19}
-    {xm14r n 4 2 upb cr vss   16 19}
-    {xm9r  p 4 2 br gr vdd    20 22}
-    {xm10r n 4 1 br gr vss    20 22}
-    {xm15r p 2.5 4 up br vdd  23 26}
-    {xm16r n 4 2 up br vss    23 26}
+    {xm4r  p 4 4 yr xr vdd    5 9}
+    {xm3r  n 3 2 xr rst vss   0 3}
+    {xm5r  n 4 2 yr ref n2r   4 6}
+    {xm6r  n 4 2 n2r xr vss   7 9}
+    {xm7r  p 3 2 gr yr vdd    10 12}
+    {xm8r  n 3 1 gr yr vss    10 12}
+    {xm11r p 2.5 2 upb gr vdd 13 17}
+    {xm12r n 2.5 4 upb gr vss 13 17}
+    {xm9r  n 3 1 cr vdd yr    18 21}
+    {xm10r p 3 1 cr vss yr    18 21}
+    {xm13r p 3 2 up cr vdd    22 26}
+    {xm14r n 2.5 4 up cr vss  22 26}
 }
 
-# fb side: the same footprint; its transmission gate path gives dnb and its inverter path dn,
-# both with wider pmos and narrower nmos than the ref side's outputs
+# fb side: the same footprint; its outputs have wider pmos and narrower nmos than the ref side's
 set pfd_fb_nets {
-    ref fb n1r n1f xr xf yr yf n2r n2f gr gf br bf cr cf up dn upb dnb
+    ref fb n1r n1f xr xf yr yf n2r n2f gr gf cr cf upb dnb up dn
 }
-set pfd_fb_devices {
-    xm13r {xm15f 4 4} xm14r {xm16f 4 1} xm15r {xm13f 4 4} xm16r {xm14f 4 1}
+set pfd_fb_sizes {
+    xm11r {4 4} xm12r {3 1} xm13r {4 4} xm14r {3 1}
 }
 
 # reset nor of two pmos stacks with swapped inputs, and the hold gates; ref turns back at the
-# free column
-set pfd_centre_columns {yr sn1 nh yf rst rp holdb nh - hold holdb rst rp yr nh sn2 yf}
+# column marked +
+set pfd_centre_columns {
+    yr rst nh - sn1 - - yf rst rp nh - holdb
+    + - hold rp - yr - - sn2 - nh rst yf
+}
 
 # the resistor row is name rppd l top_net bottom_net top_column bottom_column. Its top end, next
 # to the channel, takes rst, whose load the resistor slows.
 set pfd_centre_devices {
-    {xmn1 p 4 1 sn1 yr vdd    0 1}
-    {xmn2 p 4 1 rp yf sn1     1 5}
-    {xmh2 p 1 1 rp holdb vdd  5 6}
-    {xmh3 p 1 1 holdb hold vdd 9 10}
-    {xmn4 p 4 1 rp yr sn2     12 15}
-    {xmn3 p 4 1 sn2 yf vdd    15 16}
-    {xmn5 n 1 1 rst yr nh     0 4}
-    {xrr  rppd 2 rst rp 4 5}
-    {xmh1 n 4 1 nh holdb vss  6 7}
-    {xmh4 n 0.5 1 holdb hold vss 9 10}
-    {xmn6 n 1 1 rst yf nh     11 16}
+    {xm15 p 2.5 4 sn1 yr vdd   0 4}
+    {xm16 p 2.5 4 rp yf sn1    4 10}
+    {xmh2 p 1 1 rp holdb vdd   9 12}
+    {xmh3 p 1 1 holdb hold vdd 12 16}
+    {xm18 p 2.5 4 rp yr sn2    15 21}
+    {xm17 p 2.5 4 sn2 yf vdd   21 25}
+    {xm19 n 1 1 rst yr nh      0 3}
+    {xrr  rppd 1 rst rp 8 9}
+    {xmh1 n 4 1 nh holdb vss   10 12}
+    {xmh4 n 0.5 1 holdb hold vss 12 16}
+    {xm20 n 1 1 rst yf nh      22 25}
 }
 
 proc pfd_snap {v} {
@@ -751,9 +750,8 @@ proc draw_pfd {} {
         lappend devices [lreplace $dev end-1 end [expr {$c0 - 1 - $hi}] [expr {$c0 - 1 - $lo}]]
         set fdev [lreplace $dev end-1 end [expr {$f0 + $lo}] [expr {$f0 + $hi}]]
         lset fdev 0 [string range $name 0 end-1]f
-        if {[dict exists $::pfd_fb_devices $name]} {
-            lassign [dict get $::pfd_fb_devices $name] fname w nf
-            lset fdev 0 $fname
+        if {[dict exists $::pfd_fb_sizes $name]} {
+            lassign [dict get $::pfd_fb_sizes $name] w nf
             lset fdev 2 $w
             lset fdev 3 $nf
         }
@@ -773,10 +771,10 @@ proc draw_pfd {} {
     set cols_of [dict create]
     for {set g 0} {$g < $ncol} {incr g} {
         set net [lindex $column $g]
-        if {$net ni {- vdd vss}} { dict lappend cols_of $net $g }
+        if {$net ni {- + vdd vss}} { dict lappend cols_of $net $g }
     }
     # ref turns back at the free centre column, so its wire is as long as fb's
-    set turn [expr {$c0 + [lsearch $::pfd_centre_columns -]}]
+    set turn [expr {$c0 + [lsearch $::pfd_centre_columns +]}]
     lset column $turn ref
     set segments [dict create]
     dict for {net gs} $cols_of {
