@@ -143,8 +143,8 @@ proc cp_dummy {name type l w} {
 }
 
 # cap sides (um): vrep to vss, and the replica's miller cap
-set cp_vrep_cap 25.8
-set cp_miller_cap 17
+set cp_vrep_cap 18.3
+set cp_miller_cap 14
 
 proc cp_bands {} {
     # up source row: the reference pairs run A B B A through the up pairs, so both centroids
@@ -631,7 +631,7 @@ set pfd_fb_nets {
     ref fb n1r n1f xr xf yr yf n2r n2f gr gf cr cf upb dnb up dn
 }
 set pfd_fb_sizes {
-    xm11r {4 4} xm12r {3 1} xm13r {4 4} xm14r {3 1}
+    xm11r {4 4} xm12r {3 1} xm13r {4 4} xm14r {3.5 1}
 }
 
 # reset nor of two pmos stacks with swapped inputs, and the hold gates; ref turns back at the
@@ -651,7 +651,7 @@ set pfd_centre_devices {
     {xm18 p 2.5 4 rp yr sn2    15 21}
     {xm17 p 2.5 4 sn2 yf vdd   21 25}
     {xm19 n 1 1 rst yr nh      0 3}
-    {xrr  rppd 1 rst rp 8 9}
+    {xrr  rppd 1.1 rst rp 8 9}
     {xmh1 n 4 1 nh holdb vss   10 12}
     {xmh4 n 0.5 1 holdb hold vss 12 16}
     {xm20 n 1 1 rst yf nh      22 25}
