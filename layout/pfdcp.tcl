@@ -143,8 +143,8 @@ proc cp_dummy {name type l w} {
 }
 
 # cap sides (um): vrep to vss, and the replica's miller cap
-set cp_vrep_cap 18.3
-set cp_miller_cap 14
+set cp_vrep_cap 25.8
+set cp_miller_cap 17
 
 proc cp_bands {} {
     # up source row: the reference pairs run A B B A through the up pairs, so both centroids
