@@ -575,6 +575,45 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   is the extra gate of the nor-plus-inverter path. The next step is in the PFD: reopen the idle
   switch at the pulse's end, or give both outputs of a side the same number of gates.
 
+### the PFD's complementary drive and the replica amplifier (pumpcell bench)
+Schematic unless named; the drive that landed is the fourth below.
+- **Transmission-gate splitter behind two or more inverters: timing gain 1.3–2.4, growing as the
+  pulses shortened.** Cause: the split nodes had 85–150 ps edges that had not settled inside a
+  110 ps pulse. Fix: the split is taken straight from the flip-flop's output, two gates from the
+  switches.
+- **Deeper chains with p/n = 2 shrank the on-times by about 40 ps and amplified the lead 1.5–6.9
+  times.** Cause: the kit's pmos is about 2.9 times weaker per µm than its nmos, so the stages
+  were unbalanced. Dropped.
+- **Cross-coupled nor and nand pairs on the switch gates left the idle gates half switched.**
+  Cause: their window is the pulse less two gate delays. Dropped.
+- **Outputs set by the flip-flops and cleared by a buffered common reset reached a timing gain of
+  1.03 only with 290–370 ps pulses (1.1–1.2 at 150–215 ps).** Cause: the heavily loaded reset
+  path. Dropped, as was a nand reset on separate inverters (170 ps reset loop at typ).
+- **Equal final-inverter widths gave +5.8 ps at typ and +11.4 ps at fast with vrep held at
+  vctrl.** Cause: the pmos and nmos pairs inject unequal charge. Fix: xm11r at 5 µm and xm14f at
+  3.5 µm lengthen up by 3–10 ps, which centres the lead (schematic −5.6 to +8.7 ps with the new
+  replica).
+- **The model bench stopped on the new cell: "steps ... do not shrink by a steady ratio".**
+  Cause: the replica amplifier rings, so a comparison's charge alternates by up to 0.3 fC at
+  ±170 ps before it settles, and the settling test took only shrinking steps of one sign. Fix:
+  a ringing sequence is extrapolated too, and a charge counts as settled within 0.05 fC or 1%.
+- **Extracted, the zero-charge lead drifts 11–16 ps across the window** (−6.1 / −18.9 / −21.8 ps
+  at slow against −2.3 / −4.9 / −5.6 on the schematic), and the up pulse's lead over dn falls
+  from 6.8 to 3.9 ps at typ. Not fixed: a trim of the widths moves every corner alike, so it
+  cannot centre them all (pending). At slow, taking one group of extracted capacitors out at a
+  time gives −2.4 / −11.1 / −12.7 ps without the PFD's inner nets, −5.9 / −11.3 / −12.1 without
+  pu and nd (81 fF on nd, which climbs from the dn cascodes two bands below the switches, against
+  48 fF on pu) and −3.8 / −17.3 / −19.2 without the four drive nets. The two PFD halves match
+  within about 1 fF net by net, so the next attempt is the pump's plan: the nmos switches next
+  to the dn cascodes.
+- **Layout of the new PFD: upb shorted to cr, and metal1 and metal2 spacing errors.** Cause: two
+  neighbouring devices shared a column at their boundary. Fix: each device's columns lie inside
+  its own span, joined through channel tracks. The hold inverter took one more column (M1.b
+  beside the footer's gate).
+- **dn and dnb carried 3.7 fF more than up and upb** (the PFD 20 µm right of the switch inputs).
+  Fix: a gap before the switches centres the PFD over them (8.4–8.8 fF each); the lead moved by
+  less than 2 ps.
+
 ### benches moved onto pfdcp
 - **The held transient that replaced the forced up and dn states read 0 A in its up window.**
   Cause: a ref edge 0.2 ns after the hold's release came while reset was still falling. Fix: the
@@ -586,3 +625,14 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
 - **The model bench ran past its 20 minutes on the extracted cell** (618 MOS fingers and 567
   capacitors; about 70 s for each of its 14 PFD runs). Fix: the benches simulate Magic's netlist with
   like fingers merged into one device each (layout/merge_fingers.py), 95 MOS and every capacitor.
+
+### the filter on the extracted pump (model and loop benches)
+- **With the filter scaled for the extracted cell's lower gain (R x1.85 to 4.2 kohm, C1 33.2 pF,
+  C2 0.81 pF) the model bench met 3-6 MHz and 55 deg at every corner (4.885-5.826 MHz, 60.2 deg
+  or more), but the loop bench at typ printed no row: "the held run's frequency is +13.91 MHz
+  off after 3 presets" (/31; +14.61 MHz at /32).** Cause: with the loop held, vctrl on 0.81 pF
+  wanders by about 20 mV over the first 30 ns (0.534, 0.572, 0.547 V at 2, 20 and 30 ns), as the
+  VCO's start-up draws current through the varactor feeds and R; 5.52 pF had absorbed it. Not
+  fixed: the filter stays as it was and bandwidth stays pending. A larger C2 with a higher pump
+  code (a change of the logic's default) is the next attempt.
+
