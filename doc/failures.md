@@ -576,7 +576,9 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   switch at the pulse's end, or give both outputs of a side the same number of gates.
 
 ### the PFD's complementary drive and the replica amplifier (pumpcell bench)
-Schematic unless named; the drive that landed is the fourth below.
+Schematic unless named; the drive drawn and extracted (commits d5259e4 to 93fe055) is the fourth
+below. Those circuits were taken back out of the product in the commit after 93fe055 (last
+note of this section).
 - **Transmission-gate splitter behind two or more inverters: timing gain 1.3–2.4, growing as the
   pulses shortened.** Cause: the split nodes had 85–150 ps edges that had not settled inside a
   110 ps pulse. Fix: the split is taken straight from the flip-flop's output, two gates from the
@@ -635,4 +637,12 @@ Schematic unless named; the drive that landed is the fourth below.
   VCO's start-up draws current through the varactor feeds and R; 5.52 pF had absorbed it. Not
   fixed: the filter stays as it was and bandwidth stays pending. A larger C2 with a higher pump
   code (a change of the logic's default) is the next attempt.
+- **With the filter as it was, the loop bench on the new extracted pfdcp still printed no row at
+  typ: "the held run's frequency is +5.87 MHz off after 2 presets" (/31),** where the probe at
+  5 ns had found the preset within 2 MHz. So vctrl still moves after 5 ns with the loop held, and
+  the new drive, the replica amplifier or the extraction is behind it (not yet separated). The
+  model bench there also gave 54.49 deg at slow /32. Fix for now: the PFD, pump, layout and
+  benches go back to the circuits of 27d4ed7, whose loop benches lock at every corner (CI on
+  1573aca), and the new circuits stay in the history (merge 6c902a9, 80c4be9, layout 5b2be2a,
+  93fe055) until the held runs hold on them.
 
