@@ -38,11 +38,15 @@ FIRST_TOL = 10e-12       # first comparison's net width against the start error
 FERR_MAX = 5e6           # preset frequency error allowed before a release
 # held fitted runs a ratio, at most
 PRESETS_FIT = 3
-# vdd's rise at the start puts ~50 fC on vctrl through the PFD's and pump's power-up glitch, so
-# a fitted run's vctrl is preset below its target by the step that a held run measured
+# vdd's rise at the start puts charge on vctrl through the PFD's and pump's power-up glitch. The
+# clamp takes most of it, and a run's vctrl is preset below its target by the step that a held
+# run measured
 T_GLITCH = 0.3e-9
 GLITCH_TOL = 1e-3
 T_REF0 = 2e-9            # the reference source's first edge
+# vctrl is held at its preset until T_CLAMP, while the bias block and the pump's replica
+# amplifier come up: the amplifier's input pairs pull vctrl by up to 8 mV as their tails settle
+T_CLAMP = 20e-9
 REF_EDGE = 50e-12
 REF_HIGH = TREF / 2 + REF_EDGE   # the source is above zero for its rise, width and fall
 # The pump's mirrors charge from the bias block for tens of ns after vdd comes up (its current is
@@ -56,7 +60,7 @@ T_HELD_FIT = 66e-9
 # ten-cycle runs go on from it as copies of the process
 T_PROBE, PROBE_SPAN, PROBE_FTOL, TRAN_TRIES = 5e-9, 2.5e-9, 2e6, 3
 T_MID, T_FORK = 22e-9, 30e-9
-C1_TYP, C2_TYP = 90.9e-12, 5.52e-12   # circuits/lf.sp at typical, for a preset's estimate
+C1_TYP, C2_TYP = 30.9e-12, 0.72e-12   # circuits/lf.sp at typical, for a preset's estimate
 MID_REGULAR = 0.05       # the feedback period's spread allowed for the coarse move at T_MID
 SETTLED = 3              # feedback periods that must count right before a release
 LF_C1_NODE = "nz"
@@ -110,14 +114,21 @@ class Deck:
         self.vcc = float(getenv("SIGNOFF_VCC"))
         self.pll_text = open(os.path.join(ROOT, "circuits", "pll.sp")).read()
 
-    def pll_with(self, tag, swaps):
-        """A copy of circuits/pll.sp with the named leaves swapped for stand-ins."""
+    def pll_with(self, tag, swaps, clamp=None):
+        """A copy of circuits/pll.sp with the named leaves swapped for stand-ins, and with
+        clamp = (v, t) vctrl held at v through a bench switch until t."""
         text = self.pll_text
         for cell, standin in swaps.items():
             # each instance line ends with its cell's name
             text, k = re.subn(rf"(?m)^(x\S+ .*) {cell}$", rf"\1 {standin}", text)
             if k == 0:
                 raise BenchError(f"circuits/pll.sp has no instance of {cell}")
+        if clamp is not None:
+            v, t = clamp
+            text, k = re.subn(r"(?m)^\.ends pll$", "\n".join(clamp_lines(v, t)) + "\n.ends pll",
+                              text)
+            if k != 1:
+                raise BenchError("circuits/pll.sp has no '.ends pll' line")
         path = os.path.join(self.dir, f"pll_{tag}.sp")
         with open(path, "w") as f:
             f.write(text)
@@ -198,6 +209,16 @@ def landing_presets(land, tuning, log):
 
 # loop decks
 
+def clamp_lines(v, t):
+    """Bench elements inside the pll wrapper: a switch from vctrl to a source at v, opened in
+    50 ps at t."""
+    return ["* bench clamp: vctrl held at its preset after power-up",
+            f"vclamp_v clamp_v 0 {v:.9g}",
+            f"vclamp_on clamp_on 0 pwl(0 1 {t:.6e} 1 {t + 50e-12:.6e} 0)",
+            "sclamp vctrl clamp_v clamp_on 0 bench_clamp",
+            ".model bench_clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+
+
 def loop_lines(dk, name, n, pre, td, kind, t_release=None, t_stop=None, fitdiv=None,
                standins=()):
     """kind 'fit': oscillator and dividers fitted (fitdiv: the divider's delay and edge);
@@ -206,7 +227,8 @@ def loop_lines(dk, name, n, pre, td, kind, t_release=None, t_stop=None, fitdiv=N
     and writes name.txt; without, it has no .control section, for a paused run."""
     r = RATIOS[n]
     swaps = dict(SETTLE_STANDINS) if kind == "fit" else {s: s + "_b" for s in standins}
-    pll = dk.pll_with(name, swaps)
+    v_start = pre["v"] - pre.get("glitch", 0.0)
+    pll = dk.pll_with(name, swaps, clamp=(v_start, T_CLAMP))
     lines = [f"* newtxpll loop bench: /{n} {name}"]
     lines += dk.includes(pll, standins=bool(swaps)) + dk.supplies()
     lines += [
@@ -223,7 +245,7 @@ def loop_lines(dk, name, n, pre, td, kind, t_release=None, t_stop=None, fitdiv=N
     if kind == "fit":
         lines.append(f".param fitdiv_td={fitdiv['delay']:.6e} fitdiv_k={fitdiv['k']:.6g} "
                      f"fit_div4_c={fitdiv['div4_c']:.6e}")
-    ic = (f".ic v(xpll.vctrl)={pre['v'] - pre.get('glitch', 0.0)} "
+    ic = (f".ic v(xpll.vctrl)={v_start} "
           f"v(xpll.xlf.{LF_C1_NODE})={pre['v']}")
     if "vco" in swaps:
         ic += " v(xpll.xvco.ph)=0"   # the phase integrator starts at zero

@@ -38,7 +38,10 @@ PUMP_CYCLES = 3
 # time step too small in the bias block's sensing npn (xqs)
 PUMP_STOP = PUMP_FROM + PUMP_CYCLES * TREF + 0.55e-9
 PUMP_STEP = 2e-12
-PUMP_RESOLUTION = 0.01e-15
+# a comparison's charge counts as settled within 0.05 fC or 1% (the replica amplifier's own
+# settling leaves about 0.1 fC at +-170 ps on the extracted cell)
+PUMP_RESOLUTION = 0.05e-15
+PUMP_SETTLED_REL = 0.01
 R_BIAS = 1e9
 AC_F = (1e4, 1e9)
 TAP_PROBE = 10e-6
@@ -306,7 +309,7 @@ def measure_curve(paths, vdd):
         e.append(late)
         per = [fit.charge_cycles(t, d["i(vct)"], t0 + k * TREF, TREF, 1)
                for k in range(PUMP_CYCLES)]
-        q.append(fit.settled(per, PUMP_RESOLUTION)[0])
+        q.append(fit.settled(per, max(PUMP_RESOLUTION, PUMP_SETTLED_REL * abs(per[-1])))[0])
         if late == 0.0:
             # the output switches' on-times: upb low, dn high
             reset = 0.5 * (np.mean(pulse_widths(t, vdd - d["v(upb)"], vdd / 2, t0, t1))

@@ -92,7 +92,6 @@ def qcyc(record):
 def main():
     so = signoff_env()
     vpoints = {"lo": 0.3, "mid": VMID, "hi": so.vdd - 0.3}
-    half = so.vdd / 2
 
     runs = {"pfd_zero": 0.0, "pfd_lead": LEAD, "pfd_lag": -LEAD}
     held = [(f"pump_held_{k}", held_deck(so.header, so.netlist, v, so.vdd), [])
@@ -112,9 +111,9 @@ def main():
     offset = interpolated_zero(leads, charges)
 
     t, d = rec["pfd_zero"]
-    # the output switches' on-times: upb low and dn high (up and dnb drive the idle branch)
-    w_up = np.mean(pulse_widths(t, 2 * half - d["v(upb)"], half, T0, T0 + CYCLES * PER))
-    w_dn = np.mean(pulse_widths(t, d["v(dn)"], half, T0, T0 + CYCLES * PER))
+    # the output switches' on-times, from crossing to crossing of each pair's gates
+    w_up = np.mean(pulse_widths(t, d["v(up)"] - d["v(upb)"], 0.0, T0, T0 + CYCLES * PER))
+    w_dn = np.mean(pulse_widths(t, d["v(dn)"] - d["v(dnb)"], 0.0, T0, T0 + CYCLES * PER))
     figs = {
         "icp_up_ua": icp["mid"]["up"] * 1e6,
         "icp_dn_ua": -icp["mid"]["dn"] * 1e6,

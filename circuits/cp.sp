@@ -55,24 +55,37 @@ xmpswi vrep up pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52
 xmnsw vctrl dn nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 xmnswi vrep dnb nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 
-* replica buffer: nmos-input and pmos-input OTAs with outputs tied, rail to rail over the window
+* replica amplifier: vrep follows vctrl over the whole window and takes up the difference of
+* the sources
 * ib_cp (20 uA) diode, pin ~0.41 V at typical
 xmnbd ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* nmos-input half: 40 uA tail, pair of 20 uA, pmos mirror load; output at the xmni2 side
-xmnt tn ib_cp vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmni1 la vctrl tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmni2 vrep vrep tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpl1 la la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpl2 vrep la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* pmos-input half: 20 uA into a pmos diode, 40 uA pmos tail, pair of 20 uA, nmos mirror load
-xmnpb pb ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmppb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmpt tp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xmpi1 lb vctrl tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmpi2 vrep vrep tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmnl1 lb lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnl2 vrep lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 1 pF on vrep absorbs the switching transients faster than the buffer can
+* pb at 3x ib_cp: the 1.4 pF of gates on pb (xmpo's mostly) then settle in 20 ns after power-up,
+* where 20 uA took 35-40 ns and the input pairs' tails pulled vctrl by 8 mV meanwhile
+xmnpb pb ib_cp vss vss sg13_lv_nmos w=12u l=1u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xmppb pb pb vdd vdd sg13_lv_pmos w=24u l=1u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+xmnpc pc ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmppc pc pc vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpnc nc pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmnnc nc nc vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnt tn ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmni1 fb vctrl tn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmni2 fa vrep tn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpi1 gb vctrl tp vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmpi2 ga vrep tp vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmpfa fa pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpfb fb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpca ma pc fa vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpcb o1 pc fb vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmnca ma nc ga vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmncb o1 nc gb vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnma ga ma vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnmb gb ma vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpo vrep pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30 ad=22.8p as=24p pd=131.4u ps=140u
+xmno vrep o1 vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xrz o1 oz vss rppd w=1u l=8u
+xcc oz vrep cap_cmim w=17u l=17u
+* 1 pF on vrep takes the switching steps
 xcrep vrep vss cap_cmim w=25.8u l=25.8u
 
 * loop_open: vctrl on the ladder tap for the band search

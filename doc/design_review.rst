@@ -455,8 +455,9 @@ corner. The benches and their figures are described in doc/benches.md.
      - high
      - The model bench's tuning table is measured with divider cell 1, the output buffer into the
        serializer's input and the bias block, and the loop bench takes its presets from it. Open:
-       the vco bench's range rows still use the bench loads; at slow /32 the model now lands in
-       band 6 at 0.723 V with Kvco 0.70 GHz/V and a bandwidth of 2.49 MHz, under 3 MHz
+       the vco bench's range rows still use the bench loads. At slow /32 the model lands in band
+       6 at 0.723 V with Kvco 0.70 GHz/V, the lowest bandwidth of all (1.761 MHz on the
+       extracted pump with the filter as it is)
      - Model bench (signoff, every corner); signoff/pending (bandwidth); the vco bench's loads
        are part of the work on the drawn pump and the loop's bandwidth
    * - C7
@@ -499,14 +500,26 @@ corner. The benches and their figures are described in doc/benches.md.
    * - C12
      - pump_offset at the window's ends: −53 / +6 ps (typ, schematic), +98 ps (slow, extracted)
      - high
-     - Open: a replica amplifier of over 50 dB and complementary switch drive, with the work on
-       the drawn pump
-     - pumpcell (pfdcp.toml); signoff/pending (pump_offset)
+     - Each steering pair is driven as complements, upb and dnb through an inverter and up and
+       dn through a transmission gate from the flip-flop's output, with ratioed final inverters
+       so the pmos pair crosses low (0.38–0.40 V) and the nmos pair high (0.88–0.97 V); the
+       replica is a folded-cascode amplifier with complementary inputs and a Miller-compensated
+       output. Schematic: within ±10 ps at every corner and end. Extracted: the lead drifts
+       11–16 ps across the window (worst −21.8 ps at slow, vdd − 0.3 V), so the finding stays
+       open. The replica's gain and vrep − vctrl are not yet printed by a kept bench
+     - pumpcell (pfdcp.toml, extracted and schematic), which also prints the pairs' on-times,
+       crossing levels and the timing gain near lock; signoff/pending (pump_offset)
    * - C13
      - Extracted, the pump's gain near lock falls by a third and the bandwidth to 2.14–2.83 MHz
      - high
-     - Open: a reset delay independent of the arrival spacing, with the work on the drawn pump
-     - signoff/pending (bandwidth, loop_on_extracted)
+     - The reset nor's two pull-up stacks take each input at the top of one and the bottom of
+       the other, so the later edge sees the same stack whichever side it is (the reset delay
+       over ±50 ps of spacing now moves 8–13 ps, longest in phase; the timing gain near lock is
+       1.16–1.26 extracted, 1.26–1.32 on the schematic, against 1.65). The loop's benches
+       simulate the extracted cell. Open: with the filter as it is the bandwidth there is
+       1.761–3.348 MHz; a filter scaled for it met the window in the model but not the loop
+       bench's held runs (doc/failures.md)
+     - Model bench (signoff, every corner, extracted pfdcp); pumpcell gain_near_lock
    * - C14
      - Fast: 1.499 V across the retimer's stage-2 data nmos (xm7)
      - medium

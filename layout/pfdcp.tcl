@@ -115,7 +115,7 @@ proc cp_mos {name type w l nets gate} {
         nets $nets gate $gate
 }
 
-proc cp_res {name r1 r2} { dict create kind res name $name type n nets [list $r1 $r2] }
+proc cp_res {name r1 r2 l} { dict create kind res name $name type n nets [list $r1 $r2] l $l }
 
 proc cp_gap {w} { dict create kind gap w $w }
 
@@ -142,6 +142,10 @@ proc cp_dummy {name type l w} {
     cp_mos $name $type $w $l [list $rail $rail $rail] tie
 }
 
+# cap sides (um): vrep to vss, and the replica's miller cap
+set cp_vrep_cap 25.8
+set cp_miller_cap 17
+
 proc cp_bands {} {
     # up source row: the reference pairs run A B B A through the up pairs, so both centroids
     # sit at the middle. The 81st up finger stands alone at the end.
@@ -158,8 +162,9 @@ proc cp_bands {} {
     }
     lappend p2 [cp_dummy pd4 p 0.5 2]
 
-    # steering pairs, each under its own inputs (up upb dn dnb on the top edge)
-    lappend p2 [cp_gap 1.0] \
+    # steering pairs, each under its own inputs (up upb dn dnb on the top edge); the gap puts
+    # them under the middle of the PFD, which sits right of the replica amplifier
+    lappend p2 [cp_gap 22.4] \
         [cp_mos pswi p 4 0.13 [cp_group pu vrep 4] up] \
         [cp_mos psw p 4 0.13 [cp_group pu vctrl 4] upb] \
         [cp_gap 2.0] \
@@ -180,18 +185,10 @@ proc cp_bands {} {
     }
     lappend n2 [cp_dummy nd6 n 0.5 1]
 
-    # bias, replica buffer, ladder
+    # bias, ladder and the replica's miller resistor, beside the two caps
     set misc [list \
         [cp_mos pvc p 6 2 {vdd vcp vdd vcn vdd} vcp] \
-        [cp_mos ppb p 4 1 {vdd pb vdd tp vdd tp vdd} pb] \
-        [cp_mos pi1 p 4 0.5 {tp lb tp} vctrl] \
-        [cp_mos pi2 p 4 0.5 {tp vrep tp} vrep] \
-        [cp_mos pl p 4 0.5 {la vdd vrep} la] \
         [cp_gap 2.0] \
-        [cp_mos ni1 n 4 0.5 {la tn} vctrl] \
-        [cp_mos ni2 n 4 0.5 {vrep tn} vrep] \
-        [cp_mos nl n 2 0.5 {lb vss vrep} lb] \
-        [cp_mos nbias n 4 1 {ib_cp vss tn vss pb} ib_cp] \
         [cp_mos nvcn n 4 2 {vcn vss} vcn] \
         [cp_mos nrefc n 6 0.5 {icp_ref nrs} vcn] \
         [cp_mos ndc n 4 0.5 {dsum pref dsum} vcn] \
@@ -201,11 +198,34 @@ proc cp_bands {} {
         [cp_mos ntp n 5 0.13 {vctrl tap} loop_open] \
         [cp_mos nlf n 5 0.13 {vss lfoot vss} loop_open] \
         [cp_gap 0.5] \
-        [cp_res rlt vdd tap] \
+        [cp_res rlt vdd tap 9.4] \
         [cp_gap 0.5] \
-        [cp_res rlb tap lfoot]]
+        [cp_res rlb tap lfoot 9.4] \
+        [cp_gap 0.5] \
+        [cp_res rz o1 oz 8]]
 
-    return [list $misc $n2 $n1 $p1 $p2]
+    # replica amplifier, on top beside the PFD: folded cascode input pairs of both kinds, then
+    # its output stage
+    set pairs [concat {pb pb pb nc tp fa fb} [lrepeat 15 vrep]]
+    set replica [list \
+        [cp_mos ppc p 4 2 {vdd pc} pc] \
+        [cp_mos pbias p 4 1 [cp_pairs vdd $pairs] pb] \
+        [cp_mos pi1 p 4 1 {tp gb tp gb tp} vctrl] \
+        [cp_mos pi2 p 4 1 {tp ga tp ga tp} vrep] \
+        [cp_mos pca p 4 0.5 {fa ma fa} pc] \
+        [cp_mos pcb p 4 0.5 {fb o1 fb} pc] \
+        [cp_gap 2.0] \
+        [cp_mos nca n 4 0.5 {ma ga} nc] \
+        [cp_mos ncb n 4 0.5 {gb o1} nc] \
+        [cp_mos nm n 2 1 {ga vss gb} ma] \
+        [cp_mos ni1 n 4 1 {fb tn fb} vctrl] \
+        [cp_mos ni2 n 4 1 {fa tn fa} vrep] \
+        [cp_mos nb1 n 4 1 {pb vss pb vss ib_cp} ib_cp] \
+        [cp_mos nb2 n 4 1 {pc vss tn} ib_cp] \
+        [cp_mos nnc n 1 1 {nc vss} nc] \
+        [cp_mos no n 4 1 [cp_pairs vss {vrep vrep vrep vrep}] o1]]
+
+    return [list $misc $n2 $n1 $p1 $p2 $replica]
 }
 
 # strip k of an item placed at x
@@ -251,6 +271,7 @@ proc draw_cp {} {
     # x of every item
     set right_end 0
     set places {}
+    set ends {}
     foreach band $bands {
         set x $x_start
         set row {}
@@ -259,6 +280,7 @@ proc draw_cp {} {
             set x [expr {$x + [cp_width $item] + ([dict get $item kind] eq "mos" ? 0.4 : 0)}]
         }
         lappend places $row
+        lappend ends $x
         set right_end [expr {max($right_end, $x)}]
     }
     set n_right [llength $right_nets]
@@ -266,14 +288,21 @@ proc draw_cp {} {
     set i 0
     foreach net $right_nets { dict set column R $net [expr {$width - 1.4 - 0.8 * $i}]; incr i }
 
-    # cap in the lower right corner, its top plate riser to the left of it
-    set cap_x [cp_r [expr {$width - 1.4 - 0.8 * ($n_right - 1) - 1.0 - 27.0}]]
+    # vrep cap in the lower right corner, the miller cap right of the first band's row, each
+    # with its top plate riser to the left of it
+    set cap_x [cp_r [expr {$width - 1.4 - 0.8 * ($n_right - 1) - 1.0 - $::cp_vrep_cap - 1.2}]]
     set cap_riser [expr {$cap_x - 2.0}]
+    set miller_x [cp_r [expr {[lindex $ends 0] + 3.5}]]
+    set miller_riser [expr {$miller_x - 2.0}]
+    if {$miller_x + $::cp_miller_cap + 0.4 + 1.64 > $cap_riser - 1.0} {
+        error "cp: miller cap runs into the vrep cap"
+    }
 
     set y_band 0.3
     set wells {}
     set pins [dict create]
     set risers {}
+    set under 0
     set rails {}
     set b 0
     foreach band $bands row $places {
@@ -308,7 +337,8 @@ proc draw_cp {} {
             }
         }
         if {$b == 0} {
-            dict lappend points vrep $cap_riser
+            dict lappend points vrep $cap_riser [expr {$miller_x + 8.0}]
+            dict lappend points oz $miller_riser
         }
 
         # tracks, extended to their columns, packed into slots
@@ -326,9 +356,15 @@ proc draw_cp {} {
             }
             lappend tracks [list $net $x0 $x1 $side]
         }
+        # on top, the tracks to the right-hand columns take the lowest slots, to pass under the PFD
+        set order [lsort -real -index 1 $tracks]
+        if {$b == [llength $bands] - 1} {
+            set order [concat [lsearch -all -inline -exact -index 3 $order R] \
+                [lsearch -all -inline -not -exact -index 3 $order R]]
+        }
         set slot_end {}
         set slot_of [dict create]
-        foreach track [lsort -real -index 1 $tracks] {
+        foreach track $order {
             lassign $track net x0 x1 side
             set s 0
             while {$s < [llength $slot_end] && [lindex $slot_end $s] > $x0 - 0.6} { incr s }
@@ -344,6 +380,7 @@ proc draw_cp {} {
             dict set track_y $net $y
             rect metal2 [cp_r $x0] [expr {$y - 0.2}] [cp_r $x1] [expr {$y + 0.2}]
             if {$side ne ""} { lappend risers $net [dict get $column $side $net] $y }
+            if {$side eq "R"} { set under [expr {max($under, $y + 0.2)}] }
         }
 
         # tie rows, with the band's rail on metal2
@@ -380,6 +417,7 @@ proc draw_cp {} {
         }
 
         # the row
+        set inputs 0
         set top $base
         set p_top $base
         foreach item $band x $row {
@@ -389,7 +427,7 @@ proc draw_cp {} {
             if {$kind eq "res"} {
                 # Magic writes rppd without EXTBlock (111/0), so the GDS needs it added after
                 set y [expr {$base - 0.25}]
-                set d [device rppd cp_$name $x $y {w 1 l 9.4 bar 0 guard 1}]
+                set d [device rppd cp_$name $x $y [list w 1 l [dict get $item l] bar 0 guard 1]]
                 lassign [dict get $d bbox] bx0 by0 bx1 by1
                 set cx [expr {$x + 1.52}]
                 set y1 [lindex [dict get $d R1] 0 1]
@@ -445,6 +483,7 @@ proc draw_cp {} {
             } elseif {$gate in $top_pins} {
                 via 1 3 $xg [expr {$gy + 0.25}]
                 dict set pins $gate [list $xg [expr {$gy + 0.25}]]
+                set inputs 1
             } else {
                 set ty [dict get $track_y $gate]
                 via 1 3 $xg [expr {$gy + 0.25}]
@@ -461,12 +500,13 @@ proc draw_cp {} {
         }
         if {$b == 0} {
             set vrep_y [dict get $track_y vrep]
+            set oz_y [dict get $track_y oz]
             set pin_y [expr {$base + 1.0}]
         }
+        if {$inputs} { set pin_top [cp_r [expr {$top + 1.6}]] }
         set y_band [cp_r [expr {$top + 0.6}]]
         incr b
     }
-    set height [cp_r [expr {$y_band + 1.0}]]
 
     # wells, joined between bands
     foreach well $wells {
@@ -480,12 +520,12 @@ proc draw_cp {} {
         }
     }
 
-    # inputs on the top edge, straight up from the switch gates
+    # inputs straight up from the switch gates, right of the replica amplifier
     foreach net $top_pins {
         lassign [dict get $pins $net] xg yg
-        rect metal3 [expr {$xg - 0.2}] $yg [expr {$xg + 0.2}] $height
-        rect metal3 [expr {$xg - 0.4}] [expr {$height - 0.8}] [expr {$xg + 0.4}] $height
-        dict set pins $net [list metal3 [expr {$xg - 0.4}] [expr {$height - 0.8}] [expr {$xg + 0.4}] $height]
+        rect metal3 [expr {$xg - 0.2}] $yg [expr {$xg + 0.2}] $pin_top
+        rect metal3 [expr {$xg - 0.4}] [expr {$pin_top - 0.8}] [expr {$xg + 0.4}] $pin_top
+        dict set pins $net [list metal3 [expr {$xg - 0.4}] [expr {$pin_top - 0.8}] [expr {$xg + 0.4}] $pin_top]
     }
 
     # side pins, each on metal2 to its column
@@ -529,7 +569,7 @@ proc draw_cp {} {
     }
 
     # vrep cap: top plate over to a riser onto the vrep track, bottom plate down to the tie row
-    device cap_cmim cp_crep $cap_x 0 {w 25.8 l 25.8}
+    device cap_cmim cp_crep $cap_x 0 [list w $::cp_vrep_cap l $::cp_vrep_cap]
     via 2 5 $cap_riser $vrep_y
     rect metal5 [expr {$cap_riser - 0.8}] [expr {$vrep_y - 0.8}] [expr {$cap_riser + 0.8}] [expr {$vrep_y + 0.8}]
     rect metal6 [expr {$cap_riser - 1.0}] [expr {$vrep_y - 1.0}] [expr {$cap_x + 3.0}] [expr {$vrep_y + 1.0}]
@@ -537,11 +577,20 @@ proc draw_cp {} {
     via 2 5 [expr {$cap_x + 3.0}] 0.7
     via 2 5 [expr {$cap_x + 6.0}] 0.7
 
+    # miller cap: top plate over to a riser onto the oz track, bottom plate down to vrep's
+    device cap_cmim cp_cc $miller_x 0 [list w $::cp_miller_cap l $::cp_miller_cap]
+    via 2 5 $miller_riser $oz_y
+    rect metal5 [expr {$miller_riser - 0.8}] [expr {$oz_y - 0.8}] [expr {$miller_riser + 0.8}] [expr {$oz_y + 0.8}]
+    rect metal6 [expr {$miller_riser - 1.0}] [expr {$oz_y - 1.0}] [expr {$miller_x + 3.0}] [expr {$oz_y + 1.0}]
+    rect via5 [expr {$miller_riser - 0.5}] [expr {$oz_y - 0.5}] [expr {$miller_riser + 0.5}] [expr {$oz_y + 0.5}]
+    via 2 5 [expr {$miller_x + 8.0}] $vrep_y
+
     set out [dict create]
     dict for {net r} $pins {
         dict set out $net [list [lindex $r 0] {*}[lmap v [lrange $r 1 end] {cp_r $v}]]
     }
-    return $out
+    # the PFD's room beside the top row: right of the row's end and above its tracks
+    return [list $out [cp_r [lindex $ends end]] [cp_r $under]]
 }
 
 # pfd part of pfdcp: ref side left, fb side its mirror image, reset and hold gates on the axis.
@@ -549,67 +598,63 @@ proc draw_cp {} {
 
 set pfd_pitch 0.62
 
-# ref side columns, index 0 next to the centre
+# ref side columns, index 0 next to the centre; the transmission gate's own gates take the vdd
+# and vss columns
 set pfd_side_columns {
-    rst n1r xr n1r ref yr n2r xr n2r
-    yr ur1 ur1 ur2 - ur2 ur3 - -
-    ur3 urd
-    urd sr1 upb - - sr1 ur3 upb - -
-    ur3 urn sr2 urd urn sr2
-    urn up -
+    rst n1r xr n1r ref yr n2r xr n2r -
+    yr gr -
+    gr - - upb -
+    yr vdd cr vss
+    cr - - up -
 }
 
 # ref side devices: name type w_finger nf d g s first_column last_column
-# resistors: name rppd l top_net bottom_net top_column bottom_column; the top end, next to the
-# channel, takes the net behind the resistor (rst, urd), whose load the resistor slows.
 set pfd_side_devices {
     {xm1r  p 1 1 n1r rst vdd  0 1}
     {xm2r  p 2 1 xr ref n1r   2 4}
-    {xm4r  p 4 2 yr xr vdd    5 7}
-    {xm3r  n 3 1 xr rst vss   0 3}
-    {xm5r  n 3 1 yr ref n2r   4 6}
-    {xm6r  n 3 1 n2r xr vss   7 8}
-    {xm7r  p 4 1 ur1 yr vdd   9 10}
-    {xm8r  n 2 1 ur1 yr vss   9 10}
-    {xm9r  p 4 2 ur2 ur1 vdd  11 13}
-    {xm10r n 4 1 ur2 ur1 vss  11 13}
-    {xm11r p 4 4 ur3 ur2 vdd  14 17}
-    {xm12r n 4 2 ur3 ur2 vss  14 16}
-    {xrdr  rppd 1 urd ur3 19 18}
-    {xm13r p 4 4 sr1 urd vdd  20 24}
-    {xm14r p 4 4 upb ur3 sr1  25 29}
-    {xm16r n 4 1 upb urd vss  20 22}
-    {xm15r n 4 1 upb ur3 vss  23 27}
-    {xm17r p 4 2 urn ur3 vdd  30 32}
-    {xm18r p 4 2 urn urd vdd  33 35}
-    {xm19r n 4 2 urn ur3 sr2  30 32}
-    {xm20r n 4 2 sr2 urd vss  33 35}
-    {xm21r p 4 2 up urn vdd   36 38}
-    {xm22r n 4 1 up urn vss   36 37}
+    {xm4r  p 4 4 yr xr vdd    5 9}
+    {xm3r  n 3 2 xr rst vss   0 3}
+    {xm5r  n 4 2 yr ref n2r   4 6}
+    {xm6r  n 4 2 n2r xr vss   7 9}
+    {xm7r  p 3 2 gr yr vdd    10 12}
+    {xm8r  n 3 1 gr yr vss    10 12}
+    {xm11r p 2.5 2 upb gr vdd 13 17}
+    {xm12r n 2.5 4 upb gr vss 13 17}
+    {xm9r  n 3 1 cr vdd yr    18 21}
+    {xm10r p 3 1 cr vss yr    18 21}
+    {xm13r p 3 2 up cr vdd    22 26}
+    {xm14r n 2.5 4 up cr vss  22 26}
 }
 
-# fb side: same footprint, its nor in the ref nor's place and its nand in the ref nand's place
+# fb side: the same footprint; its outputs have wider pmos and narrower nmos than the ref side's
 set pfd_fb_nets {
-    ref fb n1r n1f xr xf yr yf n2r n2f ur1 df1 ur2 df2 ur3 df3 urd dfd
-    sr1 sf2 upb dfo urn dnb sr2 sf1 up dn
+    ref fb n1r n1f xr xf yr yf n2r n2f gr gf cr cf upb dnb up dn
 }
-set pfd_fb_names {
-    xm13r xm17f xm14r xm18f xm15r xm19f xm16r xm20f
-    xm17r xm13f xm18r xm14f xm19r xm15f xm20r xm16f xrdr xrdf
+set pfd_fb_sizes {
+    xm11r {4 4} xm12r {3 1} xm13r {4 4} xm14r {3.5 1}
 }
 
-set pfd_centre_columns {yr nno nfh - rst rp holdb nfh hold holdb rp rst nfh nno yf}
+# reset nor of two pmos stacks with swapped inputs, and the hold gates; ref turns back at the
+# column marked +
+set pfd_centre_columns {
+    yr rst nh - sn1 - - yf rst rp nh - holdb
+    + - hold rp - yr - - sn2 - nh rst yf
+}
 
+# the resistor row is name rppd l top_net bottom_net top_column bottom_column. Its top end, next
+# to the channel, takes rst, whose load the resistor slows.
 set pfd_centre_devices {
-    {xmno1 p 4 2 nno yr vdd   0 2}
-    {xmph  p 1 1 rp holdb vdd 3 6}
-    {xmhp  p 1 1 holdb hold vdd 7 9}
-    {xmno2 p 4 2 rp yf nno    10 14}
-    {xmno3 n 1 1 rst yr nfh   0 4}
-    {xrr   rppd 2.25 rst rp 4 5}
-    {xmnh  n 4 1 nfh holdb vss 6 7}
-    {xmhn  n 0.5 1 holdb hold vss 8 9}
-    {xmno4 n 1 1 rst yf nfh   11 14}
+    {xm15 p 2.5 4 sn1 yr vdd   0 4}
+    {xm16 p 2.5 4 rp yf sn1    4 10}
+    {xmh2 p 1 1 rp holdb vdd   9 12}
+    {xmh3 p 1 1 holdb hold vdd 12 16}
+    {xm18 p 2.5 4 rp yr sn2    15 21}
+    {xm17 p 2.5 4 sn2 yf vdd   21 25}
+    {xm19 n 1 1 rst yr nh      0 3}
+    {xrr  rppd 1.1 rst rp 8 9}
+    {xmh1 n 4 1 nh holdb vss   10 12}
+    {xmh4 n 0.5 1 holdb hold vss 12 16}
+    {xm20 n 1 1 rst yf nh      22 25}
 }
 
 proc pfd_snap {v} {
@@ -687,7 +732,6 @@ proc draw_pfd {} {
     set column [lrepeat $ncol -]
     set devices {}
     set fbmap [dict create {*}$::pfd_fb_nets]
-    set fbname [dict create {*}$::pfd_fb_names]
 
     for {set i 0} {$i < $side} {incr i} {
         set net [lindex $::pfd_side_columns $i]
@@ -698,33 +742,23 @@ proc draw_pfd {} {
     for {set j 0} {$j < $centre} {incr j} {
         lset column [expr {$c0 + $j}] [lindex $::pfd_centre_columns $j]
     }
-    # dn pin column, left of dnb as the pin order asks; the fb inverter takes the nor's output
-    lset column [expr {$f0 + 29}] dn
-    lset column [expr {$f0 + 36}] dfo
 
     # devices with global column ranges; ref side mirrored
     foreach dev $::pfd_side_devices {
         lassign $dev name type
         lassign [lrange $dev end-1 end] lo hi
-        if {$type eq "rppd"} {
-            lappend devices [lreplace $dev end-1 end [expr {$c0 - 1 - $lo}] [expr {$c0 - 1 - $hi}]]
-        } else {
-            lappend devices [lreplace $dev end-1 end [expr {$c0 - 1 - $hi}] [expr {$c0 - 1 - $lo}]]
-        }
+        lappend devices [lreplace $dev end-1 end [expr {$c0 - 1 - $hi}] [expr {$c0 - 1 - $lo}]]
         set fdev [lreplace $dev end-1 end [expr {$f0 + $lo}] [expr {$f0 + $hi}]]
-        if {[dict exists $fbname $name]} {
-            lset fdev 0 [dict get $fbname $name]
-        } else {
-            lset fdev 0 [string range $name 0 end-1]f
+        lset fdev 0 [string range $name 0 end-1]f
+        if {[dict exists $::pfd_fb_sizes $name]} {
+            lassign [dict get $::pfd_fb_sizes $name] w nf
+            lset fdev 2 $w
+            lset fdev 3 $nf
         }
-        set first [expr {$type eq "rppd" ? 3 : 4}]
-        for {set k $first} {$k < $first + ($type eq "rppd" ? 2 : 3)} {incr k} {
+        for {set k 4} {$k < 7} {incr k} {
             set net [lindex $fdev $k]
             if {[dict exists $fbmap $net]} { lset fdev $k [dict get $fbmap $net] }
         }
-        # xm10f is narrower, it trims the dn pulse to the up pulse
-        if {$name eq "xm10r"} { lset fdev 2 3 }
-        if {$name in {xm21r xm22r}} { lset fdev 5 dfo }
         lappend devices $fdev
     }
     foreach dev $::pfd_centre_devices {
@@ -737,10 +771,10 @@ proc draw_pfd {} {
     set cols_of [dict create]
     for {set g 0} {$g < $ncol} {incr g} {
         set net [lindex $column $g]
-        if {$net ne "-"} { dict lappend cols_of $net $g }
+        if {$net ni {- + vdd vss}} { dict lappend cols_of $net $g }
     }
-    # ref turns back at a free centre column, so its wire is as long as fb's
-    set turn [expr {$c0 + 3}]
+    # ref turns back at the free centre column, so its wire is as long as fb's
+    set turn [expr {$c0 + [lsearch $::pfd_centre_columns +]}]
     lset column $turn ref
     set segments [dict create]
     dict for {net gs} $cols_of {
@@ -915,13 +949,26 @@ proc draw_pfd {} {
         rect metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
         dict set pins $net [list metal3 0 [pfd_snap [expr {$y - 0.3}]] 0.6 [pfd_snap [expr {$y + 0.3}]]]
     }
-    set bottom [list up [expr {$c0 - 1 - 37}] upb [expr {$c0 - 1 - 27}] \
-        dn [expr {$f0 + 29}] dnb [expr {$f0 + 31}]]
-    foreach {net g} $bottom {
+    foreach net {up upb dn dnb} {
+        set g [lsearch $column $net]
         set x [pfd_x $g]
         rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
         dict lappend points $g 0.2
         dict set pins $net [list metal3 [pfd_snap [expr {$x - 0.3}]] 0 [pfd_snap [expr {$x + 0.3}]] 0.6]
+    }
+
+    # the transmission gates' vdd and vss columns end on their rails
+    for {set g 0} {$g < $ncol} {incr g} {
+        set net [lindex $column $g]
+        if {$net eq "vss"} {
+            set y [expr {($vss_y0 + $vss_y1) / 2.0}]
+        } elseif {$net eq "vdd"} {
+            set y [expr {($vdd_y0 + $vdd_y1) / 2.0}]
+        } else {
+            continue
+        }
+        via 1 3 [pfd_x $g] $y
+        dict lappend points $g $y
     }
 
     # metal3 columns
@@ -959,13 +1006,18 @@ proc rect_of {pins name} { lrange [dict get $pins $name] 1 4 }
 
 proc draw_pfdcp {} {
     load cp -quiet
-    set cp_pins [draw_cp]
+    lassign [draw_cp] cp_pins clear_x clear_y
     load pfd -quiet
     set pfd_pins [draw_pfd]
     load pfdcp -quiet
 
-    set px 112.0
-    set py 68.0
+    # the PFD 6 um above the switch inputs and centred on them, unless the replica amplifier
+    # beside it or its tracks below push it aside
+    lassign [rect_of $cp_pins up] u0 - - top
+    lassign [rect_of $cp_pins dnb] - - d1 -
+    set pfd_width [lindex [dict get $pfd_pins vss] 8]
+    set px [cp_r [expr {max(($u0 + $d1 - $pfd_width) / 2.0, $clear_x + 1.5)}]]
+    set py [cp_r [expr {max($top + 6.0, $clear_y + 1.0)}]]
     box 0um 0um 0um 0um
     getcell cp
     identify xcp
@@ -974,7 +1026,7 @@ proc draw_pfdcp {} {
     identify xpfd
 
     # up, upb, dn, dnb: metal3 down from the PFD, a metal4 jog, metal3 down to the switches
-    set jog_y {66.6 65.6 64.6 63.6}
+    set jog_y [lmap d {1.4 2.4 3.4 4.4} {expr {$py - $d}}]
     foreach net {up upb dn dnb} y $jog_y {
         lassign [rect_of $pfd_pins $net] a0 - a1 -
         lassign [rect_of $cp_pins $net] b0 b1 b2 b3
@@ -988,9 +1040,10 @@ proc draw_pfdcp {} {
         pin $net metal3 [expr {$xb - 0.3}] [expr {$y - 0.3}] [expr {$xb + 0.3}] [expr {$y + 0.3}]
     }
 
-    # supplies: metal4 columns right of the pump joining both parts' right-hand pins
+    # supplies: metal4 columns right of the pump and the PFD joining both parts' right-hand pins
     set cx1 [lindex [rect_of $cp_pins vss_r] 2]
-    foreach net {vss vdd} x {192.0 193.5} {
+    set cx [expr {max($cx1, $px + $pfd_width)}]
+    foreach net {vss vdd} x [list [expr {$cx + 1.38}] [expr {$cx + 2.88}]] {
         lassign [rect_of $cp_pins ${net}_r] - c1 - c3
         set yc [expr {($c1 + $c3) / 2.0}]
         lassign [lrange [dict get $pfd_pins $net] 6 9] p0 p1 p2 p3

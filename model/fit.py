@@ -100,8 +100,8 @@ SETTLE_RATIO_MAX = 0.8
 
 def settled(values, resolution):
     """The value that a figure measured once a period tends to while it settles geometrically,
-    from its last three values (Aitken's extrapolation): x3 + d2 r / (1 - r), with d1 and d2 the
-    last two steps and r = d2 / d1. A last step within `resolution` counts as settled.
+    from its last three values (Aitken's extrapolation), ringing or not: x3 + d2 r / (1 - r),
+    with d1 and d2 the last two steps and r = d2 / d1. A last step within `resolution` counts as settled.
     Returns (value, r)."""
     x = np.asarray(values, dtype=float)
     if x.ndim != 1 or x.size < 3 or not np.all(np.isfinite(x)):
@@ -110,7 +110,7 @@ def settled(values, resolution):
     if abs(d2) <= resolution:
         return float(x[-1]), 0.0
     r = d2 / d1 if d1 != 0 else np.inf
-    if not 0 < r < SETTLE_RATIO_MAX:
+    if not 0 < abs(r) < SETTLE_RATIO_MAX:
         raise MeasureError(f"settling: steps of {d1:.4g} and then {d2:.4g} do not shrink by a "
                            "steady ratio")
     return float(x[-1] + d2 * r / (1 - r)), float(r)

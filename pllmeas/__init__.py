@@ -6,7 +6,8 @@ spice: values from an ngspice log, a header at another temperature, one device o
 bench: a command bench's environment, its decks run side by side, its exit on failure.
 lock: the loop bench's lock vctrl, paired errors, cycles a feedback period, the first comparison,
 the release edge, the reference delay and the correction of a lag and lead pair.
-pump: the PFD's pulse widths, the pump's net charge a cycle, its zero by interpolation, its sign.
+pump: the PFD's pulse widths, where a switch pair's drive crosses, the pump's net charge a cycle,
+its zero by interpolation, its sign.
 """
 
 from . import wave

@@ -1,6 +1,6 @@
-"""Measurements of the PFD and charge pump bench: the width of the PFD's pulses, the net charge
-the pump delivers a reference cycle, the phase at which that charge is zero, and the sign of the
-pump's response to a phase error.
+"""Measurements of the PFD and charge pump bench: the width of the PFD's pulses, the level at
+which a complementary switch drive crosses, the net charge the pump delivers a reference cycle,
+the phase at which that charge is zero, and the sign of the pump's response to a phase error.
 
 Like pllmeas.wave, every function checks its input and raises MeasureError with a message that
 names the problem; none returns zero or NaN in place of a failure. Units are the caller's.
@@ -14,7 +14,8 @@ from .figures import _spans
 from .wave import (MeasureError, _positive, _same_length, _scalar, _time_axis, _vector, _window,
                    crossings)
 
-__all__ = ["pulse_widths", "charge_per_cycle", "interpolated_zero", "charge_sign_ok"]
+__all__ = ["pulse_widths", "crossing_levels", "charge_per_cycle", "interpolated_zero",
+           "charge_sign_ok"]
 
 ROUNDING = 1e-6   # share of a window by which its ends may miss the record's (times rounded)
 
@@ -45,6 +46,31 @@ def pulse_widths(t, v, level, t_from=None, t_to=None, hyst=0.0):
             f"pulse_widths: no whole pulse above {level:.6g} in [{a:.6g}, {b:.6g}] "
             f"({rises.size} rising and {falls.size} falling crossings in the record)")
     return widths
+
+
+def crossing_levels(t, a, b, t_from=None, t_to=None):
+    """Where two complementary signals cross (a = b) in [t_from, t_to] (default: the record),
+    both ways, e.g. the gates of a steering pair, whose current changes over there. Returns
+    (times, levels) in record order, each level the mean of a and b interpolated at the time.
+
+    Raises MeasureError on bad input or when a and b do not cross in the window.
+    """
+    t = _time_axis(t)
+    a = _vector(a, "a")
+    b = _vector(b, "b")
+    _same_length(t, a, "t", "a")
+    _same_length(t, b, "t", "b")
+    lo = t[0] if t_from is None else _scalar(t_from, "t_from")
+    hi = t[-1] if t_to is None else _scalar(t_to, "t_to")
+    if not hi > lo:
+        raise MeasureError(f"crossing_levels: empty window [{lo:.6g}, {hi:.6g}]")
+    d = a - b
+    times = np.sort(np.concatenate([crossings(t, d, 0.0, edge, allow_none=True)
+                                    for edge in ("rise", "fall")]))
+    times = times[(times >= lo) & (times <= hi)]
+    if not times.size:
+        raise MeasureError(f"crossing_levels: a and b do not cross in [{lo:.6g}, {hi:.6g}]")
+    return times, 0.5 * (np.interp(times, t, a) + np.interp(times, t, b))
 
 
 def charge_per_cycle(t, i, t_from, period, cycles):

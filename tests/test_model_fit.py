@@ -274,6 +274,14 @@ def test_settled_finds_where_a_geometric_sequence_goes(final, start, ratio):
     assert abs(x[-1] - final) > 0.5 * abs(x[-1] - x[-2])
 
 
+def test_settled_follows_a_ringing_sequence():
+    final = 23.1e-15
+    x = final + (22.8e-15 - final) * (-0.4) ** np.arange(4)
+    value, r = fit.settled(x[1:], resolution=0.001e-15)
+    assert value == pytest.approx(final, abs=0.001e-15)
+    assert r == pytest.approx(-0.4, abs=1e-6)
+
+
 def test_settled_takes_a_settled_value():
     value, r = fit.settled([2.50e-15, 2.49e-15, 2.4901e-15], resolution=0.02e-15)
     assert value == 2.4901e-15 and r == 0.0

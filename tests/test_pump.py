@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from pllmeas import (MeasureError, charge_per_cycle, charge_sign_ok, farthest, interpolated_zero,
-                     pulse_widths)
+from pllmeas import (MeasureError, charge_per_cycle, charge_sign_ok, crossing_levels, farthest,
+                     interpolated_zero, pulse_widths)
 from test_pllmeas import nonuniform_axis
 
 PS = 1e-12
@@ -86,6 +86,60 @@ def test_pulse_widths_refuses():
         pulse_widths(t, v[:-1], 0.5)
     with pytest.raises(MeasureError, match="not a number"):
         pulse_widths(t, v, "half")
+
+
+# ---------------------------------------------------------------------------------------------
+# crossing_levels
+
+
+def steering_pair(fast, slow, starts, high, t_end, vdd=1.2):
+    """A gate pair driven as complements: `off` falls and `on` rises at each start, the other way
+    round `high` later. The falling gate takes `fast`, the rising one `slow`."""
+    on, off = [(-1.0, 0.0)], [(-1.0, vdd)]
+    for s in starts:
+        on += [(s, 0.0), (s + slow, vdd), (s + high, vdd), (s + high + fast, 0.0)]
+        off += [(s, vdd), (s + fast, 0.0), (s + high, 0.0), (s + high + slow, vdd)]
+    on.append((1.0, 0.0))
+    off.append((1.0, vdd))
+    # one axis through both signals' corners
+    t, _ = piecewise(sorted(on + off), t_end)
+    return t, np.interp(t, *np.array(on).T), np.interp(t, *np.array(off).T)
+
+
+def test_crossing_levels_known_answer():
+    # 10 ps falls against 30 ps rises from 1.2 V: 1.2 - 0.12 x = 0.04 x at x = 7.5 ps, 0.3 V,
+    # at both ends of each pulse
+    starts = 0.5 * NS + np.arange(3) * PER
+    t, on, off = steering_pair(10 * PS, 30 * PS, starts, 120 * PS, 6 * NS)
+    times, levels = crossing_levels(t, off, on)
+    expect = np.sort(np.concatenate([starts, starts + 120 * PS])) + 7.5 * PS
+    assert times == pytest.approx(expect, abs=0.01 * PS)
+    assert levels == pytest.approx([0.3] * 6, abs=1e-6)
+    # slow falls and fast rises cross high
+    t, on, off = steering_pair(30 * PS, 10 * PS, starts, 120 * PS, 6 * NS)
+    assert crossing_levels(t, on, off)[1] == pytest.approx([0.9] * 6, abs=1e-6)
+
+
+def test_crossing_levels_window():
+    starts = 0.5 * NS + np.arange(3) * PER
+    t, on, off = steering_pair(10 * PS, 30 * PS, starts, 120 * PS, 6 * NS)
+    times, _ = crossing_levels(t, on, off, 2.4 * NS, 2.6 * NS)
+    assert times == pytest.approx([2.5075 * NS], abs=0.01 * PS)
+
+
+def test_crossing_levels_refuses():
+    starts = [0.5 * NS]
+    t, on, off = steering_pair(10 * PS, 30 * PS, starts, 120 * PS, 2 * NS)
+    with pytest.raises(MeasureError, match="do not cross"):
+        crossing_levels(t, on, on + 0.1)
+    with pytest.raises(MeasureError, match="do not cross"):
+        crossing_levels(t, on, off, 1.0 * NS, 2.0 * NS)
+    with pytest.raises(MeasureError):
+        crossing_levels(t, on[:-1], off)
+    bad = on.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        crossing_levels(t, bad, off)
 
 
 # ---------------------------------------------------------------------------------------------

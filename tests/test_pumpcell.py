@@ -40,6 +40,33 @@ def write_record(path, bench, net_width, t_stop=None):
     return path
 
 
+def gate_pair(t, starts, width, fast, slow, vdd=1.2):
+    """The gates of a steering pair: `on` rises and `off` falls at each start, the other way
+    round `width` later; the falling gate takes `fast`, the rising one `slow`."""
+    on, off = [(-1.0, 0.0)], [(-1.0, vdd)]
+    for s in starts:
+        on += [(s, 0.0), (s + slow, vdd), (s + width, vdd), (s + width + fast, 0.0)]
+        off += [(s, vdd), (s + fast, 0.0), (s + width, 0.0), (s + width + slow, vdd)]
+    on.append((1.0, 0.0))
+    off.append((1.0, vdd))
+    return np.interp(t, *np.array(on).T), np.interp(t, *np.array(off).T)
+
+
+def write_drive(path, bench, width_up, width_dn, names=None):
+    """A run whose pmos pair (upb falls fast, up rises slowly) is on for width_up after each
+    reference edge and whose nmos pair (dn rises fast, dnb falls slowly) for width_dn."""
+    t_stop = bench.T_FIRST + bench.NCYC * bench.PER
+    t = np.arange(0.0, t_stop + STEP / 2, STEP)
+    starts = bench.T_FIRST + np.arange(bench.NCYC) * bench.PER
+    up, upb = gate_pair(t, starts, width_up, 10e-12, 30e-12)
+    dn, dnb = gate_pair(t, starts, width_dn, 30e-12, 10e-12)
+    cols = {"v(up)": up, "v(upb)": upb, "v(dn)": dn, "v(dnb)": dnb, "i(vq)": np.zeros_like(t)}
+    names = list(cols) if names is None else names
+    np.savetxt(path, np.column_stack([t] + [cols[n] for n in names]), fmt="%.8e",
+               header="time " + " ".join(names), comments="")
+    return path
+
+
 def pwl_first_rise(line):
     values = [float(x) for x in line.split("pwl(", 1)[1].rstrip(")").split()]
     t, v = np.array(values[0::2]), np.array(values[1::2])
@@ -91,6 +118,67 @@ def test_zero_lead_needs_the_in_phase_run():
     bench = bench_module()
     with pytest.raises(BenchError, match="in-phase"):
         bench.zero_lead({-100e-12: -13e-15, 100e-12: 13e-15})
+
+
+# the switch drive and the gain near lock
+
+
+def test_drive_figures_known_answer(tmp_path):
+    bench = bench_module()
+    figs = bench.drive_figures(write_drive(tmp_path / "drive.txt", bench, 110e-12, 100e-12))
+    assert figs["width_up"] == pytest.approx(110e-12, abs=0.2e-12)
+    assert figs["width_dn"] == pytest.approx(100e-12, abs=0.2e-12)
+    # 10 ps falls against 30 ps rises cross a quarter of the way up, 30 ps falls against 10 ps
+    # rises three quarters
+    assert figs["cross_up"] == pytest.approx([0.3] * 8, abs=0.01)
+    assert figs["cross_dn"] == pytest.approx([0.9] * 8, abs=0.01)
+
+
+def test_drive_figures_tell_the_pairs_apart(tmp_path):
+    """up and upb swapped: the pmos pair's on-time is the rest of the cycle."""
+    bench = bench_module()
+    path = write_drive(tmp_path / "drive.txt", bench, 110e-12, 100e-12)
+    text = path.read_text().replace("v(up) v(upb)", "v(upb) v(up)", 1)
+    path.write_text(text)
+    figs = bench.drive_figures(path)
+    assert figs["width_up"] == pytest.approx(bench.PER - 110e-12, abs=0.2e-12)
+
+
+def test_drive_figures_need_the_gates(tmp_path):
+    bench = bench_module()
+    path = write_drive(tmp_path / "drive.txt", bench, 110e-12, 100e-12,
+                       names=["v(up)", "v(upb)", "i(vq)"])
+    with pytest.raises(MeasureError, match="v\\(dn\\)"):
+        bench.drive_figures(path)
+
+
+def test_drive_figures_in_the_printed_figures(tmp_path):
+    bench = bench_module()
+    offset = {"lo": -3e-12, "mid": 1e-12, "hi": 6e-12}
+    drive = {k: bench.drive_figures(write_drive(tmp_path / f"{k}.txt", bench, w, 100e-12))
+             for k, w in (("lo", 112e-12), ("mid", 110e-12), ("hi", 108e-12))}
+    figs = bench.figures(offset, drive, 1.04)
+    assert figs["width_up_ps"] == pytest.approx(110.0, abs=0.2)
+    assert figs["width_diff_ps"] == pytest.approx(10.0, abs=0.2)
+    assert figs["cross_up_v"] == pytest.approx(0.3, abs=0.01)
+    assert figs["gain_near_lock"] == 1.04
+
+
+def test_near_gain_known_answer():
+    """+-100 ps at 135 uA; near lock 1.3 times that slope, with an offset charge."""
+    bench = bench_module()
+    charges = {x: ICP * x - 0.2e-15 for x in (-100e-12, 0.0, 100e-12)}
+    charges.update({x: 1.3 * ICP * x - 0.2e-15 for x in (-10e-12, 10e-12)})
+    assert bench.near_gain(charges, 10e-12, 100e-12) == pytest.approx(1.3, abs=1e-3)
+
+
+def test_near_gain_refuses():
+    bench = bench_module()
+    with pytest.raises(BenchError, match="no run"):
+        bench.near_gain({-100e-12: -13e-15, 100e-12: 13e-15, 10e-12: 1e-15}, 10e-12, 100e-12)
+    with pytest.raises(BenchError, match="does not rise"):
+        bench.near_gain({-100e-12: 13e-15, 100e-12: -13e-15, -10e-12: 0.0, 10e-12: 0.0},
+                        10e-12, 100e-12)
 
 
 # the worst point

@@ -107,36 +107,37 @@ fs at typ, 189 and 192 fs at fast).
 
 ### The drawn PFD and pump (pfdcp)
 
-The PFD and pump are one drawn cell, `pfdcp`, 193.8 × 87.2 µm (16,901 µm²), drawn by
-layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`, doc/layout.png). Its
-extracted wiring capacitance is 1,452 fF (`signoff run signoff/pfdcp.toml`: DRC clean, 101
-devices and 16 ports matched). The pump's up source interleaves its two mirror references in one
-row with dummies at both ends, the dn source likewise, and the PFD's fb side is the mirror image
-of its ref side. The pumpcell bench simulates the extracted cell (capacitance only)
-with like fingers merged (`make extracted`, layout/merge_fingers.py), because Magic's netlist
-holds 618 MOS fingers and the model bench ran past its 20 minutes on it. The merged netlist keeps
-every capacitor and matches the schematic; on one 81-finger pmos at 1 GHz the merged device draws
-the same current with 2.3% less gate and 3.2% less drain capacitance than 81 separate fingers.
-The loop's benches (pump, model, loop) still simulate pfdcp's schematic, without estimated wire
-loads. On the extracted cell the model bench (merged netlist, CI on 54c1abb, before the model's
-tuning table took the VCO's real loads; not run since) found the pump's gain near lock at
-153.6 and 162.6 µA at typ (247.0 and 284.8 µA on the schematic) and 136.2 and 113.1 µA at slow,
-which put the bandwidth at 2.73 and 2.83 MHz (typ) and 2.75 and 2.14 MHz (slow), under the 3 MHz
-limit, with margins of 59.2 to 61.4°. The pump code and filter have to be chosen again from the
-model on the extracted cell before the loop's benches move onto it (signoff/pending).
+The PFD and pump are one drawn cell, `pfdcp`, 194.6 × 84.0 µm (16,339 µm²), drawn by layout/pfdcp.tcl in Magic from
+the kit's device generators (`make layout`, doc/layout.png). Its extracted wiring capacitance is
+1,616 fF (`signoff run signoff/pfdcp.toml` by hand on 5b2be2a: DRC clean, 97 devices and 16 ports
+matched, the steering-via fault caught). The pump's up source interleaves its two mirror
+references in one row with dummies at both ends, the dn source likewise, and the PFD's fb side is
+the mirror image of its ref side. Every bench that uses the cell (pumpcell, pump, model, loop)
+simulates Magic's netlist with like fingers merged (`make extracted`, layout/merge_fingers.py),
+because the full netlist holds over 600 MOS fingers; the merged netlist keeps every capacitor and
+matches the schematic.
+
+Each steering pair is driven as complements from its flip-flop's output (an inverter to upb and
+dnb, a transmission gate to up and dn), and the replica amplifier holds vrep at vctrl over the
+whole window. The reset nor takes each input at the top of one pull-up stack and the bottom of
+the other. On the extracted cell the bandwidth falls to 1.761–3.348 MHz with the filter and code as they
+are (pending). A filter scaled for it (scripts/loop_choice.py) met the window in the model but
+left the loop bench's held transistor runs 14 MHz off their presets (doc/failures.md).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | −53.1 / −6.9 / +5.8 | −42.7 / −0.8 / +31.2 | −51.4 / −8.2 / +0.8 | ±10 (missed) | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
-| the same, extracted, fingers merged (ps) | −54.2 / +11.1 / +38.3 | −36.4 / +26.7 / +97.9 | −63.6 / −0.8 / +12.7 | ±10 (missed) | pumpcell, CI on ccfa163 (2.5 ps steps; every zero within 0.1 ps of the 1 ps run on 0e02b0c) |
-| the same, extracted, every finger (ps) | −66.1 / +3.1 / +27.1 | −47.1 / +16.1 / +79.3 | −73.0 / −6.4 / +6.1 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` without the extracted key |
-| static phase error, 3σ range over 20 samples, schematic (ps) | −24.24 … +7.88 | −23.86 … +23.13 | −13.34 … +5.07 | ±40 | pump, CI on 0e02b0c |
-| the same at typ, nominal sample, /31 and /32, extracted (ps) | +5.00, +14.90 | — | — | ±40 | pump, `signoff sim` with the merged netlist |
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.3 / +2.7 / −0.1 | −2.3 / −4.9 / −5.6 | +5.2 / +8.7 / +4.8 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
+| the same, extracted, fingers merged (ps) | +1.9 / −9.7 / −11.4 | −6.1 / −18.9 / −21.8 | +5.4 / −3.7 / −5.3 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` on 5b2be2a |
+| up / dn on-time in phase, extracted (ps) | 111.6 / 107.7 | 148.6 / 143.5 | 83.6 / 80.7 | 80–150 (plan) | the same |
+| pmos / nmos pair's gate crossing, extracted (V) | 0.397 / 0.943 | 0.381 / 0.884 | 0.387 / 0.974 | | the same |
+| timing gain near lock, extracted (schematic) | 1.22 (1.26) | 1.16 (1.32) | 1.26 (1.31) | 1.00 (plan) | the same |
+| bandwidth /31, /32, extracted (MHz) | 3.074, 2.802 | 3.158, 1.761 | 3.176, 3.348 | 3–6 (missed) | model bench, `signoff sim` by hand |
+| phase margin /31, /32, extracted (°) | 59.1, 58.1 | 60.5, 54.5 | 57.0, 57.6 | ≥ 55 | the same |
 
-The zero-charge lead misses its ±10 ps at the window's ends, on the schematic too (pending, three
-recorded attempts in doc/failures.md): the PFD keeps both switches of a side on for 60–80 ps, and
-in that overlap the source's current divides between vctrl and the replica's vrep, which sits
-21–36 mV off vctrl there.
+The zero-charge lead holds ±10 ps on the schematic at every corner and end of the window, but on
+the extracted cell it drifts 11–16 ps across the window and misses at slow (pending). The plan's
+equal up and dn widths are not kept exactly: up is 3–5 ps longer on purpose, which balances the
+charge that the pmos and nmos pairs inject.
 
 ### Block benches
 
@@ -149,9 +150,9 @@ commit's circuits (schematic), except where a row names another run.
 | vco | drift at band 4, mid-window, −40 → 125 °C (MHz) | 15.3 | 20.4 | 3.7 | ≤ 40 (F9) |
 | vconoise | FOM at 1 MHz, an estimate (dB) | 177.39 | 177.44 | 177.24 | ≥ 176 (stretch) |
 | bias | Icp·R spread (%) | 2.0 | 2.3 | 3.8 | ±8 |
-| pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%) | 1.46 | 1.82 | 1.30 | ≤ 2 |
-| pumpcheck | PFD reset pulse, output switches' on-time (ps) | 144.0 | 185.7 | 112.4 | 80–150 (missed at slow) |
-| pumpcheck | static offset, ref lead for zero net charge (ps) | −4.0 | +4.9 | −8.4 | ≤ 10 systematic (F8) |
+| pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%), PFD of d5259e4 | 1.46 | 1.82 | 1.30 | ≤ 2 |
+| pumpcheck | PFD reset pulse, output switches' on-time from crossing to crossing (ps), PFD of d5259e4 | 111.0 | 144.5 | 84.2 | 80–150 |
+| pumpcheck | static offset, ref lead for zero net charge (ps), PFD of d5259e4 with the earlier replica | +2.3 | −5.1 | +7.8 | ≤ 10 systematic (F8) |
 | outbuf | least single-ended peak into the serializer's input at 16.1 GHz (mV) | 341.4 | 341.1 | 333.0 | ≥ 300 |
 | refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.245 / 1.243 | 1.180 / 1.182 | 1.308 / 1.300 | ≤ 1.32 |
 | refbuf | 20–80% edges at ref, rise / fall (ps) | 34.8 / 34.7 | 50.5 / 50.6 | 25.7 / 25.0 | ≤ 60 |

@@ -387,10 +387,22 @@ run once more and the zero taken from the closest bracketing pair. The runs take
 most 2.5 ps: against 1 ps, every corner's three zeros moved by at most 0.1 ps (extracted,
 fingers merged, `signoff sim signoff/pfdcp.toml pumpcell --corner C`), in 40% of the time.
 
+The in-phase runs also give the switch drive from the cell's ports. Each steering pair's current
+changes over where its two gates cross, so a switch's on-time is taken from crossing to crossing
+of its pair (up above upb, dn above dnb), and the crossing levels show whether one switch of
+each side is always on. Two more runs at vctrl = vdd/2, with a 10 ps lead and lag, give the timing gain
+near lock: their slope of charge against lead over the slope of the ±100 ps runs, which is the
+pump's DC current because far outside the reset delay each extra picosecond of lead is a
+picosecond of full current.
+
 | figure | meaning |
 |---|---|
 | offset_lo_ps, offset_mid_ps, offset_hi_ps | reference lead for zero net charge at each point |
 | offset_ps | the one of largest magnitude, with its sign (row pump_offset, ±10 ps) |
+| width_up_ps, width_dn_ps, width_diff_ps | on-times of the up and dn output switches in phase at vctrl = vdd/2, and up − dn |
+| cross_up_v | highest level at which upb and up cross over the three points (the pmos pair must cross low) |
+| cross_dn_v | lowest level at which dn and dnb cross over the three points (the nmos pair must cross high) |
+| gain_near_lock | slope of the charge over ±10 ps of lead divided by its slope over ±100 ps, at vctrl = vdd/2 |
 
 ## pumpcheck
 
@@ -403,7 +415,7 @@ current.
 |---|---|
 | icp_up_ua, icp_dn_ua | pump current at code 4, steady up and down, vctrl 0.6 V |
 | mismatch_lo_pct, mismatch_mid_pct, mismatch_hi_pct, mismatch_pct | (Iup − Idn)/mean at 0.3 V, 0.6 V and vdd − 0.3 V, and the worst magnitude |
-| reset_up_ps, reset_dn_ps, reset_ps | on-times of the output switches in phase (upb low, dn high), cycles 4 to 7, and their mean |
+| reset_up_ps, reset_dn_ps, reset_ps | on-times of the output switches in phase, from crossing to crossing of each pair's gates (up above upb, dn above dnb), cycles 4 to 7, and their mean |
 | zero_charge_fc, lead_charge_fc, lag_charge_fc | net charge a cycle in phase, and with ref leading and lagging by 100 ps |
 | lead_sign_ok | 1 when lead > zero > lag and lead > 0 > lag |
 | static_offset_ps | ref lead at zero net charge, interpolated and refined by one more run |
