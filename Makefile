@@ -8,7 +8,7 @@
 #   make logic        the control logic's bench (cocotb in Icarus around the model), about 20 s
 #   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (NOISE_CORNER=typ
 #                     or fast for another corner, under build/noise/)
-#   make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast
+#   make bench B=vco|divider|bias|pumpcheck|replica|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
@@ -114,6 +114,7 @@ CELLS_vconoise := vco coil
 CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime
 CELLS_bias := bias pfdcp lf
 CELLS_pumpcheck := pfdcp lf bias
+CELLS_replica := pfdcp
 CELLS_outbuf := outbuf
 CELLS_refbuf := refbuf div4
 CELLS_loop := bias refbuf pfdcp lf vco coil div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime div4 outbuf

@@ -55,24 +55,48 @@ xmpswi vrep up pu vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52
 xmnsw vctrl dn nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 xmnswi vrep dnb nd vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 
-* replica buffer: nmos-input and pmos-input OTAs with outputs tied, rail to rail over the window
+* replica amplifier: vrep follows vctrl over the whole window and takes up the difference of the
+* two sources. The nmos and pmos input pairs fold into one cascoded stage, so either pair alone
+* holds the gain at a window end (the nmos pair is off at vctrl 0.3 V, the pmos pair at
+* vdd - 0.3 V); an nmos common-source stage drives vrep
 * ib_cp (20 uA) diode, pin ~0.41 V at typical
 xmnbd ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* nmos-input half: 40 uA tail, pair of 20 uA, pmos mirror load; output at the xmni2 side
-xmnt tn ib_cp vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmni1 la vctrl tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmni2 vrep vrep tn vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpl1 la la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpl2 vrep la vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* pmos-input half: 20 uA into a pmos diode, 40 uA pmos tail, pair of 20 uA, nmos mirror load
+* bias copies of 20 uA: pmos gate pb, cascode gates pc and nc
 xmnpb pb ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmppb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmpt tp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xmpi1 lb vctrl tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmpi2 vrep vrep tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xmnl1 lb lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnl2 vrep lb vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 1 pF on vrep absorbs the switching transients faster than the buffer can
+xmnpc pc ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* narrow diodes: the top sources and the mirror keep about 0.3 V at slow
+xmppc pc pc vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpnc nc pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmnnc nc nc vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* input pairs, 20 uA tails; L = 1 um for matching
+xmnt tn ib_cp vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmni1 fb vctrl tn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmni2 fa vrep tn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpi1 gb vctrl tp vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmpi2 ga vrep tp vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* folded cascode, 20 uA tops; its output o1 is on the vctrl side, so the feedback passes the
+* mirror, the inversion that the output stage needs
+xmpfa fa pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpfb fb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* short cascodes, for the speed of the mirror path
+xmpca ma pc fa vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmpcb o1 pc fb vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmnca ma nc ga vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmncb o1 nc gb vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* mirror carries 10 to 30 uA across the window; 2 um wide keeps ma near o1 and the diode side's
+* cascode saturated at 10 uA
+xmnma ga ma vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnmb gb ma vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* output stage, 300 uA: 2.4 mS against vrep's ~1.1 pF puts its pole near 350 MHz at typical
+xmpo vrep pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30 ad=22.8p as=24p pd=131.4u ps=140u
+* L = 1 um lifts o1 to ~0.5 V, headroom for the nmos cascode below it
+xmno vrep o1 vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+* miller compensation, ~0.43 pF; ~2.1 kohm puts its zero in the left half plane
+xrz o1 oz vss rppd w=1u l=8u
+xcc oz vrep cap_cmim w=17u l=17u
+* 1 pF on vrep takes the switching steps
 xcrep vrep vss cap_cmim w=25.8u l=25.8u
 
 * loop_open: vctrl on the ladder tap for the band search
