@@ -45,8 +45,9 @@ T_GLITCH = 0.3e-9
 GLITCH_TOL = 1e-3
 T_REF0 = 2e-9            # the reference source's first edge
 # vctrl is held at its preset until T_CLAMP, while the bias block and the pump's replica
-# amplifier come up: the amplifier's input pairs pull vctrl by up to 8 mV as their tails settle
-T_CLAMP = 20e-9
+# amplifier come up: the amplifier's input pairs pull vctrl as their tails settle, which takes
+# 20 ns at typ and 28 ns at slow (8 uA through the clamp at 20 ns, under 0.5 uA from 28 ns)
+T_CLAMP = 28e-9
 REF_EDGE = 50e-12
 REF_HIGH = TREF / 2 + REF_EDGE   # the source is above zero for its rise, width and fall
 # The pump's mirrors charge from the bias block for tens of ns after vdd comes up (its current is

@@ -506,9 +506,11 @@ corner. The benches and their figures are described in doc/benches.md.
        replica is a folded-cascode amplifier with complementary inputs and a Miller-compensated
        output. Schematic: within ±10 ps at every corner and end. Extracted: the lead drifts
        11–16 ps across the window (worst −21.8 ps at slow, vdd − 0.3 V), so the finding stays
-       open. The replica's gain and vrep − vctrl are not yet printed by a kept bench
+       open. The replica bench prints the amplifier's loop gain (57.5–80.5 dB) and vrep − vctrl
+       (within 0.65 mV) at the window's ends and mid-window
      - pumpcell (pfdcp.toml, extracted and schematic), which also prints the pairs' on-times,
-       crossing levels and the timing gain near lock; signoff/pending (pump_offset)
+       crossing levels and the timing gain near lock; the replica bench by hand (`make bench
+       B=replica`, every corner); signoff/pending (pump_offset)
    * - C13
      - Extracted, the pump's gain near lock falls by a third and the bandwidth to 2.14–2.83 MHz
      - high
@@ -516,9 +518,10 @@ corner. The benches and their figures are described in doc/benches.md.
        the other, so the later edge sees the same stack whichever side it is (the reset delay
        over ±50 ps of spacing now moves 8–13 ps, longest in phase; the timing gain near lock is
        1.16–1.26 extracted, 1.26–1.32 on the schematic, against 1.65). The loop's benches
-       simulate the extracted cell. Open: with the filter as it is the bandwidth there is
-       1.761–3.348 MHz; a filter scaled for it met the window in the model but not the loop
-       bench's held runs (doc/failures.md)
+       simulate the extracted cell, and the filter is scaled for its gain (R 4.11 kΩ, C1
+       30.9 pF, C2 0.70 pF): 3.092–5.865 MHz and 59.1–65.6° over the corners and ratios at
+       code 2 (model bench). The reset delay's remaining dependence on the spacing stays in the
+       model through its measured charge curve
      - Model bench (signoff, every corner, extracted pfdcp); pumpcell gain_near_lock
    * - C14
      - Fast: 1.499 V across the retimer's stage-2 data nmos (xm7)

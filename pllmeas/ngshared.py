@@ -27,6 +27,14 @@ class _VectorInfo(ctypes.Structure):
                 ("length", ctypes.c_int)]
 
 
+PAUSE_TOL = 1e-15
+
+
+def pause_reached(t, until):
+    """Whether a run that stopped at t reached its pause point (within PAUSE_TOL)."""
+    return t is not None and t >= until - PAUSE_TOL
+
+
 class Session:
     """One circuit at a time in ngspice's shared library, its output written to log. The
     commands of $SPICE_USERINIT_DIR/.spiceinit (the kit's OSDI models, one thread) are given
@@ -102,10 +110,15 @@ class Session:
         # failure
         rc, text = self._send(command)
         t = self.now()
-        if rc != 0 or self.exited is not None or t is None or t < until:
+        if self.exited is not None or not pause_reached(t, until):
             reached = "nothing" if t is None else f"{t:.6e} s"
             raise BenchError(f"ngspice: {command!r} reached {reached} of {until:.6e} s: "
                              f"{fatal_line(text) or 'no reason given'} (see {self.log_path})")
+        if rc != 0:
+            # ngspice can stall on a step of 1e-24 s at the pause point itself; the run has its
+            # data up to there, and a further resume fails on its own
+            self.log.write(f"# note: {command!r} ended in an error at {t:.9e} s, at its pause "
+                           f"point {until:.9e} s: {fatal_line(text) or 'no reason given'}\n")
         self.cmd("delete all")
 
     def source(self, deck):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pllmeas.bench import BenchError
-from pllmeas.ngshared import Branch, Session
+from pllmeas.ngshared import Branch, Session, pause_reached
 from pllmeas.wave import read_wrdata
 
 RC = """* rc step
@@ -84,3 +84,10 @@ def test_missing_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ng, "LIBRARY", "libnosuchngspice.so")
     with pytest.raises(BenchError):
         ng.Session(str(tmp_path / "x.log"))
+
+
+def test_pause_reached_within_a_femtosecond():
+    assert pause_reached(53.89897e-9 - 1e-20, 53.89897e-9)
+    assert pause_reached(53.9e-9, 53.89897e-9)
+    assert not pause_reached(53.89897e-9 - 1e-12, 53.89897e-9)
+    assert not pause_reached(None, 1e-9)

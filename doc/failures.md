@@ -551,6 +551,10 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   folder, where the script runs.
 - **A rerun drew over the previous run's cell** ("key D not known"). Cause: Magic loaded the stale
   .mag from the working folder. Fix: `make layout` draws in a fresh build/layout.
+- **With the replica's bias diode three times wider, LVS found dn shorted to vdd and vss, and
+  DRC two M3.b spacings at the cell's right edge.** Cause: the wider replica row pushed the PFD
+  8 um right, over the metal4 supply columns that the switch drives' jogs cross. Fix: the supply
+  columns stand right of both the pump and the PFD.
 
 ### pump_offset at the window's ends (pumpcell bench)
 - **The zero-charge lead is −42.7 / −0.8 / +31.2 ps at vctrl 0.3 V / mid / vdd − 0.3 V at slow, and
@@ -632,17 +636,23 @@ note of this section).
 - **With the filter scaled for the extracted cell's lower gain (R x1.85 to 4.2 kohm, C1 33.2 pF,
   C2 0.81 pF) the model bench met 3-6 MHz and 55 deg at every corner (4.885-5.826 MHz, 60.2 deg
   or more), but the loop bench at typ printed no row: "the held run's frequency is +13.91 MHz
-  off after 3 presets" (/31; +14.61 MHz at /32).** Cause: with the loop held, vctrl on 0.81 pF
-  wanders by about 20 mV over the first 30 ns (0.534, 0.572, 0.547 V at 2, 20 and 30 ns), as the
-  VCO's start-up draws current through the varactor feeds and R; 5.52 pF had absorbed it. Not
-  fixed: the filter stays as it was and bandwidth stays pending. A larger C2 with a higher pump
-  code (a change of the logic's default) is the next attempt.
-- **With the filter as it was, the loop bench on the new extracted pfdcp still printed no row at
-  typ: "the held run's frequency is +5.87 MHz off after 2 presets" (/31),** where the probe at
-  5 ns had found the preset within 2 MHz. So vctrl still moves after 5 ns with the loop held, and
-  the new drive, the replica amplifier or the extraction is behind it (not yet separated). The
-  model bench there also gave 54.49 deg at slow /32. Fix for now: the PFD, pump, layout and
-  benches go back to the circuits of 27d4ed7, whose loop benches lock at every corner (CI on
-  1573aca), and the new circuits stay in the history (merge 6c902a9, 80c4be9, layout 5b2be2a,
-  93fe055) until the held runs hold on them.
-
+  off after 3 presets" (/31; +14.61 MHz at /32).** With the filter as it was, the loop bench on
+  the new extracted pfdcp still stopped at typ ("+5.87 MHz off after 2 presets", /31), where
+  the probe at 5 ns had found the preset within 2 MHz. The product went back to the circuits of
+  27d4ed7 for one CI run (95df0de) while this was traced. Cause: the replica amplifier's bias
+  diode charged the 1.4 pF of gates on pb (xmpo's mostly) from 20 uA, so the amplifier settled
+  only 35-40 ns after power-up, and meanwhile the tails of its input pairs swung by 0.7 V and
+  pulled vctrl through their gate capacitance: +8 mV on 5.52 pF at 15-25 ns with the loop held,
+  the same with the oscillator and divider fitted (held fitted run, extracted cell, typ), and
+  none with the old replica buffer. The held run's frequency was read over 24-30 ns, inside that
+  transient. Fix: pb at 3x ib_cp (xmnpb 12 um, xmppb 24 um), which settles the amplifier within
+  20 ns at typ and fast, and the loop bench holds vctrl at its preset through a bench switch
+  until T_CLAMP, as the product's logic keeps the loop open through start-up.
+- **With the clamp released at 20 ns, the slow corner's /31 held run still ended 7.83 MHz off.**
+  Cause: at slow the amplifier's tails settle only by 28 ns, and 8 uA ran through the clamp at
+  its release (vctrl fell 10 mV on 0.72 pF; a run held to 42 ns shows under 0.5 uA from 28 ns).
+  Fix: T_CLAMP at 28 ns.
+- **At slow, the /31 early ten-cycle run stopped with "Timestep too small" (1.6e-24 s, in the bias
+  block's npn) at 53.899 ns, its own end.** Cause: ngspice reached the pause point and could not
+  step past it; every comparison of the run was already written. Fix: a pause counts as reached
+  within 1 fs, an error there is noted in the run's log, and a further resume still fails.
