@@ -28,27 +28,24 @@ follows `sel32` (code 2 for both ratios), not the band (doc/ports.md).
 The control logic (`rtl/`, SystemVerilog, doc/registers.md) starts the PLL, finds the band by a
 binary search with a neighbour compare, closes the loop, watches lock and runs the frequency
 monitor. The loop's bandwidth and margin come from a sampled z-domain model (`model/`, doc/model.md)
-fitted to block simulations at each corner. The PFD and pump give 1.6 to 2.6 times the pump's DC
-current of charge per second of phase error near lock (the PFD's make-before-break drive and the
-switching edges), so the model measures that charge-against-error curve, and the filter
-(R 2.25 kΩ, C1 90.9 pF, C2 5.52 pF) and the pump code were chosen from it.
+fitted to block simulations at each corner. The drawn PFD and pump give 1.2 to 1.5 times the
+pump's DC current of charge per second of phase error near lock, so the model measures that
+charge-against-error curve on the extracted cell, and the filter (R 4.11 kΩ, C1 30.9 pF,
+C2 0.70 pF) and the pump code were chosen from it (scripts/loop_choice.py).
 
 ## Results
 
-Each figure names its source: the model (fitted to schematic block runs at the corner), or the
-schematic (transistors with estimated wire loads and junction areas). Only the figures marked
-extracted, in the section on the drawn PFD and pump, come from a layout. Transient runs are noiseless, so their phase errors are deterministic, never
-random jitter, and jitter and phase noise are estimates from .noise and simulated sensitivities.
-The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 125 °C, wcs passives and HBT)
-and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run signoff/newtxpll.toml` (CI,
-.ci/run on a clean clone) on commit 0e02b0c (2026-12-23), with the PFD and pump on pfdcp's
-schematic; each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`. That
-run took 30.2 min wall and 202.2 core-minutes on 8 cores. The commits after it shortened the
-pump and pumpcell benches' time steps, ran the model bench's noise runs side by side and gave it
-a 30-minute time-out, without changing a figure of this table. CI on 1573aca (2026-12-23) gave
-every figure of this table again and took 27.6 min wall and 199.1 core-minutes on 8 cores, within
-the specification's 30 minutes and 200 core-minutes; doc/failures.md has the runs in between,
-one of which failed on the model bench's time-out at slow.
+Each figure names its source: the model (fitted to block runs at the corner), the schematic
+(transistors with estimated wire loads and junction areas), or the extracted layout. The drawn PFD
+and pump (pfdcp) are simulated from their extracted layout in every bench that uses them; the
+other blocks from their schematics. Transient runs are noiseless, so their phase errors are
+deterministic, never random jitter, and jitter and phase noise are estimates from .noise and
+simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V,
+125 °C, wcs passives and HBT) and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run
+signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit d1dbf3c (2026-12-23), which took
+29.3 min wall and 177.9 core-minutes on 8 cores; each bench at one corner is `signoff sim
+signoff/newtxpll.toml BENCH --corner C`. That run stopped on the lf_r_half fault's patch, which
+still named the earlier filter (mended since).
 
 ### Locked rows
 
@@ -57,16 +54,16 @@ one of which failed on the model bench's time-out at slow.
 | lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.98 | 15.17 | schematic, vco |
 | highest frequency of the highest band (GHz) | ≥ 16.1 | 17.16 | 16.49 | 17.85 | schematic, vco |
 | least overlap of adjacent bands (%) | ≥ 20 | 43.65 | 31.65 | 52.02 | schematic, vco |
-| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −86.24 | — | schematic ripple and measured Kvco, pump |
-| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −24.24 … +7.88 | −23.86 … +23.13 | −13.34 … +5.07 | schematic, pump |
-| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.379, 0.351 | — | model estimate, model |
-| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 4.257, 4.359 | 4.013, 2.488 (missed, pending) | 5.960, 6.176 (missed, pending) | model, model |
-| phase margin, /31 and /32 (°) | ≥ 55 | 60.66, 60.66 | 60.68, 58.90 | 60.60, 60.56 | model, model |
-| cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.352 | 6.324, 6.324 | model with the logic in Icarus, model |
-| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 4.10, 0.39 | 0.93, 7.50 | 0.96, 1.34 | schematic, loop |
-| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 170.48, 170.72 | 170.94, 170.84 | 170.59, 170.55 | schematic, loop |
-| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 6.53, 11.41 | 10.99, 17.73 | 10.25, 4.73 | schematic and model, loop |
-| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 49.81, 50.09 | — | — | schematic, loop |
+| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −87.83 | — | extracted pfdcp ripple and measured Kvco, pump |
+| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | samples −27.4 … −8.8 | samples −45.5 … −11.0, 3 runs failed (not measured, pending) | samples −19.9 … −3.1, 1 run failed | extracted pfdcp, pump |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.447, 0.404 | — | model estimate, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.391, 4.913 | 5.552, 3.092 | 5.565, 5.865 | model on the extracted pfdcp, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 63.85, 62.84 | 65.62, 59.12 | 61.44, 62.15 | model on the extracted pfdcp, model |
+| cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 1.86, 11.71 | 10.24, 18.27 | 5.21, 5.19 | schematic with the extracted pfdcp, loop |
+| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.73, 171.14 | 172.35, 172.30 | 170.91, 170.63 | schematic with the extracted pfdcp, loop |
+| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 14.62, 22.50 (missed, pending) | 21.10, 30.15 (missed) | 16.24, 13.88 | schematic with the extracted pfdcp, and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 50.15, 50.43 | — | — | schematic with the extracted pfdcp, loop |
 | VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model, logic |
@@ -74,11 +71,12 @@ one of which failed on the model bench's time-out at slow.
 
 Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. The loop
 bench prints a row only when the transistor runs of both ratios qualify at the corner, and all
-three corners printed. Its ten-cycle runs' net charges into the filter (the late run's, the early
-run's and their difference, fC, with the corner's own C1 and C2) were +143.7 / −92.3 / 235.96
-and +143.3 / −107.2 / 250.5 at typ (/31, /32), +136.5 / −92.7 / 229.2 and +105.6 / −122.2 /
-227.8 at slow, and +168.7 / −115.6 / 284.2 and +163.0 / −118.7 / 281.7 at fast. The settling
-runs settled 0.80 / 0.80, 0.90 / 1.10 and 0.70 / 0.70 µs after their release.
+three corners printed. Its ten-cycle runs' net charges into the filter (the late run's and the
+early run's, fC) were +97.2 / −69.3 and +110.6 / −53.4 at typ (/31, /32), +104.7 / −45.5 and
++103.2 / −44.9 at slow, and +112.2 / −73.4 and +108.1 / −77.7 at fast. The settling runs settled
+0.60 / 0.70, 0.70 / 0.80 and 0.70 / 0.60 µs after their release. The loop bench holds vctrl at
+its preset through a bench switch for the first 28 ns, while the bias block and the pump's
+replica amplifier come up.
 
 ### Model figures at each lock point (model bench)
 
@@ -86,58 +84,50 @@ runs settled 0.80 / 0.80, 0.90 / 1.10 and 0.70 / 0.70 µs after their release.
 |---|---|---|---|---|---|---|
 | landing band, vctrl (V) | 3, 0.541 | 4, 0.728 | 5, 0.527 | 6, 0.723 | 0, 0.692 | 2, 0.674 |
 | Kvco at the landing point (GHz/V) | 1.028 | 0.959 | 1.052 | 0.696 | 1.024 | 1.122 |
-| tuning port's lag (ns) | 0.948 | 1.008 | 1.174 | 1.185 | 0.862 | 0.854 |
 | pump DC current, code 2 (µA) | 120.5 | 120.5 | 107.5 | 107.5 | 134.9 | 134.9 |
-| pump gain near lock, charge per second of error (µA) | 241.5 | 273.3 | 199.2 | 189.2 | 377.9 | 368.9 |
-| static error where the gain is taken (ps) | −10.23 | −4.96 | −5.06 | +2.43 | −5.82 | −6.13 |
-| PFD reset pulse, PFD delay to the pump (ps) | 133.2, 211.8 | 133.5, 211.8 | 169.7, 291.7 | 170.2, 291.8 | 104.7, 159.2 | 104.7, 159.2 |
-| filter R (Ω), C1, C2 (pF) | 2254, 90.92, 5.521 | 2254, 90.92, 5.521 | 2515, 100.0, 6.074 | 2515, 100.0, 6.074 | 2021, 81.82, 4.969 | 2021, 81.82, 4.969 |
-| divider delay (ps) | 235.2 | 239.9 | 305.5 | 306.6 | 186.0 | 190.0 |
-| bandwidth (MHz) | 4.257 | 4.359 | 4.013 | 2.488 | 5.960 | 6.176 |
-| phase margin (°) | 60.66 | 60.66 | 60.68 | 58.90 | 60.60 | 60.56 |
-| jitter, an estimate (ps), and its largest source | — | — | 0.379, reference buffer 296 fs | 0.351, reference buffer 244 fs | — | — |
+| pump gain near lock, charge per second of error (µA) | 172.2 | 171.5 | 157.4 | 126.5 | 193.8 | 194.2 |
+| filter R (Ω), C1, C2 (pF) | 4078, 30.90, 0.718 | 4078, 30.90, 0.718 | 4563, 34.00, 0.790 | 4563, 34.00, 0.790 | 3647, 27.81, 0.646 | 3647, 27.81, 0.646 |
+| crossover, zero, pole (MHz) | 3.75, 1.26, 55.6 | 3.42, 1.26, 55.6 | 3.84, 1.03, 45.2 | 2.14, 1.03, 45.2 | 3.86, 1.57, 69.1 | 4.07, 1.57, 69.1 |
+| bandwidth (MHz) | 5.391 | 4.913 | 5.552 | 3.092 | 5.565 | 5.865 |
+| phase margin (°) | 63.85 | 62.84 | 65.62 | 59.12 | 61.44 | 62.15 |
+| jitter, an estimate (ps), and its largest source | — | — | 0.447, reference buffer 359 fs | 0.404, reference buffer 281 fs | — | — |
 
 The model bench estimates jitter at slow only, the corner where the specification sets its row.
-By source at slow (fs, /31 and /32): VCO 172 and 208, pump 143 and 130, PFD 8 and 6, filter
-resistor 62 and 51, reference buffer 296 and 244, divider and retimer 39 and 32. At the other
-corners the same estimate, by hand with `make noise-plot NOISE_CORNER=C` (and `--ratio 31`) on this
-version (2026-12-23) at the model bench's landing points, gives 0.289 and 0.282 ps at typ and
-0.241 and 0.241 ps at fast (/31, /32), the reference buffer again the largest source (212 and 214
-fs at typ, 189 and 192 fs at fast).
+By source at slow (fs, /31 and /32): VCO 131 and 174, pump 216 and 221, PFD 16 and 12, filter
+resistor 70 and 62, reference buffer 359 and 281, divider and retimer 47 and 37. The filter's
+larger R and the extracted pump's lower gain raise the pump's and the resistor's share against
+the schematic cell's 0.379 and 0.351 ps. doc/phase_noise.png was drawn on the earlier filter and
+cell and has not been redrawn.
 
 ### The drawn PFD and pump (pfdcp)
 
-The PFD and pump are one drawn cell, `pfdcp`, 194.6 × 84.0 µm (16,339 µm²), drawn by layout/pfdcp.tcl in Magic from
-the kit's device generators (`make layout`, doc/layout.png). Its extracted wiring capacitance is
-1,616 fF (`signoff run signoff/pfdcp.toml` by hand on 5b2be2a: DRC clean, 97 devices and 16 ports
-matched, the steering-via fault caught). The pump's up source interleaves its two mirror
-references in one row with dummies at both ends, the dn source likewise, and the PFD's fb side is
-the mirror image of its ref side. Every bench that uses the cell (pumpcell, pump, model, loop)
-simulates Magic's netlist with like fingers merged (`make extracted`, layout/merge_fingers.py),
-because the full netlist holds over 600 MOS fingers; the merged netlist keeps every capacitor and
-matches the schematic.
+The PFD and pump are one drawn cell, `pfdcp`, of 16,941 µm², drawn by layout/pfdcp.tcl in Magic
+from the kit's device generators (`make layout`). Its extracted wiring capacitance is 1,628 fF
+(CI on d1dbf3c, `signoff run signoff/pfdcp.toml`: DRC clean, LVS matched, the steering-via fault
+caught). The pump's up source interleaves its two mirror references in one row with dummies at
+both ends, the dn source likewise, and the PFD's fb side is the mirror image of its ref side.
+Every bench that uses the cell (pumpcell, pump, model, loop) simulates Magic's netlist with like
+fingers merged (`make extracted`, layout/merge_fingers.py), because the full netlist holds over
+600 MOS fingers; the merged netlist keeps every capacitor and matches the schematic.
 
 Each steering pair is driven as complements from its flip-flop's output (an inverter to upb and
-dnb, a transmission gate to up and dn), and the replica amplifier holds vrep at vctrl over the
-whole window. The reset nor takes each input at the top of one pull-up stack and the bottom of
-the other. On the extracted cell the bandwidth falls to 1.761–3.348 MHz with the filter and code as they
-are (pending). A filter scaled for it (scripts/loop_choice.py) met the window in the model but
-left the loop bench's held transistor runs 14 MHz off their presets (doc/failures.md).
+dnb, a transmission gate to up and dn), and the replica amplifier (folded cascode with both input
+pairs, 57.5–80.5 dB of loop gain) holds vrep within 0.65 mV of vctrl over the whole window. Its
+bias diode runs at three times ib_cp so that it settles within 20 ns of power-up at typ and 28 ns
+at slow. The reset nor takes each input at the top of one pull-up stack and the bottom of the
+other. The replica's widened bias row pushed the PFD 8 µm off the switches' centre, and the
+zero-charge lead at slow moved from −21.8 to −37.6 ps at vdd − 0.3 V (doc/failures.md).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.3 / +2.7 / −0.1 | −2.3 / −4.9 / −5.6 | +5.2 / +8.7 / +4.8 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` |
-| the same, extracted, fingers merged (ps) | +1.9 / −9.7 / −11.4 | −6.1 / −18.9 / −21.8 | +5.4 / −3.7 / −5.3 | ±10 (missed) | pumpcell, `signoff run signoff/pfdcp.toml` on 5b2be2a |
-| up / dn on-time in phase, extracted (ps) | 111.6 / 107.7 | 148.6 / 143.5 | 83.6 / 80.7 | 80–150 (plan) | the same |
-| pmos / nmos pair's gate crossing, extracted (V) | 0.397 / 0.943 | 0.381 / 0.884 | 0.387 / 0.974 | | the same |
-| timing gain near lock, extracted (schematic) | 1.22 (1.26) | 1.16 (1.32) | 1.26 (1.31) | 1.00 (plan) | the same |
-| bandwidth /31, /32, extracted (MHz) | 3.074, 2.802 | 3.158, 1.761 | 3.176, 3.348 | 3–6 (missed) | model bench, `signoff sim` by hand |
-| phase margin /31, /32, extracted (°) | 59.1, 58.1 | 60.5, 54.5 | 57.0, 57.6 | ≥ 55 | the same |
-
-The zero-charge lead holds ±10 ps on the schematic at every corner and end of the window, but on
-the extracted cell it drifts 11–16 ps across the window and misses at slow (pending). The plan's
-equal up and dn widths are not kept exactly: up is 3–5 ps longer on purpose, which balances the
-charge that the pmos and nmos pairs inject.
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.3 / +2.7 / −0.1 | −2.3 / −4.9 / −5.6 | +5.2 / +8.7 / +4.8 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` (before the bias diode was widened) |
+| the same, extracted, fingers merged (ps) | +2.3 / −10.5 / −14.7 | −9.4 / −26.9 / −37.6 | +5.6 / −4.5 / −8.0 | ±10 (missed) | pumpcell, CI on d1dbf3c |
+| up / dn on-time in phase, extracted (ps) | 111.6 / 107.5 | 148.6 / 143.2 | 83.6 / 80.6 | 80–150 (plan) | the same |
+| pmos / nmos pair's gate crossing, extracted (V) | 0.412 / 0.955 | 0.395 / 0.896 | 0.402 / 0.984 | | the same |
+| timing gain near lock, extracted | 1.23 | 1.03 | 1.26 | 1.00 (plan) | the same |
+| replica loop gain at 0.3 V / mid / vdd − 0.3 V, schematic (dB) | 65.6 / 78.0 / 76.1 | 57.5 / 73.4 / 67.1 | 68.8 / 79.7 / 80.5 | ≥ 50 | `make bench B=replica CORNER=C` on 8640ad2 |
+| vrep − vctrl at the same points, schematic (mV) | −0.46 / −0.07 / +0.09 | −0.63 / −0.05 / +0.22 | −0.33 / −0.09 / +0.05 | ≈ ±1 | the same |
+| PFD and pump power at mid-window, schematic (mW) | 1.29 | 1.17 | 1.44 | | the same |
 
 ### Block benches
 

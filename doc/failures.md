@@ -620,6 +620,17 @@ note of this section).
   Fix: a gap before the switches centres the PFD over them (8.4–8.8 fF each); the lead moved by
   less than 2 ps.
 
+- **With the replica's bias row widened, the extracted zero-charge lead at slow moved from
+  -6.1 / -18.9 / -21.8 to -9.4 / -26.9 / -37.6 ps (lo / mid / hi; typ to +2.3 / -10.5 / -14.7).**
+  Cause: the PFD stands 8 um right of the switches' centre, as before the gap that centred it
+  (the drive wiring of dn and dnb against up and upb). Not fixed (pending, pump_offset).
+- **On the extracted cell the pump bench under mismatch found no zero at slow samples 2, 10 and
+  12 (charge falling against offset: -7.7, -45.7, -64.4 uA) and a singular operating point at the
+  replica's compensation node (xcp_oz) at fast sample 12; the samples that ran give -45.5 to
+  -11.0 ps at slow.** Seen so far: the nominal slow /31 charge stays within 0.15 fC from -14.7
+  to +0.2 ps, a flat stretch beside the lead; why mismatch turns the slope negative is not yet
+  traced. Not fixed (pending, static_phase_error).
+
 ### benches moved onto pfdcp
 - **The held transient that replaced the forced up and dn states read 0 A in its up window.**
   Cause: a ref edge 0.2 ns after the hold's release came while reset was still falling. Fix: the
