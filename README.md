@@ -120,11 +120,11 @@ zero-charge lead at slow moved from −21.8 to −37.6 ps at vdd − 0.3 V (doc/
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.3 / +2.7 / −0.1 | −2.3 / −4.9 / −5.6 | +5.2 / +8.7 / +4.8 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --schematic` (before the bias diode was widened) |
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.4 / +1.9 / −3.4 | −2.3 / −5.6 / −9.3 | +5.6 / +7.7 / +1.9 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on 5d98b9b |
 | the same, extracted, fingers merged (ps) | +2.3 / −10.5 / −14.7 | −9.4 / −26.9 / −37.6 | +5.6 / −4.5 / −8.0 | ±10 (missed) | pumpcell, CI on d1dbf3c |
 | up / dn on-time in phase, extracted (ps) | 111.6 / 107.5 | 148.6 / 143.2 | 83.6 / 80.6 | 80–150 (plan) | the same |
 | pmos / nmos pair's gate crossing, extracted (V) | 0.412 / 0.955 | 0.395 / 0.896 | 0.402 / 0.984 | | the same |
-| timing gain near lock, extracted | 1.23 | 1.03 | 1.26 | 1.00 (plan) | the same |
+| timing gain near lock, extracted (schematic) | 1.23 (1.26) | 1.03 (1.69) | 1.26 (1.31) | 1.00 (plan) | the same, and the schematic runs above |
 | replica loop gain at 0.3 V / mid / vdd − 0.3 V, schematic (dB) | 65.6 / 78.0 / 76.1 | 57.5 / 73.4 / 67.1 | 68.8 / 79.7 / 80.5 | ≥ 50 | `make bench B=replica CORNER=C` on 8640ad2 |
 | vrep − vctrl at the same points, schematic (mV) | −0.46 / −0.07 / +0.09 | −0.63 / −0.05 / +0.22 | −0.33 / −0.09 / +0.05 | ≈ ±1 | the same |
 | PFD and pump power at mid-window, schematic (mW) | 1.29 | 1.17 | 1.44 | | the same |
