@@ -20,7 +20,7 @@ NCYC = 6
 CYCLES = 3                     # the last three cycles are measured
 T_MAX = 2.5e-12
 BAND = 1e-3                    # vrep has settled within 1 mV of its value before the next edge
-CODE = 4                       # 135 uA, the largest current the sequencer uses
+CODE = 4                       # 135 uA, the pump's nominal current (the default code is 2, 120 uA)
 AC = "dec 20 1 10g"
 CP_OPEN = ("xcp up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 vrep vfb vddr "
            "cp_open")

@@ -3,6 +3,7 @@ where it places a release."""
 
 import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
@@ -149,3 +150,29 @@ def test_qualify_refuses_an_unsettled_settling_run():
     ok, why = loop.qualify(31, HELD, run(80 * PS, 140 * FC), run(-80 * PS, -90 * FC),
                            dict(first_ok=True, settled=False))
     assert not ok and "had not settled" in why
+
+
+def clamp_deck(tmp_path, monkeypatch):
+    for k, v in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2",
+                 "SIGNOFF_VCC": "2.5"}.items():
+        monkeypatch.setenv(k, v)
+    return loop.Deck(str(tmp_path))
+
+
+def test_clamp_holds_vctrl_until_its_time(tmp_path, monkeypatch):
+    dk = clamp_deck(tmp_path, monkeypatch)
+    text = open(dk.pll_with("c", {}, clamp=(0.5407, 28e-9))).read()
+    body = text[:text.index(".ends pll")]
+    assert "sclamp vctrl clamp_v clamp_on 0 bench_clamp" in body
+    assert "vclamp_v clamp_v 0 0.5407" in body
+    # on (1) until 28 ns, off (0) 50 ps later: a swapped pwl would hold it after the release
+    pwl = re.search(r"vclamp_on clamp_on 0 pwl\(([^)]*)\)", body).group(1).split()
+    assert [float(x) for x in pwl] == pytest.approx([0, 1, 28e-9, 1, 28.05e-9, 0], abs=1e-15)
+    assert "sclamp" not in open(dk.pll_with("n", {})).read()
+
+
+def test_clamp_needs_the_pll_subcircuit_end(tmp_path, monkeypatch):
+    dk = clamp_deck(tmp_path, monkeypatch)
+    dk.pll_text = dk.pll_text.replace(".ends pll", ".ends")
+    with pytest.raises(loop.BenchError):
+        dk.pll_with("c", {}, clamp=(0.5, 28e-9))
