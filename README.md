@@ -45,10 +45,11 @@ simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 
 signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit d1dbf3c (2026-12-23), which took
 29.3 min wall and 177.9 core-minutes on 8 cores; each bench at one corner is `signoff sim
 signoff/newtxpll.toml BENCH --corner C`. That run stopped on the lf_r_half fault's patch, which
-still named the earlier filter. CI on 5d98b9b, with the patch mended, printed every figure of
-these tables again and was green (both configurations SIGNOFF OPEN, every fault caught), but took
-37.8 min wall and 223.6 core-minutes, over the 30 minutes and 200 core-minutes (ci_time on
-`signoff/pending`).
+still named the earlier filter. CI on efff27d, with the patch mended, printed every figure of
+these tables again and was green (both configurations SIGNOFF OPEN, every fault caught) in
+26.8 min wall and 190.3 core-minutes on 8 cores, within the specification's 30 minutes and 200
+core-minutes. CI on 5d98b9b, with another worker's runs on the machine, took 37.8 min and 223.6
+core-minutes for the same figures.
 
 ### Locked rows
 
