@@ -61,7 +61,7 @@ T_HELD_FIT = 66e-9
 # ten-cycle runs go on from it as copies of the process
 T_PROBE, PROBE_SPAN, PROBE_FTOL, TRAN_TRIES = 5e-9, 2.5e-9, 2e6, 3
 T_MID, T_FORK = 22e-9, 30e-9
-C1_TYP, C2_TYP = 30.9e-12, 0.72e-12   # circuits/lf.sp at typical, for a preset's estimate
+C1_TYP, C2_TYP = 40.2e-12, 0.65e-12   # circuits/lf.sp at typical, for a preset's estimate
 MID_REGULAR = 0.05       # the feedback period's spread allowed for the coarse move at T_MID
 SETTLED = 3              # feedback periods that must count right before a release
 LF_C1_NODE = "nz"
@@ -277,7 +277,7 @@ class Record:
 
     def counts(self, edges):
         d = self.v["v(xpll.tank_p)"] - self.v["v(xpll.tank_n)"]
-        return pllmeas.cycles_between(self.t, d, edges, 0.0, hyst=0.05)
+        return pllmeas.cycles_per_period(self.t, d, edges, 0.0, hyst=0.05)
 
     def errors(self, t_from):
         """Paired errors fb - ref from the first reference edge after t_from."""

@@ -17,11 +17,12 @@ xn2 c b vss vss sg13_lv_nmos w=1.4u l=0.18u ng=1 as=0.476p ad=0.476p ps=3.48u pd
 xp2 c b vdd vdd sg13_lv_pmos w=2.8u l=0.18u ng=1 as=0.952p ad=0.952p ps=6.48u pd=6.48u
 * inverter 3, a quarter of the driver with a weaker pmos. a stronger one bumps ref over
 * 1.32 V at fast through the driver's gate-drain capacitance.
-xn3 d c vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xp3 d c vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* driver, 60 ps edges at slow into 25 fF
-xn4 ref d vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xp4 ref d vdd vdd sg13_lv_pmos w=10.0u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn3 d c vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
+xp3 d c vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* driver: ref carries 6 fF more wire than fb, so it is 1.25x the retimer's output stage and
+* ref's edge matches fb's at the PFD (44 ps at slow, where 10/5 um gave 51 ps)
+xn4 ref d vss vss sg13_lv_nmos w=6.25u l=0.13u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
+xp4 ref d vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u
 
 * wire loads
 * ref_in, 100 um from the pad

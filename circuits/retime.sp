@@ -22,10 +22,10 @@ xm9 qb y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 xm10 qb clk n2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xm11 n2 y vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* output as strong as refbuf's, 8/4 um
-* fb's edge must match ref's, or the PFD's fb side runs slower than its ref side
-xm12 fb qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm13 fb qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* fb's edge must match ref's, or the PFD's fb side runs slower than its ref side: fb carries
+* 6 fF less wire than ref, so 7/3.5 um against refbuf's 12.5/6.25 um
+xm12 fb qb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xm13 fb qb vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * wire loads
 * inputs from cell 3 and cml2cmos, 20 um each, clk 15 um more to the clocked gates

@@ -601,29 +601,29 @@ set pfd_pitch 0.62
 # ref side columns, index 0 next to the centre; the transmission gate's own gates take the vdd
 # and vss columns
 set pfd_side_columns {
-    rst n1r xr n1r ref yr n2r xr n2r -
+    rst n1r xr n1r ref yr n2r xr n2r - - -
     yr gr -
-    gr - - upb -
+    gr - - - - upb - - -
     yr vdd cr vss
-    cr - - up -
+    cr - - - - up - - -
 }
 
 # ref side devices: name type w_finger nf d g s first_column last_column
 set pfd_side_devices {
-    {xm1r  p 1 1 n1r rst vdd  0 1}
+    {xm1r  p 2 1 n1r rst vdd  0 1}
     {xm2r  p 2 1 xr ref n1r   2 4}
-    {xm4r  p 4 4 yr xr vdd    5 9}
+    {xm4r  p 4 6 yr xr vdd    5 11}
     {xm3r  n 3 2 xr rst vss   0 3}
     {xm5r  n 4 2 yr ref n2r   4 6}
     {xm6r  n 4 2 n2r xr vss   7 9}
-    {xm7r  p 3 2 gr yr vdd    10 12}
-    {xm8r  n 3 1 gr yr vss    10 12}
-    {xm11r p 2.5 2 upb gr vdd 13 17}
-    {xm12r n 2.5 4 upb gr vss 13 17}
-    {xm9r  n 3 1 cr vdd yr    18 21}
-    {xm10r p 3 1 cr vss yr    18 21}
-    {xm13r p 3 2 up cr vdd    22 26}
-    {xm14r n 2.5 4 up cr vss  22 26}
+    {xm7r  p 3 2 gr yr vdd    12 14}
+    {xm8r  n 3 1 gr yr vss    12 14}
+    {xm11r p 2.25 2 upb gr vdd 15 23}
+    {xm12r n 3.75 8 upb gr vss 15 23}
+    {xm9r  n 3 1 cr vdd yr    24 27}
+    {xm10r p 3 1 cr vss yr    24 27}
+    {xm13r p 3 2 up cr vdd    28 36}
+    {xm14r n 3.75 8 up cr vss 28 36}
 }
 
 # fb side: the same footprint; its outputs have wider pmos and narrower nmos than the ref side's
@@ -631,7 +631,7 @@ set pfd_fb_nets {
     ref fb n1r n1f xr xf yr yf n2r n2f gr gf cr cf upb dnb up dn
 }
 set pfd_fb_sizes {
-    xm11r {4 4} xm12r {3 1} xm13r {4 4} xm14r {3.5 1}
+    xm11r {4 8} xm12r {3 1} xm13r {4 8} xm14r {3.5 1}
 }
 
 # reset nor of two pmos stacks with swapped inputs, and the hold gates; ref turns back at the
@@ -651,7 +651,7 @@ set pfd_centre_devices {
     {xm18 p 2.5 4 rp yr sn2    15 21}
     {xm17 p 2.5 4 sn2 yf vdd   21 25}
     {xm19 n 1 1 rst yr nh      0 3}
-    {xrr  rppd 1.1 rst rp 8 9}
+    {xrr  rppd 1.6 rst rp 8 9}
     {xmh1 n 4 1 nh holdb vss   10 12}
     {xmh4 n 0.5 1 holdb hold vss 12 16}
     {xm20 n 1 1 rst yf nh      22 25}

@@ -11,7 +11,8 @@ import numpy as np
 from .pump import pulse_widths
 from .wave import MeasureError, _scalar, _vector, crossings, edge_pairs_error
 
-__all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "correction_from_pair",
+__all__ = ["lock_vctrl", "errors_from_first_pair", "cycles_between", "cycles_per_period",
+           "correction_from_pair",
            "first_comparison", "release_edge", "reference_delay", "source_moves", "next_edge",
            "corrections", "settled"]
 
@@ -69,6 +70,32 @@ def cycles_between(t, v, edges, level=0.0, hyst=0.0):
         raise MeasureError("edges outside the record")
     cr = crossings(t, v, level, "rise", hyst=hyst)
     return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(e[:-1], e[1:])])
+
+
+def cycles_per_period(t, v, edges, level=0.0, hyst=0.0):
+    """cycles_between with every edge moved back by one shift, so that the edges sit half a
+    cycle from v's rising crossings on average. A feedback edge that lands on a crossing (the
+    divider's delay a whole number of VCO cycles) would otherwise count that cycle in one period
+    or the next by a few fs of jitter; a swallowed or extra cycle still moves one period's count.
+    The edges' mean phase comes from those with a crossing on either side. Raises MeasureError as
+    cycles_between does, and when fewer than two edges have crossings on both sides."""
+    e = _vector(edges, "edges", 2)
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("edges: not strictly increasing")
+    t = _vector(t, "t", 2)
+    if e[0] < t[0] or e[-1] > t[-1]:
+        raise MeasureError("edges outside the record")
+    cr = crossings(t, v, level, "rise", hyst=hyst)
+    k = np.searchsorted(cr, e, side="right")
+    inside = (k >= 1) & (k < cr.size)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two edges have a crossing before and after them")
+    k = k[inside]
+    frac = (e[inside] - cr[k - 1]) / (cr[k] - cr[k - 1])
+    phase = np.angle(np.mean(np.exp(2j * np.pi * frac))) / (2 * np.pi)
+    period = float(np.median(np.diff(cr)))
+    moved = e - ((phase - 0.5) % 1.0) * period
+    return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(moved[:-1], moved[1:])])
 
 
 def correction_from_pair(err_lag, q_lag, err_lead, q_lead):

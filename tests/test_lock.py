@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from pllmeas import (MeasureError, correction_from_pair, cycles_between, errors_from_first_pair,
+from pllmeas import (MeasureError, correction_from_pair, cycles_between, cycles_per_period,
+                     errors_from_first_pair,
                      corrections, first_comparison, lock_vctrl, next_edge, reference_delay,
                      release_edge, settled, source_moves)
 
@@ -84,6 +85,53 @@ def test_cycles_between_counts_31_and_32():
     f31 = 15.5e9
     d31 = np.sin(2 * np.pi * f31 * t + 0.3)
     assert list(cycles_between(t, d31, edges)) == [31, 31]
+
+
+def edges_on_crossings(f, n, periods, jitter):
+    """Feedback edges every n cycles of f, each within `jitter` of a rising zero crossing of
+    sin(2 pi f t), alternately before and after it."""
+    base = (1.0 + np.arange(periods + 1) * n) / f
+    return base + jitter * (-1.0) ** np.arange(periods + 1)
+
+
+def test_cycles_per_period_ignores_edges_on_crossings():
+    f = 16e9
+    t = np.arange(0, 20 * NS, 1.0 / f / 50)
+    d = np.sin(2 * np.pi * f * t)
+    edges = edges_on_crossings(f, 32, 8, 0.5e-12)
+    assert set(cycles_between(t, d, edges).tolist()) == {31, 33}
+    assert list(cycles_per_period(t, d, edges)) == [32] * 8
+    f31 = 15.5e9
+    d31 = np.sin(2 * np.pi * f31 * t)
+    assert list(cycles_per_period(t, d31, edges_on_crossings(f31, 31, 8, 0.5e-12))) == [31] * 8
+
+
+def test_cycles_per_period_catches_a_swallowed_cycle():
+    f = 16e9
+    t = np.arange(0, 20 * NS, 1.0 / f / 50)
+    d = np.sin(2 * np.pi * f * t)
+    for offset in (0.0, 0.3 / f):
+        edges = edges_on_crossings(f, 32, 8, 0.5e-12) + offset
+        edges[4:] += 1.0 / f                  # one period of 33 cycles
+        assert list(cycles_per_period(t, d, edges)) == [32, 32, 32, 33, 32, 32, 32, 32]
+        edges[6:] -= 2.0 / f                  # and a later one of 30
+        assert list(cycles_per_period(t, d, edges)) == [32, 32, 32, 33, 32, 30, 32, 32]
+
+
+def test_cycles_per_period_bad_input():
+    f = 16e9
+    t = np.arange(0, 10 * NS, 1.0 / f / 50)
+    d = np.sin(2 * np.pi * f * t)
+    with pytest.raises(MeasureError):
+        cycles_per_period(t, d, [1 * NS])                      # one edge
+    with pytest.raises(MeasureError):
+        cycles_per_period(t, d, [2 * NS, 1 * NS])              # out of order
+    with pytest.raises(MeasureError):
+        cycles_per_period(t, d, [1 * NS, 11 * NS])             # beyond the record
+    with pytest.raises(MeasureError):
+        cycles_per_period(t, d, [t[-1] - 2e-13, t[-1] - 1e-13])   # no crossing after the edges
+    with pytest.raises(MeasureError):
+        cycles_per_period(t, np.zeros_like(t), [1 * NS, 2 * NS])   # no crossing at all
 
 
 def test_cycles_between_bad_input():

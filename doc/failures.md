@@ -631,6 +631,31 @@ note of this section).
   to +0.2 ps, a flat stretch beside the lead; why mismatch turns the slope negative is not yet
   traced. Not fixed (pending, static_phase_error).
 
+- **The extracted zero-charge lead at slow stayed at -9.4 / -26.9 / -37.6 ps while the
+  schematic held within 10 ps.** Fix, found by trials on the extracted cell (pumpcell by hand):
+  the precharge pmos (xm1r, xm1f) at 2 um, which also gave the first comparison after hold's
+  release its right sign at slow, then the switches' turn-on edges driven hard: dn and dnb
+  pull-ups 32 um, up and upb pull-downs 30 um, xm11r 4.5 um, and the reset rppd 1.6 um long to
+  keep the reset delay in its window. Extracted +3.4 / -0.2 / -1.9 (typ), +1.0 / -4.7 / -7.2
+  (slow) and +5.9 / +4.3 / +1.4 ps (fast); the cell grew to 17,774 um2.
+- **With that drive, the loop bench at slow printed no row.** Two causes, each traced in the
+  run's log and in scratch decks of the PFD and pump alone:
+  - The settling run's first comparison (-172.5 ps) read -184.7 ps on the flip-flops' outputs
+    (10 ps allowed). The flip-flop that fires second left reset 7.1 ps before the other, because
+    the heavier switch drive hangs on yr and yf, and ref's 20-80% edge (51 ps from refbuf) against
+    fb's 44 ps made the ref flip-flop fall 4.6 ps later. Ideal edges gave the reset asymmetry as
+    -9.9 / +7.4 ps at -172 / +91 ps (schematic, slow). A 32 um output pmos halved it, but then
+    the pumpcell bench's lag run at slow lost its first feedback edge, 0.45 ns after hold's
+    release, because the 2 um precharge stack could not lift 40 um of gate on xr in time. Fix:
+    the output pmos at 24 um (-5.9 / +4.2 ps), refbuf's driver at 12.5 / 6.25 um with its third
+    inverter scaled alike, and the retimer's output at 7 / 3.5 um. The edges are now 47 and
+    45 ps at slow, and the first comparisons read within 7.1 ps of their errors.
+  - The /32 lag run counted 32 32 33 32 32 32 32 32 31 VCO cycles a feedback period, with no jump
+    in its phase error. fb's edge came 2.5 ps from a tank crossing (the divider's 310 ps is 4.96
+    VCO cycles), so a few fs of jitter moved that cycle between periods. Fix: the count's windows
+    are moved half a cycle off the crossings (pllmeas.cycles_per_period), and a swallowed cycle
+    still shows.
+
 ### benches moved onto pfdcp
 - **The held transient that replaced the forced up and dn states read 0 A in its up window.**
   Cause: a ref edge 0.2 ns after the hold's release came while reset was still falling. Fix: the
