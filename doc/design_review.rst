@@ -501,27 +501,25 @@ corner. The benches and their figures are described in doc/benches.md.
      - pump_offset at the window's ends: −53 / +6 ps (typ, schematic), +98 ps (slow, extracted)
      - high
      - Each steering pair is driven as complements, upb and dnb through an inverter and up and
-       dn through a transmission gate from the flip-flop's output, with ratioed final inverters
-       so the pmos pair crosses low (0.38–0.40 V) and the nmos pair high (0.88–0.97 V); the
+       dn through a transmission gate from the flip-flop's output. The final inverters turn
+       their switches on hard (up and upb pull-downs 30 µm, dn and dnb pull-ups 32 µm), so the
+       pmos pair crosses at 0.16–0.18 V and the nmos pair at 1.07–1.16 V (extracted). The
        replica is a folded-cascode amplifier with complementary inputs and a Miller-compensated
-       output. Schematic: within ±10 ps at every corner and end. Extracted: the lead drifts
-       11–16 ps across the window (worst −21.8 ps at slow, vdd − 0.3 V), so the finding stays
-       open. The replica bench prints the amplifier's loop gain (57.5–80.5 dB) and vrep − vctrl
-       (within 0.65 mV) at the window's ends and mid-window
-     - pumpcell (pfdcp.toml, extracted and schematic), which also prints the pairs' on-times,
-       crossing levels and the timing gain near lock; the replica bench by hand (`make bench
-       B=replica`, every corner); signoff/pending (pump_offset)
+       output (57.5–80.5 dB of loop gain, vrep within 0.65 mV of vctrl). Extracted, the lead
+       is +2.9 / −0.2 / −1.1 ps (typ, lo / mid / hi), +0.4 / −5.0 / −8.2 (slow) and +5.5 /
+       +4.2 / +1.8 (fast); on the schematic it reaches +10.2 ps at fast mid-window
+     - pumpcell (pfdcp.toml, extracted at every corner; schematic by hand), which also prints
+       the pairs' on-times, crossing levels and the timing gain near lock; the replica bench
+       by hand (`make bench B=replica`, every corner)
    * - C13
      - Extracted, the pump's gain near lock falls by a third and the bandwidth to 2.14–2.83 MHz
      - high
      - The reset nor's two pull-up stacks take each input at the top of one and the bottom of
-       the other, so the later edge sees the same stack whichever side it is (the reset delay
-       over ±50 ps of spacing now moves 8–13 ps, longest in phase; the timing gain near lock is
-       1.16–1.26 extracted, 1.26–1.32 on the schematic, against 1.65). The loop's benches
-       simulate the extracted cell, and the filter is scaled for its gain (R 4.11 kΩ, C1
-       30.9 pF, C2 0.70 pF): 3.092–5.865 MHz and 59.1–65.6° over the corners and ratios at
-       code 2 (model bench). The reset delay's remaining dependence on the spacing stays in the
-       model through its measured charge curve
+       the other, so the later edge sees the same stack whichever side it is. The timing gain
+       near lock is 1.25–1.42 extracted (1.41–1.60 on the schematic). The loop's benches
+       simulate the extracted cell, and the filter was chosen from the model on it (R 3.10 kΩ,
+       C1 40.2 pF, C2 0.63 pF, code 2). The reset delay's remaining dependence on the spacing
+       stays in the model through its measured charge curve
      - Model bench (signoff, every corner, extracted pfdcp); pumpcell gain_near_lock
    * - C14
      - Fast: 1.499 V across the retimer's stage-2 data nmos (xm7)

@@ -70,10 +70,13 @@ FATAL_LINE = re.compile(
     r"|^.*\b(timestep too small|simulation interrupted|aborted|singular matrix)\b.*$",
     re.I | re.M)
 
-# a singular matrix met inside a gmin or source stepping that then completes is recovered
+# a singular matrix met inside a gmin or source stepping that then completes is recovered, and so
+# is one met by the first Newton attempt of an operating point when the stepping that follows it
+# completes
 RECOVERED = re.compile(
-    r"^\s*warning: singular matrix:[^\n]*\n(?:\s*\n)*\s*note: (?:dynamic gmin|true gmin|source) "
-    r"stepping completed", re.I | re.M)
+    r"^\s*warning: singular matrix:[^\n]*\n(?:\s*\n)*"
+    r"(?:\s*note: starting (?:dynamic gmin|true gmin|source) stepping\s*\n(?:\s*\n)*)?"
+    r"\s*note: (?:dynamic gmin|true gmin|source) stepping completed", re.I | re.M)
 
 
 def fatal_line(text):

@@ -183,6 +183,16 @@ def test_fatal_line_recovered_singular_matrix():
     assert fatal_line("doAnalyses: TRAN:  Timestep too small\n").startswith("doAnalyses")
 
 
+def test_fatal_line_singular_matrix_before_a_completed_stepping():
+    # as pfdcp's replica printed it at the operating point of one typ mismatch sample
+    text = "Warning: singular matrix:  check node xpc.xcp_oz\n\nNote: Starting dynamic gmin stepping\n"
+    assert fatal_line(text + "Note: Dynamic gmin stepping completed\n") is None
+    assert "singular matrix" in fatal_line(text)
+    assert "singular matrix" in fatal_line(text + "Warning: Dynamic gmin stepping failed\n")
+    assert "singular matrix" in fatal_line(text + "Note: Starting source stepping\n"
+                                           "Note: Dynamic gmin stepping completed\n")
+
+
 def test_fatal_line_singular_matrix_inside_true_gmin_stepping():
     # as the loaded VCO's runs print it at slow
     text = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
