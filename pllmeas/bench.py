@@ -72,8 +72,8 @@ FATAL_LINE = re.compile(
 
 # a singular matrix met inside a gmin or source stepping that then completes is recovered
 RECOVERED = re.compile(
-    r"^\s*warning: singular matrix:[^\n]*\n(?:\s*\n)*\s*note: (?:dynamic gmin|source) stepping "
-    r"completed", re.I | re.M)
+    r"^\s*warning: singular matrix:[^\n]*\n(?:\s*\n)*\s*note: (?:dynamic gmin|true gmin|source) "
+    r"stepping completed", re.I | re.M)
 
 
 def fatal_line(text):

@@ -181,6 +181,14 @@ def test_fatal_line_recovered_singular_matrix():
     assert "singular matrix" in fatal_line(recovered + "\n" + bare)
     assert "singular matrix" in fatal_line(bare + recovered)
     assert fatal_line("doAnalyses: TRAN:  Timestep too small\n").startswith("doAnalyses")
+
+
+def test_fatal_line_singular_matrix_inside_true_gmin_stepping():
+    # as the loaded VCO's runs print it at slow
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Warning: singular matrix:  check node n.xv.xrb2.nr1#i2\n\n")
+    assert fatal_line(text + "Note: True gmin stepping completed\n") is None
+    assert "singular matrix" in fatal_line(text + "Warning: True gmin stepping failed\n")
     assert fatal_line("Error: measure  tdel  : out of interval\n") is None
     assert fatal_line("Error: unknown subckt: x1 a b c\n").startswith("Error")
 
