@@ -6,6 +6,8 @@
 #   make lock-whole   the whole loop on transistors to 0.3 us at typical, doc/lock_whole.png
 #                     (about 20 minutes)
 #   make logic        the control logic's bench (cocotb in Icarus around the model), about 20 s
+#   make logic-params RUN=build/m-typ/spec/model/typ
+#                     the logic bench's loop parameters from a model bench run folder
 #   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (NOISE_CORNER=typ
 #                     or fast for another corner, under build/noise/)
 #   make bench B=vco|divider|bias|pumpcheck|replica|outbuf|refbuf|loop CORNER=typ|slow|fast
@@ -15,7 +17,7 @@ PY := .venv/bin/python
 CORNER ?= typ
 APT := ngspice libngspice0 iverilog yosys magic python3 python3-venv
 
-.PHONY: setup lock lock-whole logic noise-plot test pytest signoff bench layout extracted layout-png clean
+.PHONY: setup lock lock-whole logic logic-params noise-plot test pytest signoff bench layout extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
 	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep 'libngspice\.so\.0 ' >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
@@ -89,6 +91,12 @@ lock-whole: setup
 logic: setup
 	signoff sim signoff/newtxpll.toml logic --out build/logic/run
 
+# the logic bench's loop parameters from a model bench run folder, e.g.
+# make logic-params RUN=build/m-typ/spec/model/typ
+logic-params: setup
+	@test -n "$(RUN)" || { echo "make logic-params RUN=<model bench run folder>"; exit 2; }
+	$(PY) scripts/logic_params.py $(RUN)
+
 # the jitter row is the slow corner's; NOISE_CORNER=typ or fast gives the same figures there
 NOISE_CORNER ?= slow
 NOISE_PNG = $(if $(filter slow,$(NOISE_CORNER)),doc/phase_noise.png,build/noise/$(NOISE_CORNER)/phase_noise.png)
@@ -109,7 +117,7 @@ bench: setup
 PARTS_pfdcp := pfd cp
 files = $(strip $(foreach c,$(1),$(PARTS_$(c)) $(c)))
 
-CELLS_vco := vco coil
+CELLS_vco := bias vco coil div23_cml outbuf
 CELLS_vconoise := vco coil
 CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime
 CELLS_bias := bias pfdcp lf

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.logic import runner  # noqa: E402
+from benches.logic import parameters, runner  # noqa: E402
 from benches.logic.measure import read_records, read_results, summary  # noqa: E402
 
 MODEL_CASES = ["reset", "cold_start_31", "cold_start_32", "cal_fail", "temperature_ramp",
@@ -31,6 +31,11 @@ def main():
     if not os.environ.get("SIGNOFF_DIR"):
         sys.exit("logic: SIGNOFF_DIR is not set (run it through signoff sim)")
     out = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    try:
+        parameters.read()
+    except (OSError, ValueError) as exc:
+        sys.exit(f"logic: loop parameters: {exc}")
+    print(f"# loop parameters: {parameters.origin()}")
     out.mkdir(parents=True, exist_ok=True)
     record = out / "cases.jsonl"
     record.unlink(missing_ok=True)

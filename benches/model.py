@@ -47,6 +47,14 @@ AC_F = (1e4, 1e9)
 TAP_PROBE = 10e-6
 DIV_FROM = 12e-9
 DIV_PERIODS = 2
+# the fb div4 runs on the divider run's fb from 4 ns before DIV_FROM. The source that replays
+# fb keeps a 1 ps sample only where fb bends (every PWL corner is a time step), and one every
+# 50 ps between; its steps are at most 10 ps apart
+DIV4_LEAD = 4e-9
+DIV4_SAMPLE = 1e-12
+DIV4_BEND = 20e-6
+DIV4_EVERY = 50
+DIV4_STEP = 10e-12
 HBT_LOADS = [("ib_vco", 500, 2), ("ib_ob", 1000, 1), ("ib_cml1", 1000, 1), ("ib_cml2", 1000, 1),
              ("ib_c2c", 2000, 1), ("ib_m2c", 2000, 1)]
 # the VCO with its loads: the tank is settled 0.8 ns after its kick, its frequency is read over
@@ -183,11 +191,38 @@ wrdata {path} v(tank_p,tank_n) v(xdiv.o1p,xdiv.o1n) v(xdiv.o2p,xdiv.o2n) v(clk4)
 """
 
 
-def vco_lines(so, title, band=0):
+def div4_deck(so, fb_path, path):
+    """The fb div4 clocked by the fb of a divider run (fb_path), replayed from DIV4_LEAD before
+    DIV_FROM by a source. The divider run's own fb load stands in for the div4's input."""
+    t, d = read_wrdata(fb_path, ["v(fb)"])
+    t0 = DIV_FROM - DIV4_LEAD
+    if t[0] > t0 or t[-1] < DIV_FROM + TREF:
+        raise BenchError(f"{fb_path}: fb is not recorded from {t0:.3g} s to "
+                         f"{DIV_FROM + TREF:.3g} s")
+    times = np.arange(t0, t[-1], DIV4_SAMPLE)
+    fb = np.interp(times, t, d["v(fb)"])
+    bend = np.abs(np.convolve(fb, [1, -2, 1], mode="same")) > DIV4_BEND
+    keep = bend | (np.arange(times.size) % DIV4_EVERY == 0)
+    keep[[0, -1]] = True
+    points = [f"{x - t0:.5e} {v:.5f}" for x, v in zip(times[keep], fb[keep])]
+    lines = ["* model bench: fb div4", f".include {so.header}", f".include {so.netlist}",
+             "vdd vdd 0 {vdd}", "vfb fb 0 pwl(" + points[0]]
+    lines += ["+ " + " ".join(points[k:k + 6]) for k in range(1, len(points), 6)]
+    lines += ["+ )", "xd4 fb q_i q_q vdd 0 div4", ".options method=trap", ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              f"tran {DIV4_STEP:.3g} {times[-1] - t0:.5e}",
+              f"wrdata {path} v(fb) v(q_i) v(q_q)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vco_lines(so, title, band=0, supply=("vdd", "vcc")):
     """The VCO in its place: the bias block feeds it, divider cell 1 (dividing by 2, with a
     stand-in for cell 2's input followers) and the output buffer (into the serializer's input)
-    load its tank. The rest of the divider chain sits behind cell 1 and does not load the tank."""
-    return [f"* model bench: {title}", f".include {so.header}", f".include {so.netlist}",
+    load its tank. The rest of the divider chain sits behind cell 1 and does not load the tank.
+    supply: the nets of the VCO's vdd and vcc (the coil's centre tap too), whose sources the
+    caller adds when they are not vdd and vcc."""
+    vdd_vco, vcc_vco = supply
+    return [f"* {title}", f".include {so.header}", f".include {so.netlist}",
             f".include {ROOT}/benches/serdes_load.sp", f".include {ROOT}/benches/pump_loads.inc",
             "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}",
             "vccl vccl 0 {vcc}  $ the serializer's own supply",
@@ -198,8 +233,8 @@ def vco_lines(so, title, band=0):
             "xl_ib_c2c ib_c2c 0 npn_load re=2000 nx=1",
             "xl_ib_m2c ib_m2c 0 npn_load re=2000 nx=1",
             *[f"vb{bit} band{bit} 0 {so.vdd if (band >> bit) & 1 else 0}" for bit in range(3)],
-            "xv vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 vco",
-            "xl tank_p tank_n vcc 0 coil",
+            f"xv vctrl band0 band1 band2 ib_vco tank_p tank_n {vdd_vco} {vcc_vco} 0 vco",
+            f"xl tank_p tank_n {vcc_vco} 0 coil",
             "* cell 1 with its modulus and program inputs high, as in /32",
             "xc1 tank_p tank_n vcc vcc vcc vcc o1p o1n m1p m1n ib_cml1 vcc 0 div23_cml",
             "* cell 2's input followers, 0.5 mA each, and their 10 fF",
@@ -216,7 +251,7 @@ def vco_lines(so, title, band=0):
 def vco_op_deck(so):
     """The loaded VCO's operating point, whose node voltages outside the VCO seed the table's
     runs: cell 1's latches and the bias block take a few thousand iterations from nothing."""
-    lines = vco_lines(so, "VCO operating point")
+    lines = vco_lines(so, "model bench: VCO operating point")
     lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control", "op",
               "print all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -245,7 +280,7 @@ def vco_nodeset(log):
 
 def vco_table_deck(so, runs, nodeset, tag):
     """One deck that runs the loaded VCO at each (band, index, vctrl) of runs."""
-    lines = vco_lines(so, f"tuning {tag}") + nodeset
+    lines = vco_lines(so, f"model bench: tuning {tag}") + nodeset
     lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     for band, k, v in runs:
@@ -265,7 +300,7 @@ def port_deck(so, band, vctrl, nodeset, path):
     """The loaded VCO at a landing point, its vctrl stepped from PORT_STEP / 2 below to
     PORT_STEP / 2 above it through PORT_RS."""
     v0, v1 = vctrl - PORT_STEP / 2, vctrl + PORT_STEP / 2
-    lines = vco_lines(so, f"tuning port, band {band}", band) + nodeset
+    lines = vco_lines(so, f"model bench: tuning port, band {band}", band) + nodeset
     lines += [f"vtune tune 0 pwl(0 {v0:.6f} {PORT_AT:.4g} {v0:.6f} {PORT_AT + 20e-12:.4g} "
               f"{v1:.6f})", f"rtune tune vctrl {PORT_RS:g}", ".control", "set wr_singlescale",
               "set wr_vecnames",
@@ -333,6 +368,26 @@ def measure_divider(path, vdd):
     return delay
 
 
+def measure_div4(path, vdd):
+    t, d = read_wrdata(path, ["v(fb)", "v(q_i)", "v(q_q)"])
+    return fit.div4_delays(t, d["v(fb)"], d["v(q_i)"], d["v(q_q)"], vdd, DIV4_LEAD)
+
+
+def div4_delay(paths, vdd):
+    """The fb div4's mean delay from fb over its runs on both ratios' fb, and a note when one
+    ratio's run gave none; with neither, the bench fails."""
+    delays, why = [], {}
+    for n, path in paths.items():
+        try:
+            delays.extend(measure_div4(path, vdd))
+        except MeasureError as exc:
+            why[n] = str(exc)
+    if not delays:
+        raise BenchError("div4 delay: " + "; ".join(f"/{n}: {w}" for n, w in why.items()))
+    notes = [f"div4's delay from the /{n} run is left out: {w}" for n, w in why.items()]
+    return float(np.mean(delays)), notes
+
+
 def divider_delays(paths, vdd):
     """Each ratio's divider delay, and a note for a ratio whose chain gave no delay at this
     corner, which then takes the other ratio's. Where the chain does not divide (slow, L4) a
@@ -392,6 +447,19 @@ def vco_table(freq, grid):
     return table
 
 
+def netlist_source(path):
+    """"schematic", or "schematic with the extracted CELL, ..." for the cells that signoff's
+    netlist gives from their layout (its comment line "* CELL, extracted by ...")."""
+    extracted = []
+    with open(path) as fh:
+        for line in fh:
+            words = line.split()
+            if len(words) >= 4 and words[0] == "*" and words[1].endswith(",") \
+                    and words[2] == "extracted" and words[3] == "by":
+                extracted.append(words[1][:-1])
+    return "schematic" + (" with the extracted " + ", ".join(extracted) if extracted else "")
+
+
 # external figures
 
 def cold_start(params, ratio, workdir):
@@ -403,11 +471,12 @@ def cold_start(params, ratio, workdir):
     return entry(params, ratio, workdir)
 
 
-def fit_corner(so, codes=None, on_landing=None):
+def fit_corner(so, codes=None, on_landing=None, div4=False):
     """Measures the blocks at the corner and fits the model: a Fitted with params per ratio
     (also written to params_<N>.json in the run folder). codes: pump code a ratio, else the
     model's defaults. on_landing(land, tuning), when given, is called as soon as each ratio's
-    landing (band, vctrl) is known, with a LoopParams whose tuning table is final."""
+    landing (band, vctrl) is known, with a LoopParams whose tuning table is final. div4: the fb
+    div4's delay is measured too, for the cold start."""
     v_lo, v_hi = 0.3, so.vdd - 0.3
     grid = np.linspace(v_lo, v_hi, NV)
 
@@ -477,6 +546,12 @@ def fit_corner(so, codes=None, on_landing=None):
         decks.append((f"model_port{n}", port_deck(so, *land[n], nodeset, port_paths[n]),
                       [f"model_port{n}.txt"]))
     run_decks(so.dir, decks, at_once=AT_ONCE)
+    t_div4, div4_notes = None, []
+    if div4:
+        div4_paths = {n: os.path.join(so.dir, f"model_div4_{n}.txt") for n in RATIOS}
+        run_decks(so.dir, [(f"model_div4_{n}", div4_deck(so, div_paths[n], div4_paths[n]),
+                            [f"model_div4_{n}.txt"]) for n in RATIOS], at_once=AT_ONCE)
+        t_div4, div4_notes = div4_delay(div4_paths, so.vdd)
     pump = {n: measure_curve(pfd_paths[n], so.vdd) for n in RATIOS}
     port = {n: measure_port(port_paths[n]) for n in RATIOS}
     t_div, div_notes = divider_delays(div_paths, so.vdd)
@@ -488,16 +563,17 @@ def fit_corner(so, codes=None, on_landing=None):
         e, q, reset, t_pfd = pump[n]
         tau, _, c_port, _ = port[n]
         params[n] = LoopParams(
-            corner=so.corner, source=f"schematic, model bench at {so.corner}", fref=FREF,
+            corner=so.corner, source=f"{netlist_source(so.netlist)}, model bench at {so.corner}",
+            fref=FREF,
             vdd=so.vdd, tune_v=[float(x) for x in grid], tune_f=table.tolist(), v_tap=v_tap,
             r_tap=r_tap, icp=[float(x) for x in icp_dc], r=r, c1=c1, c2=c2, t_reset=reset,
             t_div=t_div[n], charge_e=e, charge_q=q, charge_code=use[n], cp_default=use,
-            tau_tune=tau, c_tune=c_port, t_pfd=t_pfd)
+            tau_tune=tau, c_tune=c_port, t_pfd=t_pfd, t_div4=t_div4)
         params[n].to_json(os.path.join(so.dir, f"params_{n}.json"))
     return Fitted(params=params, land=land, table=table, f_tap=f_tap, icp_up=icp_up,
                   icp_dn=icp_dn, v_tap=v_tap, r_tap=r_tap, r=r, c1=c1, c2=c2,
-                  lf_misfit=lf_misfit, t_div=t_div, div_notes=div_notes, pump=pump, port=port,
-                  measured=measured)
+                  lf_misfit=lf_misfit, t_div=t_div, div_notes=div_notes, t_div4=t_div4,
+                  div4_notes=div4_notes, pump=pump, port=port, measured=measured)
 
 
 @dataclass
@@ -516,6 +592,8 @@ class Fitted:
     lf_misfit: float
     t_div: dict
     div_notes: dict
+    t_div4: float
+    div4_notes: list
     pump: dict
     port: dict
     measured: dict
@@ -524,14 +602,15 @@ class Fitted:
 def main():
     so = signoff_env()
     t_start = time.process_time()
-    fitted = fit_corner(so)
+    fitted = fit_corner(so, div4=True)
     params, land, table, f_tap = fitted.params, fitted.land, fitted.table, fitted.f_tap
     icp_up, icp_dn = fitted.icp_up, fitted.icp_dn
     r, c1, c2, lf_misfit = fitted.r, fitted.c1, fitted.c2, fitted.lf_misfit
     v_tap, r_tap, t_div = fitted.v_tap, fitted.r_tap, fitted.t_div
     icp_dc = 0.5 * (icp_up + icp_dn)
 
-    print(f"# {so.corner}: schematic block figures, model of the sampled loop")
+    print(f"# {so.corner}: block figures from the {netlist_source(so.netlist)}, model of the "
+          "sampled loop")
     print(f"r_ohm = {r:.1f}")
     print(f"c1_pf = {c1 * 1e12:.3f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
@@ -542,6 +621,11 @@ def main():
         if n in fitted.div_notes:
             print(f"# {fitted.div_notes[n]}")
         print(f"t_div_{n}_ps = {t_div[n] * 1e12:.1f}")
+    for note in fitted.div4_notes:
+        print(f"# {note}")
+    print("# the fb div4's delay from fb to its output, on each ratio's fb; the cold start gives "
+          "it both div4s")
+    print(f"t_div4_ps = {fitted.t_div4 * 1e12:.1f}")
     print("# tuning (GHz) of the VCO with cell 1, the output buffer and the bias block; points "
           "in brackets are the spline's between measured ones")
     for b in range(8):

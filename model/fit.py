@@ -95,6 +95,29 @@ def divider_delays(t, tank, o1, o2, clk4, fb, vdd, t_from):
     return np.array([traced_delay(x, stages) for x in fb_edges])
 
 
+def div4_delays(t, clk, q_i, q_q, vdd, t_from):
+    """div4's delay from each rising clock edge to the output edge it causes, over the output
+    edges (q_i or q_q, rising or falling) after t_from. An output edge more than half a clock
+    period after the last rising clock edge is not that edge's, and fails."""
+    level, hyst = vdd / 2, 0.1 * vdd
+    rise = crossings(t, clk, level, "rise", hyst=hyst, allow_none=True)
+    out = np.sort(np.concatenate([crossings(t, q, level, edge, hyst=hyst, allow_none=True)
+                                  for q in (q_i, q_q) for edge in ("rise", "fall")]))
+    out = out[out > t_from]
+    if out.size < 2 or rise.size < 2:
+        raise MeasureError(f"div4 delay: {out.size} output edges after {t_from:.3g} s and "
+                           f"{rise.size} clock edges")
+    half = 0.5 * float(np.median(np.diff(rise)))
+    delays = []
+    for x in out:
+        before = rise[rise < x]
+        if before.size == 0 or x - before[-1] > half:
+            raise MeasureError(f"div4 delay: the output edge at {x:.4g} s has no rising clock "
+                               "edge within half a period before it")
+        delays.append(x - before[-1])
+    return np.array(delays)
+
+
 SETTLE_RATIO_MAX = 0.8
 
 

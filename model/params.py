@@ -43,6 +43,7 @@ class LoopParams:
     tau_tune: float = 0.0
     c_tune: float = 0.0
     t_pfd: float = 0.0
+    t_div4: float = None
 
     def __post_init__(self):
         self.cp_default = {int(k): int(v) for k, v in self.cp_default.items()}
@@ -72,6 +73,10 @@ class LoopParams:
             x = getattr(self, name)
             if not isinstance(x, (int, float)) or not math.isfinite(x) or x < 0:
                 raise ValueError(f"{name} must be a number >= 0, not {x!r}")
+        if self.t_div4 is not None and (not isinstance(self.t_div4, (int, float))
+                                        or not 0 < self.t_div4 < self.tref):
+            raise ValueError(f"t_div4 must be a delay inside a reference period, not "
+                             f"{self.t_div4!r}")
         if self.t_div + self.t_pfd >= self.tref:
             raise ValueError("t_div and t_pfd together must stay within a reference period")
         if self.c_tune > 0 and self.tau_tune == 0:
@@ -206,7 +211,7 @@ class LoopParams:
         """Typical schematic figures: tuning from the vco bench (build/tuning/spec/vco/typ); the
         filter, the pump's DC currents, its charge curve at code 4 and the /32 lock point, the
         reset pulse, the divider delay, the PFD's delay and the tuning port at the /31 lock point
-        from the model bench at typ."""
+        from the model bench at typ; div4's clock to output delay from the refbuf bench at typ."""
         icp4 = 136.25e-6
         return cls(
             corner="typ",
@@ -229,6 +234,7 @@ class LoopParams:
             tau_tune=0.948e-9,
             c_tune=0.388e-12,
             t_pfd=211.8e-12,
+            t_div4=264e-12,
         )
 
 

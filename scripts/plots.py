@@ -31,7 +31,7 @@ def tuning(out, rundirs):
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")
     axes[0][-1].legend(title="band", fontsize=6, title_fontsize=7, ncol=2)
-    fig.suptitle("VCO tuning, schematic (vco bench)", fontsize=9)
+    fig.suptitle("VCO tuning with the bias block and its loads, schematic (vco bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

@@ -78,3 +78,72 @@ def test_a_ratio_without_a_divider_delay_takes_the_others(monkeypatch):
     monkeypatch.setattr(bench, "measure_divider", lambda path, vdd: fake("31", vdd))
     with pytest.raises(bench.BenchError):
         bench.divider_delays({31: "a", 32: "b"}, 1.2)
+
+
+def test_div4_delay_is_the_mean_of_both_runs_and_says_what_it_left_out(monkeypatch):
+    runs = {"model_div31.txt": [250e-12, 254e-12], "model_div32.txt": [262e-12, 266e-12]}
+    monkeypatch.setattr(bench, "measure_div4", lambda path, vdd: runs[path])
+    delay, notes = bench.div4_delay({31: "model_div31.txt", 32: "model_div32.txt"}, 1.2)
+    assert delay == pytest.approx(258e-12, abs=0.01e-12)
+    assert notes == []
+
+    def fake(path, vdd):
+        if "31" in path:
+            raise bench.MeasureError("div4 delay: 0 output edges after 1.2e-08 s")
+        return runs[path]
+
+    monkeypatch.setattr(bench, "measure_div4", fake)
+    delay, notes = bench.div4_delay({31: "model_div31.txt", 32: "model_div32.txt"}, 1.2)
+    assert delay == pytest.approx(264e-12, abs=0.01e-12)
+    assert len(notes) == 1 and "/31" in notes[0]
+    monkeypatch.setattr(bench, "measure_div4", lambda path, vdd: fake("31", vdd))
+    with pytest.raises(bench.BenchError, match="div4 delay"):
+        bench.div4_delay({31: "a", 32: "b"}, 1.2)
+
+
+def test_netlist_source_names_the_extracted_cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench model\n* pfdcp, extracted by the project\n* pfdcp\n"
+                    ".subckt pfdcp a b\n.ends pfdcp\n* vco\n.subckt vco a b\n.ends vco\n")
+    assert bench.netlist_source(path) == "schematic with the extracted pfdcp"
+    path.write_text("* The cells of bench model\n* vco\n.subckt vco a b\n.ends vco\n")
+    assert bench.netlist_source(path) == "schematic"
+
+
+def fb_wave(t, edge):
+    return 0.6 * (1 + np.tanh((t - edge) / 15e-12)) - 0.02 * np.exp(-(t - edge) / 1e-9) * (t > edge)
+
+
+def fb_record(path, t_stop=17e-9, edge=12.5e-9):
+    t = np.arange(0.0, t_stop, 1e-12)
+    fb = fb_wave(t, edge)
+    with open(path, "w") as fh:
+        fh.write(" time v(fb)\n")
+        for x, v in zip(t, fb):
+            fh.write(f" {x:.8e} {v:.8e}\n")
+
+
+def test_div4_deck_replays_fb_from_its_lead(tmp_path):
+    from pllmeas.bench import Signoff
+    so = Signoff(str(tmp_path), "h.spice", "n.spice", "typ", 27.0, 1.2, 2.5)
+    fb_record(tmp_path / "div.txt")
+    text = bench.div4_deck(so, str(tmp_path / "div.txt"), "out.txt")
+    assert "xd4 fb q_i q_q vdd 0 div4" in text
+    points = " ".join(line[1:] for line in text.splitlines() if line.startswith("+ "))
+    head = text.split("vfb fb 0 pwl(")[1].split("\n")[0].split()
+    values = [float(x) for x in (" ".join(head) + " " + points.replace(")", "")).split()]
+    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    assert times[0] == 0.0 and np.all(np.diff(times) > 0)
+    # the edge at 12.5 ns is 4.5 ns into the replay, and fb is kept within 10 mV throughout
+    assert np.interp(4.5e-9, times, volts) == pytest.approx(0.6, abs=0.005)
+    t = np.arange(0.0, times[-1], 1e-12)
+    assert np.max(np.abs(np.interp(t, times, volts) - fb_wave(t + 8e-9, 12.5e-9))) < 0.01
+    assert times.size < 1500
+
+
+def test_div4_deck_refuses_a_short_record(tmp_path):
+    from pllmeas.bench import Signoff
+    so = Signoff(str(tmp_path), "h.spice", "n.spice", "typ", 27.0, 1.2, 2.5)
+    fb_record(tmp_path / "div.txt", t_stop=12.2e-9, edge=10e-9)
+    with pytest.raises(bench.BenchError, match="not recorded"):
+        bench.div4_deck(so, str(tmp_path / "div.txt"), "out.txt")

@@ -292,3 +292,44 @@ def test_settled_takes_a_settled_value():
 def test_settled_refuses_what_does_not_settle(values):
     with pytest.raises(MeasureError):
         fit.settled(values, resolution=1e-3)
+
+
+# div4 delay
+def div4_record(delay, t_stop=20e-9, period=2e-9, high=0.6e-9, vdd=1.2):
+    """fb rising every period from 0.5 ns and high for `high`, and a Gray count on q_i, q_q
+    that steps `delay` after each rising fb edge; every edge a 20 ps ramp centred on its time."""
+    t = np.arange(0.0, t_stop, 1e-12)
+
+    def wave(edges, start):
+        x, y, level = [0.0], [start], start
+        for e in edges:
+            x += [e - 10e-12, e + 10e-12]
+            y += [level, 1 - level]
+            level = 1 - level
+        x.append(t_stop)
+        y.append(level)
+        return vdd * np.interp(t, x, y)
+
+    rises = np.arange(0.5e-9, t_stop - period, period)
+    fb = wave(np.sort(np.concatenate([rises, rises + high])), 0)
+    steps = rises + delay
+    return t, fb, wave(steps[0::2], 0), wave(steps[1::2], 0)
+
+
+def test_div4_delay_from_the_rising_clock():
+    t, fb, q_i, q_q = div4_record(264e-12)
+    d = fit.div4_delays(t, fb, q_i, q_q, 1.2, 12e-9)
+    assert d.size == 3
+    assert np.all(np.abs(d - 264e-12) < 0.5e-12)
+
+
+def test_div4_delay_refuses_an_edge_far_from_its_clock():
+    t, fb, q_i, q_q = div4_record(1.2e-9)
+    with pytest.raises(MeasureError, match="half a period"):
+        fit.div4_delays(t, fb, q_i, q_q, 1.2, 12e-9)
+
+
+def test_div4_delay_refuses_a_stopped_divider():
+    t, fb, q_i, q_q = div4_record(264e-12)
+    with pytest.raises(MeasureError, match="output edges"):
+        fit.div4_delays(t, fb, np.zeros_like(t), np.full_like(t, 1.2), 1.2, 12e-9)

@@ -1,11 +1,9 @@
 """The logic bench's cases: pll_ctrl in Icarus around the loop model."""
-import os
-
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from model.params import LoopParams
+from benches.logic import parameters
 from benches.logic import regmap as rm
 from benches.logic.coldstart import run_cold_start
 from benches.logic.cosim import GRAY, OUTPUTS, Harness
@@ -19,9 +17,10 @@ LAND_MARGIN = 0.05
 WATCHDOG_LIMIT = 120e-9
 
 
-def params():
-    path = os.environ.get("LOGIC_PARAMS")
-    return LoopParams.from_json(path) if path else LoopParams.typical()
+def params(ratio):
+    """The ratio's loop parameters from the model bench (benches/logic/loop_params.toml). A
+    case that changes ratio runs on the parameters of the ratio it starts at."""
+    return parameters.read()[ratio]
 
 
 class Misses(list):
@@ -130,7 +129,7 @@ async def reset(dut):
 
 # cold start
 async def cold_case(dut, ratio, div4_state, vco_phase):
-    p = params()
+    p = params(ratio)
     misses = Misses()
     h, r = await locked_harness(dut, p, ratio, misses, div4_state, vco_phase)
     figures = {}
@@ -183,10 +182,9 @@ async def cold_start_32(dut):
 # a target beyond the bank
 @cocotb.test()
 async def cal_fail(dut):
-    p = params()
     misses = Misses()
     for ratio, drift, end in ((32, -1.5e9, 7), (31, 1.5e9, 0)):
-        h = Harness(dut, p, ratio=32, div4_state=ratio % 4)
+        h = Harness(dut, params(ratio), ratio=32, div4_state=ratio % 4)
         h.drift = lambda t, d=drift: d
         await h.begin()
         await h.run_for(100e-9)
@@ -210,7 +208,7 @@ async def cal_fail(dut):
 # loss of lock after a temperature ramp
 @cocotb.test()
 async def temperature_ramp(dut):
-    p = params()
+    p = params(32)
     misses = Misses()
     rate, floor = -40e6 / 1e-6, -300e6
     h, r = await locked_harness(dut, p, 32, misses, 0, 11.0)
@@ -247,7 +245,7 @@ async def temperature_ramp(dut):
 # a residual 20 MHz once vctrl rests at the pump's limit
 @cocotb.test()
 async def residual_offset(dut):
-    p = params()
+    p = params(32)
     misses = Misses()
     h, r = await locked_harness(dut, p, 32, misses, 2, 4.2)
     figures = {}
@@ -279,7 +277,7 @@ async def residual_offset(dut):
 # ratio and band written while locked
 @cocotb.test()
 async def sel32_write(dut):
-    p = params()
+    p = params(31)
     misses = Misses()
     h, r = await locked_harness(dut, p, 31, misses, 1, 17.5)
     figures = {}
@@ -320,7 +318,7 @@ async def sel32_write(dut):
 # reference stopped for 1 us
 @cocotb.test()
 async def reference_off(dut):
-    p = params()
+    p = params(32)
     misses = Misses()
     h, r = await locked_harness(dut, p, 32, misses, 2, 29.0)
     figures = {}
@@ -359,7 +357,7 @@ async def reference_off(dut):
 # register port
 @cocotb.test()
 async def registers(dut):
-    p = params()
+    p = params(32)
     misses = Misses()
     h = Harness(dut, p, ratio=32, div4_state=0)
     await h.begin()
@@ -424,7 +422,7 @@ async def registers(dut):
 # frequency monitor with the loop locked
 @cocotb.test()
 async def monitor_locked(dut):
-    p = params()
+    p = params(32)
     misses = Misses()
     h, r = await locked_harness(dut, p, 32, misses, 1, 3.7)
     if r["t_lock"] is not None:

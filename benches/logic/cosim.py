@@ -8,9 +8,6 @@ from cocotb.utils import get_sim_time
 from model.timeloop import Loop
 
 T_REF4 = 8e-9
-# clock to output of the reference and feedback div4; equal, so that in lock the feedback
-# pair changes at the clk_ref4 edge, the hardest case for the coherent read
-DIV4_DELAY = 264e-12   # clock to q_i of circuits/div4.sp at typical (refbuf bench)
 STEP = 1e-12
 GRAY = ((0, 0), (0, 1), (1, 1), (1, 0))
 OUTPUTS = ("band", "cp_code", "sel32", "loop_open", "hold", "en")
@@ -69,6 +66,11 @@ class Harness:
     def __init__(self, dut, params, ratio=32, div4_state=0, vco_phase=0.0):
         self.dut = dut
         self.params = params
+        # one delay for the reference and the feedback div4, so that in lock the feedback pair
+        # changes at the clk_ref4 edge, the hardest case for the coherent read
+        if params.t_div4 is None:
+            raise ValueError("the loop parameters give no div4 delay (t_div4)")
+        self.div4_delay = params.t_div4
         self.link = ModelLink(params, ratio, 4, vco_phase)
         self.div4 = div4_state
         self.fb_count = 0
@@ -174,16 +176,16 @@ class Harness:
                     self.drift_now = drift
                     self.link.set_drift_hz(drift)
 
-                t_rise = (period + 1) * T_REF4 + DIV4_DELAY
+                t_rise = (period + 1) * T_REF4 + self.div4_delay
                 t_next = t_rise + STEP
-                pending += [e + DIV4_DELAY for e in self.link.advance_to(t_next)]
+                pending += [e + self.div4_delay for e in self.link.advance_to(t_next)]
                 loop = self.link.loop
                 self.trace.append(dict(out, t=t_step, vctrl=loop.vctrl, f_vco=loop.f_vco,
                                        phase_err=loop.phase_err_s, ref_on=self.ref_on))
 
                 events = []
                 if clk:
-                    events.append((period * T_REF4 + DIV4_DELAY + T_REF4 / 2, 0))
+                    events.append((period * T_REF4 + self.div4_delay + T_REF4 / 2, 0))
                 if self.ref_on:
                     events.append((t_rise, 1))
                 while pending and pending[0] <= t_next:

@@ -180,7 +180,9 @@ On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff`
 The logic bench needs Icarus Verilog with SystemVerilog (`-g2012`) and a Yosys with `read_slang`
 built in (its synthesis case); Debian's yosys package may lack the latter. `.ci/run` installs what
 it uses, runs `make test`, prints `signoff/pending` and its wall time and core-minutes. Other
-targets: `make logic` (the logic bench, 67 s wall on a loaded 8-core machine on 2026-12-23), `make noise-plot` (doc/phase_noise.png at
+targets: `make logic` (the logic bench, 67 s wall on a loaded 8-core machine on 2026-12-23), `make
+logic-params RUN=build/m-typ/spec/model/typ` (the logic bench's loop parameters from a model bench
+run at typ, doc/benches.md), `make noise-plot` (doc/phase_noise.png at
 slow), and `make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast` for a
 block bench at one corner.
 

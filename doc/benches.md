@@ -23,25 +23,47 @@ layout, and none of the noiseless runs gives random jitter.
 
 ## vco
 
-The VCO (cells vco and coil) runs at every band and at nine vctrl points from 0.3 V to
-vdd − 0.3 V. vctrl is driven from a DC source through 2.25 kΩ (the filter resistor), ib_vco comes from a 200 µA bench
-source standing in for the bias block, and the tank carries the coil and a transistor stand-in
-of the divider's and the output buffer's input followers (`benches/vco_load.inc`). Each run is
-2.5 ns with 1 ps steps, and the frequency is the least-squares fit of the rising zero crossings
-of the differential tank voltage over the second half. Band 4 at mid-window is run again at
-−40 and 125 °C for the drift. Two ngspice processes each hold half the runs in one deck.
+The VCO runs in its place (cells bias, vco, coil, div23_cml and outbuf), as the model bench places
+it (`vco_lines` in benches/model.py, imported): the bias block feeds ib_vco, and the tank carries divider cell 1
+(dividing by 2, its outputs on a stand-in for cell 2's input followers) and the output buffer
+into the serializer's input (`benches/serdes_load.sp`). The VCO and its coil have supplies of
+their own, so that its power leaves out the bias block and the loads. vctrl is driven from a DC
+source through 2.25 kΩ (the filter resistor). Every band runs at four of the nine vctrl points
+from 0.3 V to vdd − 0.3 V (the 1st, 4th, 6th and 9th, the model bench's points), and band 4 at
+mid-window is run at the corner's temperature, −40 and 125 °C for the drift. Each run starts
+from the loaded VCO's operating point (`.nodeset`), is kicked, settles by 0.8 ns and is read
+over the next 0.9 ns in 1.1 ps steps. The frequency is the least-squares fit of the rising zero
+crossings of the differential tank voltage. Two ngspice processes each hold half the runs in
+one deck. A corner takes 113 s of CPU at typ, 222 s at slow and 137 s at fast (the VCO with
+bench loads and an ideal 200 µA took 94, 99 and 101 s). At slow every run's operating point
+needs gmin stepping from its `.nodeset`, which costs about 3.5 s a run.
+
+Every band must rise with vctrl, so the window's ends bound it, and the bench fails otherwise.
 
 | figure | meaning |
 |---|---|
 | fmin_ghz, fmax_ghz | lowest and highest frequency over every band and vctrl |
 | overlap_pct | least overlap of adjacent bands, in % of the narrower band |
-| kvco_b0_ghz_v … kvco_b7_ghz_v | chord Kvco across the middle point of the window, per band |
-| kvco_spread_pct | largest spread of the local Kvco over the window's middle 60%, over the bands |
-| drift_mhz | frequency spread of band 4 at mid-window over −40 °C, the corner's temperature and 125 °C |
+| kvco_b0_ghz_v … kvco_b7_ghz_v | chord Kvco across the middle point of the window (4th to 6th point), per band |
+| kvco_spread_pct | largest spread of the three chord Kvco values between the four points, over the bands (the whole window, so it reads well above a spread over the landing zone) |
+| drift_mhz | frequency spread of band 4 at mid-window over −40 °C, the corner's temperature and 125 °C, the bias block's drift included |
 | power_mw | VCO power from vcc and vdd at band 4, mid-window |
 
-The bench also writes `tuning.csv` (band, vctrl, f_ghz) in its run folder, which `make lock`
-plots as doc/tuning.png.
+The bench also writes `tuning.csv` (band, vctrl, f_ghz) at the measured points in its run
+folder, which `make lock` plots as doc/tuning.png. At the four points that both benches measure
+its table and the model bench's are the same runs.
+
+Results (schematic, `signoff sim signoff/newtxpll.toml vco --corner C`, with the earlier bench
+loads and ideal 200 µA in brackets):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| fmin_ghz | 14.545 (14.550) | 13.964 (13.982) | 15.186 (15.168) |
+| fmax_ghz | 17.115 (17.161) | 16.395 (16.487) | 17.856 (17.849) |
+| overlap_pct | 43.57 (43.65) | 30.55 (31.65) | 52.11 (52.02) |
+| kvco_b4_ghz_v | 1.115 (1.127) | 0.976 (1.017) | 1.203 (1.198) |
+| drift_mhz | 20.43 (15.20) | 10.54 (20.33) | 6.25 (3.82) |
+| power_mw | 3.035 (2.939) | 3.048 (2.622) | 3.221 (3.195) |
 
 ## loop
 
@@ -65,6 +87,7 @@ deck at a time on the corner's header and netlist.
 | model_pfdN_e | PFD and pump at the ratio's code and landing vctrl, fed by the bias block, feedback late by e = −170, −60, −15, 0, 15, 60 and 170 ps: the net charge a cycle once settled, the reset pulse and the PFD's delay from the in-phase run |
 | model_portN | the loaded VCO at the ratio's landing point, vctrl stepped by 40 mV through 50 Ω: the tuning port's lag and charge a volt |
 | model_divN | the divider chain and bias block from a tank stand-in at N·fref: each ratio's tank-to-feedback delay, traced edge by edge from 12 ns |
+| model_div4_N | the fb div4 clocked by model_divN's fb, replayed from 8 ns by a source: the delay from each rising fb edge after 12 ns to the output edge (q_i or q_q) it causes, averaged over both ratios (t_div4, which the cold start gives both div4s) |
 | noise_* , vconoise_* | at slow only (the jitter row's corner): the noise sources of doc/model.md |
 
 The landing band is the band whose tap frequency lies nearest N·fref, as the band search ends, and
@@ -86,7 +109,7 @@ The fitted parameters are written to `params_31.json` and `params_32.json` in th
 | static_err_N_ps, reset_N_ps | zero of the charge curve, and the output switches' on-time in phase |
 | bw_margin_N_mhz, pm_margin_N_deg, lock_margin_N_us, jitter_margin_N_ps | distance to the nearer limit (3 and 6 MHz, 55°, 12 µs, 1.5 ps) |
 | r_ohm, c1_pf, c2_pf, lf_misfit_pct | the filter as fitted, and the fit's misfit (at most 1%) |
-| v_tap_v, r_tap_ohm, t_div_ps, fmin_ghz, fmax_ghz, cpu_s | tap, divider delay, tuning range and the bench's CPU time |
+| v_tap_v, r_tap_ohm, t_div_ps, t_div4_ps, fmin_ghz, fmax_ghz, cpu_s | tap, divider delay, fb div4 delay, tuning range and the bench's CPU time |
 
 Results (model fitted to schematic block runs, code 2 for both ratios; CI on 0e02b0c, the same
 on ccfa163):
@@ -206,9 +229,20 @@ a corner.
 ## logic
 
 The logic bench runs the control logic (`rtl/`, top pll_ctrl) in Icarus through cocotb. Python
-drives clk_ref4 and the feedback div4's Gray pair around the time model (`model.timeloop.Loop`
-with `LoopParams.typical()`) in 8 ns steps, so the logic's controls close a loop. Every model
-case also compares each search window's count with the feedback edges applied. A feedback edge
+drives clk_ref4 and the feedback div4's Gray pair around the time model (`model.timeloop.Loop`)
+in 8 ns steps, so the logic's controls close a loop. Every model case also compares each search
+window's count with the feedback edges applied. Both div4 outputs change the measured div4 delay
+after their clock edges.
+
+The model runs on the model bench's parameters at typ, one set a ratio, from
+`benches/logic/loop_params.toml`. A case runs on the parameters of the ratio it starts at
+(sel32_write on /31's). The file is written by `scripts/logic_params.py` from a model bench run
+folder and names that run on its first line:
+
+    signoff sim signoff/newtxpll.toml model --corner typ --out build/m-typ
+    make logic-params RUN=build/m-typ/spec/model/typ
+
+It is written again whenever a block that the model bench measures changes. A feedback edge
 that falls on the same femtosecond as a clk_ref4 edge moves 1 fs either way at random (seeded),
 as a synchroniser would resolve it. The logic has no analog corner and runs once.
 
@@ -235,11 +269,13 @@ as a synchroniser would resolve it. The logic has no analog corner and runs once
 | relock_us_ramp, relock_us_sel32, relock_us_reference | relock times of the three cases |
 | residual_lol_us, watchdog_ns | loss of lock after the residual is reached, and reference stop to hold |
 
-Results (model with logic, `make logic`, that is `signoff sim signoff/newtxpll.toml logic --out
+Results (model with logic on the model bench's parameters at typ with the extracted pfdcp,
+code 2 for both ratios, `make logic`, that is `signoff sim signoff/newtxpll.toml logic --out
 build/logic/run`): failures 0 of 12 cases, unknown_outputs 0, mon_flag_020_pct 100,
-mon_flag_005_pct 0, lock_us 6.324 µs for both ratios (band 3 at 0.530 V and band 4 at 0.711 V),
-relock 5.80 / 5.82 / 5.87 µs, residual_lol_us 3.06 µs and watchdog_ns 92 at the bench's 8 ns
-sampling. The bench takes about 22 s on one core.
+mon_flag_005_pct 0, lock_us 6.324 µs for both ratios (band 3 at 0.541 V and band 4 at 0.728 V),
+relock 5.80 / 5.82 / 5.87 µs, residual_lol_us 1.52 µs and watchdog_ns 100 at the bench's 8 ns
+sampling (on LoopParams.typical(), before, 3.06 µs and 92 ns). The bench takes about a minute
+on one core.
 
 ## divider
 

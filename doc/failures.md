@@ -43,6 +43,13 @@ schematic (transistors) unless an entry says otherwise.
   voltage to 1.309–1.324 V; the voltage margin was kept. A fix needs more sub-varactors or a wider
   tap spacing.
 
+- **vco bench at slow, on the VCO in its place: a run failed on a singular matrix.** Cause: at
+  slow the operating point of every loaded run misses Newton from its `.nodeset` and goes through
+  dynamic and then true gmin stepping, and one stepping met a singular matrix at a ladder
+  resistor's internal node (xv.xrb2) before it completed. The bench counted only a dynamic gmin or
+  source stepping as a recovery. Fix: a true gmin stepping that completes counts too. The stepping
+  costs about 3.5 s of CPU a run, so the slow corner takes twice typ's time.
+
 ### refbuf, div4, outbuf (refbuf and outbuf benches)
 - **outbuf transient aborted ("temperature limiting function received NaN").** Cause: an
   npn13G2 with Nx = 22; the model holds to Nx = 10 (its substrate capacitance, 23 fF − 1.5 fF·Nx,

@@ -22,6 +22,7 @@ schematic block runs, and its jitter is an estimate.
 | t_reset | the output switches' on-time with ref and fb in phase | model_pfdN_0 |
 | t_div | delay from the VCO edge to the feedback edge, each ratio its own | model_div31, model_div32 |
 | t_pfd | delay from the PFD's input edges to the pump's switches | model_pfdN_0 |
+| t_div4 | div4's delay from a rising clock edge to its output, for the cold start's clk_ref4 and clk_fb4 (the model bench's fit only, not the loop bench's) | model_div4_31, model_div4_32 |
 | tau_tune, c_tune | the VCO's tuning port: the lag from vctrl to the tuning node, and its charge a volt | model_portN |
 | charge_e, charge_q, charge_code | net charge a comparison against the feedback's lateness, and the code it was measured at | model_pfdN_e |
 | cp_default | the pump code of each ratio, code 2 for both | rtl/pll_ctrl.sv |
@@ -42,8 +43,10 @@ band of each ratio at all nine. The other bands' remaining points are their spli
 the band search and the cold start but not the bandwidth. Each run starts from an operating point
 seeded with `.nodeset` from one run of the whole deck, because cell 1's latches and the bias
 block otherwise take about 2,600 Newton iterations to converge. The tank is kicked, settles by
-0.8 ns and is read over the next 0.9 ns. At typ these loads put the tank 8 to 18 MHz below the
-vco bench's stand-in loads with its ideal 200 µA, and lower Kvco by 1 to 3%.
+0.8 ns and is read over the next 0.9 ns. The vco bench runs the same deck for its range rows,
+so at the four points of every band the two tables are the same runs. At typ these loads put the
+tank 8 to 18 MHz below the vco bench's earlier stand-in loads with an ideal 200 µA, and lower
+Kvco by 1 to 3%.
 
 Each band's tuning is a cubic spline of its table, continued linearly past its ends, so f(v) and
 Kvco(v) = df/dv are smooth inside the window. The lock point of a ratio is the band whose vctrl
@@ -184,7 +187,7 @@ more divider delay.
 - The reference can be switched off and back on, on the same grid.
 
 The logic bench and the model bench's cold start drive it from the RTL in 8 ns steps
-(one clk_ref4 period). 15,000 reference cycles take about 1 s of CPU. Its tests check that a
+(one clk_ref4 period), with both div4s' outputs t_div4 after their clock edges. 15,000 reference cycles take about 1 s of CPU. Its tests check that a
 slow loop's step from −100 ps follows the closed-form second-order error response within 3% of
 the step, while a loop of twice the gain misses it by more than 10%, that at typical the time
 model and the sampled linear loop agree within 3% of a 170 ps step, that an acquisition from
