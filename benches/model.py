@@ -63,6 +63,10 @@ VCO_FROM = 0.8e-9
 VCO_STOP = 1.7e-9
 VCO_STEP = 1.1e-12
 VCO_RTUNE = 2.25e3
+# at slow the loaded VCO's operating point never converged by plain Newton from its .nodeset
+# (every run went on to gmin stepping), so its decks skip that attempt there: 5.1 s of CPU a run
+# against 6.2 s, the same frequencies. At typ and fast the attempt converges and is kept.
+OP_BY_GMIN = ("slow",)
 # the tuning port: vctrl steps by PORT_STEP across the landing point at PORT_AT through PORT_RS
 PORT_STEP = 40e-3
 PORT_AT = 1.8e-9
@@ -245,7 +249,7 @@ def vco_lines(so, title, band=0, supply=("vdd", "vcc")):
             "xsl out_p out_n vccl 0 serdes_load",
             "* start-up kick, 1 mA for 30 ps across the tank",
             "ik tank_n tank_p pulse(0 1m 20p 10p 10p 20p)",
-            ".options method=trap"]
+            ".options method=trap" + (" noopiter" if so.corner in OP_BY_GMIN else "")]
 
 
 def vco_op_deck(so):

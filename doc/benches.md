@@ -34,9 +34,10 @@ mid-window is run at the corner's temperature, −40 and 125 °C for the drift. 
 from the loaded VCO's operating point (`.nodeset`), is kicked, settles by 0.8 ns and is read
 over the next 0.9 ns in 1.1 ps steps. The frequency is the least-squares fit of the rising zero
 crossings of the differential tank voltage. Two ngspice processes each hold half the runs in
-one deck. A corner takes 113 s of CPU at typ, 222 s at slow and 137 s at fast (the VCO with
-bench loads and an ideal 200 µA took 94, 99 and 101 s). At slow every run's operating point
-needs gmin stepping from its `.nodeset`, which costs about 3.5 s a run.
+one deck. A corner takes 113 s of CPU at typ, 187 s at slow and 137 s at fast (the VCO with
+bench loads and an ideal 200 µA took 94, 99 and 101 s). At slow no run's operating point
+converges by plain Newton from its `.nodeset`, so the decks go straight to gmin stepping there
+(`noopiter`), which still costs about 2 s a run.
 
 Every band must rise with vctrl, so the window's ends bound it, and the bench fails otherwise.
 

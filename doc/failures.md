@@ -47,8 +47,9 @@ schematic (transistors) unless an entry says otherwise.
   slow the operating point of every loaded run misses Newton from its `.nodeset` and goes through
   dynamic and then true gmin stepping, and one stepping met a singular matrix at a ladder
   resistor's internal node (xv.xrb2) before it completed. The bench counted only a dynamic gmin or
-  source stepping as a recovery. Fix: a true gmin stepping that completes counts too. The stepping
-  costs about 3.5 s of CPU a run, so the slow corner takes twice typ's time.
+  source stepping as a recovery. Fix: a true gmin stepping that completes counts too, and at slow
+  the decks skip the plain Newton attempt (`noopiter`), which took the corner from 222 to 187 s
+  of CPU with the same figures.
 
 ### refbuf, div4, outbuf (refbuf and outbuf benches)
 - **outbuf transient aborted ("temperature limiting function received NaN").** Cause: an

@@ -35,18 +35,19 @@ the bench prints why (the earlier divider did not divide at slow; the present on
 ratios' delays at every corner).
 
 The tuning table is measured on the VCO in its place: fed by the bias block, with divider cell 1
-(dividing by 2, its outputs on a stand-in for cell 2's input followers) and the output buffer
-with the serializer's input on its tank. The rest of the divider chain sits behind cell 1 and
-does not load the tank, and leaving it out keeps a point at about 3 s of CPU. Every band is
-measured at four of the nine points (both ends, and 0.525 and 0.675 V at typ), and the landing
-band of each ratio at all nine. The other bands' remaining points are their spline's, so they serve
-the band search and the cold start but not the bandwidth. Each run starts from an operating point
-seeded with `.nodeset` from one run of the whole deck, because cell 1's latches and the bias
-block otherwise take about 2,600 Newton iterations to converge. The tank is kicked, settles by
-0.8 ns and is read over the next 0.9 ns. The vco bench runs the same deck for its range rows,
-so at the four points of every band the two tables are the same runs. At typ these loads put the
-tank 8 to 18 MHz below the vco bench's earlier stand-in loads with an ideal 200 µA, and lower
-Kvco by 1 to 3%.
+(dividing by 2, its outputs on a stand-in for cell 2's input followers) and the output buffer with
+the serializer's input on its tank. The rest of the divider chain sits behind cell 1 and does not
+load the tank, and leaving it out keeps a point at about 3 s of CPU. Every band is measured at four
+of the nine points (both ends, and 0.525 and 0.675 V at typ), and the landing band of each ratio at
+all nine. The other bands' remaining points are their spline's, so they serve the band search and
+the cold start but not the bandwidth. Each run starts from an operating point seeded with
+`.nodeset` from one run of the whole deck, because cell 1's latches and the bias block otherwise
+take about 2,600 Newton iterations to converge. At slow no run converges by plain Newton from that
+seed, so the decks go straight to gmin stepping there (`noopiter`). The tank is kicked, settles by
+0.8 ns and is read over the next 0.9 ns. The vco bench runs the same deck for its range rows, so at
+the four points of every band the two tables are the same runs. At typ these loads put the tank 8
+to 18 MHz below the vco bench's earlier stand-in loads with an ideal 200 µA, and lower Kvco by 1 to
+3%.
 
 Each band's tuning is a cubic spline of its table, continued linearly past its ends, so f(v) and
 Kvco(v) = df/dv are smooth inside the window. The lock point of a ratio is the band whose vctrl
