@@ -453,13 +453,14 @@ corner. The benches and their figures are described in doc/benches.md.
        /32 it lands at 0.643 V with Kvco 1.001 GHz/V against 0.731 V and 0.800 GHz/V with real
        loads
      - high
-     - The model bench's tuning table is measured with divider cell 1, the output buffer into the
-       serializer's input and the bias block, and the loop bench takes its presets from it. Open:
-       the vco bench's range rows still use the bench loads. At slow /32 the model lands in band
-       6 at 0.723 V with Kvco 0.70 GHz/V, the lowest bandwidth of all (1.761 MHz on the
-       extracted pump with the filter as it is)
-     - Model bench (signoff, every corner); signoff/pending (bandwidth); the vco bench's loads
-       are part of the work on the drawn pump and the loop's bandwidth
+     - The VCO is measured in its place in both benches: the bias block feeds ib_vco, and
+       divider cell 1 with cell 2's input followers and the output buffer into the serializer's
+       input load the tank (vco_lines in benches/model.py, which benches/vco.py imports). The
+       vco bench runs every band at the model bench's four tuning points, so both tables share
+       those runs. The range rows hold at every corner on it: fmin 14.545 / 13.964 / 15.186 GHz,
+       fmax 17.115 / 16.395 / 17.856 GHz, overlap 43.57 / 30.55 / 52.11 % (typ / slow / fast).
+       At slow /32 the model lands in band 6 at 0.723 V with Kvco 0.70 GHz/V
+     - vco and model benches (signoff, every corner); tests/test_vco_bench.py
    * - C7
      - The pump bench takes band and vctrl from a typed table (LOCK)
      - medium
@@ -482,9 +483,13 @@ corner. The benches and their figures are described in doc/benches.md.
        logic bench runs on the typical parameters at pump code 4
      - medium
      - Each ratio's divider delay is measured at the corner, and a ratio that must take the
-       other's says so in the bench's log. Open: lock_us's div4 delay and the logic bench's
-       parameters
-     - Model bench (signoff); the rest with the work on the drawn pump
+       other's says so in the bench's log. The model bench clocks the fb div4 from each ratio's
+       replayed fb and gives the cold start that delay (251.4 ps at typ, 352.5 ps at slow). The
+       logic bench runs on the model bench's parameters at typ at the default code 2
+       (benches/logic/loop_params.toml, written by scripts/logic_params.py through `make
+       logic-params`, its first line naming the run); its 12 cases pass
+     - Model bench (signoff, every corner); logic bench; tests/test_logic_params.py,
+       tests/test_model_fit.py, tests/test_model_bench.py
    * - C10
      - An ideal Q = 10 tank reads FOM 199.85 dB through the noise code, 3.05 dB above the 196.8 dB
        ceiling

@@ -72,7 +72,7 @@ def lock(out, rundir):
     a3.set_title("ten-cycle runs, every block on transistors; dotted: the model", fontsize=8)
     a3.legend(fontsize=6, ncol=2)
     a3.grid(alpha=0.3)
-    fig.suptitle("Lock at typical, schematic, noiseless (loop bench)", fontsize=9)
+    fig.suptitle("Lock at typical, schematic with the extracted pfdcp, noiseless (loop bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

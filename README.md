@@ -28,10 +28,10 @@ follows `sel32` (code 2 for both ratios), not the band (doc/ports.md).
 The control logic (`rtl/`, SystemVerilog, doc/registers.md) starts the PLL, finds the band by a
 binary search with a neighbour compare, closes the loop, watches lock and runs the frequency
 monitor. The loop's bandwidth and margin come from a sampled z-domain model (`model/`, doc/model.md)
-fitted to block simulations at each corner. The drawn PFD and pump give 1.2 to 1.5 times the
+fitted to block simulations at each corner. The drawn PFD and pump give 1.25 to 1.42 times the
 pump's DC current of charge per second of phase error near lock, so the model measures that
-charge-against-error curve on the extracted cell, and the filter (R 4.11 kΩ, C1 30.9 pF,
-C2 0.70 pF) and the pump code were chosen from it (scripts/loop_choice.py).
+charge-against-error curve on the extracted cell, and the filter (R 3.10 kΩ, C1 40.2 pF,
+C2 0.63 pF) and the pump code were chosen from it (scripts/loop_choice.py).
 
 ## Results
 
