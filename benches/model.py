@@ -243,15 +243,16 @@ def vco_nodeset(log):
     return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
 
 
-def vco_table_deck(so, runs, nodeset, tag):
-    """One deck that runs the loaded VCO at each (band, index, vctrl) of runs."""
+def vco_table_deck(so, runs, nodeset, tag, t_from=VCO_FROM, t_stop=VCO_STOP):
+    """One deck that runs the loaded VCO at each (band, index, vctrl) of runs, each recorded
+    from t_from to t_stop."""
     lines = vco_lines(so, f"tuning {tag}") + nodeset
     lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     for band, k, v in runs:
         lines += [f"alter vb{bit} dc = {so.vdd if (band >> bit) & 1 else 0.0}" for bit in range(3)]
         lines += [f"alter vtune dc = {v:.6f}",
-                  f"tran {VCO_STEP:.3g} {VCO_STOP:.4g} {VCO_FROM:.4g} {VCO_STEP:.3g}",
+                  f"tran {VCO_STEP:.3g} {t_stop:.4g} {t_from:.4g} {VCO_STEP:.3g}",
                   f"wrdata {vco_run(band, k)}.txt v(tank_p)-v(tank_n)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -370,12 +371,13 @@ def vco_decks(so, runs, nodeset, tag):
              [vco_run(b, k) + ".txt" for b, k, _ in mine]) for part, mine in groups.items()]
 
 
-def read_vco(so, points, freq):
+def read_vco(so, points, freq, t_stop=VCO_STOP, min_cycles=None):
     vco = bench_module("vco")
+    cycles = vco.MIN_CYCLES if min_cycles is None else min_cycles
     for b, k in points:
         name = vco_run(b, k)
-        t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], VCO_STOP)
-        freq[(b, k)] = vco.tank_frequency(t, d[vco.VDIFF], name)
+        t, d = read_run(os.path.join(so.dir, name + ".txt"), [vco.VDIFF], t_stop)
+        freq[(b, k)] = vco.tank_frequency(t, d[vco.VDIFF], name, min_cycles=cycles)
 
 
 def vco_table(freq, grid):

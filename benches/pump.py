@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
 """Pump bench: static phase error and reference spur of the PFD, pump and filter in lock."""
+import importlib.util
 import os
 import sys
 
-import numpy as np
+# numpy's BLAS starts a spinning thread a core at import, about 1 s of CPU a run, for nothing
+# that this bench computes
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from model.fit import search_band  # noqa: E402
+from model.params import BANDS, RATIOS  # noqa: E402
 from pllmeas import farthest  # noqa: E402
 from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.lockpoint import lock_search  # noqa: E402
 from pllmeas.pumpbench import (cycle_charges, edge_offsets, linear_zero,  # noqa: E402
                                network_from, ripple_amplitude, spur_dbc)
-from pllmeas.wave import frequency, kvco  # noqa: E402
+from pllmeas.wave import kvco  # noqa: E402
 
 FREF = 500e6
 PER = 1.0 / FREF
@@ -25,14 +32,23 @@ T_FIRST = 1.0037e-9
 # sensor npn; the present one does not.)
 T_MAX = 5e-12
 
-# lock points (band, vctrl) from the loop bench's VCO probes with the divider chain and output
-# buffer on the tank; cp codes as the sequencer sets them
-LOCK = {
-    "typ": {31: (3, 0.5385), 32: (4, 0.7451)},
-    "slow": {31: (5, 0.5260), 32: (6, 0.7317)},
-    "fast": {31: (0, 0.7038), 32: (2, 0.6847)},
-}
+# cp codes as the sequencer sets them
 CODE = {31: 2, 32: 2}
+
+# lock points on the model bench's loaded VCO: the band nearest the target at the ladder tap,
+# where the logic's band search ends, from the line through two probe bands, then vctrl by
+# secant. The line puts the midpoints between bands within 22 MHz of the model bench's tuning
+# table at every corner, so a target nearer than DOUBT to one has both bands run at the tap.
+PROBE_BANDS = (0, 7)
+DOUBT = 25e6
+COMPLIANCE = 0.3
+LOCK_TOL = 2e6
+LOCK_RUNS = 4
+# only the first step in a band goes along this slope; the chord of its own runs takes over
+K_START = 1e9
+# the kicked tank read over 0.5-0.9 ns comes within 1 MHz of the model bench's 0.8-1.7 ns
+# window (typ, bands 0, 3, 4 and 7) in half its time; at least 5 rising crossings
+VCO_FROM, VCO_STOP, VCO_CYCLES = 0.5e-9, 0.9e-9, 5
 
 # offset search: fb minus ref at the source, each step held two cycles and the second measured
 STEP = 15e-12
@@ -43,7 +59,6 @@ LINEAR_RESIDUE = 0.05
 MIN_GAIN = 50e-6
 RIPPLE_CYCLES = 3
 KVCO_DV = 0.05
-VCO_T, VCO_FROM, VCO_STEP = 2.5e-9, 1.0e-9, 1.25e-12
 SPUR_CORNERS = ("slow",)
 
 HBT_LOADS = {"ib_vco": "4.7k", "ib_cml1": "9.5k", "ib_cml2": "9.5k", "ib_c2c": "19k",
@@ -92,10 +107,9 @@ def vctrl_load(so):
     return path
 
 
-def lock_deck(so, load, ratio, offsets, name):
-    """The PFD, pump, filter and vctrl load at the ratio's lock point, one reference cycle for
+def lock_deck(so, load, ratio, vlock, offsets, name):
+    """The PFD, pump, filter and vctrl load at the ratio's lock vctrl, one reference cycle for
     each fb offset in offsets. Returns (text, reference edges, stop time)."""
-    band, vlock = LOCK[so.corner][ratio]
     vdd = so.vdd
     ref = [T_FIRST + k * PER for k in range(len(offsets))]
     fb = [t + d for t, d in zip(ref, offsets)]
@@ -161,55 +175,94 @@ def zero_charge(name, dt, q, offsets, log):
     return zero, gain
 
 
-def vco_deck(so, band, vlock, name):
-    """The VCO alone at the band, vctrl a little below and above the lock point."""
-    vdd = so.vdd
-    lines = [f"* pump bench: vco gain, band {band}", f".include {so.header}",
-             f".include {so.netlist}", f".include {ROOT}/benches/vco_load.inc",
-             f"vdd vdd 0 {vdd}", f"vcc vcc 0 {so.vcc}", f"vccl vccl 0 {so.vcc}"]
-    lines += bias_lines(vdd)[:1] + [f"rl_{p} {p} 0 {r}" for p, r in HBT_LOADS.items()
-                                    if p != "ib_vco"]
-    lines += controls({"en": vdd, **bits("band", band, vdd)})
-    lines += ["rcp_ref icp_ref 0 20k", "rcp_ib ib_cp 0 20k",
-              f"vtune vctrl 0 {vlock - KVCO_DV:.4f}",
-              "xvco vctrl band0 band1 band2 ib_vco tank_p tank_n vdd vcc 0 vco",
-              "xcoil tank_p tank_n vcc 0 coil",
-              "xvl tank_p tank_n vccl 0 vco_load",
-              f".ic v(tank_p)={so.vcc + 0.05} v(tank_n)={so.vcc - 0.05}",
-              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(tank_p) v(tank_n)"]
-    files = []
-    for k, v in enumerate((vlock - KVCO_DV, vlock + KVCO_DV)):
-        lines += [f"alter vtune dc={v:.4f}", f"tran {VCO_STEP:.3g} {VCO_T:.3g}",
-                  f"wrdata {name}_{k}.txt v(tank_p) v(tank_n)", "destroy all"]
-        files.append(f"{name}_{k}.txt")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), files
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def vco_gain(so, files, vlock):
-    f = []
-    for name in files:
-        t, d = read_run(os.path.join(so.dir, name), ["v(tank_p)", "v(tank_n)"], VCO_T)
-        f.append(frequency(t, d["v(tank_p)"] - d["v(tank_n)"], 0.0, t_from=VCO_FROM, hyst=0.02))
-    return kvco([vlock - KVCO_DV, vlock + KVCO_DV], f), f
+class VcoRuns:
+    """Short runs of the model bench's loaded VCO (bias block, divider cell 1, output buffer into
+    the serializer's load) from its operating point's nodeset."""
+
+    def __init__(self, so, bench, nodeset):
+        self.so, self.bench, self.nodeset = so, bench, nodeset
+        self.count = {}
+        self.decks_made = 0
+
+    def plan(self, asks):
+        runs = []
+        for band, v in asks:
+            self.count[band] = self.count.get(band, -1) + 1
+            runs.append((band, self.count[band], v))
+        return runs
+
+    def deck(self, runs):
+        """One deck for all the runs: each deck costs a parse and an operating point."""
+        self.decks_made += 1
+        tag = f"lock{self.decks_made}"
+        text = self.bench.vco_table_deck(self.so, runs, self.nodeset, tag, t_from=VCO_FROM,
+                                         t_stop=VCO_STOP)
+        return (f"model_vco{tag}", text, [self.bench.vco_run(b, k) + ".txt" for b, k, _ in runs])
+
+    def read(self, runs):
+        freq = {}
+        self.bench.read_vco(self.so, [(b, k) for b, k, _ in runs], freq, t_stop=VCO_STOP,
+                            min_cycles=VCO_CYCLES)
+        return [freq[(b, k)] for b, k, _ in runs]
+
+    def measure(self, asks):
+        runs = self.plan(asks)
+        run_decks(self.so.dir, [self.deck(runs)])
+        return self.read(runs)
+
+
+def find_locks(so):
+    """Each ratio's lock point (a LockPoint) on the loaded VCO, with the VcoRuns that found it."""
+    bench = model_bench()
+    logs = run_decks(so.dir, [("model_tap", bench.tap_deck(so), []),
+                              ("model_vco_op", bench.vco_op_deck(so), [])])
+    v_tap, _ = bench.measure_tap(logs["model_tap"])
+    vco = VcoRuns(so, bench, bench.vco_nodeset(logs["model_vco_op"]))
+    window = (COMPLIANCE, so.vdd - COMPLIANCE)
+    found, f_tap, measured = lock_search(vco.measure, [n * FREF for n in RATIOS], v_tap,
+                                         PROBE_BANDS, BANDS, search_band, K_START, window,
+                                         LOCK_TOL, LOCK_RUNS, DOUBT)
+    locks = {n: found[n * FREF] for n in RATIOS}
+    at_tap = ", ".join(f"band {b} {f_tap[b] / 1e9:.4f}" for b in measured)
+    for n, p in locks.items():
+        how = "measured" if p.band in measured else "on the 1/f^2 line through bands 0 and 7"
+        runs = ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in p.runs)
+        print(f"# /{n} lock point: at the tap {v_tap:.4f} V {at_tap} GHz; band {p.band} "
+              f"nearest {n * FREF / 1e9:.2f} GHz at {p.f_probe / 1e9:.4f} GHz ({how}); "
+              f"vctrl by secant {runs}; {p.error / 1e6:+.2f} MHz left", file=sys.stderr)
+    return locks, vco
 
 
 def main():
     so = signoff_env()
-    if so.corner not in LOCK:
-        raise BenchError(f"no lock point for corner {so.corner!r}")
     spur = so.corner in SPUR_CORNERS and not os.environ.get("SIGNOFF_SEED")
     load = vctrl_load(so)
-    ratios = sorted(LOCK[so.corner])
+    ratios = RATIOS
     log = []
+
+    # lock points on the schematic VCO
+    print(f"# {so.corner}: lock points on the schematic VCO with cell 1 and the output buffer, "
+          "the PFD and pump extracted", file=sys.stderr)
+    locks, vco = find_locks(so)
+    for n in ratios:
+        print(f"lock_band_{n} = {locks[n].band}")
+        print(f"lock_vctrl_{n}_v = {locks[n].vctrl:.4f}")
+        print(f"lock_error_{n}_mhz = {locks[n].error / 1e6:.2f}")
 
     # search at +-STEP around zero offset
     plan = {n: search_offsets(0.0) for n in ratios}
     decks, runs = [], {}
     for n in ratios:
         name = f"search{n}"
-        text, ref, t_stop = lock_deck(so, load, n, plan[n], name)
+        text, ref, t_stop = lock_deck(so, load, n, locks[n].vctrl, plan[n], name)
         decks.append((name, text, [name + ".txt"]))
         runs[n] = (name, ref, t_stop)
     run_decks(so.dir, decks)
@@ -219,7 +272,8 @@ def main():
         spe[n], gain[n] = zero_charge(runs[n][0], dt, q, plan[n], log)
 
     # refine: a second search centred on the estimate where it lies outside the first, and
-    # the locked run for the ripple where the spur is asked for
+    # the locked run for the ripple and the VCO's gain about the lock point where the spur is
+    # asked for
     decks, second, ripple = [], {}, {}
     for n in ratios:
         if abs(spe[n]) > REFINE_LIMIT or spur:
@@ -228,16 +282,14 @@ def main():
             if spur:
                 offsets += [spe[n]] * (RIPPLE_CYCLES + 1)
             name = f"refine{n}"
-            text, ref, t_stop = lock_deck(so, load, n, offsets, name)
+            text, ref, t_stop = lock_deck(so, load, n, locks[n].vctrl, offsets, name)
             decks.append((name, text, [name + ".txt"]))
             second[n] = (name, ref, t_stop, offsets)
-    vco_files = {}
+    gain_runs = []
     if spur:
-        for n in ratios:
-            band, vlock = LOCK[so.corner][n]
-            text, files = vco_deck(so, band, vlock, f"vco{n}")
-            decks.append((f"vco{n}", text, files))
-            vco_files[n] = files
+        gain_runs = vco.plan([(locks[n].band, locks[n].vctrl + dv) for n in ratios
+                              for dv in (-KVCO_DV, KVCO_DV)])
+        decks.append(vco.deck(gain_runs))
     if decks:
         run_decks(so.dir, decks)
     for n, (name, ref, t_stop, offsets) in second.items():
@@ -256,13 +308,14 @@ def main():
         print(f"gain_{n}_ua = {gain[n] * 1e6:.1f}")
     print(f"spe_ps = {farthest(list(spe.values()), 0.0) * 1e12:.3f}")
     if spur:
+        f = vco.read(gain_runs)
         dbc = {}
-        for n in ratios:
-            band, vlock = LOCK[so.corner][n]
-            kv, f = vco_gain(so, vco_files[n], vlock)
+        for k, n in enumerate(ratios):
+            band, vlock = locks[n].band, locks[n].vctrl
+            kv = kvco([vlock - KVCO_DV, vlock + KVCO_DV], f[2 * k:2 * k + 2])
             dbc[n] = spur_dbc(kv, ripple[n], FREF)
-            print(f"# /{n} band {band}: {f[0] / 1e9:.4f} and {f[1] / 1e9:.4f} GHz at "
-                  f"{vlock - KVCO_DV:.3f} and {vlock + KVCO_DV:.3f} V", file=sys.stderr)
+            print(f"# /{n} band {band}: {f[2 * k] / 1e9:.4f} and {f[2 * k + 1] / 1e9:.4f} GHz at "
+                  f"{vlock - KVCO_DV:.4f} and {vlock + KVCO_DV:.4f} V", file=sys.stderr)
             print(f"kvco_{n}_ghz_per_v = {kv / 1e9:.4f}")
             print(f"ripple_{n}_uv = {ripple[n] * 1e6:.2f}")
             print(f"spur_{n}_dbc = {dbc[n]:.2f}")

@@ -24,12 +24,13 @@ DRIFT_TEMPS = (-40.0, 125.0)
 VDIFF = "v(tank_p)-v(tank_n)"
 
 
-def tank_frequency(t, v, name):
+def tank_frequency(t, v, name, min_cycles=MIN_CYCLES):
     """Frequency (Hz) from the rising zero crossings of the tank's differential voltage;
-    MeasureError when the tank has not started (too few crossings or too small a swing)."""
+    MeasureError when the tank has not started (fewer crossings than min_cycles or too small a
+    swing)."""
     n = crossings(t, v, 0.0, "rise", allow_none=True).size
     amp = float(np.max(np.abs(v)))
-    if n < MIN_CYCLES or amp < MIN_AMP:
+    if n < min_cycles or amp < MIN_AMP:
         raise MeasureError(f"run {name}: {n} crossings, peak {amp:.3f} V: the tank did not oscillate")
     return frequency_fit(t, v, 0.0)
 

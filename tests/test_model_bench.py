@@ -78,3 +78,46 @@ def test_a_ratio_without_a_divider_delay_takes_the_others(monkeypatch):
     monkeypatch.setattr(bench, "measure_divider", lambda path, vdd: fake("31", vdd))
     with pytest.raises(bench.BenchError):
         bench.divider_delays({31: "a", 32: "b"}, 1.2)
+
+
+# the loaded VCO's short runs, as the pump bench reads them
+
+class Run:
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+def tank_record(folder, band, k, f, t_from, t_stop, step=1.1e-12, phase=0.3):
+    t = np.arange(t_from, t_stop + step / 2, step)
+    rows = [" time              v(tank_p)-v(tank_n)"]
+    rows += [f" {x:.10e}  {0.5 * np.sin(2 * np.pi * f * x + phase):.10e}" for x in t]
+    (folder / f"{bench.vco_run(band, k)}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_short_runs_read_their_frequency(tmp_path):
+    tank_record(tmp_path, 3, 0, 15.5e9, 0.5e-9, 0.9e-9)
+    tank_record(tmp_path, 4, 1, 14.0e9, 0.5e-9, 0.9e-9)
+    freq = {}
+    bench.read_vco(Run(tmp_path), [(3, 0), (4, 1)], freq, t_stop=0.9e-9, min_cycles=5)
+    assert freq[(3, 0)] == pytest.approx(15.5e9, abs=0.2e6, rel=0)
+    assert freq[(4, 1)] == pytest.approx(14.0e9, abs=0.2e6, rel=0)
+
+
+def test_short_runs_need_their_own_least_count_and_stop(tmp_path):
+    tank_record(tmp_path, 3, 0, 15.5e9, 0.5e-9, 0.9e-9)
+    with pytest.raises(bench.MeasureError, match="did not oscillate"):
+        bench.read_vco(Run(tmp_path), [(3, 0)], {}, t_stop=0.9e-9)
+    with pytest.raises(bench.MeasureError, match="record ends"):
+        bench.read_vco(Run(tmp_path), [(3, 0)], {}, t_stop=1.0e-9, min_cycles=5)
+    with pytest.raises(bench.MeasureError, match="no such file"):
+        bench.read_vco(Run(tmp_path), [(3, 1)], {}, t_stop=0.9e-9, min_cycles=5)
+
+
+def test_table_deck_records_the_window_asked_for():
+    class Corner:
+        header, netlist, vdd = "h.spice", "n.spice", 1.2
+
+    short = bench.vco_table_deck(Corner(), [(3, 0, 0.55)], [], "x", t_from=0.5e-9, t_stop=0.9e-9)
+    assert "tran 1.1e-12 9e-10 5e-10 1.1e-12" in short
+    assert f"tran 1.1e-12 {bench.VCO_STOP:.4g} {bench.VCO_FROM:.4g} 1.1e-12" in (
+        bench.vco_table_deck(Corner(), [(3, 0, 0.55)], [], "x"))

@@ -112,12 +112,29 @@ ratio's code with loop_open low, the filter, and the VCO's vctrl load. That load
 varactor network cut out of the vco cell (feeds, varactors, tap ladder, coupling capacitors, wire
 loads) with the tank ends tied to vcc, because an oscillating VCO would need 1.25 ps steps. A 0 V
 source between the pump and the filter reads the pump's current. vctrl and the filter's C1 node
-start at the corner's lock point (band and vctrl from the loop bench's VCO probes, typed into
-the bench). ref and fb are squares with 60 ps edges through 400 Ω, about refbuf's and the
-retimer's output inverters, and hold is released 0.5 ns before the first edge. The bench runs
+start at the ratio's lock point, which the run finds first (below). ref and fb are squares with
+60 ps edges through 400 Ω, about refbuf's and the retimer's output inverters, and hold is
+released 0.5 ns before the first edge. The bench runs
 with a 5 ps maximum step: against 1.5 ps, the offset of zero charge moved by at most 0.12 ps and
 the gain by 0.6% at typ and slow (`signoff sim ... pump --samples 0`), and every mismatch sample at
 every corner ran, in a third of the time (doc/failures.md).
+
+Every run, each mismatch sample too, first finds the lock point of each ratio on the VCO as the
+loop loads it: the model bench's VCO deck (bias block, divider cell 1 and the output buffer into
+the serializer's input), started from that deck's operating point, with vctrl at the ladder tap
+of the model bench's tap deck, where the logic's band search runs. Bands 0 and 7 run at the tap,
+and every band's frequency there is read off the line through them in 1/f², since the bank
+switches near-equal steps of capacitance; each ratio takes the band nearest N·fref. The line
+puts the midpoints between bands within 22 MHz of the model bench's tuning table at every
+corner, so where N·fref lies within 25 MHz of one, both bands run at the tap and the nearer
+measured one is taken, as the logic's neighbour compare does. vctrl then steps from the band's
+frequency at the tap along 1 GHz/V, and after that on the chord of the band's last two runs,
+until a run lies within 2 MHz of N·fref; a ratio not there after four runs fails the run. Each
+VCO run reads the tank over 0.5–0.9 ns after its kick, within 1 MHz of the model bench's
+0.8–1.7 ns window, and the runs of one step share a deck. The log gives, for each ratio, the
+bands measured at the tap, the band taken and whether its frequency was measured or read off the
+line, each run of the secant and the frequency left. The VCO decks differ from the pump's decks,
+so under mismatch they draw other devices of the same sample.
 
 After one warm-up cycle at zero offset, fb is offset by −15 ps and then +15 ps, each for two
 cycles with the second measured, and the static error is the zero of the line through the two
@@ -129,11 +146,13 @@ draw the same mismatch devices (tests/test_pumpbench_mismatch.py). Both ratios r
 
 The spur is measured in the nominal run at slow only. The second deck adds four cycles at the
 found offset, and V1 is the 500 MHz component of vctrl at the VCO pin over two whole cycles,
-fitted with an offset and a straight drift. Kvco is the chord of two 2.5 ns VCO runs at the lock
-band, ±50 mV about the lock point. The spur is 20·log10(Kvco·V1 / (2·fref)).
+fitted with an offset and a straight drift. Kvco is the chord of two runs of the loaded VCO at the
+lock band, ±50 mV about the lock point. The spur is 20·log10(Kvco·V1 / (2·fref)).
 
 | figure | meaning |
 |---|---|
+| lock_band_N, lock_vctrl_N_v | the lock point of ratio N found in the run (schematic VCO) |
+| lock_error_N_mhz | the VCO's frequency at that point less N·fref |
 | spe_31_ps, spe_32_ps | static error, fb − ref at zero net charge (positive when fb lags) |
 | spe_ps | the one of the two farther from zero (the judged value of each sample) |
 | gain_31_ua, gain_32_ua | slope of the net charge against the offset |
