@@ -213,10 +213,11 @@ def vco_lines(so, title, band=0):
             ".options method=trap"]
 
 
-def vco_op_deck(so):
+def vco_op_deck(so, extra=()):
     """The loaded VCO's operating point, whose node voltages outside the VCO seed the table's
-    runs: cell 1's latches and the bias block take a few thousand iterations from nothing."""
-    lines = vco_lines(so, "VCO operating point")
+    runs: cell 1's latches and the bias block take a few thousand iterations from nothing.
+    extra: lines added after the circuit."""
+    lines = vco_lines(so, "VCO operating point") + list(extra)
     lines += ["vtune tune 0 0.6", f"rtune tune vctrl {VCO_RTUNE:g}", ".control", "op",
               "print all", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -49,6 +49,10 @@ K_START = 1e9
 # the kicked tank read over 0.5-0.9 ns comes within 1 MHz of the model bench's 0.8-1.7 ns
 # window (typ, bands 0, 3, 4 and 7) in half its time; at least 5 rising crossings
 VCO_FROM, VCO_STOP, VCO_CYCLES = 0.5e-9, 0.9e-9, 5
+# under mismatch at slow the loaded VCO's operating point needs true gmin stepping, which can
+# meet a singular matrix at an npn's internal node on its way and still complete; 1 Tohm from
+# every node keeps the matrix regular and moved the probes by under 1 kHz (slow, sample 8)
+VCO_OPTIONS = [".options rshunt=1e12"]
 
 # offset search: fb minus ref at the source, each step held two cycles and the second measured
 STEP = 15e-12
@@ -223,9 +227,9 @@ def find_locks(so):
     """Each ratio's lock point (a LockPoint) on the loaded VCO, with the VcoRuns that found it."""
     bench = model_bench()
     logs = run_decks(so.dir, [("model_tap", bench.tap_deck(so), []),
-                              ("model_vco_op", bench.vco_op_deck(so), [])])
+                              ("model_vco_op", bench.vco_op_deck(so, VCO_OPTIONS), [])])
     v_tap, _ = bench.measure_tap(logs["model_tap"])
-    vco = VcoRuns(so, bench, bench.vco_nodeset(logs["model_vco_op"]))
+    vco = VcoRuns(so, bench, bench.vco_nodeset(logs["model_vco_op"]) + VCO_OPTIONS)
     window = (COMPLIANCE, so.vdd - COMPLIANCE)
     found, f_tap, measured = lock_search(vco.measure, [n * FREF for n in RATIOS], v_tap,
                                          PROBE_BANDS, BANDS, search_band, K_START, window,

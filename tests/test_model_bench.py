@@ -121,3 +121,12 @@ def test_table_deck_records_the_window_asked_for():
     assert "tran 1.1e-12 9e-10 5e-10 1.1e-12" in short
     assert f"tran 1.1e-12 {bench.VCO_STOP:.4g} {bench.VCO_FROM:.4g} 1.1e-12" in (
         bench.vco_table_deck(Corner(), [(3, 0, 0.55)], [], "x"))
+
+
+def test_operating_point_deck_takes_extra_lines_before_its_control():
+    class Corner:
+        header, netlist, vdd = "h.spice", "n.spice", 1.2
+
+    text = bench.vco_op_deck(Corner(), [".options rshunt=1e12"])
+    assert text.index(".options rshunt=1e12") < text.index(".control")
+    assert ".options rshunt" not in bench.vco_op_deck(Corner())

@@ -131,10 +131,12 @@ measured one is taken, as the logic's neighbour compare does. vctrl then steps f
 frequency at the tap along 1 GHz/V, and after that on the chord of the band's last two runs,
 until a run lies within 2 MHz of N·fref; a ratio not there after four runs fails the run. Each
 VCO run reads the tank over 0.5–0.9 ns after its kick, within 1 MHz of the model bench's
-0.8–1.7 ns window, and the runs of one step share a deck. The log gives, for each ratio, the
-bands measured at the tap, the band taken and whether its frequency was measured or read off the
-line, each run of the secant and the frequency left. The VCO decks differ from the pump's decks,
-so under mismatch they draw other devices of the same sample.
+0.8–1.7 ns window, and the runs of one step share a deck. These decks carry 1 TΩ from every
+node to ground (rshunt), because under mismatch at slow the operating point needs true gmin
+stepping and can meet a singular matrix on its way. The log gives, for each ratio, the bands
+measured at the tap, the band taken and whether its frequency was measured or read off the line,
+each run of the secant and the frequency left. The VCO decks differ from the pump's decks, so
+under mismatch they draw other devices of the same sample.
 
 After one warm-up cycle at zero offset, fb is offset by −15 ps and then +15 ps, each for two
 cycles with the second measured, and the static error is the zero of the line through the two
