@@ -667,3 +667,21 @@ note of this section).
   block's npn) at 53.899 ns, its own end.** Cause: ngspice reached the pause point and could not
   step past it; every comparison of the run was already written. Fix: a pause counts as reached
   within 1 fs, an error there is noted in the run's log, and a further resume still fails.
+
+### lock points found by the pump bench
+- **Once each mismatch sample found its own lock point, /32 at typ landed in band 5 at 0.47-0.51 V
+  in 9 of 20 samples, and the static error's mean - 3 sigma at typ went from -30.8 to -34.9 ps
+  (the samples' spe_32 from -27.4 ... -8.8 to -27.4 ... +3.7 ps, extracted pfdcp).** Cause: at the
+  ladder tap 16 GHz lies 23 MHz below the midpoint of bands 4 and 5 (15.869 and 16.177 GHz,
+  nominal), and at the tap the samples' bands 0 and 7 run 14 and 21 MHz slower on average, with
+  a sigma of 26 and 39 MHz, so the logic's nearer band is 5 in about half of them. There the
+  pump works 0.25 V lower in its window, where its lead is smaller. Not fixed: where 16 GHz falls
+  in the bank at typ.
+- **At slow the pump bench stopped in 6 of 20 mismatch samples at the loaded VCO's decks
+  ("singular matrix" at xv.vb, at an npn's internal emitter, or at xob.cm1).** Cause: at slow,
+  nominal too, every run of the model bench's loaded VCO reaches its operating point only by true
+  gmin stepping (the plain and the dynamic gmin steps fail, "temperature limiting function
+  received NaN"), and under mismatch that stepping can meet a singular matrix before it
+  completes, which the bench reads as a failed run. Fix: 1 Tohm from every node to ground in the
+  pump bench's VCO decks; the probes of sample 8 moved by under 1 kHz. The stepping itself costs
+  about 3 s of CPU a run at slow and is not fixed.
