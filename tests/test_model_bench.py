@@ -183,7 +183,7 @@ def test_short_runs_need_their_own_least_count_and_stop(tmp_path):
 
 def test_table_deck_records_the_window_asked_for():
     class Corner:
-        header, netlist, vdd = "h.spice", "n.spice", 1.2
+        header, netlist, vdd, corner = "h.spice", "n.spice", 1.2, "typ"
 
     short = bench.vco_table_deck(Corner(), [(3, 0, 0.55)], [], "x", t_from=0.5e-9, t_stop=0.9e-9)
     assert "tran 1.1e-12 9e-10 5e-10 1.1e-12" in short
@@ -193,7 +193,7 @@ def test_table_deck_records_the_window_asked_for():
 
 def test_operating_point_deck_takes_extra_lines_before_its_control():
     class Corner:
-        header, netlist, vdd = "h.spice", "n.spice", 1.2
+        header, netlist, vdd, corner = "h.spice", "n.spice", 1.2, "typ"
 
     text = bench.vco_op_deck(Corner(), [".options rshunt=1e12"])
     assert text.index(".options rshunt=1e12") < text.index(".control")
