@@ -464,9 +464,14 @@ corner. The benches and their figures are described in doc/benches.md.
    * - C7
      - The pump bench takes band and vctrl from a typed table (LOCK)
      - medium
-     - Open: the pump bench is to find the lock point at the corner, with the work on the drawn
-       pump
-     - signoff/pending (bandwidth, loop_on_extracted); the pump bench
+     - Every pump run, each mismatch sample too, finds its own lock points on the model bench's
+       loaded VCO (pllmeas/lockpoint.py). Bands 0 and 7 run at the ladder tap, as the logic's
+       search does, both neighbours run there within 25 MHz of a band midpoint, and vctrl
+       follows a secant to within 2 MHz; the log gives each step. At slow /31 lands in band 5
+       at 0.528 V and /32 in band 6 at 0.724 V (the table had 0.526 and 0.732 V). The bench's
+       CPU time rose from about 10 to 33 core-minutes over the three corners (signoff/pending,
+       ci_time)
+     - Pump bench (signoff, every corner); tests/test_lockpoint.py, tests/test_model_bench.py
    * - C8
      - The settling run's divider is a comparator with no delay (transistors 206 / 259 / 336
        ps), and div4 and outbuf loads are bare resistors
@@ -523,8 +528,9 @@ corner. The benches and their figures are described in doc/benches.md.
        the other, so the later edge sees the same stack whichever side it is. The timing gain
        near lock is 1.25–1.42 extracted (1.41–1.60 on the schematic). The loop's benches
        simulate the extracted cell, and the filter was chosen from the model on it (R 3.10 kΩ,
-       C1 40.2 pF, C2 0.63 pF, code 2). The reset delay's remaining dependence on the spacing
-       stays in the model through its measured charge curve
+       C1 40.2 pF, C2 0.63 pF, code 2): 3.471–5.587 MHz and 62.2–67.3° over the corners and
+       ratios (CI on 9356b19). The reset delay's remaining dependence on the spacing stays in the
+       model through its measured charge curve
      - Model bench (signoff, every corner, extracted pfdcp); pumpcell gain_near_lock
    * - C14
      - Fast: 1.499 V across the retimer's stage-2 data nmos (xm7)

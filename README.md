@@ -42,45 +42,44 @@ other blocks from their schematics. Transient runs are noiseless, so their phase
 deterministic, never random jitter, and jitter and phase noise are estimates from .noise and
 simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V,
 125 °C, wcs passives and HBT) and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run
-signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit d1dbf3c (2026-12-23), which took
-29.3 min wall and 177.9 core-minutes on 8 cores; each bench at one corner is `signoff sim
-signoff/newtxpll.toml BENCH --corner C`. That run stopped on the lf_r_half fault's patch, which
-still named the earlier filter. CI on efff27d, with the patch mended, printed every figure of
-these tables again and was green (both configurations SIGNOFF OPEN, every fault caught) in
-26.8 min wall and 190.3 core-minutes on 8 cores, within the specification's 30 minutes and 200
-core-minutes. CI on 5d98b9b, with another worker's runs on the machine, took 37.8 min and 223.6
-core-minutes for the same figures.
+signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 9356b19 (2026-12-24): green,
+both configurations SIGNOFF OPEN or PASS and every fault caught, in 32.2 min wall and 224.3
+core-minutes on 8 cores, over the specification's 30 minutes and 200 core-minutes
+(`signoff/pending`, ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
+--corner C`.
 
 ### Locked rows
 
 | row | limit | typ | slow | fast | source, bench |
 |---|---|---|---|---|---|
-| lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.98 | 15.17 | schematic, vco |
-| highest frequency of the highest band (GHz) | ≥ 16.1 | 17.16 | 16.49 | 17.85 | schematic, vco |
-| least overlap of adjacent bands (%) | ≥ 20 | 43.65 | 31.65 | 52.02 | schematic, vco |
-| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −87.83 | — | extracted pfdcp ripple and measured Kvco, pump |
-| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | samples −27.4 … −8.8 | samples −45.5 … −11.0, 3 runs failed (not measured, pending) | samples −19.9 … −3.1, 1 run failed | extracted pfdcp, pump |
-| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.447, 0.404 | — | model estimate, model |
-| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.391, 4.913 | 5.552, 3.092 | 5.565, 5.865 | model on the extracted pfdcp, model |
-| phase margin, /31 and /32 (°) | ≥ 55 | 63.85, 62.84 | 65.62, 59.12 | 61.44, 62.15 | model on the extracted pfdcp, model |
+| lowest frequency of the lowest band (GHz) | ≤ 15.4 | 14.55 | 13.96 | 15.19 | schematic with the bias block and next stages, vco |
+| highest frequency of the highest band (GHz) | ≥ 16.1 | 17.11 | 16.40 | 17.86 | the same |
+| least overlap of adjacent bands (%) | ≥ 20 | 43.57 | 30.55 | 52.11 | the same |
+| reference spur (dBc) | ≤ −42 (−48 stretch) | — | −85.62 | — | extracted pfdcp ripple and measured Kvco, pump |
+| static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −13.3 … +13.6 | −23.0 … +12.5 | −8.4 … +11.4 | extracted pfdcp, each run at its own lock point, pump |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.437, 0.387 | — | model estimate, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.156, 4.514 | 5.223, 3.471 | 5.314, 5.587 | model on the extracted pfdcp, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 65.10, 63.24 | 67.30, 62.43 | 62.23, 63.04 | model on the extracted pfdcp, model |
 | cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
-| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 1.86, 11.71 | 10.24, 18.27 | 5.21, 5.19 | schematic with the extracted pfdcp, loop |
-| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.73, 171.14 | 172.35, 172.30 | 170.91, 170.63 | schematic with the extracted pfdcp, loop |
-| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 14.62, 22.50 (missed, pending) | 21.10, 30.15 (missed) | 16.24, 13.88 | schematic with the extracted pfdcp, and model, loop |
-| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 50.15, 50.43 | — | — | schematic with the extracted pfdcp, loop |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 3.53, 1.22 | 0.35, 2.61 | 4.88, 4.81 | schematic with the extracted pfdcp, loop |
+| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.50, 171.11 | 172.05, 172.14 | 170.86, 170.72 | schematic with the extracted pfdcp, loop |
+| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.00, 21.78 (missed, pending) | 19.68, 27.41 (missed) | 17.72, 15.28 | schematic with the extracted pfdcp, and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 50.25, 50.53 | — | — | schematic with the extracted pfdcp, loop |
 | VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
-| logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model, logic |
-| monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model, logic |
+| logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model at typ, logic |
+| monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
 Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. The loop
 bench prints a row only when the transistor runs of both ratios qualify at the corner, and all
 three corners printed. Its ten-cycle runs' net charges into the filter (the late run's and the
-early run's, fC) were +97.2 / −69.3 and +110.6 / −53.4 at typ (/31, /32), +104.7 / −45.5 and
-+103.2 / −44.9 at slow, and +112.2 / −73.4 and +108.1 / −77.7 at fast. The settling runs settled
-0.60 / 0.70, 0.70 / 0.80 and 0.70 / 0.60 µs after their release. The loop bench holds vctrl at
+early run's, fC) were +106.5 / −88.6 and +114.7 / −77.8 at typ (/31, /32), +116.2 / −67.0 and
++110.2 / −70.9 at slow, and +113.8 / −96.8 and +109.9 / −100.7 at fast. The settling runs settled
+0.60 / 0.70, 0.70 / 0.80 and 0.80 / 0.70 µs after their release. The loop bench holds vctrl at
 its preset through a bench switch for the first 28 ns, while the bias block and the pump's
-replica amplifier come up.
+replica amplifier come up. The pump bench finds each ratio's band and vctrl on the loaded VCO in
+every run, mismatch samples included; at slow it took band 5 at 0.528 V for /31 and band 6 at
+0.724 V for /32 (nominal run, within 1.01 MHz).
 
 ### Model figures at each lock point (model bench)
 
@@ -89,49 +88,55 @@ replica amplifier come up.
 | landing band, vctrl (V) | 3, 0.541 | 4, 0.728 | 5, 0.527 | 6, 0.723 | 0, 0.692 | 2, 0.674 |
 | Kvco at the landing point (GHz/V) | 1.028 | 0.959 | 1.052 | 0.696 | 1.024 | 1.122 |
 | pump DC current, code 2 (µA) | 120.5 | 120.5 | 107.5 | 107.5 | 134.9 | 134.9 |
-| pump gain near lock, charge per second of error (µA) | 172.2 | 171.5 | 157.4 | 126.5 | 193.8 | 194.2 |
-| filter R (Ω), C1, C2 (pF) | 4078, 30.90, 0.718 | 4078, 30.90, 0.718 | 4563, 34.00, 0.790 | 4563, 34.00, 0.790 | 3647, 27.81, 0.646 | 3647, 27.81, 0.646 |
-| crossover, zero, pole (MHz) | 3.75, 1.26, 55.6 | 3.42, 1.26, 55.6 | 3.84, 1.03, 45.2 | 2.14, 1.03, 45.2 | 3.86, 1.57, 69.1 | 4.07, 1.57, 69.1 |
-| bandwidth (MHz) | 5.391 | 4.913 | 5.552 | 3.092 | 5.565 | 5.865 |
-| phase margin (°) | 63.85 | 62.84 | 65.62 | 59.12 | 61.44 | 62.15 |
-| jitter, an estimate (ps), and its largest source | — | — | 0.447, reference buffer 359 fs | 0.404, reference buffer 281 fs | — | — |
+| pump gain near lock, charge per second of error (µA) | 218.0 | 206.1 | 197.9 | 193.2 | 242.8 | 243.1 |
+| filter R (Ω), C1, C2 (pF) | 3115, 40.16, 0.648 | 3115, 40.16, 0.648 | 3481, 44.19, 0.713 | 3481, 44.19, 0.713 | 2788, 36.14, 0.584 | 2788, 36.14, 0.584 |
+| crossover, zero, pole (MHz) | 3.68, 1.27, 80.1 | 3.20, 1.27, 80.1 | 3.74, 1.04, 65.2 | 2.46, 1.04, 65.2 | 3.75, 1.58, 99.4 | 3.96, 1.58, 99.4 |
+| bandwidth (MHz) | 5.156 | 4.514 | 5.223 | 3.471 | 5.314 | 5.587 |
+| phase margin (°) | 65.10 | 63.24 | 67.30 | 62.43 | 62.23 | 63.04 |
+| fb div4 delay (ps) | 251.4 | 251.4 | 352.9 | 352.9 | 175.3 | 175.3 |
+| jitter, an estimate (ps), and its largest source | — | — | 0.437, reference buffer 351 fs | 0.387, reference buffer 294 fs | — | — |
 
 The model bench estimates jitter at slow only, the corner where the specification sets its row.
-By source at slow (fs, /31 and /32): VCO 131 and 174, pump 216 and 221, PFD 16 and 12, filter
-resistor 70 and 62, reference buffer 359 and 281, divider and retimer 47 and 37. The filter's
-larger R and the extracted pump's lower gain raise the pump's and the resistor's share against
-the schematic cell's 0.379 and 0.351 ps. doc/phase_noise.png was drawn on the earlier filter and
-cell and has not been redrawn.
+By source at slow (fs, /31 and /32): VCO 130 and 158, pump 182 and 161, PFD 109 and 92, filter
+resistor 62 and 50, reference buffer 351 and 294, divider and retimer 43 and 36. The filter
+(R 3.10 kΩ, C1 40.2 pF, C2 0.63 pF, code 2) was chosen with scripts/loop_choice.py on the model
+bench's parameters of the extracted cell, for the most margin to 3 and 6 MHz at every corner and
+ratio (0.47 MHz at slow /32) with the phase margin above 62°. doc/phase_noise.png was drawn on an
+earlier filter and cell and has not been redrawn.
 
 ### The drawn PFD and pump (pfdcp)
 
-The PFD and pump are one drawn cell, `pfdcp`, of 16,941 µm², drawn by layout/pfdcp.tcl in Magic
-from the kit's device generators (`make layout`). Its extracted wiring capacitance is 1,628 fF
-(CI on d1dbf3c, `signoff run signoff/pfdcp.toml`: DRC clean, LVS matched, the steering-via fault
-caught). The pump's up source interleaves its two mirror references in one row with dummies at
+The PFD and pump are one drawn cell, `pfdcp`, of 17,983 µm² (214.2 × 84.0 µm, doc/layout.png),
+drawn by layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`). Its extracted
+wiring capacitance is 1,652 fF (CI on 9356b19, `signoff run signoff/pfdcp.toml`: DRC clean, LVS
+matched, the steering-via fault caught, SIGNOFF PASS). The pump's up source interleaves its two mirror references in one row with dummies at
 both ends, the dn source likewise, and the PFD's fb side is the mirror image of its ref side.
 Every bench that uses the cell (pumpcell, pump, model, loop) simulates Magic's netlist with like
 fingers merged (`make extracted`, layout/merge_fingers.py), because the full netlist holds over
 600 MOS fingers; the merged netlist keeps every capacitor and matches the schematic.
 
 Each steering pair is driven as complements from its flip-flop's output (an inverter to upb and
-dnb, a transmission gate to up and dn), and the replica amplifier (folded cascode with both input
-pairs, 57.5–80.5 dB of loop gain) holds vrep within 0.65 mV of vctrl over the whole window. Its
-bias diode runs at three times ib_cp so that it settles within 20 ns of power-up at typ and 28 ns
-at slow. The reset nor takes each input at the top of one pull-up stack and the bottom of the
-other. The replica's widened bias row pushed the PFD 8 µm off the switches' centre, and the
-zero-charge lead at slow moved from −21.8 to −37.6 ps at vdd − 0.3 V (doc/failures.md).
+dnb, a transmission gate to up and dn). The final inverters turn their switches on hard (30 µm
+pull-downs on up and upb, 32 µm pull-ups on dn and dnb), so one switch of each side is always on
+through a transition. The replica amplifier (folded cascode with both input pairs, 57.5–80.5 dB
+of loop gain) holds vrep within 0.65 mV of vctrl over the whole window. Its bias diode runs at
+three times ib_cp so that it settles within 20 ns of power-up at typ and 28 ns at slow. The reset
+nor takes each input at the top of one pull-up stack and the bottom of the other. The flip-flops'
+24 µm output pmos keeps the one that fires second from leaving reset early, so the first
+comparison after hold's release reads within 7.1 ps of its error on the flip-flops' outputs at
+every corner (loop bench), and refbuf's and the retimer's output stages give ref and fb matched
+edges at the PFD (47 and 45 ps at slow).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, schematic (ps) | +2.4 / +1.9 / −3.4 | −2.3 / −5.6 / −9.3 | +5.6 / +7.7 / +1.9 | ±10 | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on 5d98b9b |
-| the same, extracted, fingers merged (ps) | +2.3 / −10.5 / −14.7 | −9.4 / −26.9 / −37.6 | +5.6 / −4.5 / −8.0 | ±10 (missed) | pumpcell, CI on d1dbf3c |
-| up / dn on-time in phase, extracted (ps) | 111.6 / 107.5 | 148.6 / 143.2 | 83.6 / 80.6 | 80–150 (plan) | the same |
-| pmos / nmos pair's gate crossing, extracted (V) | 0.412 / 0.955 | 0.395 / 0.896 | 0.402 / 0.984 | | the same |
-| timing gain near lock, extracted (schematic) | 1.23 (1.26) | 1.03 (1.69) | 1.26 (1.31) | 1.00 (plan) | the same, and the schematic runs above |
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, extracted, fingers merged (ps) | +2.9 / −0.2 / −1.1 | +0.4 / −5.0 / −8.2 | +5.5 / +4.2 / +1.8 | ±10 | pumpcell, CI on 9356b19 |
+| the same, schematic (ps) | +5.1 / +5.7 / +2.3 | +4.0 / +2.3 / −1.8 | +6.9 / +10.2 / +4.5 | | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on c12aa17 |
+| up / dn on-time in phase, extracted (ps) | 106.6 / 104.9 | 136.7 / 135.1 | 82.0 / 80.9 | 80–150 (plan) | pumpcell, CI on 9356b19 |
+| pmos / nmos pair's gate crossing, extracted (V) | 0.184 / 1.124 | 0.177 / 1.067 | 0.163 / 1.161 | | the same |
+| timing gain near lock, extracted (schematic) | 1.36 (1.41) | 1.25 (1.60) | 1.42 (1.52) | 1.00 (plan) | the same, and the schematic runs above |
 | replica loop gain at 0.3 V / mid / vdd − 0.3 V, schematic (dB) | 65.6 / 78.0 / 76.1 | 57.5 / 73.4 / 67.1 | 68.8 / 79.7 / 80.5 | ≥ 50 | `make bench B=replica CORNER=C` on 8640ad2 |
 | vrep − vctrl at the same points, schematic (mV) | −0.46 / −0.07 / +0.09 | −0.63 / −0.05 / +0.22 | −0.33 / −0.09 / +0.05 | ≈ ±1 | the same |
-| PFD and pump power at mid-window, schematic (mW) | 1.29 | 1.17 | 1.44 | | the same |
+| PFD and pump power at mid-window, schematic, PFD of 8640ad2 (mW) | 1.29 | 1.17 | 1.44 | | the same |
 
 ### Block benches
 
@@ -140,17 +145,17 @@ commit's circuits (schematic), except where a row names another run.
 
 | bench | figure | typ | slow | fast | budget |
 |---|---|---|---|---|---|
-| vco | Kvco spread over the window's middle 60%, worst band (%) | 14.8 | 23.9 | 18.4 | ±10% (missed, doc/failures.md) |
-| vco | drift at band 4, mid-window, −40 → 125 °C (MHz) | 15.3 | 20.4 | 3.7 | ≤ 40 (F9) |
-| vconoise | FOM at 1 MHz, an estimate (dB) | 177.39 | 177.44 | 177.24 | ≥ 176 (stretch) |
+| vco | Kvco spread, the three chords across the window at the model bench's four points, worst band, CI on 9356b19 (%) | 40.46 | 46.98 | 37.20 | ±10% over the middle 60% (missed, doc/failures.md) |
+| vco | drift at band 4, mid-window, −40 → 125 °C, bias block included, CI on 9356b19 (MHz) | 20.43 | 10.54 | 6.25 | ≤ 40 (F9) |
+| vconoise | FOM at 1 MHz, an estimate, CI on 9356b19 (dB) | 177.39 | 177.44 | 177.24 | ≥ 176 (stretch) |
 | bias | Icp·R spread (%) | 2.0 | 2.3 | 3.8 | ±8 |
 | pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%), PFD of d5259e4 | 1.46 | 1.82 | 1.30 | ≤ 2 |
 | pumpcheck | PFD reset pulse, output switches' on-time from crossing to crossing (ps), PFD of d5259e4 | 111.0 | 144.5 | 84.2 | 80–150 |
 | pumpcheck | static offset, ref lead for zero net charge (ps), PFD of d5259e4 with the earlier replica | +2.3 | −5.1 | +7.8 | ≤ 10 systematic (F8) |
 | outbuf | least single-ended peak into the serializer's input at 16.1 GHz (mV) | 341.4 | 341.1 | 333.0 | ≥ 300 |
-| refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.245 / 1.243 | 1.180 / 1.182 | 1.308 / 1.300 | ≤ 1.32 |
-| refbuf | 20–80% edges at ref, rise / fall (ps) | 34.8 / 34.7 | 50.5 / 50.6 | 25.7 / 25.0 | ≤ 60 |
-| refbuf | power (mW) | 0.112 | 0.091 | 0.155 | ≤ 1 |
+| refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.244 / 1.243 | 1.179 / 1.182 | 1.306 / 1.300 | ≤ 1.32 |
+| refbuf | 20–80% edges at ref, rise / fall (ps) | 31.6 / 32.1 | 46.4 / 47.2 | 23.2 / 23.0 | ≤ 60 |
+| refbuf | power (mW) | 0.121 | 0.100 | 0.166 | ≤ 1 |
 | divider | VCO cycles in every fb period, /31 and /32, at 15.5, 16.0 GHz and 1.05 × the VCO's highest frequency | 31, 32 (to 18.02 GHz) | 31, 32 (to 17.31 GHz) | 31, 32 (to 18.74 GHz) | 31, 32 |
 | divider | cell 3 toggle limit on the real cml2cmos clock / on a pulse (GHz) | 6.50 / 6.75 | 4.77 / 4.91 | 7.75 / 7.75 | ≥ 1.05 × fmax / 4 (4.33 at slow) |
 | divider | F5 return loop: shortest delay and margin (ps) | 195.6 / 83.1 | 259.0 / 70.0 | 145.2 / 28.9 | window 124–372 |
@@ -160,8 +165,11 @@ commit's circuits (schematic), except where a row names another run.
 | divider | power, chain (mW) | 23.99 | 23.58 | 25.93 | ≤ 24 + 2 + 2 + 7 |
 | logic | cold start to lock, both ratios (µs, model with logic) | 6.32 | — | — | ≤ 12 (aim 9.5) |
 
-The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3). The
-divider's figures are from `make bench B=divider CORNER=C` on this version (schematic); at slow,
+The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3), and come
+from `make bench B=refbuf CORNER=C` on c12aa17, whose refbuf drives ref 1.25 times as hard as
+before so that ref's edge matches fb's at the PFD. The divider's figures are from `make bench
+B=divider CORNER=C` on d0ee651 (schematic), before the retimer's output stage went from 8/4 to
+7/3.5 µm; they have not been run again since. At slow,
 over five fixed-seed mismatch samples, three count right everywhere, one drops a clk4 pulse at
 1.05 × its VCO's limit and one stops at its operating point (doc/failures.md, divider chain). Its
 TSPC cells, the retimer and cml2cmos still exceed 1.32 V across a thin-oxide device

@@ -718,3 +718,9 @@ note of this section).
   completes, which the bench reads as a failed run. Fix: 1 Tohm from every node to ground in the
   pump bench's VCO decks; the probes of sample 8 moved by under 1 kHz. The stepping itself costs
   about 3 s of CPU a run at slow and is not fixed.
+- **With the switches driven hard, the model on the extracted cell gave 5.80-6.71 MHz at typ and
+  6.75-7.14 MHz at fast, over the 6 MHz limit.** Cause: the timing gain near lock rose from
+  1.03-1.26 to 1.25-1.42. Fix: the filter chosen again with scripts/loop_choice.py, R 3.10 kohm
+  (rppd 11.85 um), C1 three 94.4 um squares (40.2 pF) and C2 20.4 um (0.63 pF), which gives
+  3.471-5.587 MHz and 62.2 deg or more (CI on 9356b19). With C1 kept at 30.9 pF the best choice
+  left 0.1-0.2 MHz to the limits and 1-2 deg of phase margin.
