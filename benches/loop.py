@@ -735,16 +735,6 @@ def print_first(name, r):
         print(f"{name.format(word)} = {value * 1e12:.1f}")
 
 
-def model_bench():
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("model_bench",
-                                                  os.path.join(ROOT, "benches", "model.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 class Task(threading.Thread):
     """A part of the bench that runs beside the others; its result or its error is kept."""
 
@@ -1001,7 +991,7 @@ def fit_and_land(log):
         landed.set()
 
     so = bench.signoff_env()
-    fitting = Task(lambda: model_bench().fit_corner(so, on_landing=on_landing))
+    fitting = Task(lambda: bench.bench_module("model").fit_corner(so, on_landing=on_landing))
     fitting.start()
     while not landed.wait(1.0):
         if not fitting.is_alive():

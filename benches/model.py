@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """The model bench: block figures at the corner, the fitted z-domain loop, cold start and jitter."""
-import importlib.util
 import os
 import sys
 import time
@@ -14,7 +13,8 @@ sys.path.insert(0, ROOT)
 from model import fit, zdomain  # noqa: E402
 from model.params import CODES, RATIOS, LoopParams, dac_scale  # noqa: E402
 from pllmeas import pulse_widths, read_wrdata  # noqa: E402
-from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.bench import (BenchError, bench_module, read_run, run_decks,  # noqa: E402
+                           run_main, signoff_env)
 from pllmeas.wave import MeasureError  # noqa: E402
 from pllmeas.pfdcp import held_control, held_currents, held_sources  # noqa: E402
 from pllmeas.spice import log_values  # noqa: E402
@@ -76,14 +76,6 @@ PORT_RS = 50.0
 AT_ONCE = 4
 VCO_DECKS = 4
 PFDCP = "xpc ref fb hold up upb dn dnb icp_ref ib_cp cp0 cp1 cp2 loop_open vctrl vdd 0 pfdcp"
-
-
-def bench_module(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", os.path.join(ROOT, "benches",
-                                                                               name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # decks

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Pump bench: static phase error and reference spur of the PFD, pump and filter in lock."""
-import importlib.util
 import os
 import sys
 
@@ -14,7 +13,8 @@ sys.path.insert(0, ROOT)
 from model.fit import search_band  # noqa: E402
 from model.params import BANDS, RATIOS  # noqa: E402
 from pllmeas import farthest  # noqa: E402
-from pllmeas.bench import BenchError, read_run, run_decks, run_main, signoff_env  # noqa: E402
+from pllmeas.bench import (BenchError, bench_module, read_run, run_decks,  # noqa: E402
+                           run_main, signoff_env)
 from pllmeas.lockpoint import lock_search  # noqa: E402
 from pllmeas.pumpbench import (cycle_charges, edge_offsets, linear_zero,  # noqa: E402
                                network_from, ripple_amplitude, spur_dbc)
@@ -179,14 +179,6 @@ def zero_charge(name, dt, q, offsets, log):
     return zero, gain
 
 
-def model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench",
-                                                  os.path.join(ROOT, "benches", "model.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 class VcoRuns:
     """Short runs of the model bench's loaded VCO (bias block, divider cell 1, output buffer into
     the serializer's load) from its operating point's nodeset."""
@@ -225,7 +217,7 @@ class VcoRuns:
 
 def find_locks(so):
     """Each ratio's lock point (a LockPoint) on the loaded VCO, with the VcoRuns that found it."""
-    bench = model_bench()
+    bench = bench_module("model")
     logs = run_decks(so.dir, [("model_tap", bench.tap_deck(so), []),
                               ("model_vco_op", bench.vco_op_deck(so, VCO_OPTIONS), [])])
     v_tap, _ = bench.measure_tap(logs["model_tap"])

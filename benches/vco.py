@@ -1,6 +1,5 @@
 """vco bench: tuning curves of the LC VCO in its place (transistors), every band over the pump's
 window, fed by the bias block and loaded by divider cell 1 and the output buffer."""
-import importlib.util
 import os
 import sys
 
@@ -10,20 +9,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from pllmeas import (MeasureError, band_overlap_pct, crossings, frequency_fit,  # noqa: E402
                      kvco, mean_power, spread_pct)
-from pllmeas.bench import read_run, run_decks, run_main, signoff_env  # noqa: E402
-
-
-def _model_bench():
-    spec = importlib.util.spec_from_file_location("vco_model_bench",
-                                                  os.path.join(ROOT, "benches", "model.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from pllmeas.bench import bench_module, read_run, run_decks, run_main, signoff_env  # noqa: E402
 
 
 # the VCO's deck, operating point and run settings are the model bench's, so that both benches
 # read one tuning table at the points they share
-MODEL = _model_bench()
+MODEL = bench_module("model")
 NV = MODEL.NV
 POINTS = MODEL.COARSE
 KMID = NV // 2

@@ -7,6 +7,7 @@ status 1.
 
 from __future__ import annotations
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -16,6 +17,18 @@ from dataclasses import dataclass
 
 from .cores import machine_pool
 from .wave import MeasureError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def bench_module(name):
+    """benches/<name>.py loaded as a module of its own, so that one bench can use another's
+    decks and measurements."""
+    spec = importlib.util.spec_from_file_location(f"bench_{name}",
+                                                  os.path.join(ROOT, "benches", name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 POLL_S = 0.05
 

@@ -58,18 +58,27 @@ def errors_from_first_pair(ref_edges, fb_edges, t_end=None):
     return edge_pairs_error(ref, fb)
 
 
-def cycles_between(t, v, edges, level=0.0, hyst=0.0):
-    """Rising crossings of `level` by v in each interval [edges[k], edges[k+1]): e.g. VCO cycles
-    (of tank_p - tank_n) a feedback period. Raises MeasureError with fewer than two edges or
-    when the record does not cover them."""
+def _crossings_over(t, v, edges, level, hyst):
+    """(edges, rising crossings of v) once the edges are checked against the record."""
     e = _vector(edges, "edges", 2)
     if np.any(np.diff(e) <= 0):
         raise MeasureError("edges: not strictly increasing")
     t = _vector(t, "t", 2)
     if e[0] < t[0] or e[-1] > t[-1]:
         raise MeasureError("edges outside the record")
-    cr = crossings(t, v, level, "rise", hyst=hyst)
+    return e, crossings(t, v, level, "rise", hyst=hyst)
+
+
+def _counts(cr, e):
     return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(e[:-1], e[1:])])
+
+
+def cycles_between(t, v, edges, level=0.0, hyst=0.0):
+    """Rising crossings of `level` by v in each interval [edges[k], edges[k+1]): e.g. VCO cycles
+    (of tank_p - tank_n) a feedback period. Raises MeasureError with fewer than two edges or
+    when the record does not cover them."""
+    e, cr = _crossings_over(t, v, edges, level, hyst)
+    return _counts(cr, e)
 
 
 def cycles_per_period(t, v, edges, level=0.0, hyst=0.0):
@@ -79,13 +88,7 @@ def cycles_per_period(t, v, edges, level=0.0, hyst=0.0):
     or the next by a few fs of jitter; a swallowed or extra cycle still moves one period's count.
     The edges' mean phase comes from those with a crossing on either side. Raises MeasureError as
     cycles_between does, and when fewer than two edges have crossings on both sides."""
-    e = _vector(edges, "edges", 2)
-    if np.any(np.diff(e) <= 0):
-        raise MeasureError("edges: not strictly increasing")
-    t = _vector(t, "t", 2)
-    if e[0] < t[0] or e[-1] > t[-1]:
-        raise MeasureError("edges outside the record")
-    cr = crossings(t, v, level, "rise", hyst=hyst)
+    e, cr = _crossings_over(t, v, edges, level, hyst)
     k = np.searchsorted(cr, e, side="right")
     inside = (k >= 1) & (k < cr.size)
     if np.count_nonzero(inside) < 2:
@@ -94,8 +97,7 @@ def cycles_per_period(t, v, edges, level=0.0, hyst=0.0):
     frac = (e[inside] - cr[k - 1]) / (cr[k] - cr[k - 1])
     phase = np.angle(np.mean(np.exp(2j * np.pi * frac))) / (2 * np.pi)
     period = float(np.median(np.diff(cr)))
-    moved = e - ((phase - 0.5) % 1.0) * period
-    return np.array([np.count_nonzero((cr >= a) & (cr < b)) for a, b in zip(moved[:-1], moved[1:])])
+    return _counts(cr, e - ((phase - 0.5) % 1.0) * period)
 
 
 def correction_from_pair(err_lag, q_lag, err_lead, q_lead):
