@@ -7,7 +7,7 @@
 xm1r n1r rst vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm2r xr ref n1r vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm3r xr rst vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm4r yr xr vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.24p pd=27.52u ps=32.16u
+xm4r yr xr vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.44p pd=26.28u ps=34.72u
 xm5r yr ref n2r vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm6r n2r xr vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
@@ -20,16 +20,16 @@ xm10r cr vss yr vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68
 * nmos-heavy (30 um), so both gates fall fast, the pmos pair turns on hard and crosses low
 * xm11r 1.5 um narrower than xm13r: upb opens late, which lengthens the up pulse by a few ps to
 * balance the charge that the two pairs inject
-xm11r upb gr vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.52u
-xm12r upb gr vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.34p pd=35.04u ps=39.68u
+xm11r upb gr vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u
+xm12r upb gr vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.38p pd=33.04u ps=40.9u
 xm13r up cr vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm14r up cr vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.34p pd=35.04u ps=39.68u
+xm14r up cr vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.38p pd=33.04u ps=40.9u
 
 * fb flip-flop, as the ref side
 xm1f n1f rst vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm2f xf fb n1f vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm3f xf rst vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm4f yf xf vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.24p pd=27.52u ps=32.16u
+xm4f yf xf vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.44p pd=26.28u ps=34.72u
 xm5f yf fb n2f vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm6f n2f xf vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
@@ -39,9 +39,9 @@ xm8f gf yf vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm9f cf vdd yf vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm10f cf vss yf vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * pmos-heavy (32 um), so the nmos pair turns on hard and crosses high
-xm11f dnb gf vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=6.76p pd=37.04u ps=41.68u
+xm11f dnb gf vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=6.8p pd=35.04u ps=43.4u
 xm12f dnb gf vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm13f dn cf vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=6.76p pd=37.04u ps=41.68u
+xm13f dn cf vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=6.8p pd=35.04u ps=43.4u
 * 3.5 um for the same balance from the dn side
 xm14f dn cf vss vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
