@@ -130,7 +130,7 @@ edges at the PFD (47 and 45 ps at slow).
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, extracted, fingers merged (ps) | +2.9 / −0.2 / −1.1 | +0.4 / −5.0 / −8.2 | +5.5 / +4.2 / +1.8 | ±10 | pumpcell, CI on 9356b19 |
-| the same, schematic (ps) | +5.1 / +5.7 / +2.3 | +4.0 / +2.3 / −1.8 | +6.9 / +10.2 / +4.5 | | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on c12aa17 |
+| the same, schematic (ps) | +5.1 / +5.7 / +2.3 | +4.0 / +2.3 / −1.8 | +6.9 / +10.2 / +4.5 | | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on 47ed9f4 |
 | up / dn on-time in phase, extracted (ps) | 106.6 / 104.9 | 136.7 / 135.1 | 82.0 / 80.9 | 80–150 (plan) | pumpcell, CI on 9356b19 |
 | pmos / nmos pair's gate crossing, extracted (V) | 0.184 / 1.124 | 0.177 / 1.067 | 0.163 / 1.161 | | the same |
 | timing gain near lock, extracted (schematic) | 1.36 (1.41) | 1.25 (1.60) | 1.42 (1.52) | 1.00 (plan) | the same, and the schematic runs above |
