@@ -44,7 +44,8 @@ simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 
 125 °C, wcs passives and HBT) and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run
 signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 9356b19 (2026-12-24): green,
 both configurations SIGNOFF OPEN or PASS and every fault caught, in 32.2 min wall and 224.3
-core-minutes on 8 cores, over the specification's 30 minutes and 200 core-minutes
+core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in 31.3 min and
+213.3 core-minutes. Both are over the specification's 30 minutes and 200 core-minutes
 (`signoff/pending`, ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
 --corner C`.
 
