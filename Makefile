@@ -10,6 +10,8 @@
 #                     the logic bench's loop parameters from a model bench run folder
 #   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (NOISE_CORNER=typ
 #                     or fast for another corner, under build/noise/)
+#   make crossings    the divider bench at slow transistors and -40 C, both supply ends
+#                     (benches/crossings.toml, about 25 minutes on eight cores)
 #   make bench B=vco|divider|bias|pumpcheck|replica|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -17,7 +19,7 @@ PY := .venv/bin/python
 CORNER ?= typ
 APT := ngspice libngspice0 iverilog yosys magic python3 python3-venv
 
-.PHONY: setup lock lock-whole logic logic-params noise-plot test pytest signoff bench layout extracted layout-png clean
+.PHONY: setup lock lock-whole crossings logic logic-params noise-plot test pytest signoff bench layout extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
 	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep 'libngspice\.so\.0 ' >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
@@ -88,6 +90,9 @@ lock-whole: setup
 	  --t-stop 0.3e-6 | tee build/lock-whole.out
 	$(PY) scripts/plots.py whole doc/lock_whole.png build/lock-whole
 
+crossings: setup
+	signoff run benches/crossings.toml
+
 logic: setup
 	signoff sim signoff/newtxpll.toml logic --out build/logic/run
 
@@ -119,7 +124,7 @@ files = $(strip $(foreach c,$(1),$(PARTS_$(c)) $(c)))
 
 CELLS_vco := bias vco coil div23_cml outbuf
 CELLS_vconoise := vco coil
-CELLS_divider := bias div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime
+CELLS_divider := bias vco coil div23_cml cml2cmos cmos2cml div23_tspc div23_tspc_fast retime outbuf
 CELLS_bias := bias pfdcp lf
 CELLS_pumpcheck := pfdcp lf bias
 CELLS_replica := pfdcp

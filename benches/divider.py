@@ -1,5 +1,4 @@
 """Divider bench: the transistor divider chain at one corner (schematic)."""
-import re
 import sys
 import time
 from pathlib import Path
@@ -67,6 +66,13 @@ vdd vdd 0 pwl(0 0 10p {{vdd}})
 """
 
 
+def sel_source(ratio):
+    # sel32 rises with vdd: held at vdd while vdd is still 0, the toggle deck's operating point
+    # for /32 found no solution with slow transistors at -40 C
+    level = "pwl(0 0 10p {vdd})" if ratio == 32 else "0"
+    return f"vsel sel 0 {level}\n"
+
+
 def tran(tstep, t_stop, out, vectors):
     return f""".control
 set wr_singlescale
@@ -78,25 +84,18 @@ wrdata {out} {' '.join(vectors)}
 """
 
 
-def vco_deck(so, rundir):
+def vco_deck(so, nodeset):
     """The vco bench's deck for band 7 at vctrl = vdd - 0.3 V, where it finds fmax_ghz."""
-    text = Path(so.netlist).read_text()
-    if not re.search(r"^\s*\.subckt\s+vco\s", text, re.I | re.M):
-        text += "\n" + (ROOT / "circuits" / "vco.sp").read_text()
-    cells = rundir / "vco_cells.spice"
-    cells.write_text(text)
     k = vco.NV - 1
     name = vco.run_name(7, k, None)
-    deck = vco.deck_text([(7, k, so.vdd - 0.3, None)], so.header, str(cells), so.vdd,
-                         str(rundir), "fmax")
-    return ("div_vco_fmax", deck, [name + ".txt"]), rundir / f"{name}.txt", name
+    deck = vco.deck_text(so, [(7, k, so.vdd - 0.3, None)], nodeset, "fmax")
+    return ("div_vco_fmax", deck, [name + ".txt"]), name
 
 
 def chain_deck(so, ratio, f_in, out, vectors):
     t_stop = T_COUNT + (N_FB + 1.5) * ratio / f_in
-    sel = "{vdd}" if ratio == 32 else "0"
     return t_stop, (preamble(f"divider bench: chain at {f_in / 1e9:.3f} GHz, /{ratio}", so)
-                    + f"vsel sel 0 {sel}\n" + BIAS + f"""
+                    + sel_source(ratio) + BIAS + f"""
 * tank stand-in, differential sine centred at vcc through 50 ohm a side
 vtp sp 0 sin({{vcc}} {AMP} {f_in} 0 0 0)
 vtn sn 0 sin({{vcc}} {AMP} {f_in} 0 0 180)
@@ -120,7 +119,6 @@ def toggle_deck(so, f_clk, ratio, out, real):
     from cell 2 at /2, with cmos2cml and the retimer on cell 3 as in the chain; else by a
     pulse with 25 ps edges through 50 ohm and 10 fF on the modout."""
     period = 1.0 / f_clk
-    sel = "{vdd}" if ratio == 32 else "0"
     if real:
         # cell 1's output stand-in, 0.32 V peak to peak a side through its 500 ohm load
         # p_n high holds cell 2 at /2 whatever its modin
@@ -145,7 +143,7 @@ rck ck clk 50
 cm3 m3 0 10f
 """
     return (preamble(f"divider bench: cells 3-5 at {f_clk / 1e9:.3f} GHz, /{ratio}", so)
-            + f"vsel sel 0 {sel}\n" + body + cells345("sel")
+            + sel_source(ratio) + body + cells345("sel")
             + tran(period / STEPS_PER_CYCLE, FMAX_PERIODS * period, out, ["v(m3)", "v(vdd)"]))
 
 
@@ -235,15 +233,21 @@ def analyse(rundir, name, ratio, f_in, t_stop, vectors, devices):
         return crossings(t, v[vec], level, edge, allow_none=True)
 
     e = dict(fb=edges("v(fb)", half, "rise"))
-    cycles = period_counts(e["fb"], f_in, T_COUNT)
+    try:
+        cycles = period_counts(e["fb"], f_in, T_COUNT)
+    except MeasureError as err:
+        # a chain that gives fb too few edges to count is a wrong count, printed as such
+        cycles, missing = None, str(err)
     volts = {n[2:-1]: w for n, w in v.items() if n.startswith("v(")}
     leaves = {}
     for dev, terms in devices:
         leaves.setdefault(dev.rsplit(".", 1)[0], []).append((dev, terms))
     res = dict(ratio=ratio, f_in=f_in, cycles=cycles, v=v,
-               right=bool(np.all(np.abs(cycles - ratio) <= COUNT_TOL)),
+               right=cycles is not None and bool(np.all(np.abs(cycles - ratio) <= COUNT_TOL)),
                leaves={leaf: max_terminal_voltage(t, volts, d) for leaf, d in leaves.items()})
     res["stress"] = max(res["leaves"].values(), key=lambda s: s[0])
+    if cycles is None:
+        res["missing"] = missing
     if not res["right"]:
         return res
 
@@ -332,7 +336,8 @@ def main():
     vectors = VECTORS + [f"v({n})" for n in lv_nodes if f"v({n})" not in VECTORS]
 
     # the vco's highest frequency and the chain at the fixed frequencies
-    vdeck, vout, vname = vco_deck(so, rundir)
+    logs = run_decks(so.dir, [("div_vco_op", vco.MODEL.vco_op_deck(so), [])], at_once=1)
+    vdeck, vname = vco_deck(so, vco.MODEL.vco_nodeset(logs["div_vco_op"]))
     decks, plan = [vdeck], []
     for f_in in FIXED:
         for ratio in (31, 32):
@@ -341,7 +346,7 @@ def main():
             decks.append((name, text, [f"{name}.txt"]))
             plan.append((name, ratio, f_in, t_stop))
     run_decks(so.dir, decks, at_once=AT_ONCE)
-    t, d = read_run(vout, [vco.VDIFF], vco.TSTOP)
+    t, d = read_run(rundir / f"{vname}.txt", [vco.VDIFF], vco.MODEL.VCO_STOP)
     fmax = vco.tank_frequency(t, d[vco.VDIFF], vname)
     top = TOP * fmax
     print(f"vco_fmax_ghz = {fmax / 1e9:.4f}")
@@ -356,13 +361,23 @@ def main():
         plan.append((name, ratio, top, t_stop))
     searches = [ToggleSearch("real"), ToggleSearch("pulse")]
     step = 1
-    toggle_round(so, searches, step, extra=decks)
+    # a toggle deck that fails still leaves the chain's counts to be printed
+    toggle_error = None
+    try:
+        toggle_round(so, searches, step, extra=decks)
+    except BenchError as err:
+        toggle_error = err
 
     res = [analyse(rundir, name, ratio, f_in, t_stop, vectors, devices)
            for name, ratio, f_in, t_stop in plan]
 
     for r in res:
         tag = f"{r['ratio']}_{freq_tag(r['f_in'], top)}"
+        if r["cycles"] is None:
+            # no count figure: its rows fail as missing, never on a made-up number
+            print(f"counts /{r['ratio']} at {r['f_in'] / 1e9:.3f} GHz from "
+                  f"{T_COUNT * 1e9:.0f} ns: none, {r['missing']}")
+            continue
         lo, hi = whole(r["cycles"])
         print(f"counts /{r['ratio']} at {r['f_in'] / 1e9:.3f} GHz from {T_COUNT * 1e9:.0f} ns: "
               f"{counts_text(r['cycles'])}")
@@ -384,6 +399,8 @@ def main():
     if not wrong:
         figures(so, res)
 
+    if toggle_error is not None:
+        raise toggle_error
     while any(s.next is not None for s in searches):
         step += 1
         toggle_round(so, searches, step)

@@ -309,7 +309,7 @@ GHz, 16.0 GHz and 1.05 times that highest frequency (f_top_ghz), four at a time.
 differential sine centred at vcc, 0.5 V a side, through 50 Ω a side. The bias block feeds the
 four bias pins (en through 1 kΩ, its other outputs loaded as in the PLL). vcc and the bias block
 are on at the operating point and vdd steps up over 10 ps at t = 0, so the CMOS side starts from
-an arbitrary state. fb drives `benches/div_fbload.inc`.
+an arbitrary state. sel32 rises with vdd. fb drives `benches/div_fbload.inc`.
 
 Every fb period whose first rising edge comes after 10 ns is counted in input cycles, eight or
 nine periods a deck. The modulus return (F5) is followed edge by edge in /31 from the later of
@@ -344,7 +344,14 @@ bands.
 | power_mw | the chain's power from vcc and vdd in /32 at 16 GHz, bias block excluded, fb load included |
 
 After printing every figure the bench exits non-zero when any deck is not counted right in every
-period, because the other figures then describe a chain that does not divide.
+period, because the other figures then describe a chain that does not divide. A deck whose fb
+has fewer than three rises after 10 ns prints no count.
+
+`benches/crossings.toml` runs the same bench at two crossings of the specification's ranges that
+the three corners leave out, slow transistors and passives at −40 °C at 1.14 / 2.375 V
+(slow_cold_low) and at 1.26 / 2.625 V (slow_cold_high). Its rows hold count_min and count_max of
+both ratios at the three frequencies to the ratio. It runs outside CI, with `make crossings`
+(about 25 minutes on eight cores).
 
 Results (schematic, `make bench B=divider CORNER=C`, this version):
 
