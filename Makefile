@@ -11,7 +11,7 @@
 #   make noise-plot   doc/phase_noise.png from the noise sources measured at slow (NOISE_CORNER=typ
 #                     or fast for another corner, under build/noise/)
 #   make crossings    the divider bench at slow transistors and -40 C, both supply ends
-#                     (benches/crossings.toml, about 25 minutes on eight cores)
+#                     (benches/crossings.toml, about 20 minutes on eight cores)
 #   make bench B=vco|divider|bias|pumpcheck|replica|outbuf|refbuf|loop CORNER=typ|slow|fast
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c

@@ -51,7 +51,7 @@ xlob ib_ob 0 npn_load re=1k nx=1
 """
 
 
-def preamble(title, so):
+def preamble(title, so, options=""):
     # rshunt gives the TSPC nodes that a held stage leaves floating a dc path (12 nA at vdd),
     # because the kit's OSDI MOS models add no gmin. vdd steps up after the operating point,
     # because a TSPC chain has no unique one.
@@ -60,7 +60,7 @@ def preamble(title, so):
 .include {so.netlist}
 .include {ROOT}/benches/div_fbload.inc
 .include {ROOT}/benches/pump_loads.inc
-.options method=trap rshunt=1e8
+.options method=trap rshunt=1e8{options}
 vcc vcc 0 {{vcc}}
 vdd vdd 0 pwl(0 0 10p {{vdd}})
 """
@@ -142,7 +142,10 @@ xld fb vdd 0 div_fbload
 rck ck clk 50
 cm3 m3 0 10f
 """
-    return (preamble(f"divider bench: cells 3-5 at {f_clk / 1e9:.3f} GHz, /{ratio}", so)
+    # with slow transistors at -40 C the real clock's operating point fails gmin stepping in
+    # ngspice's default ten steps, and completes in a hundred
+    options = " gminsteps=100" if real else ""
+    return (preamble(f"divider bench: cells 3-5 at {f_clk / 1e9:.3f} GHz, /{ratio}", so, options)
             + sel_source(ratio) + body + cells345("sel")
             + tran(period / STEPS_PER_CYCLE, FMAX_PERIODS * period, out, ["v(m3)", "v(vdd)"]))
 

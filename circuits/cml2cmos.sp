@@ -1,8 +1,9 @@
 .subckt cml2cmos in_p in_n out ib vdd vcc vss
 * bias reference, 50 uA
 xqb ib ib eb vss npn13G2 Nx=1
-* 2 kohm, the degeneration unit
-xrb eb vss vss rppd w=0.5u l=3.6u
+* 2 kohm at typ in rhigh against rppd at the tails and followers, so that their current rises
+* at -40 C, where ib_c2c falls and the inverters need the full swing
+xrb eb vss vss rhigh w=1u l=1.2u
 
 * followers, keep the pair's collectors clear of saturation
 xqf1 vcc in_p fp vss npn13G2 Nx=1
@@ -12,24 +13,26 @@ xrf3 ef3 vss vss rppd w=0.5u l=3.6u
 xqf4 fn ib ef4 vss npn13G2 Nx=1
 xrf4 ef4 vss vss rppd w=0.5u l=3.6u
 
-* npn pair, 1.0 V at cn
+* npn pair, 0.9-1.0 V at cn at every corner
 * cmos gains too little at 4 GHz to take the 0.3 V cml swing directly
 xq1 cn fp e vss npn13G2 Nx=1
 xq2 vcc fn e vss npn13G2 Nx=1
-* tail 1 mA as two Nx=10 devices, which halves cn's time constant
+* tail 1.5 mA at typ as two Nx=10 devices, for cn's time constant
 xqt1 e ib et1 vss npn13G2 Nx=10
-xrt1 et1 vss vss rppd w=5u l=3.6u
+xrt1 et1 vss vss rppd w=7.5u l=3.6u
 xqt2 e ib et2 vss npn13G2 Nx=10
-xrt2 et2 vss vss rppd w=5u l=3.6u
-* 1 kohm load on cn only
-xrl2 vcc cn vss rppd w=1u l=3.6u
+xrt2 et2 vss vss rppd w=7.5u l=3.6u
+* 0.76 kohm load on cn only
+xrl2 vcc cn vss rppd w=1.5u l=4.2u
 
 * ac coupling, 150 fF
 xc1 cn a cap_cmim w=10u l=10u
 
-* inverter 1
-xm1 b a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xm2 b a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* inverter 1, 9/4.5 um against 21 um of inverter 2
+* With slow transistors at -40 C its devices barely conduct at the switching point, so b follows
+* only when a swings well past both thresholds.
+xm1 b a vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+xm2 b a vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 * 30 kohm from the output, three inversions round, holds a where clk4's duty is one half
 * It settles within 6 ns of vdd rising and moves the edges after a swallow by about 20 ps.
 xrfb out a vss rhigh w=0.5u l=11u

@@ -599,3 +599,9 @@ corner. The benches and their figures are described in doc/benches.md.
      - Open: the dynamic nodes are kicked past the rails by the clock's gate-drain charge, as in
        the old div4 (B3)
      - Divider bench by hand at every corner (lv_max_v); signoff/pending (divider_overstress)
+   * - X3
+     - Slow transistors at −40 °C, both supply ends: /31 miscounts (72–77 at 1.14 V, 47 at
+       1.26 V), cml2cmos's swing falls to 0.73 V
+     - high
+     - Tail reference degenerated in rhigh, 1.5 mA into 0.76 kΩ, first inverter 9/4.5 µm
+     - benches/crossings.toml (make crossings): count rows

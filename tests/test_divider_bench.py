@@ -36,3 +36,10 @@ def test_sel32_follows_the_ratio_in_both_decks(ratio, level):
 def test_chain_deck_runs_every_counted_period():
     t_stop, _ = bench.chain_deck(SO, 31, 15.5e9, "/tmp/run/x.txt", ["v(fb)"])
     assert t_stop == pytest.approx(bench.T_COUNT + (bench.N_FB + 1.5) * 31 / 15.5e9, abs=1e-15)
+
+
+def test_only_the_real_clock_deck_takes_more_gmin_steps():
+    real = bench.toggle_deck(SO, 4e9, 31, "/tmp/run/y.txt", True)
+    pulse = bench.toggle_deck(SO, 4e9, 31, "/tmp/run/y.txt", False)
+    assert ".options method=trap rshunt=1e8 gminsteps=100\n" in real
+    assert ".options method=trap rshunt=1e8\n" in pulse

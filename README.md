@@ -157,24 +157,24 @@ commit's circuits (schematic), except where a row names another run.
 | refbuf | largest voltage across any sg13_lv device, refbuf / div4 (V) | 1.244 / 1.243 | 1.179 / 1.182 | 1.306 / 1.300 | ≤ 1.32 |
 | refbuf | 20–80% edges at ref, rise / fall (ps) | 31.6 / 32.1 | 46.4 / 47.2 | 23.2 / 23.0 | ≤ 60 |
 | refbuf | power (mW) | 0.121 | 0.100 | 0.166 | ≤ 1 |
-| divider | VCO cycles in every fb period, /31 and /32, at 15.5, 16.0 GHz and 1.05 × the VCO's highest frequency | 31, 32 (to 18.02 GHz) | 31, 32 (to 17.31 GHz) | 31, 32 (to 18.74 GHz) | 31, 32 |
-| divider | cell 3 toggle limit on the real cml2cmos clock / on a pulse (GHz) | 6.50 / 6.75 | 4.77 / 4.91 | 7.75 / 7.75 | ≥ 1.05 × fmax / 4 (4.33 at slow) |
-| divider | F5 return loop: shortest delay and margin (ps) | 195.6 / 83.1 | 259.0 / 70.0 | 145.2 / 28.9 | window 124–372 |
-| divider | clk4 duty, least to greatest (%), and its settling after vdd rises (ns) | 50.1–51.0, 6.16 | 49.9–50.9, 6.72 | 50.7–51.1, 5.20 | 45–55 |
-| divider | retimer setup/hold margin (% of the clk4 period) | 28.9 | 28.8 | 21.2 | ≥ 25 (missed at fast) |
-| divider | largest voltage across a thin-oxide device (V) | 1.73 | 1.77 | 1.70 | ≤ 1.32 (missed, pending) |
-| divider | power, chain (mW) | 23.99 | 23.58 | 25.93 | ≤ 24 + 2 + 2 + 7 |
+| divider | VCO cycles in every fb period, /31 and /32, at 15.5, 16.0 GHz and 1.05 × the VCO's highest frequency | 31, 32 (to 17.97 GHz) | 31, 32 (to 17.22 GHz) | 31, 32 (to 18.75 GHz) | 31, 32 |
+| divider | cell 3 toggle limit on the real cml2cmos clock / on a pulse (GHz) | 6.41 / 6.75 | 4.61 / 4.91 | 7.75 / 7.75 | ≥ 1.05 × fmax / 4 (4.30 at slow) |
+| divider | F5 return loop: shortest delay and margin (ps) | 184.6 / 68.4 | 251.0 / 81.3 | 135.0 / 17.3 | window 124–372 |
+| divider | clk4 duty, least to greatest (%), and its settling after vdd rises (ns) | 51.1–52.5, 7.22 | 51.1–52.5, 7.48 | 51.3–51.9, 5.86 | 45–55 |
+| divider | retimer setup/hold margin (% of the clk4 period) | 28.8 | 29.4 | 21.1 | ≥ 25 (missed at fast) |
+| divider | largest voltage across a thin-oxide device (V) | 1.71 | 1.69 | 1.68 | ≤ 1.32 (missed, pending) |
+| divider | power, chain (mW) | 24.87 | 24.10 | 26.87 | ≤ 24 + 2 + 2 + 7 |
 | logic | cold start to lock, both ratios (µs, model with logic) | 6.32 | — | — | ≤ 12 (aim 9.5) |
 
 The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3), and come
 from `make bench B=refbuf CORNER=C` on c12aa17, whose refbuf drives ref 1.25 times as hard as
 before so that ref's edge matches fb's at the PFD. The divider's figures are from `make bench
-B=divider CORNER=C` on d0ee651 (schematic), before the retimer's output stage went from 8/4 to
-7/3.5 µm; they have not been run again since. At slow,
-over five fixed-seed mismatch samples, three count right everywhere, one drops a clk4 pulse at
-1.05 × its VCO's limit and one stops at its operating point (doc/failures.md, divider chain). Its
-TSPC cells, the retimer and cml2cmos still exceed 1.32 V across a thin-oxide device
-(`signoff/pending`, divider_overstress and retime_overstress).
+B=divider CORNER=C` on this version's circuits (schematic). With slow transistors at −40 °C
+(`make crossings`, benches/crossings.toml) it counts 31 and 32 in every period at 1.14 / 2.375 V
+up to 17.34 GHz and at 1.26 / 2.625 V up to 17.37 GHz, where clk4's duty reaches 53.1% and 55.1%
+and settles 9.0 and 10.3 ns after vdd rises. The mismatch samples at slow in doc/failures.md
+were run on the earlier cml2cmos. Its TSPC cells, the retimer and cml2cmos still exceed 1.32 V
+across a thin-oxide device (`signoff/pending`, divider_overstress and retime_overstress).
 
 ## Set-up, the main job and the tests
 
@@ -192,7 +192,8 @@ it uses, runs `make test`, prints `signoff/pending` and its wall time and core-m
 targets: `make logic` (the logic bench, 67 s wall on a loaded 8-core machine on 2026-12-23), `make
 logic-params RUN=build/m-typ/spec/model/typ` (the logic bench's loop parameters from a model bench
 run at typ, doc/benches.md), `make noise-plot` (doc/phase_noise.png at
-slow), and `make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast` for a
+slow), `make crossings` (the divider bench with slow transistors at −40 °C at both supply ends,
+21 minutes on eight cores), and `make bench B=vco|divider|bias|pumpcheck|outbuf|refbuf|loop CORNER=typ|slow|fast` for a
 block bench at one corner.
 
 `make lock-whole` runs the whole loop on transistors at typical, both ratios side by side, to

@@ -351,24 +351,27 @@ has fewer than three rises after 10 ns prints no count.
 the three corners leave out, slow transistors and passives at −40 °C at 1.14 / 2.375 V
 (slow_cold_low) and at 1.26 / 2.625 V (slow_cold_high). Its rows hold count_min and count_max of
 both ratios at the three frequencies to the ratio. It runs outside CI, with `make crossings`
-(about 25 minutes on eight cores).
+(21 minutes of wall time and 110 core-minutes on eight cores).
 
-Results (schematic, `make bench B=divider CORNER=C`, this version):
+Results (schematic, `make bench B=divider CORNER=C`, this version; the crossings by `make
+crossings`):
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| vco_fmax_ghz (f_top_ghz) | 17.161 (18.019) | 16.487 (17.312) | 17.849 (18.741) |
-| counts /31, /32 at 15.5, 16.0 GHz and f_top | 31, 32 in every period | 31, 32 in every period | 31, 32 in every period |
-| cell3_fmax_ghz, cell3_fmax_pulse_ghz | 6.500, 6.750 | 4.766, 4.906 | 7.750, 7.750 |
-| f5_margin_ps (f5_delay_min_ps) | 83.1 (195.6) | 70.0 (259.0) | 28.9 (145.2) |
-| retime_margin_pct | 28.9 | 28.8 | 21.2 |
-| c2c_duty_min_pct to _max_pct (c2c_settle_ns) | 50.1–51.0 (6.16) | 49.9–50.9 (6.72) | 50.7–51.1 (5.20) |
-| tank_to_fb_ps_31, _32 | 235.3, 239.9 | 305.4, 306.6 | 186.0, 190.0 |
-| lv_max_v | 1.733 | 1.771 | 1.703 |
-| power_mw | 23.99 | 23.58 | 25.93 |
+| figure | typ | slow | fast | slow_cold_low | slow_cold_high |
+|---|---|---|---|---|---|
+| vco_fmax_ghz (f_top_ghz) | 17.115 (17.970) | 16.395 (17.215) | 17.856 (18.749) | 16.513 (17.339) | 16.541 (17.368) |
+| counts /31, /32 at 15.5, 16.0 GHz and f_top | 31, 32 in every period | 31, 32 in every period | 31, 32 in every period | 31, 32 in every period | 31, 32 in every period |
+| cell3_fmax_ghz, cell3_fmax_pulse_ghz | 6.406, 6.750 | 4.609, 4.906 | 7.750, 7.750 | 4.672, 5.016 | 5.609, 6.391 |
+| f5_margin_ps (f5_delay_min_ps) | 68.4 (184.6) | 81.3 (251.0) | 17.3 (135.0) | 99.7 (231.4) | 75.1 (189.2) |
+| retime_margin_pct | 28.8 | 29.4 | 21.1 | 30.7 | 30.0 |
+| c2c_duty_min_pct to _max_pct (c2c_settle_ns) | 51.1–52.5 (7.22) | 51.1–52.5 (7.48) | 51.3–51.9 (5.86) | 50.4–53.1 (9.03) | 50.7–55.1 (10.30) |
+| tank_to_fb_ps_31, _32 | 219.7, 224.3 | 293.8, 295.6 | 171.8, 175.5 | 285.7, 288.5 | 239.8, 245.5 |
+| lv_max_v | 1.709 | 1.695 | 1.683 | 1.637 | 1.775 |
+| power_mw | 24.87 | 24.10 | 26.87 | 17.84 | 21.11 |
 
-The five mismatch samples at slow are in doc/failures.md (divider chain). A corner takes 7 to 10
-minutes of wall time on three cores (about 1,200 to 1,500 CPU-s).
+clk4's duty at slow_cold_high (55.1%) is above the plan's 45–55%. The five mismatch samples at
+slow in doc/failures.md (divider chain) were run on the earlier cml2cmos. A corner takes 18 to
+40 minutes of wall time with four decks at a time (1,900 to 4,800 CPU-s), most of it in the toggle
+searches.
 
 ## refbuf
 

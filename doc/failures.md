@@ -306,6 +306,26 @@ schematic (transistors) unless an entry says otherwise.
   stopped before the chain's runs were read. The sample-3 and -4 overstress (1.98 and 1.90 V) is
   cml2cmos's first pmos at power-up, as in the nominal run (divider_overstress).
 
+- **Slow transistors at −40 °C: /31 did not divide** (`make crossings`, the divider bench on the
+  tank stand-in). At 1.14 / 2.375 V /31 counted 72–75 at 15.5 GHz and 73–77 at 16.0 GHz, and fb
+  rose too seldom to count at 17.34 GHz, where /32 did too. At 1.26 / 2.625 V /31 counted 10.5
+  and 20.5 by turns at 16.0 GHz and 47 at 17.37 GHz. Cell 2's output was right. Cause: the pair's
+  tail follows ib_c2c, which falls at −40 °C, so cn swung only 0.73 V. With slow, cold thresholds
+  an inverter barely conducts at its switching point (46 µA through the first inverter with its
+  input on its output, against 238 µA at typ), so the inverters followed only the part of a's
+  swing well past both thresholds. After the swallow's long phase the feedback resistor's
+  current and the slow inverters left clk4 high or gave it runts, which cell 3 missed. Attempts
+  on scratch copies of the chain deck: a replica inverter biasing the coupled node (it took over
+  20 ns to settle), a larger coupling capacitor (slower start-up), a larger first or second
+  inverter alone, a 1.6 kΩ load (0.64 V forward across the pair's base-collector junction at
+  slow), an rhigh load (it held the swing but lengthened cn's time constant, and /31 still
+  miscounted at 16.0 GHz), an rppd feedback resistor (faster start-up at −40 °C, but more
+  current after the long phase, and /31 counted 35 at 17.34 GHz). Fix: the reference's
+  degeneration in rhigh against rppd at the tails, so their current rises at −40 °C, a 1.5 mA tail
+  into 0.76 kΩ, and a 9/4.5 µm first inverter: 31 and 32 in every period at both crossings and
+  every corner (figures in doc/benches.md). The toggle deck on the real clock then needed 100
+  gmin steps for its operating point at slow_cold_low.
+
 ### Whole-loop runs
 - **A 0.6 µs loop run (VCO, bias, filter, refbuf, div4, outbuf on transistors) stopped at 431 ns:
   "temperature limiting function received NaN", time step too small at the bias block's start-up
