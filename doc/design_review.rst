@@ -274,7 +274,7 @@ corner. The benches and their figures are described in doc/benches.md.
      - vco_fom (stretch) missed at every corner: 174.1–174.6 dB against 176 dB
      - low
      - Tap filters of 10 pF in circuits/vco.sp, because 1 pF let the ladder's noise reach the varactor
-       gates as FM. The vconoise bench has not been rerun on them.
+       gates as FM. On them the bench gives 175.11–175.27 dB, still missed.
      - vconoise bench (signoff, every corner)
    * - N2
      - The frozen-point noise analysis at f0 cannot see noise on the slow tuning nodes
@@ -301,6 +301,12 @@ corner. The benches and their figures are described in doc/benches.md.
      - low
      - Kept, because it is conservative
      - A transient with a trrandom current source, by hand
+   * - N6
+     - An ideal Q = 10 tank read FOM 199.85 dB, 3 dB above the ceiling: the ISF formula divided a
+       one-sided density by 4·q_max²·Δω²
+     - medium
+     - The formula divides by 2·q_max²·Δω²
+     - tests/test_noise.py: the ideal tank reads 196.8 dB and F_eff 0 dB
    * - V1
      - Old filter, codes 5 and 4: bw 8.3 / 7.8 MHz at typ and 9.9 / 8.6 MHz at slow, because the PFD
        and pump give 1.6–2.6 times Icp of charge per second of error

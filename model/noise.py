@@ -231,11 +231,12 @@ def weighted_psd(gp, gn, s_pp, s_nn, s_sum):
 
 def ltv_phase_noise(s_weighted, q_max, offset):
     """L (linear, 1/Hz) at `offset` from the cycle's mean of the ISF-weighted current PSD
-    (A^2/Hz, one-sided): L = mean(Gamma^2 S_i) / (4 q_max^2 (2 pi offset)^2)."""
+    (A^2/Hz, one-sided): L = mean(Gamma^2 S_i) / (2 q_max^2 (2 pi offset)^2), which gives an
+    ideal tank Leeson's result."""
     s = _positive(s_weighted, "weighted PSD")
     q_max = _positive(q_max, "q_max")
     w = 2 * np.pi * _positive(offset, "offset")
-    return s / (4 * q_max ** 2 * w ** 2)
+    return s / (2 * q_max ** 2 * w ** 2)
 
 
 def fm_phase_noise(kv, s_v, offset):

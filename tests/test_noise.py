@@ -141,9 +141,25 @@ def test_kick_shifts_refuse_a_lost_tank():
 # phase noise from device noise
 
 def test_ltv_example_b():
-    # Gamma_rms 0.5, q_max 1 pC, 1e-24 A^2/Hz, 1 MHz: -148.0 dBc/Hz
+    # Gamma_rms 0.5, q_max 1 pC, 1e-24 A^2/Hz, 1 MHz. "LC vs ring oscillator through the ISF
+    # lens", Worked numerical examples, example 2, gives -148.0 dBc/Hz by dividing by
+    # 4 q_max^2 dw^2; the one-sided density takes 2, which is 3.01 dB more.
     l_lin = noise.ltv_phase_noise(0.25 * 1e-24, 1e-12, 1e6)
-    assert noise.dbc(l_lin) == pytest.approx(-148.0, abs=0.05)
+    assert noise.dbc(l_lin) == pytest.approx(-148.0 + 3.01, abs=0.05)
+
+
+def test_ideal_tank_reaches_the_ceiling():
+    # 16 GHz, 1 nH, Q = 10 from a parallel R alone, sinusoidal ISF, 1 V peak, 300 K
+    f0, l_tank, q, v_peak = 16e9, 1e-9, 10.0, 1.0
+    w0 = 2 * np.pi * f0
+    r = q * w0 * l_tank
+    q_max = v_peak / (w0 ** 2 * l_tank)
+    s_i = 4 * noise.K_BOLTZMANN * 300.0 / r
+    l_1m = noise.dbc(noise.ltv_phase_noise(0.5 * s_i, q_max, 1e6))
+    fom = noise.fom_db(l_1m, f0, 1e6, v_peak ** 2 / (2 * r))
+    assert l_1m == pytest.approx(-109.72, abs=0.05)
+    assert fom == pytest.approx(196.8, abs=0.1)
+    assert noise.feff_db(fom, q) == pytest.approx(0.0, abs=0.1)
 
 
 def test_fm_phase_noise():

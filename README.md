@@ -58,7 +58,7 @@ core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in
 | least overlap of adjacent bands (%) | ≥ 20 | 43.57 | 30.55 | 52.11 | the same |
 | reference spur (dBc) | ≤ −42 (−48 stretch) | — | −85.62 | — | extracted pfdcp ripple and measured Kvco, pump |
 | static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −13.3 … +13.6 | −23.0 … +12.5 | −8.4 … +11.4 | extracted pfdcp, each run at its own lock point, pump |
-| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.437, 0.387 | — | model estimate, model |
+| integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.449, 0.407 | — | model estimate, model |
 | closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.156, 4.514 | 5.223, 3.471 | 5.314, 5.587 | model on the extracted pfdcp, model |
 | phase margin, /31 and /32 (°) | ≥ 55 | 65.10, 63.24 | 67.30, 62.43 | 62.23, 63.04 | model on the extracted pfdcp, model |
 | cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
@@ -66,7 +66,7 @@ core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in
 | start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.50, 171.11 | 172.05, 172.14 | 170.86, 170.72 | schematic with the extracted pfdcp, loop |
 | transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.00, 21.78 (missed, pending) | 19.68, 27.41 (missed) | 17.72, 15.28 | schematic with the extracted pfdcp, and model, loop |
 | power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 50.25, 50.53 | — | — | schematic with the extracted pfdcp, loop |
-| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 177.39 | 177.44 | 177.24 | estimate from the schematic, vconoise |
+| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed) | 175.11 (missed) | estimate from the schematic, vconoise |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
@@ -95,15 +95,18 @@ every run, mismatch samples included; at slow it took band 5 at 0.528 V for /31 
 | bandwidth (MHz) | 5.156 | 4.514 | 5.223 | 3.471 | 5.314 | 5.587 |
 | phase margin (°) | 65.10 | 63.24 | 67.30 | 62.43 | 62.23 | 63.04 |
 | fb div4 delay (ps) | 251.4 | 251.4 | 352.9 | 352.9 | 175.3 | 175.3 |
-| jitter, an estimate (ps), and its largest source | — | — | 0.437, reference buffer 351 fs | 0.387, reference buffer 294 fs | — | — |
+| jitter, an estimate (ps), and its largest source | — | — | 0.449, reference buffer 351 fs | 0.407, reference buffer 294 fs | — | — |
 
 The model bench estimates jitter at slow only, the corner where the specification sets its row.
-By source at slow (fs, /31 and /32): VCO 130 and 158, pump 182 and 161, PFD 109 and 92, filter
-resistor 62 and 50, reference buffer 351 and 294, divider and retimer 43 and 36. The filter
+By source at slow (fs, /31 and /32): VCO 170 and 205, pump 182 and 161, PFD 109 and 92, filter
+resistor 62 and 50, reference buffer 351 and 294, divider and retimer 24 and 20 (`signoff sim
+signoff/newtxpll.toml model --corner slow` on this version; the other model figures in the table
+are CI's on 9356b19, and this run repeated the bandwidths and margins within 0.01). The filter
 (R 3.10 kΩ, C1 40.2 pF, C2 0.63 pF, code 2) was chosen with scripts/loop_choice.py on the model
 bench's parameters of the extracted cell, for the most margin to 3 and 6 MHz at every corner and
-ratio (0.47 MHz at slow /32) with the phase margin above 62°. doc/phase_noise.png was drawn on an
-earlier filter and cell and has not been redrawn.
+ratio (0.47 MHz at slow /32) with the phase margin above 62°. doc/phase_noise.png shows /32 at
+slow by source from the same run's loop (`make noise-plot`'s steps), 397 fs in all; its PFD is
+the schematic cell's (19 fs), where the model bench takes the extracted one's (92 fs).
 
 ### The drawn PFD and pump (pfdcp)
 
@@ -148,7 +151,7 @@ commit's circuits (schematic), except where a row names another run.
 |---|---|---|---|---|---|
 | vco | Kvco spread, the three chords across the window at the model bench's four points, worst band, CI on 9356b19 (%) | 40.46 | 46.98 | 37.20 | ±10% over the middle 60% (missed, doc/failures.md) |
 | vco | drift at band 4, mid-window, −40 → 125 °C, bias block included, CI on 9356b19 (MHz) | 20.43 | 10.54 | 6.25 | ≤ 40 (F9) |
-| vconoise | FOM at 1 MHz, an estimate, CI on 9356b19 (dB) | 177.39 | 177.44 | 177.24 | ≥ 176 (stretch) |
+| vconoise | FOM at 1 MHz, an estimate, `signoff sim signoff/newtxpll.toml vconoise --corner C` (dB) | 175.20 | 175.27 | 175.11 | ≥ 176 (stretch, missed) |
 | bias | Icp·R spread (%) | 2.0 | 2.3 | 3.8 | ±8 |
 | pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%), PFD of d5259e4 | 1.46 | 1.82 | 1.30 | ≤ 2 |
 | pumpcheck | PFD reset pulse, output switches' on-time from crossing to crossing (ps), PFD of d5259e4 | 111.0 | 144.5 | 84.2 | 80–150 |

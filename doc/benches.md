@@ -222,7 +222,7 @@ are silent in a transient, so every figure is an estimate.
    a held Vbe with the instantaneous power's rise would move the collector current about twofold.
    `.noise` at f0 gives each device's short-circuit noise currents at both tank nodes and their
    sum, which are weighted by Γp(x) and Γn(x) = Γp(x + π) and averaged over the cycle:
-   L = mean(S)/(4·q_max²·Δω²).
+   L = mean(S)/(2·q_max²·Δω²), which gives an ideal tank Leeson's result.
 6. The frozen analysis cannot see noise on the slow tuning nodes, so that path is added: `.noise`
    of Σ k_i·(0.5·v(vp_i) + 0.5·v(vn_i) − v(t_i)) over 10 kHz to 100 MHz, L_fm = S/(2f²).
 7. FOM = −L(1 MHz) + 20·log10(f0/1 MHz) − 10·log10(P/1 mW).
@@ -236,17 +236,17 @@ are silent in a transient, so every figure is an estimate.
 | f0_ghz, power_mw | the lock point's frequency and the VCO's supply power |
 
 Results (schematic, estimates, `signoff sim signoff/newtxpll.toml vconoise --corner C --out
-build/vconoise/C`, with the 1 pF tap filters):
+build/vconoise/C`, this version):
 
 | corner | band, vctrl | fom_db | l_1mhz_dbc_hz | feff_db | isf_rms |
 |---|---|---|---|---|---|
-| typ | 4, 0.714 V | 174.58 | −95.17 | 22.22 | 0.762 |
-| slow | 6, 0.649 V | 174.62 | −94.72 | 22.18 | 0.760 |
-| fast | 2, 0.687 V | 174.09 | −95.04 | 22.71 | 0.759 |
+| typ | 4, 0.714 V | 175.20 | −95.8 | 21.60 | 0.762 |
+| slow | 6, 0.649 V | 175.27 | −95.37 | 21.53 | 0.760 |
+| fast | 2, 0.687 V | 175.11 | −96.06 | 21.69 | 0.759 |
 
-At typ 66% of the noise at 1 MHz was FM from the tuning ladder, which led to the 10 pF tap
-filters now in circuits/vco.sp. The bench has not been rerun on them. It takes about 50 s of CPU
-a corner.
+The stretch row vco_fom (176 dB) is missed at every corner. At slow the core pair, the tail and
+its mirror, the coil and the varactors' FM each give 21–25% of the noise at 1 MHz. The bench
+takes about 200 s of CPU a corner.
 
 ## logic
 

@@ -493,7 +493,14 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
 - **The VCO's phase noise at 1 MHz was two thirds FM from its tuning ladder** (vconoise at typ:
   −97.0 dBc/Hz of −95.2, fom_db 174.6 against the 176 dB stretch). Cause: the 1 pF tap filters
   left the ladder's thermal and flicker noise (about 16 kΩ at t4) on the varactor gates. Fix: tap
-  filters of 10 pF (82 µm squares). The vconoise bench has not been rerun on that netlist.
+  filters of 10 pF (82 µm squares).
+- **The VCO's figure of merit read up to 3 dB too high** (177.24–177.44 dB, meeting the 176 dB
+  stretch row). Cause: the ISF formula divided the one-sided, ISF-weighted current density by
+  4·q_max²·Δω², the convention of the worked example its only test came from, so an ideal Q = 10
+  tank read 199.85 dB against the 196.8 dB ceiling (F_eff −3 dB). Fix: 2·q_max²·Δω², which gives
+  the ideal tank Leeson's −109.72 dBc/Hz at 1 MHz, and a test of that tank. The device-noise part
+  of the VCO's estimate doubled: vconoise reads 175.11–175.27 dB (stretch missed), and the VCO's
+  share of the jitter at slow went from 130 and 158 fs to 170 and 205 fs (/31, /32).
 - **The kick response paired crossings one apart** (every offset read near π). Cause: the kicked
   copy's first crossing in the record fell on the other side of the record's start. Fix: each
   kicked crossing is paired with the nearest reference crossing of the same direction, and a pair

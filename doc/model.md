@@ -267,21 +267,20 @@ The estimate has these limits:
   prints jitter_ps there. A stated figure can still be passed in instead
   (`measure_sources(..., divider=(sigma, reason))`), and the record and plot then name it.
 
-doc/phase_noise.png shows the phase noise by source at slow, /32, from `make noise-plot` on
-this version (2026-12-23): `scripts/noise_plot.py measure` into build/noise/slow with the loop of
-the model bench's slow run at its landing point (band 6, vctrl 0.7227 V; fc 1.64 MHz, 58.9°),
-then `scripts/noise_plot.py plot`. Its total equals the model bench's /32 figure (0.351 ps in CI
-on 0e02b0c). An earlier version of the script took the loop at the vconoise probe's lock point
-(0.649 V, where Kvco is 0.90 GHz/V against 0.70 GHz/V at the landing point) and read 0.362 ps.
+doc/phase_noise.png shows the phase noise by source at slow, /32, from the steps of `make
+noise-plot` on this version: `scripts/noise_plot.py measure` into build/noise/slow with the loop
+of the model bench's slow run at its landing point (band 6, vctrl 0.7227 V; fc 2.46 MHz, 62.4°),
+then `scripts/noise_plot.py plot`. The script runs the PFD from its schematic, where the model
+bench runs the extracted cell (92 fs for the PFD, 0.407 ps in all).
 
 | source | fs rms | share of the variance |
 |---|---|---|
-| reference buffer (2.00 ps an edge) | 244 | 48% |
-| VCO | 208 | 35% |
-| pump | 130 | 14% |
-| filter resistor | 51 | 2% |
-| divider and retimer (0.26 ps an edge) | 32 | 0.8% |
-| PFD | 7 | 0.0% |
-| total | 351 | |
+| reference buffer (2.00 ps an edge) | 294 | 55% |
+| VCO (L(1 MHz) −95.4 dBc/Hz, FOM 175.3 dB) | 206 | 27% |
+| pump | 161 | 17% |
+| filter resistor | 50 | 2% |
+| divider and retimer (0.14 ps an edge) | 20 | 0.3% |
+| PFD (schematic) | 19 | 0.2% |
+| total | 397 | |
 
-At typ and fast the model bench gives 0.24–0.29 ps (doc/benches.md).
+The model bench estimates jitter at slow only, the corner of the jitter row.
