@@ -61,7 +61,7 @@ core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in
 | integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.449, 0.407 | — | model estimate, model |
 | closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.156, 4.514 | 5.223, 3.471 | 5.314, 5.587 | model on the extracted pfdcp, model |
 | phase margin, /31 and /32 (°) | ≥ 55 | 65.10, 63.24 | 67.30, 62.43 | 62.23, 63.04 | model on the extracted pfdcp, model |
-| cold start to lock, /31 and /32 (µs) | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
+| cold start to lock, /31 and /32 (µs), from the div4 power-up state that the bench uses; other states can add one or two detector windows of 0.51 µs | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
 | lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 3.53, 1.22 | 0.35, 2.61 | 4.88, 4.81 | schematic with the extracted pfdcp, loop |
 | start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.50, 171.11 | 172.05, 172.14 | 170.86, 170.72 | schematic with the extracted pfdcp, loop |
 | transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.00, 21.78 (missed, pending) | 19.68, 27.41 (missed) | 17.72, 15.28 | schematic with the extracted pfdcp, and model, loop |
@@ -167,7 +167,7 @@ commit's circuits (schematic), except where a row names another run.
 | divider | retimer setup/hold margin (% of the clk4 period) | 28.8 | 29.4 | 21.1 | ≥ 25 (missed at fast) |
 | divider | largest voltage across a thin-oxide device (V) | 1.71 | 1.69 | 1.68 | ≤ 1.32 (missed, pending) |
 | divider | power, chain (mW) | 24.87 | 24.10 | 26.87 | ≤ 24 + 2 + 2 + 7 |
-| logic | cold start to lock, both ratios (µs, model with logic) | 6.32 | — | — | ≤ 12 (aim 9.5) |
+| logic | cold start to lock, both ratios (µs, model with logic), from the div4 power-up state that the bench uses; other states can add one or two detector windows of 0.51 µs | 6.32 | — | — | ≤ 12 (aim 9.5) |
 
 The refbuf figures include the div4 (a static master-slave Johnson ring, review row B3), and come
 from `make bench B=refbuf CORNER=C` on c12aa17, whose refbuf drives ref 1.25 times as hard as

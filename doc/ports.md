@@ -6,8 +6,9 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 ## Supplies and levels
 - `vdd` 1.2 V CMOS supply (±5%), `vcc` 2.5 V HBT supply (±5%), `vss` ground. Supply ports come
   last, in the order `vdd vcc vss` (only those a block uses).
-- sg13_lv devices never see more than 1.32 V between any two terminals. On vcc use npn13G2,
-  sg13_hv or AC coupling through cap_cmim.
+- sg13_lv devices are meant to stay within 1.32 V between any two terminals. The VCO's varactors
+  exceed it at the high supplies (slow transistors at −40 °C, fast at 125 °C), and the divider and
+  retimer as signoff/pending lists. On vcc use npn13G2, sg13_hv or AC coupling through cap_cmim.
 - Control inputs (`band0..2`, `cp0..2`, `sel32`, `loop_open`, `hold`, `en`) are 1.2 V CMOS,
   static during a run except `hold`, which a loop run releases once. `band0` and `cp0` are the
   least significant bits.
@@ -54,8 +55,7 @@ below, in this order. `circuits/pll.sp` joins the leaves and holds no devices of
 - Sign: pump UP raises `vctrl`, and a higher `vctrl` raises the VCO frequency (Kvco > 0). The PFD
   raises `up` when `ref` leads `fb`.
 - Pump DAC: Icp = 135 µA · (12 + code)/16, code = cp2·4 + cp1·2 + cp0 (0.75× to 1.19×). The
-  default code follows sel32 only: /32 → 4 (1.00×, 135 µA), /31 → 5 (1.0625×, 143 µA), because
-  Kvco/N is 6.6% lower at 15.5 GHz with N = 31 than at 16 GHz with N = 32.
+  default code is 2 for both ratios (localparams in rtl/pll_ctrl.sv).
 - Divider: cells 1–2 (div23_cml) take the tank through their input emitter followers (cell 1) and
   cell 1's output (cell 2). `cml2cmos` turns cell 2's output (4.03 GHz) into CMOS for cell 3, its
   duty held at one half by a resistor from its output back to its coupled node. `cmos2cml` turns

@@ -23,7 +23,7 @@ each domain.
 | sel32 | out | 1 | divider ratio, 1 for /32 |
 | loop_open | out | 1 | ties vctrl to the ladder tap |
 | hold | out | 1 | holds both PFD flip-flops in reset |
-| en | out | 1 | bias and VCO enable |
+| en | out | 1 | starts the sequence; en low returns the logic to OFF but does not switch the bias block off |
 
 clk_fb4 and fb4_q form a 2-bit Gray count of the feedback clock (00, 01, 11, 10). The logic keeps
 a Gray count of clk_fb4 rising edges and a copy of it taken on the falling edge, and synchronises
@@ -78,7 +78,7 @@ code 2 for /32 (localparams in rtl/pll_ctrl.sv).
 
 | figure (model with logic, typical) | /31 | /32 |
 |---|---|---|
-| lock after the en write | 6.32 µs | 6.32 µs |
+| lock after the en write, from the div4 power-up state that the bench uses; other states can add one or two detector windows of 0.51 µs | 6.32 µs | 6.32 µs |
 | band | 3 | 4 |
 | landing vctrl | 0.530 V | 0.711 V |
 
@@ -95,7 +95,7 @@ build/logic/run`, and lock counts both the lock flag and the model's phase error
 | no lock 1,024 cycles (8.2 µs) after closing | RELOCKS + 1, search again |
 | write changing sel32 or an override enable, any write to BAND or CP, or start | hold and loop_open rise on the next edge, then band, code and ratio change, then the search (skipped with the band override) |
 | clk_ref4 silent for 8 clk_fb4 cycles | hold and loop_open rise from the clk_fb4 domain. When the reference returns, lock clears, lol is set, RELOCKS + 1 and the search starts again |
-| en written low | state OFF with hold and loop_open high at the next edge |
+| en written low | state OFF with hold and loop_open high at the next edge; the bias block keeps running |
 
 A written restart is not counted in RELOCKS. With the band override set, every return to the
 search goes straight to CLOSE on the written band. After cal_fail the sequence stays in FAIL until
