@@ -42,10 +42,9 @@ other blocks from their schematics. Transient runs are noiseless, so their phase
 deterministic, never random jitter, and jitter and phase noise are estimates from .noise and
 simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V,
 125 °C, wcs passives and HBT) and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run
-signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 9356b19 (2026-12-24): green,
-both configurations SIGNOFF OPEN or PASS and every fault caught, in 32.2 min wall and 224.3
-core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in 31.3 min and
-213.3 core-minutes. Both are over the specification's 30 minutes and 200 core-minutes
+signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 37651c4 (2026-12-24): green,
+both configurations SIGNOFF OPEN or PASS and every fault caught, in 73.3 min wall and 505.6
+core-minutes on 8 cores. That is over the specification's 30 minutes and 200 core-minutes
 (`signoff/pending`, ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
 --corner C`.
 
@@ -59,23 +58,23 @@ core-minutes on 8 cores. CI on 13e5acb printed every figure again identically in
 | reference spur (dBc) | ≤ −42 (−48 stretch) | — | −85.62 | — | extracted pfdcp ripple and measured Kvco, pump |
 | static phase error, mean ± 3σ over 20 mismatch samples (ps) | ±40 | −13.3 … +13.6 | −23.0 … +12.5 | −8.4 … +11.4 | extracted pfdcp, each run at its own lock point, pump |
 | integrated jitter 10 kHz–100 MHz, /31 and /32 (ps) | ≤ 1.5 | — | 0.449, 0.407 | — | model estimate, model |
-| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.156, 4.514 | 5.223, 3.471 | 5.314, 5.587 | model on the extracted pfdcp, model |
-| phase margin, /31 and /32 (°) | ≥ 55 | 65.10, 63.24 | 67.30, 62.43 | 62.23, 63.04 | model on the extracted pfdcp, model |
+| closed-loop bandwidth, /31 and /32 (MHz) | 3–6 | 5.155, 4.513 | 5.222, 3.470 | 5.313, 5.586 | model on the extracted pfdcp, model |
+| phase margin, /31 and /32 (°) | ≥ 55 | 65.12, 63.26 | 67.31, 62.44 | 62.25, 63.05 | model on the extracted pfdcp, model |
 | cold start to lock, /31 and /32 (µs), from the div4 power-up state that the bench uses; other states can add one or two detector windows of 0.51 µs | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
-| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 3.53, 1.22 | 0.35, 2.61 | 4.88, 4.81 | schematic with the extracted pfdcp, loop |
-| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.50, 171.11 | 172.05, 172.14 | 170.86, 170.72 | schematic with the extracted pfdcp, loop |
-| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.00, 21.78 (missed, pending) | 19.68, 27.41 (missed) | 17.72, 15.28 | schematic with the extracted pfdcp, and model, loop |
-| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 50.25, 50.53 | — | — | schematic with the extracted pfdcp, loop |
-| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed) | 175.11 (missed) | estimate from the schematic, vconoise |
+| lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 3.58, 1.39 | 0.11, 2.71 | 4.54, 4.89 | schematic with the extracted pfdcp, loop |
+| start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.33, 171.65 | 171.97, 171.97 | 170.92, 171.25 | schematic with the extracted pfdcp, loop |
+| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.29, 22.44 (missed, pending) | 20.41, 27.83 (missed) | 14.35, 16.89 | schematic with the extracted pfdcp, and model, loop |
+| power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 51.12, 51.40 | — | — | schematic with the extracted pfdcp, loop |
+| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed, by hand) | 175.11 (missed) | estimate from the schematic, vconoise |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
-Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. The loop
+Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. In CI on 37651c4 the vconoise bench's slow run was stopped at its 20 minutes while its decks waited for the machine's slots, so its slow figure is from `signoff sim signoff/newtxpll.toml vconoise --corner slow` on the same circuits; the bench now has 40 minutes. The loop
 bench prints a row only when the transistor runs of both ratios qualify at the corner, and all
 three corners printed. Its ten-cycle runs' net charges into the filter (the late run's and the
-early run's, fC) were +106.5 / −88.6 and +114.7 / −77.8 at typ (/31, /32), +116.2 / −67.0 and
-+110.2 / −70.9 at slow, and +113.8 / −96.8 and +109.9 / −100.7 at fast. The settling runs settled
+early run's, fC) were +110.0 / −84.9 and +117.3 / −74.9 at typ (/31, /32), +117.3 / −65.7 and
++112.1 / −67.9 at slow, and +105.9 / −105.5 and +110.8 / −99.4 at fast. The settling runs settled
 0.60 / 0.70, 0.70 / 0.80 and 0.80 / 0.70 µs after their release. The loop bench holds vctrl at
 its preset through a bench switch for the first 28 ns, while the bias block and the pump's
 replica amplifier come up. The pump bench finds each ratio's band and vctrl on the loaded VCO in
@@ -92,27 +91,26 @@ every run, mismatch samples included; at slow it took band 5 at 0.528 V for /31 
 | pump gain near lock, charge per second of error (µA) | 218.0 | 206.1 | 197.9 | 193.2 | 242.8 | 243.1 |
 | filter R (Ω), C1, C2 (pF) | 3115, 40.16, 0.648 | 3115, 40.16, 0.648 | 3481, 44.19, 0.713 | 3481, 44.19, 0.713 | 2788, 36.14, 0.584 | 2788, 36.14, 0.584 |
 | crossover, zero, pole (MHz) | 3.68, 1.27, 80.1 | 3.20, 1.27, 80.1 | 3.74, 1.04, 65.2 | 2.46, 1.04, 65.2 | 3.75, 1.58, 99.4 | 3.96, 1.58, 99.4 |
-| bandwidth (MHz) | 5.156 | 4.514 | 5.223 | 3.471 | 5.314 | 5.587 |
-| phase margin (°) | 65.10 | 63.24 | 67.30 | 62.43 | 62.23 | 63.04 |
-| fb div4 delay (ps) | 251.4 | 251.4 | 352.9 | 352.9 | 175.3 | 175.3 |
+| bandwidth (MHz) | 5.155 | 4.513 | 5.222 | 3.470 | 5.313 | 5.586 |
+| phase margin (°) | 65.12 | 63.26 | 67.31 | 62.44 | 62.25 | 63.05 |
+| fb div4 delay (ps) | 251.9 | 251.9 | 357.0 | 357.0 | 175.5 | 175.5 |
 | jitter, an estimate (ps), and its largest source | — | — | 0.449, reference buffer 351 fs | 0.407, reference buffer 294 fs | — | — |
 
 The model bench estimates jitter at slow only, the corner where the specification sets its row.
 By source at slow (fs, /31 and /32): VCO 170 and 205, pump 182 and 161, PFD 109 and 92, filter
-resistor 62 and 50, reference buffer 351 and 294, divider and retimer 24 and 20 (`signoff sim
-signoff/newtxpll.toml model --corner slow` on this version; the other model figures in the table
-are CI's on 9356b19, and this run repeated the bandwidths and margins within 0.01). The filter
+resistor 62 and 50, reference buffer 351 and 294, divider and retimer 24 and 20 (CI on 37651c4,
+like the rest of the table). The filter
 (R 3.10 kΩ, C1 40.2 pF, C2 0.63 pF, code 2) was chosen with scripts/loop_choice.py on the model
 bench's parameters of the extracted cell, for the most margin to 3 and 6 MHz at every corner and
 ratio (0.47 MHz at slow /32) with the phase margin above 62°. doc/phase_noise.png shows /32 at
-slow by source from the same run's loop (`make noise-plot`'s steps), 397 fs in all; its PFD is
+slow by source from the loop of a model bench run at slow on the same circuits (`make noise-plot`'s steps), 397 fs in all; its PFD is
 the schematic cell's (19 fs), where the model bench takes the extracted one's (92 fs).
 
 ### The drawn PFD and pump (pfdcp)
 
 The PFD and pump are one drawn cell, `pfdcp`, of 17,983 µm² (214.2 × 84.0 µm, doc/layout.png),
 drawn by layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`). Its extracted
-wiring capacitance is 1,652 fF (CI on 9356b19, `signoff run signoff/pfdcp.toml`: DRC clean, LVS
+wiring capacitance is 1,652 fF (CI on 37651c4, `signoff run signoff/pfdcp.toml`: DRC clean, LVS
 matched, the steering-via fault caught, SIGNOFF PASS). The pump's up source interleaves its two mirror references in one row with dummies at
 both ends, the dn source likewise, and the PFD's fb side is the mirror image of its ref side.
 Every bench that uses the cell (pumpcell, pump, model, loop) simulates Magic's netlist with like
@@ -133,9 +131,9 @@ edges at the PFD (47 and 45 ps at slow).
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, extracted, fingers merged (ps) | +2.9 / −0.2 / −1.1 | +0.4 / −5.0 / −8.2 | +5.5 / +4.2 / +1.8 | ±10 | pumpcell, CI on 9356b19 |
+| zero-charge lead at vctrl 0.3 V / mid / vdd − 0.3 V, extracted, fingers merged (ps) | +2.9 / −0.2 / −1.1 | +0.4 / −5.0 / −8.2 | +5.5 / +4.2 / +1.8 | ±10 | pumpcell, CI on 37651c4 |
 | the same, schematic (ps) | +5.1 / +5.7 / +2.3 | +4.0 / +2.3 / −1.8 | +6.9 / +10.2 / +4.5 | | pumpcell, `signoff sim signoff/pfdcp.toml pumpcell --corner C --schematic` on 47ed9f4 |
-| up / dn on-time in phase, extracted (ps) | 106.6 / 104.9 | 136.7 / 135.1 | 82.0 / 80.9 | 80–150 (plan) | pumpcell, CI on 9356b19 |
+| up / dn on-time in phase, extracted (ps) | 106.6 / 104.9 | 136.7 / 135.1 | 82.0 / 80.9 | 80–150 (plan) | pumpcell, CI on 37651c4 |
 | pmos / nmos pair's gate crossing, extracted (V) | 0.184 / 1.124 | 0.177 / 1.067 | 0.163 / 1.161 | | the same |
 | timing gain near lock, extracted (schematic) | 1.36 (1.41) | 1.25 (1.60) | 1.42 (1.52) | 1.00 (plan) | the same, and the schematic runs above |
 | replica loop gain at 0.3 V / mid / vdd − 0.3 V, schematic (dB) | 65.6 / 78.0 / 76.1 | 57.5 / 73.4 / 67.1 | 68.8 / 79.7 / 80.5 | ≥ 50 | `make bench B=replica CORNER=C` on 8640ad2 |
@@ -149,8 +147,8 @@ commit's circuits (schematic), except where a row names another run.
 
 | bench | figure | typ | slow | fast | budget |
 |---|---|---|---|---|---|
-| vco | Kvco spread, the three chords across the window at the model bench's four points, worst band, CI on 9356b19 (%) | 40.46 | 46.98 | 37.20 | ±10% over the middle 60% (missed, doc/failures.md) |
-| vco | drift at band 4, mid-window, −40 → 125 °C, bias block included, CI on 9356b19 (MHz) | 20.43 | 10.54 | 6.25 | ≤ 40 (F9) |
+| vco | Kvco spread, the three chords across the window at the model bench's four points, worst band, CI on 37651c4 (%) | 40.46 | 46.98 | 37.20 | ±10% over the middle 60% (missed, doc/failures.md) |
+| vco | drift at band 4, mid-window, −40 → 125 °C, bias block included, CI on 37651c4 (MHz) | 20.43 | 10.54 | 6.25 | ≤ 40 (F9) |
 | vconoise | FOM at 1 MHz, an estimate, `signoff sim signoff/newtxpll.toml vconoise --corner C` (dB) | 175.20 | 175.27 | 175.11 | ≥ 176 (stretch, missed) |
 | bias | Icp·R spread (%) | 2.0 | 2.3 | 3.8 | ±8 |
 | pumpcheck | up/down mismatch, worst of 0.3 V, 0.6 V, vdd − 0.3 V (%), PFD of d5259e4 | 1.46 | 1.82 | 1.30 | ≤ 2 |
