@@ -70,16 +70,18 @@ core-minutes on 8 cores. That is over the specification's 30 minutes and 200 cor
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
-Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. In CI on 37651c4 the vconoise bench's slow run was stopped at its 20 minutes while its decks waited for the machine's slots, so its slow figure is from `signoff sim signoff/newtxpll.toml vconoise --corner slow` on the same circuits; the bench now has 40 minutes. The loop
-bench prints a row only when the transistor runs of both ratios qualify at the corner, and all
-three corners printed. Its ten-cycle runs' net charges into the filter (the late run's and the
-early run's, fC) were +110.0 / −84.9 and +117.3 / −74.9 at typ (/31, /32), +117.3 / −65.7 and
-+112.1 / −67.9 at slow, and +105.9 / −105.5 and +110.8 / −99.4 at fast. The settling runs settled
-0.60 / 0.70, 0.70 / 0.80 and 0.80 / 0.70 µs after their release. The loop bench holds vctrl at
-its preset through a bench switch for the first 28 ns, while the bias block and the pump's
-replica amplifier come up. The pump bench finds each ratio's band and vctrl on the loaded VCO in
-every run, mismatch samples included; at slow it took band 5 at 0.528 V for /31 and band 6 at
-0.724 V for /32 (nominal run, within 1.01 MHz).
+Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. In CI on
+37651c4 the vconoise bench's slow run was stopped at its 20 minutes while its decks waited for the
+machine's slots, so its slow figure is from `signoff sim signoff/newtxpll.toml vconoise --corner
+slow` on the same circuits; the bench now has 40 minutes. The loop bench prints a row only when the
+transistor runs of both ratios qualify at the corner, and all three corners printed. Its ten-cycle
+runs' net charges into the filter (the late run's and the early run's, fC) were +110.0 / −84.9 and
++117.3 / −74.9 at typ (/31, /32), +117.3 / −65.7 and +112.1 / −67.9 at slow, and +105.9 / −105.5
+and +110.8 / −99.4 at fast. The settling runs settled 0.60 / 0.70, 0.70 / 0.80 and 0.80 / 0.70 µs
+after their release. The loop bench holds vctrl at its preset through a bench switch for the first
+28 ns, while the bias block and the pump's replica amplifier come up. The pump bench finds each
+ratio's band and vctrl on the loaded VCO in every run, mismatch samples included; at slow it took
+band 5 at 0.528 V for /31 and band 6 at 0.724 V for /32 (nominal run, within 1.01 MHz).
 
 ### Model figures at each lock point (model bench)
 
