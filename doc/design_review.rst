@@ -569,8 +569,9 @@ corner. The benches and their figures are described in doc/benches.md.
        min and 263.4 core-minutes on a machine about a third slower for the same work (the vco
        bench at typ 123.2 CPU-s against 100.3), and CI on 3e6b6ef 31.3 min and 222.0
        core-minutes, failing on the model bench's time-out at slow with its decks eight at once
-       (since four again, with a 30-minute time-out). CI on 1573aca took 27.6 min and 199.1
-       core-minutes, green
+       (since four again). CI on 1573aca took 27.6 min and 199.1 core-minutes, green. CI on
+       364e6fe failed phase_margin in 72.6 min on a machine taking 2.2 times the CPU time; the
+       model bench's time-out is now 60 minutes and the loop bench's 90
      - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
    * - C17
      - model/noise.py is 1,200 lines, 850 of them decks

@@ -542,6 +542,13 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   libngspice piped `ldconfig -p` into `grep -q` under pipefail, and grep's early exit can kill
   ldconfig with SIGPIPE, which read as a missing library. Fix: grep reads the whole list, in
   .ci/run and in the Makefile's setup.
+- **CI on 364e6fe failed in 72.6 minutes: spec:phase_margin failed, so the lf_r_half fault could not
+  be judged.** The part of the log kept names no corner. Cause, as far as it can be read: the
+  machine now takes about 2.2 times the CPU time it took a day before (the vco bench of 56eabca at
+  typ, 251 CPU-s against 113 recorded), and in CI on 37651c4 the model bench at slow already took 26
+  of its 30 minutes, its decks waiting for slots behind the loop benches, which took 38-47 of their
+  60. 364e6fe let the vconoise bench run 40 minutes beside them instead of being stopped at 20. Fix:
+  time-outs of 60 minutes for the model bench and 90 for the loop bench.
 
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**
