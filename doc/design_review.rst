@@ -570,8 +570,9 @@ corner. The benches and their figures are described in doc/benches.md.
        bench at typ 123.2 CPU-s against 100.3), and CI on 3e6b6ef 31.3 min and 222.0
        core-minutes, failing on the model bench's time-out at slow with its decks eight at once
        (since four again). CI on 1573aca took 27.6 min and 199.1 core-minutes, green. CI on
-       364e6fe failed phase_margin in 72.6 min on a machine taking 2.2 times the CPU time; the
-       model bench's time-out is now 60 minutes and the loop bench's 90
+       364e6fe failed phase_margin in 72.6 min on a machine taking 2.2 times the CPU time; with
+       time-outs of 60 minutes for the model bench and 90 for the loop bench, CI on 3f439a3 took
+       71.4 min and 472.4 core-minutes, green (signoff/pending, ci_time)
      - ``.ci/run`` on a clean clone prints its wall time and core-minutes (README)
    * - C17
      - model/noise.py is 1,200 lines, 850 of them decks

@@ -42,11 +42,11 @@ other blocks from their schematics. Transient runs are noiseless, so their phase
 deterministic, never random jitter, and jitter and phase noise are estimates from .noise and
 simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V,
 125 °C, wcs passives and HBT) and fast (ff, 1.26/2.625 V, −40 °C, bcs). The run is `signoff run
-signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 37651c4 (2026-12-24): green,
-both configurations SIGNOFF OPEN or PASS and every fault caught, in 73.3 min wall and 505.6
-core-minutes on 8 cores. That is over the specification's 30 minutes and 200 core-minutes
-(`signoff/pending`, ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH
---corner C`.
+signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 3f439a3 (2026-12-25): green,
+both configurations SIGNOFF OPEN or PASS and every fault caught, in 71.4 min wall and 472.4
+core-minutes on 8 cores, with every figure the same as in CI on 37651c4, which the tables also
+name. That is over the specification's 30 minutes and 200 core-minutes (`signoff/pending`,
+ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`.
 
 ### Locked rows
 
@@ -65,23 +65,21 @@ core-minutes on 8 cores. That is over the specification's 30 minutes and 200 cor
 | start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.33, 171.65 | 171.97, 171.97 | 170.92, 171.25 | schematic with the extracted pfdcp, loop |
 | transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.29, 22.44 (missed, pending) | 20.41, 27.83 (missed) | 14.35, 16.89 | schematic with the extracted pfdcp, and model, loop |
 | power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 51.12, 51.40 | — | — | schematic with the extracted pfdcp, loop |
-| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed, by hand) | 175.11 (missed) | estimate from the schematic, vconoise |
+| VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed) | 175.11 (missed) | estimate from the schematic, vconoise (CI on 3f439a3) |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | monitor flags at ±0.2 %, at ±0.05 % (%) | 100, 0 | 100, 0 | — | — | RTL in Icarus around the model at typ, logic |
 | logic flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built (pending) | — | — | flow |
 
-Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. In CI on
-37651c4 the vconoise bench's slow run was stopped at its 20 minutes while its decks waited for the
-machine's slots, so its slow figure is from `signoff sim signoff/newtxpll.toml vconoise --corner
-slow` on the same circuits; the bench now has 40 minutes. The loop bench prints a row only when the
-transistor runs of both ratios qualify at the corner, and all three corners printed. Its ten-cycle
-runs' net charges into the filter (the late run's and the early run's, fC) were +110.0 / −84.9 and
-+117.3 / −74.9 at typ (/31, /32), +117.3 / −65.7 and +112.1 / −67.9 at slow, and +105.9 / −105.5
-and +110.8 / −99.4 at fast. The settling runs settled 0.60 / 0.70, 0.70 / 0.80 and 0.80 / 0.70 µs
-after their release. The loop bench holds vctrl at its preset through a bench switch for the first
-28 ns, while the bias block and the pump's replica amplifier come up. The pump bench finds each
-ratio's band and vctrl on the loaded VCO in every run, mismatch samples included; at slow it took
-band 5 at 0.528 V for /31 and band 6 at 0.724 V for /32 (nominal run, within 1.01 MHz).
+Rows not met, and parts not built yet, are on `signoff/pending` with their reasons. The loop bench
+prints a row only when the transistor runs of both ratios qualify at the corner, and all three
+corners printed. Its ten-cycle runs' net charges into the filter (the late run's and the early
+run's, fC) were +110.0 / −84.9 and +117.3 / −74.9 at typ (/31, /32), +117.3 / −65.7 and +112.1 /
+−67.9 at slow, and +105.9 / −105.5 and +110.8 / −99.4 at fast. The settling runs settled 0.60 /
+0.70, 0.70 / 0.80 and 0.80 / 0.70 µs after their release. The loop bench holds vctrl at its preset
+through a bench switch for the first 28 ns, while the bias block and the pump's replica amplifier
+come up. The pump bench finds each ratio's band and vctrl on the loaded VCO in every run, mismatch
+samples included; at slow it took band 5 at 0.528 V for /31 and band 6 at 0.724 V for /32 (nominal
+run, within 1.01 MHz).
 
 ### Model figures at each lock point (model bench)
 

@@ -548,7 +548,8 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   typ, 251 CPU-s against 113 recorded), and in CI on 37651c4 the model bench at slow already took 26
   of its 30 minutes, its decks waiting for slots behind the loop benches, which took 38-47 of their
   60. 364e6fe let the vconoise bench run 40 minutes beside them instead of being stopped at 20. Fix:
-  time-outs of 60 minutes for the model bench and 90 for the loop bench.
+  time-outs of 60 minutes for the model bench and 90 for the loop bench. CI on 3f439a3: green in 71.4
+  min, the model bench at slow 1,846 s wall (30.8 minutes).
 
 ### control logic (logic bench)
 - **The sel32, reference-off and register cases read "locked" right after a restarting write.**
