@@ -947,12 +947,15 @@ def report(ratios, presets, tran, settle, fitted, walls, t0):
         print(f"ten_correction_ok_{n} = {int(ok)}")
         res = dict(ok=ok, why=why)
         if ok:
+            # the model's reference edges are the runs' own at the PFD (te)
             cmp = pair_compare(t["lag"]["err"], t["lead"]["err"], fitted.params[n], n,
-                               band=presets[n]["band"], cp_code=RATIOS[n]["code"])
+                               band=presets[n]["band"], cp_code=RATIOS[n]["code"],
+                               ref_lag=t["lag"]["te"], ref_lead=t["lead"]["te"])
             np.savetxt(os.path.join(getenv("SIGNOFF_DIR"), f"model_pair_{n}.csv"),
                        np.column_stack([t["lag"]["err"], t["lead"]["err"], cmp["model_lag"],
-                                        cmp["model_lead"]]), delimiter=",",
-                       header="lag_s,lead_s transistors; lag_s,lead_s model")
+                                        cmp["model_lead"], t["lag"]["te"], t["lead"]["te"]]),
+                       delimiter=",", header="lag_s,lead_s transistors; lag_s,lead_s model; "
+                       "ref_lag_s,ref_lead_s the runs' reference edges")
             p = fitted.params[n]
             print(f"# /{n} model against the ten-cycle pair: pump gain "
                   f"{p.pump_gain(RATIOS[n]['code']) * 1e6:.1f} uA, static error "

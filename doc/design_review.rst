@@ -613,3 +613,9 @@ corner. The benches and their figures are described in doc/benches.md.
      - high
      - Tail reference degenerated in rhigh, 1.5 mA into 0.76 kΩ, first inverter 9/4.5 µm
      - benches/crossings.toml (make crossings): count rows
+   * - V4
+     - Slow /31: model and transistors 20.41% apart (limit 20%) after cml2cmos's repair
+     - low
+     - The model takes each run's reference edges, so refbuf's settling no longer reads as a gap:
+       16.54%
+     - Loop bench (signoff, every corner): step_err_pct; tests/test_model_compare.py

@@ -9,11 +9,21 @@ GRID_TOL = 0.1
 
 
 def model_step(params, ratio, err0_s, cycles, band=None, vctrl=None, cp_code=None,
-               offset_s=0.0):
+               offset_s=0.0, ref_t=None):
     """Error (fb - ref, s) at `cycles` comparisons of the time model, started closed at its lock
     point (or the band and vctrl given) with the first comparison at err0_s. offset_s is the
-    static error that the loop settles to."""
-    loop = Loop.locked(params, ratio, err0_s - offset_s, band=band, vctrl=vctrl, cp_code=cp_code)
+    static error that the loop settles to. ref_t, the reference edge of each comparison in a run
+    (s), puts the model's reference edges as far from its grid as the run's lie from theirs (see
+    ref_shifts); without it the model's reference is a perfect grid."""
+    shift = None
+    if ref_t is not None:
+        dev = ref_shifts(ref_t, params.tref, cycles)
+
+        def shift(grid):
+            k = int(round(grid / params.tref)) - 1
+            return 0.0 if k < 0 else float(dev[min(k, cycles - 1)])
+    loop = Loop.locked(params, ratio, err0_s - offset_s, band=band, vctrl=vctrl, cp_code=cp_code,
+                       ref_shift=shift)
     out = np.empty(cycles)
     for k in range(cycles):
         loop.advance_to((k + 1.5) * params.tref)
@@ -21,6 +31,25 @@ def model_step(params, ratio, err0_s, cycles, band=None, vctrl=None, cp_code=Non
             raise ValueError(f"the model gave no feedback edge at comparison {k}")
         out[k] = loop.phase_err_s
     return out + offset_s
+
+
+REF_SHIFT_MAX = 0.1
+
+
+def ref_shifts(ref_t, tref, cycles):
+    """How far each of a run's `cycles` reference edges (s, one a comparison, in order) lies from
+    the grid of whole periods through the first: ref_t[k] - ref_t[0] - k Tref. Every edge must
+    fall within REF_SHIFT_MAX periods of its place on that grid."""
+    t = np.asarray(ref_t, dtype=float)
+    if t.ndim != 1 or t.size != cycles:
+        raise ValueError(f"reference edges: {t.size} given for {cycles} comparisons")
+    if not np.all(np.isfinite(t)):
+        raise ValueError("reference edges: non-finite values")
+    dev = (t - t[0]) - np.arange(cycles) * tref
+    if np.any(np.abs(dev) > REF_SHIFT_MAX * tref):
+        raise ValueError("reference edges: not one a period (an edge lies more than "
+                         f"{REF_SHIFT_MAX:g} periods from its place)")
+    return dev
 
 
 def trace_cycles(trace_t, trace_err, tref):
@@ -63,10 +92,14 @@ MIN_CHANGE = 1e-12
 MIN_CYCLES = 3
 
 
-def pair_compare(err_lag, err_lead, params, ratio, band=None, cp_code=None):
+def pair_compare(err_lag, err_lead, params, ratio, band=None, cp_code=None, ref_lag=None,
+                 ref_lead=None):
     """The model against a pair of runs started late (err_lag, fb - ref > 0 at the first
     comparison) and early, cycle by cycle. The pair's difference cancels what both runs share (a
     preset off its lock point); its change since the first comparison is the loop's correction.
+    ref_lag and ref_lead, the runs' reference edges at the PFD (s), give the model's reference
+    each run's own edges (model_step), so that the model corrects what the runs' PFD was given;
+    without them the model's reference is a perfect grid.
     Returns the largest gap between the model's change and the runs' change, as a share (%) of
     the runs' largest change, with the model's errors and the comparison where the gap lies."""
     lag = np.asarray(err_lag, dtype=float)
@@ -80,9 +113,11 @@ def pair_compare(err_lag, err_lead, params, ratio, band=None, cp_code=None):
     if not lag[0] > 0 > lead[0]:
         raise ValueError(f"pair: first errors {lag[0] * 1e12:+.2f} and {lead[0] * 1e12:+.2f} ps "
                          "are not a late and an early start")
+    if (ref_lag is None) != (ref_lead is None):
+        raise ValueError("pair: reference edges for one run only")
     where = dict(band=band, cp_code=cp_code)
-    m_lag = model_step(params, ratio, lag[0], lag.size, **where)
-    m_lead = model_step(params, ratio, lead[0], lead.size, **where)
+    m_lag = model_step(params, ratio, lag[0], lag.size, ref_t=ref_lag, **where)
+    m_lead = model_step(params, ratio, lead[0], lead.size, ref_t=ref_lead, **where)
     runs = (lag - lead) - (lag[0] - lead[0])
     model = (m_lag - m_lead) - (m_lag[0] - m_lead[0])
     scale = float(np.max(np.abs(runs)))

@@ -82,10 +82,12 @@ class Flow:
 
 class Loop:
     """The loop at one ratio, stepped by advance_to(t). Reference edges fall at
-    t_ref0 + k Tref after t = 0 while the reference is on."""
+    t_ref0 + k Tref after t = 0 while the reference is on, each moved by ref_shift(t) of its
+    grid time t when ref_shift is given (a callable returning seconds, which must leave the
+    edges in order)."""
 
     def __init__(self, params, ratio, band=3, vctrl=None, cp_code=None, loop_open=True,
-                 hold=True, t_ref0=0.0, vco_phase=0.0):
+                 hold=True, t_ref0=0.0, vco_phase=0.0, ref_shift=None):
         if ratio not in RATIOS:
             raise ValueError(f"ratio must be one of {RATIOS}, not {ratio}")
         self.p = params
@@ -99,6 +101,7 @@ class Loop:
         self.phi = float(vco_phase) % ratio
         self.drift = 0.0
         self.ref_on = True
+        self.ref_shift = ref_shift
         self.t_ref0 = float(t_ref0)
         self.next_ref = self.t_ref0 + (math.floor(-self.t_ref0 / self.tref) + 1) * self.tref
         self.up = False
@@ -124,9 +127,10 @@ class Loop:
                           loop_open, hold)
 
     @classmethod
-    def locked(cls, params, ratio, err_s, band=None, vctrl=None, cp_code=None):
+    def locked(cls, params, ratio, err_s, band=None, vctrl=None, cp_code=None, ref_shift=None):
         """The loop closed at its lock point, the divider placed so that the first feedback
-        edge comes err_s after the first reference edge (at Tref); vctrl and C1 preset."""
+        edge comes err_s after the first reference edge (at Tref, which ref_shift must leave
+        where it is); vctrl and C1 preset."""
         b, v = params.lock_point(ratio, band)
         if vctrl is not None:
             v = float(vctrl)
@@ -135,8 +139,10 @@ class Loop:
         if not 0 < t_cross < ratio / f:
             raise ValueError(f"start error {err_s * 1e12:.1f} ps does not fit one period")
         phase = ratio - f * t_cross
+        if ref_shift is not None and ref_shift(params.tref) != 0:
+            raise ValueError("the first reference edge must stay at Tref")
         return cls(params, ratio, band=b, vctrl=v, cp_code=cp_code, loop_open=False,
-                   hold=False, vco_phase=phase)
+                   hold=False, vco_phase=phase, ref_shift=ref_shift)
 
     # controls
     def set_controls(self, band, cp_code, loop_open, hold):
@@ -178,8 +184,12 @@ class Loop:
     def f_vco(self):
         return self.tuning.f(self.vt) + self.drift
 
+    def ref_time(self, grid):
+        """The reference edge of grid time `grid`."""
+        return grid if self.ref_shift is None else grid + self.ref_shift(grid)
+
     def ref_edge_near(self, t):
-        return self.t_ref0 + round((t - self.t_ref0) / self.tref) * self.tref
+        return self.ref_time(self.t_ref0 + round((t - self.t_ref0) / self.tref) * self.tref)
 
     # stepping
     def advance_to(self, t_s):
@@ -190,9 +200,10 @@ class Loop:
             kind = "end"
             if self.t_rst is not None and self.t_rst <= t_ev:
                 t_ev, kind = self.t_rst, "reset"
-            if self.ref_on and self.next_ref < t_ev or (self.ref_on and self.next_ref == t_ev
-                                                         and kind == "end"):
-                t_ev, kind = self.next_ref, "ref"
+            t_ref = self.ref_time(self.next_ref)
+            if self.ref_on and t_ref < t_ev or (self.ref_on and t_ref == t_ev
+                                                and kind == "end"):
+                t_ev, kind = t_ref, "ref"
             if self.pending and (self.pending[0] < t_ev or (self.pending[0] == t_ev
                                                             and kind == "end")):
                 t_ev, kind = self.pending[0], "fb"

@@ -130,3 +130,57 @@ def test_pair_garbled_fails(typical, pair, mangle):
         lag, lead = np.full(10, 80e-12), np.full(10, -80e-12)
     with pytest.raises(ValueError):
         pair_compare(lag, lead, typical, 31)
+
+
+def grid_edges(n, shifts=None):
+    t = (1 + np.arange(n)) * TREF
+    return t if shifts is None else t + np.asarray(shifts)
+
+
+def test_model_reference_edge_moved_by_its_shift(typical):
+    # the fb edge of comparison 3 comes from the charges of comparisons 0-2 alone, so a
+    # reference edge 3 ps late there reads 3 ps less error, and 3 ps early 3 ps more
+    ideal = model_step(typical, 31, 80e-12, 6)
+    for sign in (1, -1):
+        shifts = np.zeros(6)
+        shifts[3:] = sign * 3e-12
+        moved = model_step(typical, 31, 80e-12, 6, ref_t=grid_edges(6, shifts))
+        assert moved[:3] == pytest.approx(ideal[:3], abs=1e-16)
+        assert (moved[3] - ideal[3]) * 1e12 == pytest.approx(-sign * 3.0, abs=0.01)
+    # a grid of whole periods is the ideal reference
+    assert model_step(typical, 31, 80e-12, 6, ref_t=grid_edges(6) + 5e-9) == pytest.approx(
+        ideal, abs=1e-16)
+
+
+def test_pair_follows_the_runs_reference_edges(typical):
+    # runs whose reference edges drift apart by 0.12 ps a comparison: with the edges given the
+    # model is the runs (0%); on a perfect grid the drift reads as a gap of 1.08 ps at the last
+    drift_lag, drift_lead = -0.06e-12 * np.arange(10), 0.06e-12 * np.arange(10)
+    ref_lag, ref_lead = grid_edges(10, drift_lag), grid_edges(10, drift_lead)
+    lag = model_step(typical, 31, 80e-12, 10, ref_t=ref_lag)
+    lead = model_step(typical, 31, -80e-12, 10, ref_t=ref_lead)
+    res = pair_compare(lag, lead, typical, 31, ref_lag=ref_lag, ref_lead=ref_lead)
+    assert res["pct"] == pytest.approx(0.0, abs=1e-6)
+    grid = pair_compare(lag, lead, typical, 31)
+    scale = np.max(np.abs(grid["change_runs"]))
+    assert grid["pct"] * scale / 100 * 1e12 == pytest.approx(1.08, abs=0.1)
+    # the edges given the other way round are wrong by twice the drift
+    swapped = pair_compare(lag, lead, typical, 31, ref_lag=ref_lead, ref_lead=ref_lag)
+    assert swapped["pct"] * scale / 100 * 1e12 == pytest.approx(2.16, abs=0.2)
+
+
+@pytest.mark.parametrize("mangle", ["one", "short", "nan", "skipped", "far"])
+def test_pair_garbled_reference_edges_fail(typical, pair, mangle):
+    ref_lag, ref_lead = grid_edges(10), grid_edges(10)
+    if mangle == "one":
+        ref_lead = None
+    elif mangle == "short":
+        ref_lag = ref_lag[:-1]
+    elif mangle == "nan":
+        ref_lag[4] = np.nan
+    elif mangle == "skipped":
+        ref_lead = np.concatenate([ref_lead[:5], ref_lead[6:], [ref_lead[-1] + TREF]])
+    elif mangle == "far":
+        ref_lead[7] += 0.3 * TREF
+    with pytest.raises(ValueError):
+        pair_compare(*pair, typical, 31, ref_lag=ref_lag, ref_lead=ref_lead)

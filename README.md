@@ -45,7 +45,9 @@ simulated sensitivities. The corners are typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 
 signoff/newtxpll.toml` in CI (.ci/run on a clean clone) on commit 3f439a3 (2026-12-25): green,
 both configurations SIGNOFF OPEN or PASS and every fault caught, in 71.4 min wall and 472.4
 core-minutes on 8 cores, with every figure the same as in CI on 37651c4, which the tables also
-name. That is over the specification's 30 minutes and 200 core-minutes (`signoff/pending`,
+name. The row of the transistors against the model is from the loop bench run by hand at each
+corner on 2026-12-25, where the model takes each ten-cycle run's reference edges (doc/model.md);
+its other figures are those of CI on 3f439a3. That is over the specification's 30 minutes and 200 core-minutes (`signoff/pending`,
 ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH --corner C`.
 
 ### Locked rows
@@ -63,7 +65,7 @@ ci_time); each bench at one corner is `signoff sim signoff/newtxpll.toml BENCH -
 | cold start to lock, /31 and /32 (µs), from the div4 power-up state that the bench uses; other states can add one or two detector windows of 0.51 µs | ≤ 12 | 6.324, 6.324 | 6.324, 6.324 | 6.324, 6.324 | model with the logic in Icarus, model |
 | lock on transistors, last 20 cycles, /31 and /32 (ps) | ≤ 40 | 3.58, 1.39 | 0.11, 2.71 | 4.54, 4.89 | schematic with the extracted pfdcp, loop |
 | start error of the transistor loop, /31 and /32 (ps) | ≥ 150 | 171.33, 171.65 | 171.97, 171.97 | 170.92, 171.25 | schematic with the extracted pfdcp, loop |
-| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 15.29, 22.44 (missed, pending) | 20.41, 27.83 (missed) | 14.35, 16.89 | schematic with the extracted pfdcp, and model, loop |
+| transistor against model over the ten-cycle runs, /31 and /32 (%) | ≤ 20 | 13.14, 18.21 | 16.54, 22.74 (missed, pending) | 12.44, 13.39 | schematic with the extracted pfdcp, and model, loop |
 | power in lock, both supplies, /31 and /32 (mW) | ≤ 100 | 51.12, 51.40 | — | — | schematic with the extracted pfdcp, loop |
 | VCO figure of merit at 1 MHz (dB) | ≥ 176 (stretch) | 175.20 (missed) | 175.27 (missed) | 175.11 (missed) | estimate from the schematic, vconoise (CI on 3f439a3) |
 | logic bench: failed checks, cases run, unknown outputs after reset | 0, ≥ 8, 0 | 0, 12, 0 | — | — | RTL in Icarus around the model at typ, logic |

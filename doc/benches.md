@@ -69,7 +69,8 @@ loads and ideal 200 µA in brackets):
 ## loop
 
 The loop bench is described in doc/loop.md: its start, its runs, its figures and their judgement.
-It also compares the model with its settling run (step_err_pct, doc/loop.md and doc/model.md).
+It also compares the model with its ten-cycle transistor runs (step_err_pct, doc/loop.md and
+doc/model.md).
 
 ## model
 

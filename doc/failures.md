@@ -464,6 +464,18 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   6.5 ns, and the divider's runs to 17 ns instead of 19 ns: 530 s, with the pump's runs at 2 ps
   steps three comparisons long. Not kept: the divider's delay read from 7 ns with its settling
   extrapolated, because at slow the chain gave one or two feedback edges by 14 ns.
+- **Slow /31 read 20.41% (limit 20%) once cml2cmos ran its tails at 1.5 mA, against 19.68%
+  before (CI on 37651c4 and on 13e5acb).** Cause: not the loop. Taken apart from the ten-cycle
+  runs' records (loop bench at slow by hand, this cml2cmos and the earlier one side by side), the
+  VCO's own correction of the pair is −32.47 against −32.45 ps. The pair's errors are read at the
+  PFD's inputs, and two edge delays on the way there differ between the late and the early run:
+  the divider's, tank to fb, whose difference moved by +0.26 ps over the ten comparisons (+0.12
+  ps with the earlier cml2cmos), all in the retimer's clk4-to-fb stage; and the reference
+  buffer's, still settling from the power-up and the reference source's moves, +1.10 ps (+1.03).
+  The model's reference was a perfect grid, so both read as gaps. Fix: the model's reference
+  edges are each run's own (pair_compare's ref_lag and ref_lead): 16.54% and 22.74% (/31, /32)
+  at slow, 13.14% and 18.21% at typ, 12.44% and 13.39% at fast, from the same runs. The
+  divider's part stays in the figure (0.8% at slow /31).
 
 ## Model, noise and logic benches
 

@@ -104,12 +104,12 @@ The bench runs the model bench's fit at the corner (`fit_corner` in `benches/mod
 tuning table, the pump's currents and charge curve, the ladder tap, the filter and the divider's
 delay) beside the transistor runs. The time model then starts closed at its own lock point in the
 transistors' band, once from each ten-cycle run's first error, and is stepped through the same ten
-comparisons. The difference between the late and the early run cancels whatever both share (a
-preset off its lock point, refbuf's common disturbance), and its change since the first
-comparison is the loop's correction. step_err_pct is the largest gap over the ten comparisons
+comparisons with that run's reference edges (doc/model.md). The difference between the late and
+the early run cancels whatever both share (a preset off its lock point), and its change since the
+first comparison is the loop's correction. step_err_pct is the largest gap over the ten comparisons
 between the model's correction and the transistors', as a share of the transistors' largest
-correction, so a model with half the loop's gain reads 50%. The pair and the model's prediction
-are written to `model_pair_N.csv`.
+correction, so a model with half the loop's gain reads 50%. The pair, the model's prediction and
+the pair's reference edges are written to `model_pair_N.csv`.
 
 ## Closing the loop, from behavioural blocks to transistors
 

@@ -203,30 +203,47 @@ the pump turns on t_pfd after the edge.
 The model is compared with the transistor loop on its correction of a phase step (row
 model_agreement, limit 20%). The loop bench runs two ten-cycle transistor runs a ratio, started
 in lock with the first comparison at +80 ps (feedback late) and at −80 ps, and gives their
-errors (fb − ref at each comparison) to `model.compare.pair_compare` with the model bench's
-figures at the corner. The time model starts closed at its own lock point in the runs' band,
-with its first comparison at each run's first error. The difference of the two runs cancels what
-they share (a preset off the lock point, the reference buffer still settling), and its change
-since the first comparison is the loop's correction:
+errors (fb − ref at each comparison) and their reference edges to `model.compare.pair_compare`
+with the model bench's figures at the corner. The time model starts closed at its own lock point
+in the runs' band, with its first comparison at each run's first error, and its reference edges
+are the run's own: the edge of comparison k lies ref[k] − ref[0] − k·Tref from the model's grid,
+as the run's lies from its own. The difference of the two runs cancels what they share (a preset
+off the lock point), and its change since the first comparison is the loop's correction:
 
     D[k] = (e_lag[k] − e_lead[k]) − (e_lag[0] − e_lead[0])
     step_err_pct = max over k of |D_model[k] − D_runs[k]| / max over k of |D_runs[k]| · 100
 
 A factor of 2 in loop gain reads about 50%. The model must start at its own lock point, because
-the transistor loop's preset comes from its own probe and held run. `model.compare.step_compare`
-compares a single trace the same way against its first error, and the loop bench uses it for
-its whole run on transistors (`make lock-whole`).
+the transistor loop's preset comes from its own probe and held run. The reference buffer is
+outside the loop, and in the runs it still settles from the power-up and from the bench's moves of
+the reference source: at slow, /31, its delay falls by 13.3 ps over the ten comparisons of the
+late run and by 12.2 ps in the early one. The runs' difference therefore moves by 1.10 ps that
+the loop did not correct, and the model on a perfect grid read it as a gap.
+`model.compare.step_compare` compares a single trace against its first error on a perfect grid,
+and the loop bench uses it for its whole run on transistors (`make lock-whole`).
 
-At typ the transistors correct the difference by −13.2 ps (/31) and −12.5 ps (/32) over the ten
-comparisons, and the model by −14.7 and −13.8 ps, so step_err_pct is 11.7% and 10.1%, largest at
-the tenth comparison. These figures come from the ten-cycle runs of one loop bench run at typ and
-the model bench's figures from a later run (build/model-typ-new), compared offline. Without the
-tuning port, the PFD's delay and the settled charge curve, and with the vco bench's loads in the
-tuning table, the same runs gave 30.3% and 43.6% (doc/failures.md). What is left was not taken
-apart further. The transistor loop locks 4 to 8 mV above the model's own lock point, because its
-VCO runs about 5 MHz slower after tens of nanoseconds than in the table's 1.7 ns runs, and in the
-early-started /31 run the divider's delay shrinks by 0.4 ps over the ten comparisons, which the
-model's fixed t_div does not follow.
+The runs' difference, read at the PFD's inputs, is the VCO's correction plus what the edge delays
+on the way to the PFD do in the two runs. At slow, /31, taken apart offline from the records of a
+loop bench run by hand on this version (schematic with the extracted pfdcp; each fb edge traced
+back to its tank edge as the model bench's divider delay is, each ref edge against its source's):
+
+| part of D_runs at the tenth comparison | ps |
+|---|---|
+| the VCO's phase: the tank's edge before fb, against the reference source | −32.47 |
+| the reference buffer's delay, source to ref | +1.10 |
+| the divider's delay, tank to fb | +0.26 |
+| D_runs | −31.11 |
+
+The model corrects −36.26 ps there, so step_err_pct is 16.54%, largest at the tenth comparison.
+The divider's part is all in the retimer's stage from clk4 to fb, whose load is the PFD's fb
+input: fb's edge comes 1.9 to 2.7 ps later once ref no longer rises with it (the two inputs couple
+by 2.15 fF in the drawn cell), a further 1.4 ps later once the PFD is released from hold, and
+0.68 ps later in the early run than in the late one at the first comparison, 0.41 ps at the
+tenth. The model's fixed t_div does not follow it; at typ and fast the part is under 0.1 ps.
+What remains is the loop's own: the model corrects more than the transistors at every corner
+(signoff/pending gives the figures and the lead). The transistor loop also locks 4 to 8 mV above
+the model's own lock point, because its VCO runs about 5 MHz slower after tens of nanoseconds
+than in the table's 1.7 ns runs.
 
 ## Noise estimate
 
