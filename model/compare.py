@@ -33,22 +33,19 @@ def model_step(params, ratio, err0_s, cycles, band=None, vctrl=None, cp_code=Non
     return out + offset_s
 
 
-REF_SHIFT_MAX = 0.1
-
-
 def ref_shifts(ref_t, tref, cycles):
     """How far each of a run's `cycles` reference edges (s, one a comparison, in order) lies from
     the grid of whole periods through the first: ref_t[k] - ref_t[0] - k Tref. Every edge must
-    fall within REF_SHIFT_MAX periods of its place on that grid."""
+    fall within GRID_TOL periods of its place on that grid."""
     t = np.asarray(ref_t, dtype=float)
     if t.ndim != 1 or t.size != cycles:
         raise ValueError(f"reference edges: {t.size} given for {cycles} comparisons")
     if not np.all(np.isfinite(t)):
         raise ValueError("reference edges: non-finite values")
     dev = (t - t[0]) - np.arange(cycles) * tref
-    if np.any(np.abs(dev) > REF_SHIFT_MAX * tref):
+    if np.any(np.abs(dev) > GRID_TOL * tref):
         raise ValueError("reference edges: not one a period (an edge lies more than "
-                         f"{REF_SHIFT_MAX:g} periods from its place)")
+                         f"{GRID_TOL:g} periods from its place)")
     return dev
 
 
