@@ -5,6 +5,7 @@ import pytest
 
 from model.compare import model_step, pair_compare, step_compare, step_err_pct
 from model.params import LoopParams
+from model.timeloop import Loop
 
 TREF = 2e-9
 
@@ -184,3 +185,10 @@ def test_pair_garbled_reference_edges_fail(typical, pair, mangle):
         ref_lead[7] += 0.3 * TREF
     with pytest.raises(ValueError):
         pair_compare(*pair, typical, 31, ref_lag=ref_lag, ref_lead=ref_lead)
+
+
+def test_locked_loop_refuses_a_moved_first_reference_edge(typical):
+    # the start error is set against the first reference edge at Tref, so a shift there fails
+    with pytest.raises(ValueError):
+        Loop.locked(typical, 31, 80e-12, ref_shift=lambda grid: 1e-12)
+    Loop.locked(typical, 31, 80e-12, ref_shift=lambda grid: 0.0 if grid < 1.5 * TREF else 1e-12)

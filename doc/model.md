@@ -185,7 +185,8 @@ more divider delay.
   eigenbasis of their state matrix. The VCO's phase is integrated over steps of at most 0.4 ns
   from the band's spline at vt, plus any drift set with `set_drift_hz`. The divider counts N VCO
   cycles, and its edge appears t_div later.
-- The reference can be switched off and back on, on the same grid.
+- The reference can be switched off and back on, on the same grid, and each of its edges can be
+  moved off the grid by a given shift (the step comparison's reference edges).
 
 The logic bench and the model bench's cold start drive it from the RTL in 8 ns steps
 (one clk_ref4 period), with both div4s' outputs t_div4 after their clock edges. 15,000 reference cycles take about 1 s of CPU. Its tests check that a
