@@ -2,7 +2,8 @@
 #   make setup        Debian packages and the Python environment (.venv)
 #   make lock         the main job: the loop bench at typical and the vco bench at every corner
 #                     through `signoff sim`, writing doc/lock_transient.png and doc/tuning.png
-#   make test         pytest, then `signoff run` on each configuration in signoff/
+#   make test         pytest, the drawn cell's wide-line spaces (make widespace), then
+#                     `signoff run` on each configuration in signoff/
 #   make lock-whole   the whole loop on transistors to 0.3 us at typical, doc/lock_whole.png
 #                     (about 20 minutes)
 #   make logic        the control logic's bench (cocotb in Icarus around the model), about 20 s
@@ -17,12 +18,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 CORNER ?= typ
-APT := ngspice libngspice0 iverilog yosys magic python3 python3-venv
+APT := ngspice libngspice0 iverilog yosys magic git python3 python3-venv
 
-.PHONY: setup lock lock-whole crossings logic logic-params noise-plot test pytest signoff bench layout extracted layout-png clean
+.PHONY: setup lock lock-whole crossings logic logic-params noise-plot test pytest signoff bench layout widespace extracted layout-png clean
 setup: .venv/ok
 .venv/ok: requirements.txt
-	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep 'libngspice\.so\.0 ' >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
+	@if ! command -v ngspice >/dev/null || ! ldconfig -p | grep 'libngspice\.so\.0 ' >/dev/null || ! command -v iverilog >/dev/null || ! command -v yosys >/dev/null || ! command -v magic >/dev/null || ! command -v git >/dev/null || ! /usr/bin/python3 -c 'import venv' 2>/dev/null; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); fi
 	/usr/bin/python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
@@ -50,7 +51,7 @@ signoff: setup
 	  grep -hE '^[a-z0-9 ]+: [0-9.]+ s wall, [0-9.]+ s CPU$$' "$$f" | sed "s|^|$${f%/command.log}: |"; \
 	done; exit $$rc
 
-test: pytest signoff-dir layout extracted signoff
+test: pytest signoff-dir layout widespace extracted signoff
 signoff-dir:
 	@mkdir -p build
 
@@ -63,6 +64,11 @@ build/gds/pfdcp.gds: layout/pfdcp.tcl layout/extblock.py .venv/ok
 	  < /dev/null > magic.log 2>&1
 	@test -s build/layout/pfdcp.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PY) layout/extblock.py build/layout/pfdcp.gds $@
+
+# the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck never pairs
+# between two separate lines of one layer
+widespace: build/gds/pfdcp.gds
+	$(PY) layout/widespace.py $< --cell pfdcp
 
 # Magic's extraction with like fingers merged, so that the loop's benches run in their time
 extracted: build/extracted/pfdcp_merged.spice

@@ -6,8 +6,9 @@ plan added R1 and R2. The first loop on transistors was then reviewed from its n
 and a clean-clone sign-off run (L1–L10), and the plan as changed for the PFD's hold and the pump's
 replica was read for faults at mode changes (M1–M5, D1–D3). The block and model benches added
 findings of their own: the PFD and pump (P), the noise estimate (N), the model (V), the reference
-buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y5. A review of every
-corner on a clean clone's run (C1–C19) was answered in part by the divider's redesign and the
+buffer and div4 (B) and the divider (X). Drawing the PFD and pump added Y1–Y5, and a KLayout
+run of the kit's rules on the drawn cell beyond what the sign-off command reports added Y6. A
+review of every corner on a clean clone's run (C1–C19) was answered in part by the divider's redesign and the
 loop bench's new form, which added W1 and X2. No limit was eased. The F and R cases are worked from the
 plan's budgets, the others from schematic runs unless a row says otherwise. "By hand" means
 ``make bench B=... CORNER=...``, and "signoff" means a bench that ``signoff run`` runs at every
@@ -401,6 +402,15 @@ corner. The benches and their figures are described in doc/benches.md.
        cell; the loop's benches simulate pfdcp's schematic until then
      - ``signoff sim signoff/newtxpll.toml model`` with pfdcp's layout and extracted keys, by hand;
        signoff/pending (loop_on_extracted)
+   * - Y6
+     - The PFD's reset pmos xm16 and xm18 each carried two 0.4 µm metal2 straps 0.22 µm apart
+       over 1.93 µm, under the kit's 0.24 µm beside a line wider than 0.39 µm (M2.e); signoff's
+       DRC, which runs the kit's deck, passed them
+     - medium
+     - The second strap 0.64 µm from the first; layout/widespace.py checks M1.e, M1.f, Mn.e and
+       Mn.f, which the kit's deck never pairs between two separate lines
+     - ``make widespace`` in ``make test`` (0 spaces on pfdcp); tests/test_widespace.py, with the
+       planted tests/faults/layout_strap_pitch.patch (both spaces found)
    * - C1
      - Slow: the chain does not divide (/31 counts 43–89, /32 9–34; cell 3 3.59 GHz on the real
        clock, 4.00 on an ideal pulse). The plan's 4.8 GHz for cell 3 at slow is beyond this kit

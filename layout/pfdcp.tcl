@@ -867,7 +867,8 @@ proc draw_pfd {} {
             dict set colx $net $found
         }
 
-        # source and drain straps: the first net next to the gate, the second one pitch further
+        # source and drain straps: the first net next to the gate, the second 0.64 um further, so
+        # that two 0.4 um straps over a run past 1 um keep 0.24 um apart (kit rule Mn.e)
         set level 0
         foreach key {drains sources} net [list $dnet $snet] {
             set strips [dict get $d $key]
@@ -884,7 +885,7 @@ proc draw_pfd {} {
             }
             lassign [lindex $strips 0] x y0 y1
             set end [expr {$type eq "p" ? $y0 : $y1}]
-            set y [pfd_snap [expr {$end + $sign * (0.2 + $level * $p)}]]
+            set y [pfd_snap [expr {$end + $sign * (0.2 + $level * 0.64)}]]
             incr level
             set g [dict get $colx $net]
             set xs [list [pfd_x $g]]

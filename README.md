@@ -113,7 +113,8 @@ the schematic cell's (19 fs), where the model bench takes the extracted one's (9
 The PFD and pump are one drawn cell, `pfdcp`, of 17,983 µm² (214.2 × 84.0 µm, doc/layout.png),
 drawn by layout/pfdcp.tcl in Magic from the kit's device generators (`make layout`). Its extracted
 wiring capacitance is 1,652 fF (CI on 37651c4, `signoff run signoff/pfdcp.toml`: DRC clean, LVS
-matched, the steering-via fault caught, SIGNOFF PASS). The pump's up source interleaves its two mirror references in one row with dummies at
+matched, the steering-via fault caught, SIGNOFF PASS; the wide-line spaces that signoff's DRC
+can't report are checked by `make widespace`, under Sign-off). The pump's up source interleaves its two mirror references in one row with dummies at
 both ends, the dn source likewise, and the PFD's fb side is the mirror image of its ref side.
 Every bench that uses the cell (pumpcell, pump, model, loop) simulates Magic's netlist with like
 fingers merged (`make extracted`, layout/merge_fingers.py), because the full netlist holds over
@@ -141,6 +142,13 @@ edges at the PFD (47 and 45 ps at slow).
 | replica loop gain at 0.3 V / mid / vdd − 0.3 V, schematic (dB) | 65.6 / 78.0 / 76.1 | 57.5 / 73.4 / 67.1 | 68.8 / 79.7 / 80.5 | ≥ 50 | `make bench B=replica CORNER=C` on 8640ad2 |
 | vrep − vctrl at the same points, schematic (mV) | −0.46 / −0.07 / +0.09 | −0.63 / −0.05 / +0.22 | −0.33 / −0.09 / +0.05 | ≈ ±1 | the same |
 | PFD and pump power at mid-window, schematic, PFD of 8640ad2 (mW) | 1.29 | 1.17 | 1.44 | | the same |
+
+The extracted figures in this table, and those of the extracted cell elsewhere in this README,
+come from runs on the layout before each PFD device's second source or drain strap was set
+0.64 µm from its first (0.62 µm before, review row Y6). On this layout the pumpcell bench at typ
+gives +2.9 / −0.1 / −1.1 ps, 106.45 / 104.75 ps, 0.184 / 1.124 V and a gain of 1.362, against
++2.9 / −0.2 / −1.1 ps, 106.60 / 104.88 ps, 0.184 / 1.124 V and 1.361 on the earlier layout (both
+by hand, 2026-12-26, `signoff sim signoff/pfdcp.toml pumpcell --corner typ`).
 
 ### Block benches
 
@@ -184,10 +192,11 @@ across a thin-oxide device (`signoff/pending`, divider_overstress and retime_ove
 On a fresh machine with the kit under `$PDK_ROOT` (IHP SG13G2) and the `signoff` command:
 
     make setup      # Debian packages (ngspice and its shared library libngspice0, iverilog,
-                    # yosys, magic, python3-venv) and .venv
+                    # yosys, magic, git, python3-venv) and .venv
     make lock       # the main job: the loop bench at typical and the vco bench at every corner,
                     # through `signoff sim`; writes doc/lock_transient.png and doc/tuning.png
-    make test       # pytest, then `signoff run` whole on each configuration in signoff/
+    make test       # pytest, the drawn cell's wide-line spaces (make widespace), then
+                    # `signoff run` whole on each configuration in signoff/
 
 The logic bench needs Icarus Verilog with SystemVerilog (`-g2012`) and a Yosys with `read_slang`
 built in (its synthesis case); Debian's yosys package may lack the latter. `.ci/run` installs what
@@ -215,7 +224,21 @@ signoff/newtxpll.toml` runs the benches at the typical, slow and fast corners of
 (`signoff/newtxpll.limits.toml`, an equal copy of the specification's lock, never edited) and
 judges every row. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, `signoff/pending`, which also
-lists the parts not built yet. The project writes no check of its own for what signoff checks.
+lists the parts not built yet. The project writes no check of its own for what signoff checks,
+except for the four rules below, whose spaces between separate lines the kit's deck that signoff
+runs never reports.
+
+### Rules the sign-off command does not show
+
+signoff's DRC runs the kit's KLayout deck. Its rule files for Metal1 and Metal(n) check M1.e,
+M1.f, Mn.e and Mn.f (the wider space beside a wide metal line over a long run) by pairing each
+metal with its own wide part with shielding on, so two separate lines of one layer are never
+paired: a pair of 0.4 µm Metal2 lines 0.22 µm apart over 2 µm passes the deck's M2.e (run on
+2026-12-26). `make widespace` (layout/widespace.py, part of `make test`)
+checks these four rules on the drawn pfdcp with the kit's figures, without shielding, and fails
+on any space it finds; on this layout it finds none in 5,980 metal shapes (by hand, 2026-12-26).
+A miss of a rule that the sign-off command does not show is listed here by its name, not in
+`signoff/pending`. Known misses: none.
 
 ## Files
 
@@ -228,6 +251,7 @@ lists the parts not built yet. The project writes no check of its own for what s
 | pllmeas/ | measurement code: edges, frequency, phase error, band overlap, power, duty, pump charge, spice logs |
 | tests/ | pytest tests of the measurement and model code (inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the drawn pfdcp (`pfdcp.tcl`, for Magic), its EXTBlock pass, the finger merge and the wide-line space check (`widespace.py`) |
 | scripts/ | `devrun` (a command bench at one corner by hand), `plots.py`, `noise_plot.py` |
 | doc/ports.md, doc/registers.md | ports of every block; the logic's ports, registers and sequence |
 | doc/loop.md, doc/benches.md, doc/model.md, doc/logic.md | the loop bench, every other bench, the model, the logic's rules |

@@ -610,6 +610,12 @@ of one loop bench run and the model's figures, compared offline with `pair_compa
   DRC two M3.b spacings at the cell's right edge.** Cause: the wider replica row pushed the PFD
   8 um right, over the metal4 supply columns that the switch drives' jogs cross. Fix: the supply
   columns stand right of both the pump and the PFD.
+- **M2.e at the PFD's reset pmos xm16 and xm18: their two 0.4 µm metal2 straps 0.22 µm apart
+  over 1.93 µm**, against 0.24 µm beside a line wider than 0.39 µm, at (175.095, 75.710) and
+  (182.425, 75.710); signoff's DRC passed the cell. Cause: the second strap lay one column pitch
+  (0.62 µm) from the first, and the kit's deck pairs each metal with its own wide part with
+  shielding on, so it never pairs two separate lines. Fix: the second strap 0.64 µm from the
+  first, and `make widespace` (layout/widespace.py) checks the wide-line rules without shielding.
 
 ### pump_offset at the window's ends (pumpcell bench)
 - **The zero-charge lead is −42.7 / −0.8 / +31.2 ps at vctrl 0.3 V / mid / vdd − 0.3 V at slow, and
