@@ -32,6 +32,11 @@ METALS = (("M1", 8), ("M2", 10), ("M3", 30), ("M4", 50), ("M5", 67))
 RULES_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
+def kit_rules_path():
+    """The kit's KLayout rule table under $PDK_ROOT."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), RULES_JSON)
+
+
 class CheckError(Exception):
     """The check can't run."""
 
@@ -131,8 +136,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--rules", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                        RULES_JSON))
+    parser.add_argument("--rules", default=kit_rules_path())
     args = parser.parse_args(argv)
     try:
         rules = read_rules(args.rules)

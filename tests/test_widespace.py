@@ -1,5 +1,7 @@
 import json
 import os
+import shutil
+import subprocess
 import sys
 
 import klayout.db as db
@@ -154,31 +156,30 @@ def test_a_missing_or_garbled_input_can_not_be_checked(tmp_path, rules, capsys):
         assert "widespace: can't check:" in capsys.readouterr().out
 
 
-def draw(tmp_path, patch=None):
-    """pfdcp drawn by Magic from a copy of the layout script, patched if asked, as `make layout`
-    draws it (before EXTBlock, which adds no metal)."""
-    import shutil
-    import subprocess
+def make_widespace(tmp_path, patch):
+    """`make widespace` in a copy of the Makefile and the layout scripts, patched: Magic draws
+    pfdcp, EXTBlock goes on, and the check runs, all as in `make test`."""
     copy = tmp_path / "copy"
     shutil.copytree(os.path.join(ROOT, "layout"), copy / "layout")
-    if patch:
-        subprocess.run(["git", "apply", "--directory", str(copy.relative_to(tmp_path)),
-                        os.path.join(ROOT, patch)], cwd=tmp_path, check=True)
-    work = copy / "build" / "layout"
-    work.mkdir(parents=True)
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                      "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
-    with open(work / "magic.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "../../layout/pfdcp.tcl"],
-                       cwd=work, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                       check=True, timeout=300)
-    return str(work / "pfdcp.gds")
+    for name in ("Makefile", "requirements.txt"):
+        shutil.copy(os.path.join(ROOT, name), copy / name)
+    # the set-up's stamp, newer than requirements.txt, so that make installs nothing
+    (copy / ".venv").mkdir()
+    (copy / ".venv" / "ok").touch()
+    subprocess.run(["git", "apply", "--directory", "copy", os.path.join(ROOT, patch)],
+                   cwd=tmp_path, check=True)
+    done = subprocess.run(["make", "-C", str(copy), "widespace", f"PY={sys.executable}"],
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    return done, str(copy / "build" / "gds" / "pfdcp.gds")
 
 
-def test_the_planted_strap_pitch_gives_the_two_spaces_of_the_drawn_pfd(tmp_path):
-    found = ws.check(draw(tmp_path, "tests/faults/layout_strap_pitch.patch"), "pfdcp",
-                     ws.read_rules(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                ws.RULES_JSON)))[0]
+def test_the_planted_strap_pitch_fails_make_widespace_at_the_two_straps(tmp_path):
+    done, gds_path = make_widespace(tmp_path, "tests/faults/layout_strap_pitch.patch")
+    assert done.returncode != 0
+    assert "M2.e: 0.220 um over 1.930 um at (175.095, 75.710)" in done.stdout
+    assert "M2.e: 0.220 um over 1.930 um at (182.425, 75.710)" in done.stdout
+    assert "widespace: 2 spaces below" in done.stdout
+    found = ws.check(gds_path, "pfdcp", ws.read_rules(ws.kit_rules_path()))[0]
     # the reset stacks' two 4-finger pmos, xm16 and xm18, each carry two straps
     assert [f[0] for f in found] == ["M2.e", "M2.e"]
     for f, x in zip(found, (175.095, 182.425)):
